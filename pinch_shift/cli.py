@@ -1,0 +1,96 @@
+"""pinch-shift command line."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import PinchError
+
+
+def _ints(text: str) -> list[int]:
+    try:
+        return [int(t) for t in text.split(",") if t]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated integers, got '{text}'")
+
+
+def _floats(text: str) -> list[float]:
+    try:
+        return [float(t) for t in text.split(",") if t]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated numbers, got '{text}'")
+
+
+def cmd_synth(a):
+    from .synth import synth
+    synth(a.cdl, a.drive, a.out)
+    return 0
+
+
+def cmd_check(a):
+    from .signoff import check
+    res = check(Path(a.cell_dir))
+    return 0 if all(v.get("ok") if isinstance(v, dict) else v for v in res.values()) else 1
+
+
+def cmd_char(a):
+    from .char import run_char
+    corners = []
+    for c in a.corner:
+        corners += ["slow_m40", "slow_125"] if c == "slow" else [c]
+    run_char(Path(a.cell_dir), corners, a.vddl, a.vddh, netlist=a.netlist)
+    return 0
+
+
+def cmd_views(a):
+    from .views import write_views
+    write_views(Path(a.build_dir), Path(a.out) if a.out else Path(a.build_dir) / "views")
+    return 0
+
+
+def cmd_area(a):
+    from .area import report
+    print(report(Path(a.build_dir), a.compare))
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="pinch-shift",
+                                 description="Level-shifter cells for IHP SG13G2")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    s = sub.add_parser("synth", help="build cells from a CDL netlist")
+    s.add_argument("cdl")
+    s.add_argument("--drive", type=_ints, default=[1])
+    s.add_argument("--out", default="build")
+    s.set_defaults(fn=cmd_synth)
+    s = sub.add_parser("check", help="kit DRC, abutment DRC, kit LVS, QA rule, XOR")
+    s.add_argument("cell_dir")
+    s.set_defaults(fn=cmd_check)
+    s = sub.add_parser("char", help="extract and characterise with ngspice")
+    s.add_argument("cell_dir")
+    s.add_argument("--corner", type=lambda t: t.split(","), default=["typ", "slow"])
+    s.add_argument("--vddl", type=_floats, default=[1.2, 0.4, 0.3])
+    s.add_argument("--vddh", type=float, default=3.3)
+    s.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
+    s.set_defaults(fn=cmd_char)
+    s = sub.add_parser("views", help="LEF, Liberty, Verilog with specify, datasheet")
+    s.add_argument("build_dir")
+    s.add_argument("--out")
+    s.set_defaults(fn=cmd_views)
+    s = sub.add_parser("area", help="cell widths against sg13g2_stdcell")
+    s.add_argument("--compare", default="sg13g2_stdcell")
+    s.add_argument("--build-dir", default="build")
+    s.set_defaults(fn=cmd_area)
+    a = ap.parse_args(argv)
+    try:
+        return a.fn(a)
+    except PinchError as e:
+        print(f"pinch-shift: error: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())
