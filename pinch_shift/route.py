@@ -214,8 +214,13 @@ class Router:
                     c1 = Box(cut.x0 - e1, cut.y0 - e2, cut.x1 + e1, cut.y1 + e2)
                 if term.w * term.h < 200_000:
                     c1 = c1.bbox(term)      # no slivers where a small pad and the cut pad meet
-                if self.legal(M1, c1, net):
+                    for c in _area_variants(c1, nm(self.r.m1_area)):
+                        if self.legal(M1, c, net):
+                            p1 = c
+                            break
+                elif self.legal(M1, c1, net):
                     p1 = c1
+                if p1 is not None:
                     break
             if p1 is None:
                 continue
@@ -457,6 +462,27 @@ class Router:
         for L, b in shapes:
             items.append((L, b))
             self._insert(L, b, net)
+
+
+def _area_variants(b: Box, area_nm2_um: int):
+    """b grown to the minimum area along its long side: centred, then to either end."""
+    need = area_nm2_um * 1000        # nm(um2) gave um2*1000; make nm2
+    if b.w * b.h >= need:
+        return [b]
+    out = []
+    if b.w >= b.h:
+        L = -(-need // b.h)
+        L = -(-L // 10) * 10
+        d = L - b.w
+        out = [Box(b.x0 - d // 2, b.y0, b.x1 + d - d // 2, b.y1), Box(b.x0, b.y0, b.x1 + d, b.y1),
+               Box(b.x0 - d, b.y0, b.x1, b.y1)]
+    else:
+        L = -(-need // b.w)
+        L = -(-L // 10) * 10
+        d = L - b.h
+        out = [Box(b.x0, b.y0 - d // 2, b.x1, b.y1 + d - d // 2), Box(b.x0, b.y0, b.x1, b.y1 + d),
+               Box(b.x0, b.y0 - d, b.x1, b.y1)]
+    return out
 
 
 def _gap_fill(ep) -> Box:
