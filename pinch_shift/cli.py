@@ -31,7 +31,7 @@ def cmd_synth(a):
 def cmd_check(a):
     from .signoff import check
     res = check(Path(a.cell_dir))
-    return 0 if all(v.get("ok") if isinstance(v, dict) else v for v in res.values()) else 1
+    return 0 if res["pass"] else 1
 
 
 def cmd_char(a):

@@ -102,6 +102,7 @@ class Canvas:
             top.shapes(li).insert(reg)
         opt = kdb.SaveLayoutOptions()
         opt.write_context_info = False
+        opt.gds2_write_timestamps = False     # two runs must give identical files
         ly.write(str(path), opt)
 
 

@@ -110,6 +110,7 @@ def _pins(cv: Canvas, fr: Frame, r: Rules):
     for y, net in ((0, "VSS"), (H // 2, "VDD"), (H, "VSS")):
         cv.add("Metal1.pin", Box(0, y - rail_h, W, y + rail_h), net)
     cv.labels.append(("Metal1.text", "VSS", W // 2, 0))
+    cv.labels.append(("Metal1.text", "VSS", W // 2, H))
     cv.labels.append(("Metal1.text", "VDD", W // 2, H // 2))
     for net in ("A", "X"):
         boxes = [b for b, n in cv.of("Metal1") if n == net]

@@ -1,0 +1,60 @@
+# pinch-shift: build, sign off and characterise the level-shifter cells.
+#   make          set up, then build and sign off every cell (the main job)
+#   make test     set up, then run the test suite (what CI runs)
+#   make block    place and route a block that uses the cells, kit DRC and LVS on it
+
+VENV    ?= .venv
+PY      := $(VENV)/bin/python
+PS      := $(VENV)/bin/pinch-shift
+BUILD   ?= build
+CELLS   ?= lsup_xc
+DRIVES  ?= 1
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all setup tools synth check char views area test block clean
+
+all: setup synth check char views area
+
+# System tools come from the machine's packages; the Python side from PyPI.
+tools:
+	@missing=""; for t in klayout magic ngspice openroad sta yosys; do \
+	  command -v $$t >/dev/null || missing="$$missing $$t"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:$$missing"; apt-get update && \
+	  apt-get install -y klayout magic ngspice yosys || exit 1; \
+	  command -v openroad >/dev/null || { echo "openroad/OpenSTA missing: install OpenROAD"; exit 1; }; \
+	fi
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "nokit: no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+setup: tools $(VENV)/.done
+
+synth: setup
+	@for c in $(CELLS); do $(PS) synth cells/$$c.cdl --drive $(DRIVES) --out $(BUILD)/ || exit 1; done
+
+check: synth
+	@for d in $(BUILD)/*/cell.json; do $(PS) check $$(dirname $$d) || exit 1; done
+
+char: synth
+	@for d in $(BUILD)/*/cell.json; do \
+	  $(PS) char $$(dirname $$d) --corner typ,slow --vddl 1.2,0.4,0.3 --vddh 3.3 || exit 1; done
+
+views: char
+	$(PS) views $(BUILD)/
+
+area: synth
+	$(PS) area --compare sg13g2_stdcell --build-dir $(BUILD)
+
+test: setup
+	$(PY) -m pytest -q tests
+
+block: views
+	$(MAKE) -C block
+
+clean:
+	rm -rf $(BUILD) runs

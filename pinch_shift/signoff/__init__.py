@@ -1,0 +1,127 @@
+"""Sign-off of a built cell: kit DRC, DRC of an abutment array, kit LVS, our VDDH QA rule, XOR.
+
+    from pinch_shift.signoff import check
+    check("build/lsup_xc_1")      # the CLI's `pinch-shift check build/lsup_xc_1`
+
+Run folders go under ``<cell_dir>/signoff/``. A missing kit or tool raises NoKitError, whose
+message contains ``nokit``.
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ._kit import NoKitError, SignoffError
+
+__all__ = ["check", "NoKitError", "SignoffError", "STEPS"]
+
+STEPS = ("drc", "drc_abut", "lvs", "qa", "xor")
+
+
+def _workers() -> int:
+    return max(1, (os.cpu_count() or 2) // 2)
+
+
+def _step_drc(gds, top, sdir):
+    from .drc import run_drc  # noqa: PLC0415
+
+    r = run_drc(gds, top, sdir / "drc")
+    return r.ok, r.summary(), {"per_rule_nonzero": r.violations, "total": r.total, "lyrdb": str(r.lyrdb)}
+
+
+def _step_abut(gds, top, sdir):
+    from .abut import run_abut_drc  # noqa: PLC0415
+
+    arr, r = run_abut_drc(gds, top, sdir / "abut")
+    note = f"; notes: {'; '.join(arr.notes)}" if arr.notes else ""
+    return r.ok, f"{r.summary()} on {arr.topcell} ({', '.join(arr.orientations)}){note}", {
+        "per_rule_nonzero": r.violations, "total": r.total, "gds": str(arr.gds)}
+
+
+def _step_lvs(gds, top, sdir, cdl):
+    from .lvs import run_lvs  # noqa: PLC0415
+
+    if not cdl.is_file():
+        return False, f"no schematic {cdl}", {}
+    r = run_lvs(gds, cdl, top, sdir / "lvs")
+    return r.ok, r.summary(), {"outcome": r.outcome, "errors": r.errors}
+
+
+def _step_qa(gds, top, sdir):
+    from .qa import run_qa  # noqa: PLC0415
+
+    r = run_qa(gds, top, out_json=sdir / "qa" / "vddh_rail.json")
+    return r.ok, r.summary(), {"violations": r.violations}
+
+
+def _step_xor(gds, top, sdir):
+    from .xor import xor_against_kit  # noqa: PLC0415
+
+    r = xor_against_kit(gds, top)
+    return r.ok, r.summary(), {"compared": r.compared, "equal": r.equal}
+
+
+def check(cell_dir, progress=print) -> dict:
+    """Run every sign-off step on ``cell_dir`` (holding ``<cell>.gds`` and ``<cell>.cdl``).
+
+    Returns {"cell", "pass": bool, "steps": {step: {"pass", "summary", "seconds", ...}}}
+    and writes the same to ``<cell_dir>/signoff/summary.json``.
+    """
+    cell_dir = Path(cell_dir).resolve()
+    top = cell_dir.name
+    gds = cell_dir / f"{top}.gds"
+    cdl = cell_dir / f"{top}.cdl"
+    if not gds.is_file():
+        raise SignoffError(f"{gds} not found (build the cell first)")
+    sdir = cell_dir / "signoff"
+    for sub in ("drc", "abut", "lvs", "qa"):
+        (sdir / sub).mkdir(parents=True, exist_ok=True)
+    jobs = {
+        "drc": lambda: _step_drc(gds, top, sdir),
+        "drc_abut": lambda: _step_abut(gds, top, sdir),
+        "lvs": lambda: _step_lvs(gds, top, sdir, cdl),
+        "qa": lambda: _step_qa(gds, top, sdir),
+        "xor": lambda: _step_xor(gds, top, sdir),
+    }
+    steps: dict[str, dict] = {}
+    nokit: NoKitError | None = None
+    progress(f"signoff {top}: {', '.join(jobs)} ({_workers()} at a time), runs in {sdir}")
+    t_all = time.monotonic()
+
+    def timed(name, fn):
+        t0 = time.monotonic()
+        try:
+            ok, summary, extra = fn()
+        except NoKitError:
+            raise
+        except Exception as exc:  # a step that cannot run has failed
+            ok, summary, extra = False, f"ERROR {type(exc).__name__}: {exc}", {}
+        return {"pass": bool(ok), "summary": summary, "seconds": round(time.monotonic() - t0, 1), **extra}
+
+    with ThreadPoolExecutor(max_workers=_workers()) as ex:
+        futs = {name: ex.submit(timed, name, fn) for name, fn in jobs.items()}
+        for name, fut in futs.items():
+            try:
+                steps[name] = fut.result()
+            except NoKitError as exc:
+                nokit = exc
+                continue
+            s = steps[name]
+            progress(f"  {name:9s} {'PASS' if s['pass'] else 'FAIL'}  {s['seconds']:6.1f} s  {s['summary']}")
+    if nokit is not None:
+        raise nokit
+    result = {"cell": top, "pass": all(s["pass"] for s in steps.values()), "steps": steps,
+              "seconds": round(time.monotonic() - t_all, 1)}
+    progress("")
+    progress(f"{'step':10s} {'result':6s} {'time':>7s}  summary")
+    progress(f"{'-' * 10} {'-' * 6} {'-' * 7}  {'-' * 40}")
+    for name in jobs:
+        s = steps[name]
+        progress(f"{name:10s} {'PASS' if s['pass'] else 'FAIL':6s} {s['seconds']:6.1f}s  {s['summary']}")
+    progress(f"{top}: {'PASS' if result['pass'] else 'FAIL'} ({result['seconds']} s)")
+    (sdir / "summary.json").write_text(json.dumps(result, indent=1, default=str))
+    return result

@@ -1,0 +1,156 @@
+"""Locating the SG13G2 kit and the tools that sign-off needs.
+
+Every function here raises NoKitError (message starts with ``nokit:``) when the kit or a tool is
+missing, so that callers and tests can tell "no kit on this machine" from "check failed".
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+from .. import PinchError
+
+KIT_NAME = "ihp-sg13g2"
+DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
+
+
+class NoKitError(PinchError):
+    """The PDK or a sign-off tool is not installed; the message contains ``nokit``."""
+
+    def __init__(self, what: str):
+        super().__init__(f"nokit: {what}")
+
+
+class SignoffError(PinchError):
+    """A sign-off input is missing or malformed (not a kit problem)."""
+
+
+def kit_root() -> Path:
+    """``$PDK_ROOT/ihp-sg13g2``, checked to exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKitError("PDK_ROOT is not set (expected $PDK_ROOT/ihp-sg13g2)")
+    kit = Path(root) / KIT_NAME
+    if not kit.is_dir():
+        raise NoKitError(f"{kit} does not exist")
+    return kit
+
+
+def _need(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise NoKitError(f"{what} not found at {path}")
+    return path
+
+
+def run_drc_script() -> Path:
+    return _need(kit_root() / "libs.tech/klayout/tech/drc/run_drc.py", "kit run_drc.py")
+
+
+def run_lvs_script() -> Path:
+    return _need(kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py", "kit run_lvs.py")
+
+
+def stdcell_gds() -> Path:
+    return _need(kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", "sg13g2_stdcell.gds")
+
+
+def stdcell_cdl() -> Path:
+    return _need(kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl", "sg13g2_stdcell.cdl")
+
+
+def io_gds() -> Path:
+    return _need(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", "sg13g2_io.gds")
+
+
+def python_exe() -> str:
+    """The interpreter the kit scripts must run with ($PYTHON_EXE, else /opt/eda/bin/python3)."""
+    exe = os.environ.get("PYTHON_EXE") or DEFAULT_PYTHON_EXE
+    found = shutil.which(exe)
+    if not found:
+        raise NoKitError(f"PYTHON_EXE interpreter {exe!r} for the kit's run_drc.py/run_lvs.py not found")
+    return found
+
+
+def kit_env() -> dict:
+    """Environment for kit subprocesses: the IHP kit named explicitly ($PDK may point elsewhere)."""
+    env = dict(os.environ)
+    env["PDK"] = KIT_NAME
+    return env
+
+
+def klayout_db():
+    """The klayout.db module, or NoKitError."""
+    try:
+        import klayout.db as db  # noqa: PLC0415
+    except ImportError as exc:  # pragma: no cover - depends on the environment
+        raise NoKitError(f"python module klayout is not importable ({exc})") from exc
+    return db
+
+
+def extract_cell(src_gds: Path | str, cell: str, dst_gds: Path | str) -> Path:
+    """Copy one cell (with its hierarchy) from a library GDS into its own GDS file."""
+    db = klayout_db()
+    src = db.Layout()
+    src.read(str(src_gds))
+    if not src.has_cell(cell):
+        raise SignoffError(f"cell {cell} not in {src_gds}")
+    out = db.Layout()
+    out.dbu = src.dbu
+    top = out.create_cell(cell)
+    top.copy_tree(src.cell(cell))
+    dst = Path(dst_gds)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(dst))
+    return dst
+
+
+def extract_subckt(src_cdl: Path | str, cell: str, dst_cdl: Path | str) -> Path:
+    """Copy one .SUBCKT ... .ENDS block from a library CDL."""
+    lines = Path(src_cdl).read_text().splitlines()
+    out, inside = [], False
+    for line in lines:
+        head = line.split()
+        if not inside and len(head) >= 2 and head[0].upper() == ".SUBCKT" and head[1] == cell:
+            inside = True
+        if inside:
+            out.append(line)
+            if head and head[0].upper() == ".ENDS":
+                break
+    if not out:
+        raise SignoffError(f"subckt {cell} not in {src_cdl}")
+    dst = Path(dst_cdl)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def kit_cell_copy(cell: str, run_dir: Path | str) -> tuple[Path, Path]:
+    """Copy a kit standard cell's GDS and CDL into run_dir (at run time, never into the repo)."""
+    run_dir = Path(run_dir)
+    gds = extract_cell(stdcell_gds(), cell, run_dir / f"{cell}.gds")
+    cdl = extract_subckt(stdcell_cdl(), cell, run_dir / f"{cell}.cdl")
+    return gds, cdl
+
+
+def top_cell_name(gds: Path | str) -> str:
+    db = klayout_db()
+    ly = db.Layout()
+    ly.read(str(gds))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise SignoffError(f"{gds} has {len(tops)} top cells: name one")
+    return tops[0].name
+
+
+def deck_rule(key: str) -> float:
+    """A value of the kit DRC deck (sg13g2_tech_default.json), e.g. deck_rule("M1_b") -> 0.18."""
+    import json  # noqa: PLC0415
+
+    path = _need(kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+                 "DRC deck values sg13g2_tech_default.json")
+    rules = json.loads(path.read_text()).get("drc_rules", {})
+    if key not in rules:
+        raise SignoffError(f"deck has no rule {key}")
+    return float(rules[key])

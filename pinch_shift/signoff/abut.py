@@ -1,0 +1,155 @@
+"""Abutment test: our cell surrounded by kit cells, every edge touching kit cells, then kit DRC.
+
+Layout of the test array (rows of the kit row height h, row r spans y = r*h .. (r+1)*h; even rows
+R0 (VSS at the bottom), odd rows MX (VSS at the top), so neighbouring rows share their rails):
+
+    row n   : kit cells over the full width                 (shares our top rail)
+    rows 0..n-1: [kit][ours R0][kit][ours MY][kit][ours MX][kit][ours R180][kit]
+    row -1  : kit cells over the full width                 (shares our VSS rail at y=0)
+
+n = our height / h (2 for the thick-oxide cells). MX/R180 copies are placed only when n is even
+(a flipped even-height cell keeps VSS at its bottom). The kit groups between copies hold
+sg13g2_inv_1, sg13g2_buf_1 and sg13g2_fill_1 in an order that changes with the row, so each row
+puts a different kit cell against our sides. Kit cells are read from $PDK_ROOT at run time.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ._kit import SignoffError, klayout_db, stdcell_gds
+
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_fill_1")
+PRBOUNDARY = (189, 4)
+
+
+@dataclass
+class AbutArray:
+    gds: Path
+    topcell: str
+    rows: int  # rows spanned by our cell
+    orientations: list[str]
+    width_um: float
+    height_um: float
+    notes: list[str]
+
+
+def _frame(db, ly, cell):
+    pb = ly.find_layer(*PRBOUNDARY)
+    fr = cell.bbox_per_layer(pb) if pb is not None else db.Box()
+    if fr.empty():
+        raise SignoffError(f"{cell.name} has no prBoundary (189/4): cannot place it in a row")
+    return fr
+
+
+def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> AbutArray:
+    db = klayout_db()
+    kit_gds = stdcell_gds()  # nokit before anything else
+    src = db.Layout()
+    src.read(str(gds))
+    if topcell is None:
+        tops = src.top_cells()
+        if len(tops) != 1:
+            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
+        topcell = tops[0].name
+    if not src.has_cell(topcell):
+        raise SignoffError(f"cell {topcell} not in {gds}")
+    kit = db.Layout()
+    kit.read(str(kit_gds))
+
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    if abs(kit.dbu - src.dbu) > 1e-12:
+        raise SignoffError(f"{gds} dbu {src.dbu} differs from the kit's {kit.dbu}")
+    ours = ly.create_cell(topcell)
+    ours.copy_tree(src.cell(topcell))
+    kc = {}
+    for name in kit_cells:
+        if not kit.has_cell(name):
+            raise SignoffError(f"kit cell {name} missing from {stdcell_gds()}")
+        # a clash with a cell of ours (e.g. a kit cell under test) gets a suffix
+        c = ly.create_cell(name if not ly.has_cell(name) else f"{name}_kit")
+        c.copy_tree(kit.cell(name))
+        kc[name] = c
+    notes = []
+    inv = kc[kit_cells[0]]
+    h = _frame(db, ly, inv).height()
+    kfr = {n: _frame(db, ly, c) for n, c in kc.items()}
+    fr = _frame(db, ly, ours)
+    w = fr.width()
+    if fr.height() % h:
+        raise SignoffError(f"{topcell} height {fr.height() * ly.dbu} um is not a multiple of the row {h * ly.dbu} um")
+    n = fr.height() // h
+    site = min(f.width() for f in kfr.values())
+    if w % site:
+        notes.append(f"width {w * ly.dbu} um is not a multiple of the site {site * ly.dbu} um")
+
+    top = ly.create_cell(f"abut_{topcell}")
+
+    def place_kit(name, x, row):
+        f = kfr[name]
+        if row % 2 == 0:
+            t = db.Trans(db.Trans.R0, x - f.left, row * h - f.bottom)
+        else:  # MX: mirror about x axis, bottom at row*h
+            t = db.Trans(db.Trans.M0, x - f.left, row * h + f.top)
+        top.insert(db.CellInstArray(kc[name].cell_index(), t))
+        return x + f.width()
+
+    def group(row, x, k):
+        """Three kit cells, ordered by (row, k) so a different one meets each of our sides."""
+        names = list(kit_cells)
+        s = (row + k) % len(names)
+        order = names[s:] + names[:s]
+        for name in order:
+            x = place_kit(name, x, row)
+        return x
+
+    def place_ours(orient, x):
+        base = {"r0": db.Trans.R0, "my": db.Trans.M90, "mx": db.Trans.M0, "r180": db.Trans.R180}[orient]
+        t = db.Trans(base, 0, 0)
+        moved = fr.transformed(t)
+        t = db.Trans(x - moved.left, 0 - moved.bottom) * t
+        top.insert(db.CellInstArray(ours.cell_index(), t))
+        return x + w
+
+    orients = ["r0", "my"] + (["mx", "r180"] if n % 2 == 0 else [])
+    if n % 2:
+        notes.append("odd row count: MX/R180 copies not placed")
+    # rows 0..n-1: kit groups between our copies; all groups are one width, so rows line up
+    end = 0
+    for row in range(n):
+        x = 0
+        for k, o in enumerate(orients):
+            x = group(row, x, k)
+            if row == 0:
+                place_ours(o, x)
+            x += w
+        x = group(row, x, len(orients))
+        end = x
+    # rows -1 and n: full width of kit cells
+    for row in (-1, n):
+        x, k = 0, 0
+        gw = sum(f.width() for f in kfr.values())
+        while end - x >= gw:
+            x = group(row, x, k)
+            k += 1
+        fill = min(kfr, key=lambda nm: kfr[nm].width())
+        while end - x >= kfr[fill].width():
+            x = place_kit(fill, x, row)
+        if x != end:
+            notes.append(f"row {row}: {(end - x) * ly.dbu} um left unfilled")
+    out = Path(out_gds)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return AbutArray(gds=out, topcell=top.name, rows=n, orientations=orients, width_um=end * ly.dbu,
+                     height_um=(n + 2) * h * ly.dbu, notes=notes)
+
+
+def run_abut_drc(gds, topcell: str | None, run_dir):
+    """Build the array in run_dir and run the kit DRC on it; returns (AbutArray, DrcResult)."""
+    from .drc import run_drc  # noqa: PLC0415
+
+    run_dir = Path(run_dir)
+    arr = build_abut_gds(gds, topcell, run_dir / f"abut_{topcell or Path(gds).stem}.gds")
+    return arr, run_drc(arr.gds, arr.topcell, run_dir / "drc")

@@ -1,0 +1,482 @@
+"""Damaged copies of a cell, to prove that each sign-off check can fail.
+
+Every fault reads a cell GDS, finds the shapes to damage BY NET, writes a copy, and returns a
+Fault record saying what was changed:
+
+  (a) m1_spacing     grow a Metal1 shape towards a different-net Metal1 shape: gap < M1.b -> DRC
+  (b) remove_cont    remove the only Cont of an inner node (e.g. a gate contact)          -> LVS
+  (c) cut_net        remove a Metal1/Metal2 wire segment of an inner net (e.g. AN)         -> LVS
+  (d) vddh_to_rail   strap VDDH's Metal1 onto the VDD rail, or move the VDDH label onto it -> QA
+  (e) shrink_psd     pull the pSD band back from the cell sides: clean alone, fails abutment
+
+Nets are found with NetTracer: a klayout.db LayoutToNetlist of the SG13G2 stack (Activ, GatPoly,
+Cont, Metal1..TopMetal2) with labels, plus MOS extraction (lv/hv by ThickGateOx 44/0, n/p by NWell)
+so that an unlabelled inner net (AN, net1, ...) is found by comparing against the cell's CDL with
+KLayout's NetlistComparer.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ._kit import SignoffError, deck_rule, klayout_db
+
+METALS = [  # name, drawing, pin, text
+    ("Metal1", (8, 0), (8, 2), (8, 25)),
+    ("Metal2", (10, 0), (10, 2), (10, 25)),
+    ("Metal3", (30, 0), (30, 2), (30, 25)),
+    ("Metal4", (50, 0), (50, 2), (50, 25)),
+    ("Metal5", (67, 0), (67, 2), (67, 25)),
+    ("TopMetal1", (126, 0), (126, 2), (126, 25)),
+    ("TopMetal2", (134, 0), (134, 2), (134, 25)),
+]
+VIAS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
+        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, PRB = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (189, 4)
+
+
+@dataclass
+class Fault:
+    kind: str
+    src: Path
+    out: Path
+    topcell: str
+    net: str | None
+    description: str
+    boxes_um: list[list[float]] = field(default_factory=list)
+
+
+def _load(gds, topcell):
+    db = klayout_db()
+    ly = db.Layout()
+    ly.read(str(gds))
+    if topcell is None:
+        tops = ly.top_cells()
+        if len(tops) != 1:
+            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
+        cell = tops[0]
+    else:
+        cell = ly.cell(topcell)
+        if cell is None:
+            raise SignoffError(f"cell {topcell} not in {gds}")
+    return db, ly, cell
+
+
+def _um(db, box, dbu):
+    return [round(box.left * dbu, 4), round(box.bottom * dbu, 4), round(box.right * dbu, 4), round(box.top * dbu, 4)]
+
+
+def _norm(s: str) -> str:
+    return s.strip().rstrip("!:").upper()
+
+
+class NetTracer:
+    """Connectivity of one cell: nets by label, or by CDL cross-reference for unlabelled nets."""
+
+    def __init__(self, layout, cell, cdl=None):
+        db = klayout_db()
+        self.db, self.layout, self.cell, self.cdl = db, layout, cell, cdl
+        for ld in [ACTIV, GATPOLY, CONT, PSD, NWELL, TGO] + [v for _, v in VIAS] + [x for m in METALS for x in m[1:]]:
+            if layout.find_layer(*ld) is None:
+                layout.layer(*ld)
+        L = lambda ld: layout.find_layer(*ld)  # noqa: E731
+        lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, cell, []))
+        lvs.threads = 1
+        self.l2n = lvs
+        mk = lambda ld, n: lvs.make_layer(L(ld), n)  # noqa: E731
+        activ, poly, cont = mk(ACTIV, "activ"), mk(GATPOLY, "poly"), mk(CONT, "cont")
+        psd, nwell, tgo = mk(PSD, "psd"), mk(NWELL, "nwell"), mk(TGO, "tgo")
+        gate = activ & poly
+        sd = activ - poly
+        ndiff = sd - nwell - psd
+        pdiff = (sd & nwell) & psd
+        ptap = (sd & psd) - nwell
+        ntap = (sd & nwell) - psd
+        # substrate: an empty deep layer joined to the global net SUBSTRATE (as the kit deck does);
+        # the MOS4 extractor draws each nMOS bulk terminal on it
+        sub_region = lvs.make_layer(layout.layer(), "psub")
+        for reg, name in ((gate, "gate"), (sd, "sd"), (ndiff, "ndiff"), (pdiff, "pdiff"), (ptap, "ptap"),
+                          (ntap, "ntap")):
+            lvs.register(reg, name)
+        conductors, texts = [], []
+        for name, drw, pin, txt in METALS:
+            m = mk(drw, name) + mk(pin, name + "_pin")
+            lvs.register(m, name + "_all")
+            conductors.append(m)
+            texts.append([lvs.make_text_layer(L(x), f"{name}_t{i}") for i, x in enumerate((txt, pin, drw))])
+        vias = [mk(ld, n) for n, ld in VIAS]
+        self.conductors = dict(zip([m[0] for m in METALS], conductors))
+        self.vias = dict(zip([v[0] for v in VIAS], vias))
+        self.poly, self.cont, self.ndiff, self.pdiff = poly, cont, ndiff, pdiff
+
+        # devices: lv/hv by ThickGateOx, n/p by NWell
+        classes = {
+            "SG13_LV_NMOS": (gate - nwell - tgo, ndiff, sub_region),
+            "SG13_HV_NMOS": ((gate - nwell) & tgo, ndiff, sub_region),
+            "SG13_LV_PMOS": ((gate & nwell) - tgo, pdiff, nwell),
+            "SG13_HV_PMOS": ((gate & nwell) & tgo, pdiff, nwell),
+        }
+        for dname, (g, diff, well) in classes.items():
+            ex = db.DeviceExtractorMOS4Transistor(dname)
+            lvs.extract_devices(ex, {"SD": diff, "G": g, "tG": poly, "W": well})
+
+        for layer in [poly, cont, ndiff, pdiff, ptap, ntap, nwell, sub_region] + conductors + vias:
+            lvs.connect(layer)
+        for d in (ndiff, pdiff, ptap, ntap, poly):
+            lvs.connect(cont, d)
+        lvs.connect_global(ptap, "SUBSTRATE")
+        lvs.connect_global(sub_region, "SUBSTRATE")
+        lvs.connect(ntap, nwell)
+        lvs.connect(cont, conductors[0])
+        for i, v in enumerate(vias):
+            lvs.connect(conductors[i], v)
+            lvs.connect(v, conductors[i + 1])
+        for m, tls in zip(conductors, texts):
+            for t in tls:
+                lvs.connect(m, t)
+        lvs.extract_netlist()
+        self.texts = texts
+        self._xref = None
+
+    # ---------------------------------------------------------------- nets
+    def labels(self):
+        """[(text, metal name, point)] of all labels in the cell."""
+        out = []
+        for (name, drw, pin, txt) in METALS:
+            for ld in (txt, pin, drw):
+                idx = self.layout.find_layer(*ld)
+                it = self.cell.begin_shapes_rec(idx)
+                while not it.at_end():
+                    sh = it.shape()
+                    if sh.is_text():
+                        t = sh.text.transformed(it.trans())
+                        out.append((t.string, name, t.trans.disp))
+                    it.next()
+        return out
+
+    def net_by_label(self, name):
+        want = _norm(name)
+        for s, metal, pt in self.labels():
+            if _norm(s) == want:
+                n = self.l2n.probe_net(self.conductors[metal], pt)
+                if n is not None:
+                    return n
+        return None
+
+    def net(self, name):
+        """The layout net for schematic/label net ``name`` (label first, then CDL cross-reference)."""
+        n = self.net_by_label(name)
+        if n is not None:
+            return n
+        if self.cdl is None:
+            raise SignoffError(f"net {name} has no label in {self.cell.name}; give the CDL to find it")
+        xref = self._compare()
+        want = _norm(name)
+        for cp in xref.each_circuit_pair():
+            for np_ in xref.each_net_pair(cp):
+                a, b = np_.first(), np_.second()
+                if b is not None and _norm(b.name or "") == want and a is not None:
+                    return a
+        raise SignoffError(f"net {name} of {self.cdl} has no layout counterpart in {self.cell.name}")
+
+    def _compare(self):
+        if self._xref is not None:
+            return self._xref
+        db = self.db
+        ref = db.Netlist()
+        ref.read(str(self.cdl), db.NetlistSpiceReader())
+        lay = self.l2n.netlist()
+        for nl in (lay, ref):
+            nl.combine_devices()
+            nl.simplify()
+        for dc in ref.each_device_class():
+            ep = db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, 0.0, 10.0)
+            ep += db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_W, 0.0, 10.0)
+            dc.equal_parameters = ep
+        self.l2n.reference = ref
+        cmp = db.NetlistComparer()
+        lc = lay.circuit_by_name(self.cell.name)
+        rc = ref.circuit_by_name(self.cell.name.upper()) or ref.circuit_by_name(self.cell.name)
+        if lc is not None and rc is not None:
+            cmp.same_circuits(lc, rc)
+        self.l2n.compare(cmp)
+        self._xref = self.l2n.xref()
+        return self._xref
+
+    def shapes(self, net, layer):
+        """Merged Region of ``net`` on a tracer layer (e.g. self.conductors['Metal1'])."""
+        r = self.l2n.shapes_of_net(net, layer, True)
+        return r.merged()
+
+    def nets_on(self, layer):
+        """[(net, merged region)] for every net with shapes on ``layer``."""
+        out = []
+        circ = self.l2n.netlist().circuit_by_name(self.cell.name)
+        if circ is None:
+            return out
+        for n in circ.each_net():
+            r = self.shapes(n, layer)
+            if not r.is_empty():
+                out.append((n, r))
+        return out
+
+
+
+# ==================================================================== helpers
+def _open_flat(gds, topcell, cdl=None):
+    """Load, flatten the top cell (so every shape can be edited in place), build a tracer."""
+    db, ly, cell = _load(gds, topcell)
+    cell.flatten(-1, True)
+    return db, ly, cell, NetTracer(ly, cell, cdl)
+
+
+def _write(ly, cell, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = klayout_db().SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def _set_layer(db, ly, cell, ld, region):
+    """Replace the polygons of layer ``ld`` in ``cell`` by ``region`` (texts are kept)."""
+    shapes = cell.shapes(ly.layer(*ld))
+    texts = [s.text for s in shapes.each() if s.is_text()]
+    shapes.clear()
+    shapes.insert(region)
+    for t in texts:
+        shapes.insert(t)
+
+
+def _polys(db, ly, cell, ld):
+    idx = ly.find_layer(*ld)
+    return db.Region(cell.begin_shapes_rec(idx)) if idx is not None else db.Region()
+
+
+def _frame(db, ly, cell):
+    idx = ly.find_layer(*PRB)
+    fr = cell.bbox_per_layer(idx) if idx is not None else db.Box()
+    return cell.bbox() if fr.empty() else fr
+
+
+def _rails(db, ly, cell, row_h_um=3.78):
+    """[(y, name)] of the rail centres (y = bottom + k * row height); VSS at even k."""
+    fr = _frame(db, ly, cell)
+    h = int(round(row_h_um / ly.dbu))
+    n = int(round(fr.height() / h))
+    return [(fr.bottom + k * h, "VSS" if k % 2 == 0 else "VDD") for k in range(n + 1)]
+
+
+# ==================================================================== (a) DRC: Metal1 spacing
+def m1_spacing(gds, out, topcell=None, cdl=None, gap_um=0.12, search_um=0.6) -> Fault:
+    """Grow one Metal1 shape towards a different-net Metal1 shape so their gap is ``gap_um``."""
+    db, ly, cell, tr = _open_flat(gds, topcell, cdl)
+    dbu = ly.dbu
+    m1b_um = deck_rule("M1_b")
+    gap, search, m1b = int(round(gap_um / dbu)), int(round(search_um / dbu)), int(round(m1b_um / dbu))
+    minw = int(round(deck_rule("M1_a") / dbu))
+    if gap >= m1b:
+        raise SignoffError(f"gap {gap_um} um is not below M1.b {m1b_um} um")
+    m1 = tr.conductors["Metal1"]
+    nets = tr.nets_on(m1)
+    best = None
+    for i, (na, ra) in enumerate(nets):
+        for nb, rb in nets[i + 1:]:
+            pairs = ra.separation_check(rb, search, False, db.Metrics.Projection)
+            for ep in pairs.each():
+                e1, e2 = ep.first, ep.second
+                d = ep.distance()
+                if d < m1b:
+                    continue
+                if e1.dx() == 0 and e2.dx() == 0:  # vertical edges, gap along x
+                    lo = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2))
+                    hi = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
+                    if hi - lo < minw:
+                        continue
+                    xa, xb = e1.x1, e2.x1
+                    x2 = xb - gap if xb > xa else xb + gap
+                    box = db.Box(min(xa, x2), lo, max(xa, x2), hi)
+                elif e1.dy() == 0 and e2.dy() == 0:
+                    lo = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2))
+                    hi = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
+                    if hi - lo < minw:
+                        continue
+                    ya, yb = e1.y1, e2.y1
+                    y2 = yb - gap if yb > ya else yb + gap
+                    box = db.Box(lo, min(ya, y2), hi, max(ya, y2))
+                else:
+                    continue
+                # the grown part must not touch any third net
+                others = db.Region()
+                for nc, rc in nets:
+                    if nc.cluster_id not in (na.cluster_id, nb.cluster_id):
+                        others += rc
+                if not (others & db.Region(box).sized(gap)).is_empty():
+                    continue
+                if best is None or d < best[0]:
+                    best = (d, box, na.expanded_name(), nb.expanded_name())
+    if best is None:
+        raise SignoffError(f"no pair of different-net Metal1 shapes within {search_um} um in {cell.name}")
+    d, box, a, b = best
+    cell.shapes(ly.layer(8, 0)).insert(box)
+    o = _write(ly, cell, out)
+    return Fault("m1_spacing", Path(gds), o, cell.name, a,
+                 f"Metal1 of net {a} grown by {(d - gap) * dbu:.3f} um "
+                 f"towards net {b}: gap {d * dbu:.3f} -> {gap_um} um (M1.b {m1b_um})",
+                 [_um(db, box, dbu)])
+
+
+# ==================================================================== (b) LVS: lone Cont removed
+def remove_cont(gds, out, net, topcell=None, cdl=None) -> Fault:
+    """Remove the only Cont joining ``net``'s metal to a gate (else to a diffusion) piece."""
+    db, ly, cell, tr = _open_flat(gds, topcell, cdl)
+    dbu = ly.dbu
+    n = tr.net(net)
+    conts = tr.shapes(n, tr.cont)
+    if conts.is_empty():
+        raise SignoffError(f"net {net} has no Cont in {cell.name}")
+    groups = []  # (priority, conts region, what)
+    for layer, what, prio in ((tr.poly, "GatPoly", 0), (tr.ndiff, "n-diffusion", 1), (tr.pdiff, "p-diffusion", 1)):
+        for piece in tr.shapes(n, layer).each():
+            on = conts.interacting(db.Region(piece))
+            if not on.is_empty():
+                groups.append((prio, on.count(), on, f"{what} at {_um(db, piece.bbox(), dbu)}"))
+    single = [g for g in groups if g[1] == 1]
+    pick = min(single or groups, key=lambda g: (g[0], g[1]))
+    _, count, region, what = pick
+    kept = _polys(db, ly, cell, CONT) - region
+    _set_layer(db, ly, cell, CONT, kept)
+    o = _write(ly, cell, out)
+    lone = "the only Cont" if count == 1 else f"all {count} Conts"
+    return Fault("remove_cont", Path(gds), o, cell.name, net, f"removed {lone} of net {net} on {what}",
+                 [_um(db, p.bbox(), dbu) for p in region.each()])
+
+
+# ==================================================================== (c) LVS: net cut
+def _slices(db, poly):
+    """Horizontal and vertical trapezoid slices of a (Manhattan) polygon."""
+    out = [db.Region(p) for p in poly.decompose_trapezoids(db.Polygon.TD_simple)]
+    r90 = db.Trans(db.Trans.R90)
+    out += [db.Region(p.transformed(r90.inverted()))
+            for p in poly.transformed(r90).decompose_trapezoids(db.Polygon.TD_simple)]
+    return out
+
+
+def cut_net(gds, out, net, topcell=None, cdl=None) -> Fault:
+    """Remove a Metal2 (preferred) or Metal1 wire segment of ``net`` so that the net falls apart."""
+    db, ly, cell, tr = _open_flat(gds, topcell, cdl)
+    dbu = ly.dbu
+    n = tr.net(net)
+    plan = [("Metal2", (10, 0), (10, 2), [tr.vias["Via1"], tr.vias["Via2"]]),
+            ("Metal1", (8, 0), (8, 2), [tr.cont, tr.vias["Via1"]])]
+    for metal, drw, pin, anchor_layers in plan:
+        metal_r = tr.shapes(n, tr.conductors[metal])
+        anchors = db.Region()
+        for al in anchor_layers:
+            anchors += tr.shapes(n, al)
+        best = None
+        for poly in metal_r.each():
+            pr = db.Region(poly)
+            anc = anchors & pr
+            for s in _slices(db, poly):
+                if not (s & anc).is_empty():
+                    continue  # keep every contact/via: cut only wire
+                rest = (pr - s).merged()
+                touched = [p for p in rest.each() if not anc.interacting(db.Region(p)).is_empty()]
+                if len(touched) < 2:
+                    continue
+                area = s.area()
+                if best is None or area < best[0]:
+                    best = (area, s)
+        if best is None:
+            continue
+        s = best[1]
+        _set_layer(db, ly, cell, drw, _polys(db, ly, cell, drw) - s)
+        _set_layer(db, ly, cell, pin, _polys(db, ly, cell, pin) - s)
+        o = _write(ly, cell, out)
+        return Fault("cut_net", Path(gds), o, cell.name, net,
+                     f"removed a {metal} segment of net {net} at {_um(db, s.bbox(), dbu)} um", [_um(db, s.bbox(), dbu)])
+    raise SignoffError(f"no Metal1/Metal2 segment of net {net} whose removal splits it in {cell.name}")
+
+
+# ==================================================================== (d) QA: VDDH onto the rail
+def vddh_to_rail(gds, out, topcell=None, mode="strap", net="VDDH", rail="VDD", row_h_um=3.78) -> Fault:
+    """mode "strap": a Metal1 strap from VDDH's Metal1 to the nearest ``rail`` rail;
+    mode "label": the VDDH label moved onto the ``rail`` Metal1 rail (as 8/25 text)."""
+    db, ly, cell, tr = _open_flat(gds, topcell)
+    dbu = ly.dbu
+    rails = [y for y, name in _rails(db, ly, cell, row_h_um) if name == rail] or [y for y, _ in _rails(db, ly, cell, row_h_um)]
+    fr = _frame(db, ly, cell)
+    if mode == "label":
+        moved = 0
+        y = rails[0]
+        x = (fr.left + fr.right) // 2
+        for _, _, _, txt in METALS:
+            for ld in (txt, (txt[0], 2), (txt[0], 0)):
+                idx = ly.find_layer(*ld)
+                if idx is None:
+                    continue
+                for sh in list(cell.shapes(idx).each()):
+                    if sh.is_text() and _norm(sh.text.string) == _norm(net):
+                        t = sh.text
+                        sh.delete()
+                        cell.shapes(ly.layer(8, 25)).insert(db.Text(t.string, db.Trans(x, y)))
+                        moved += 1
+        if not moved:
+            raise SignoffError(f"no {net} label in {cell.name}")
+        o = _write(ly, cell, out)
+        return Fault("vddh_to_rail", Path(gds), o, cell.name, net,
+                     f"{moved} {net} label(s) moved onto the Metal1 {rail} rail at y={y * dbu:.3f}",
+                     [_um(db, db.Box(x - 50, y - 50, x + 50, y + 50), dbu)])
+    n = tr.net_by_label(net)
+    if n is None:
+        raise SignoffError(f"no {net} label on a conductor in {cell.name}")
+    m1 = tr.shapes(n, tr.conductors["Metal1"])
+    if m1.is_empty():
+        raise SignoffError(f"net {net} has no Metal1 in {cell.name}")
+    w = int(round(0.20 / dbu))
+    best = None
+    for poly in m1.each():
+        for piece in poly.decompose_trapezoids(db.Polygon.TD_simple):
+            b = piece.bbox()
+            if b.width() < w:
+                continue
+            for y in rails:
+                d = min(abs(b.bottom - y), abs(b.top - y))
+                if best is None or d < best[0]:
+                    best = (d, b, y)
+    if best is None:
+        raise SignoffError(f"no Metal1 piece of {net} wide enough for a strap in {cell.name}")
+    _, b, y = best
+    xc = (b.left + b.right) // 2
+    strap = db.Box(xc - w // 2, min(b.center().y, y), xc + w // 2, max(b.center().y, y))
+    cell.shapes(ly.layer(8, 0)).insert(strap)
+    o = _write(ly, cell, out)
+    return Fault("vddh_to_rail", Path(gds), o, cell.name, net,
+                 f"Metal1 strap {_um(db, strap, dbu)} from {net} to the {rail} rail at y={y * dbu:.3f}",
+                 [_um(db, strap, dbu)])
+
+
+# ==================================================================== (e) abutment: pSD band pulled in
+def shrink_psd(gds, out, topcell=None, pull_um=0.1) -> Fault:
+    """Pull the pSD bands (not the tap strips on the rails) back to ``pull_um`` inside the sides.
+
+    The cell alone stays DRC-clean; against a kit neighbour (whose pSD reaches 0.07 um past its
+    side) it leaves a pSD gap below the minimum space."""
+    db, ly, cell = _load(gds, topcell)
+    cell.flatten(-1, True)
+    dbu = ly.dbu
+    fr = _frame(db, ly, cell)
+    p = int(round(pull_um / dbu))
+    keep = db.Region(db.Box(fr.left + p, fr.bottom - 10000, fr.right - p, fr.top + 10000))
+    psd = _polys(db, ly, cell, PSD).merged()
+    rails = db.Region()
+    for y, _ in _rails(db, ly, cell):
+        rails.insert(db.Box(fr.left - 10000, y - 1, fr.right + 10000, y + 1))
+    strips = psd.interacting(rails)
+    bands = psd - strips
+    _set_layer(db, ly, cell, PSD, strips + (bands & keep))
+    o = _write(ly, cell, out)
+    return Fault("shrink_psd", Path(gds), o, cell.name, None, f"pSD band(s) cut back to {pull_um} um inside both cell sides")

@@ -1,0 +1,133 @@
+"""XOR our cell against every kit cell of the same size: our cells must not be copies of kit cells.
+
+Compared layers: Activ 1/0, GatPoly 5/0, Metal1 8/0. Candidates: every cell of
+sg13g2_stdcell.gds and the LevelUp cells of sg13g2_io.gds whose frame (prBoundary 189/4, or
+bbox when a cell has none) or bbox has the same width and height as ours. Our cell is compared
+as drawn and mirrored (MX, MY, R180), aligned on the frame's lower-left corner. "equal" means
+all three XORs are empty for some orientation.
+"""
+
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ._kit import SignoffError, io_gds, klayout_db, stdcell_gds
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+PRBOUNDARY = (189, 4)
+ORIENTATIONS = ("r0", "mx", "my", "r180")
+
+
+@dataclass
+class XorResult:
+    cell: str
+    compared: list[str] = field(default_factory=list)  # kit cells of the same size
+    equal: list[tuple[str, str]] = field(default_factory=list)  # (kit cell, orientation) with empty XOR
+    diff: dict[str, dict[str, int]] = field(default_factory=dict)  # kit cell -> best orientation's XOR area per layer (dbu^2)
+    seconds: float = 0.0
+
+    @property
+    def ok(self) -> bool:
+        return not self.equal
+
+    def summary(self) -> str:
+        if self.equal:
+            return "XOR equal to kit cell(s): " + ", ".join(f"{c} ({o})" for c, o in self.equal)
+        if not self.compared:
+            return "XOR: no kit cell has this size (not a kit copy)"
+        return f"XOR differs from all {len(self.compared)} same-size kit cell(s)"
+
+
+def _frames(db, ly, cell):
+    """(frame, bbox) of a cell; frame = prBoundary, else bbox."""
+    bb = cell.bbox()
+    pb = ly.find_layer(*PRBOUNDARY)
+    fr = cell.bbox_per_layer(pb) if pb is not None else db.Box()
+    return (bb if fr.empty() else fr), bb
+
+
+def _regions(db, ly, cell, scale):
+    out = {}
+    for name, (l, d) in LAYERS.items():
+        idx = ly.find_layer(l, d)
+        r = db.Region(cell.begin_shapes_rec(idx)) if idx is not None else db.Region()
+        if scale != 1.0:
+            r = r.transformed(db.ICplxTrans(scale))
+        out[name] = r.merged()
+    return out
+
+
+def _orient(db, name):
+    return {"r0": db.Trans(db.Trans.R0), "mx": db.Trans(db.Trans.M0), "my": db.Trans(db.Trans.M90),
+            "r180": db.Trans(db.Trans.R180)}[name]
+
+
+def _same(a, b):
+    return abs(a.width() - b.width()) <= 1 and abs(a.height() - b.height()) <= 1
+
+
+def kit_candidates(db):
+    """Yield (layout, cell) for every stdcell and every io LevelUp cell."""
+    ly = db.Layout()
+    ly.read(str(stdcell_gds()))
+    for c in ly.each_cell():
+        yield ly, c
+    io = db.Layout()
+    io.read(str(io_gds()))
+    for c in io.each_cell():
+        if "levelup" in c.name.lower():
+            yield io, c
+
+
+def xor_against_kit(gds, topcell: str | None = None) -> XorResult:
+    db = klayout_db()
+    t0 = time.monotonic()
+    stdcell_gds(), io_gds()  # nokit before anything else
+    ours_ly = db.Layout()
+    ours_ly.read(str(gds))
+    if topcell:
+        ours = ours_ly.cell(topcell)
+        if ours is None:
+            raise SignoffError(f"cell {topcell} not in {gds}")
+    else:
+        tops = ours_ly.top_cells()
+        if len(tops) != 1:
+            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
+        ours = tops[0]
+    res = XorResult(cell=ours.name)
+    cache = {}
+    for ly, kc in kit_candidates(db):
+        scale = ly.dbu / ours_ly.dbu
+        kfr, kbb = _frames(db, ly, kc)
+        kfr, kbb = kfr.transformed(db.ICplxTrans(scale)), kbb.transformed(db.ICplxTrans(scale))
+        ofr, obb = _frames(db, ours_ly, ours)
+        pairs = []
+        if _same(ofr, kfr):
+            pairs.append((ofr, kfr))
+        if _same(obb, kbb):
+            pairs.append((obb, kbb))
+        if not pairs:
+            continue
+        res.compared.append(kc.name)
+        kreg = _regions(db, ly, kc, scale)
+        if "ours" not in cache:
+            cache["ours"] = _regions(db, ours_ly, ours, 1.0)
+        oreg = cache["ours"]
+        best = None
+        for ofrm, kfrm in pairs:
+            for o in ORIENTATIONS:
+                t = _orient(db, o)
+                moved = ofrm.transformed(t)
+                shift = db.Trans(kfrm.left - moved.left, kfrm.bottom - moved.bottom)
+                tt = shift * t
+                areas = {n: (oreg[n].transformed(tt) ^ kreg[n]).area() for n in LAYERS}
+                if all(a == 0 for a in areas.values()):
+                    if (kc.name, o) not in res.equal:
+                        res.equal.append((kc.name, o))
+                if best is None or sum(areas.values()) < sum(best.values()):
+                    best = areas
+        res.diff[kc.name] = best
+    res.seconds = time.monotonic() - t0
+    return res

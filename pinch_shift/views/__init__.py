@@ -1,0 +1,161 @@
+"""Views of the built cells: LEF, Liberty per corner, Verilog with specify, datasheets.
+
+`pinch-shift views build/` calls write_views(build_dir, out_dir).  Output tree (the same as
+the committed lib/ tree, see docs/CONVENTIONS.md):
+    <out>/lef/<cell>.lef, <out>/lef/pinch_shift_sites.lef (SITE pinchSite2H)
+    <out>/liberty/pinch_shift_<corner>.lib   (every cell characterised at that corner)
+    <out>/verilog/pinch_shift.v              (specify delays from the typ library)
+    <out>/datasheet/<cell>.md
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from pinch_shift import PinchError
+from pinch_shift.views.lef import (DEFAULT_PIN_INFO, check_lef, parse_lef, pin_info_from_cdl,
+                                   write_lef, write_site_lef)
+from pinch_shift.views.liberty import CORNERS, load_char, write_liberty
+from pinch_shift.views.verilog import check_verilog_delays, write_verilog
+
+__all__ = ["write_views", "check_views", "find_cells", "main"]
+
+SITE_LEF = "pinch_shift_sites.lef"
+VERILOG = "pinch_shift.v"
+
+
+def find_cells(build_dir) -> list[Path]:
+    """Cell folders build/<cell>/ holding <cell>.gds, sorted by name."""
+    return sorted(d for d in Path(build_dir).iterdir()
+                  if d.is_dir() and (d / f"{d.name}.gds").is_file())
+
+
+def _pin_info(cdir: Path) -> dict:
+    """Pin roles: cell.json "pins" (synth), else the CDL *.PININFO, else DEFAULT_PIN_INFO."""
+    cj = cdir / "cell.json"
+    if cj.is_file():
+        try:
+            pins = json.loads(cj.read_text()).get("pins")
+        except ValueError:
+            pins = None
+        if pins:
+            return pins
+    cdl = cdir / f"{cdir.name}.cdl"
+    if cdl.is_file():
+        try:
+            return pin_info_from_cdl(cdl, cdir.name)
+        except PinchError:
+            pass
+    return DEFAULT_PIN_INFO
+
+
+def _corner_order(c: str):
+    base = next((k for k in CORNERS if c == k or c.startswith(k + "_v")), None)
+    return (CORNERS.index(base) if base else len(CORNERS), c)
+
+
+def _by_operating_point(cells: list) -> dict:
+    out: dict = {}
+    for item in cells:
+        cc = item[2]["corner"]
+        out.setdefault((float(cc["vddl"]), float(cc["vddh"])), []).append(item)
+    return dict(sorted(out.items()))
+
+
+def _vname(vddl: float, vddh: float) -> str:
+    f = lambda v: f"{v:g}".replace(".", "p").replace("-", "m")  # noqa: E731
+    return f"vddl{f(vddl)}_vddh{f(vddh)}"
+
+
+def write_views(build_dir, out_dir, log=print) -> dict:
+    """Write every view for every built cell; returns {"lef": [...], "liberty": {...}, ...}."""
+    build_dir, out_dir = Path(build_dir), Path(out_dir)
+    cells = find_cells(build_dir)
+    if not cells:
+        raise PinchError(f"{build_dir}: no build/<cell>/<cell>.gds found")
+    res: dict = {"lef": [], "liberty": {}, "verilog": None, "datasheet": []}
+    site = write_site_lef(out_dir / "lef" / SITE_LEF)
+    log(f"views: site LEF {site}")
+    per_corner: dict = {}
+    libcells: dict = {}
+    for cdir in cells:
+        cell = cdir.name
+        lef = write_lef(cdir / f"{cell}.gds", cell, out_dir / "lef" / f"{cell}.lef",
+                        pin_info=_pin_info(cdir))
+        probs = check_lef(lef, cdir / f"{cell}.gds", cell)
+        if probs:
+            raise PinchError(f"{cell}: the LEF just written fails its check: {probs}")
+        res["lef"].append(lef)
+        w, h = parse_lef(lef)[cell].size
+        log(f"views: {cell}: LEF {lef} ({w:g} x {h:g} um)")
+        chars = sorted((cdir / "char").glob("*.json"))
+        if not chars:
+            log(f"views: {cell}: no char/*.json, no Liberty or Verilog for it")
+        for f in chars:
+            d = load_char(f)
+            if d["cell"] != cell:
+                raise PinchError(f"{f}: char JSON names cell {d['cell']!r}, folder is {cell}")
+            per_corner.setdefault(f.stem, []).append((cell, round(w * h, 6), d))
+    for corner in sorted(per_corner, key=_corner_order):
+        groups = _by_operating_point(per_corner[corner])
+        for (vddl, vddh), cells_here in groups.items():
+            # one operating point per library; a corner characterised at several gets one
+            # library each, named by its supplies
+            name = corner if len(groups) == 1 else f"{corner}_{_vname(vddl, vddh)}"
+            p = write_liberty(out_dir / "liberty" / f"pinch_shift_{name}.lib", name, cells_here)
+            res["liberty"][name] = p
+            libcells[name] = {c[0] for c in cells_here}
+            log(f"views: Liberty {name}: {p} ({len(cells_here)} cells)")
+    if res["liberty"]:
+        order = sorted(res["liberty"], key=_corner_order)
+        srcs = [res["liberty"][n] for n in order]
+        v = write_verilog(srcs, out_dir / "verilog" / VERILOG)
+        res["verilog"] = v
+        log(f"views: Verilog {v} (specify from {srcs[0].name}"
+            + (" and others)" if len(srcs) > 1 else ")"))
+    from pinch_shift.views.datasheet import write_datasheet
+    for lef in res["lef"]:
+        cell = lef.stem
+        libs = {c: p for c, p in res["liberty"].items() if cell in libcells[c]}
+        ds = write_datasheet(cell, lef, libs, out_dir / "datasheet" / f"{cell}.md")
+        res["datasheet"].append(ds)
+        log(f"views: {cell}: datasheet {ds}")
+    return res
+
+
+def check_views(build_dir, out_dir) -> list[str]:
+    """check_lef for every cell and check_verilog_delays against the typ library."""
+    build_dir, out_dir = Path(build_dir), Path(out_dir)
+    problems = []
+    for cdir in find_cells(build_dir):
+        lef = out_dir / "lef" / f"{cdir.name}.lef"
+        if not lef.is_file():
+            problems.append(f"{lef}: missing")
+            continue
+        problems += check_lef(lef, cdir / f"{cdir.name}.gds", cdir.name)
+    v = out_dir / "verilog" / VERILOG
+    libs = sorted((out_dir / "liberty").glob("pinch_shift_*.lib"),
+                  key=lambda p: _corner_order(p.stem[len("pinch_shift_"):]))
+    if v.is_file() and libs:
+        problems += check_verilog_delays(v, libs)
+    return problems
+
+
+def main(argv=None) -> int:
+    """`python -m pinch_shift.views BUILD_DIR [OUT_DIR]` (OUT_DIR default BUILD_DIR/views)."""
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: views BUILD_DIR [OUT_DIR]", file=sys.stderr)
+        return 2
+    b = Path(argv[0])
+    out = Path(argv[1]) if len(argv) > 1 else b / "views"
+    try:
+        write_views(b, out)
+        probs = check_views(b, out)
+    except PinchError as e:
+        print(f"views: error: {e}", file=sys.stderr)
+        return 1
+    for p in probs:
+        print(f"views: problem: {p}")
+    return 1 if probs else 0

@@ -1,0 +1,5 @@
+import sys
+
+from pinch_shift.views import main
+
+sys.exit(main())

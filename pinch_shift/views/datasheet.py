@@ -1,0 +1,53 @@
+"""Short markdown datasheet per cell: pins, area, supplies, delay table excerpt per corner."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from pinch_shift.views.lef import parse_lef
+from pinch_shift.views.liberty import Group, arc_tables, fnum, parse_liberty
+
+
+def datasheet_text(cell: str, lef_path, libs: dict) -> str:
+    """libs: {corner: liberty path}."""
+    mac = parse_lef(lef_path)[cell]
+    w, h = mac.size
+    L = [f"# {cell}", "",
+         f"Size {fnum(w)} x {fnum(h)} um = {fnum(w * h)} um^2, SITE {mac.site}.", "",
+         "| pin | direction | use | layers |", "|---|---|---|---|"]
+    for name, p in sorted(mac.pins.items()):
+        layers = ", ".join(sorted({r[0] for r in p["rects"]}))
+        L.append(f"| {name} | {p['direction']} | {p['use']} | {layers} |")
+    L.append("")
+    for corner, lp in libs.items():   # caller's order (typ first)
+        lib = parse_liberty(lp)
+        c = lib.find("cell", cell)
+        if c is None:
+            continue
+        vm = {x[1][0]: x[1][1] for x in lib.items
+              if not isinstance(x, Group) and x[0] == "voltage_map"}
+        temp = (lib.attr("nom_temperature") or ["?"])[0]
+        leak = (c.attr("cell_leakage_power") or ["?"])[0]
+        cap = (c.find("pin", "A").attr("capacitance") or ["?"])[0] if c.find("pin", "A") else "?"
+        L += [f"## {corner}: VDD {vm.get('VDD', '?')} V, VDDH {vm.get('VDDH', '?')} V, {temp} C", "",
+              f"A capacitance {cap} pF, leakage {leak} nW.", ""]
+        t = arc_tables(lib, cell)
+        i1, i2, _ = t["cell_rise"]
+        cols = sorted({0, len(i2) // 2, len(i2) - 1})
+        rows = sorted({0, len(i1) // 2, len(i1) - 1})
+        L += ["| A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |",
+              "|---|---|---|---|---|---|"]
+        for a in rows:
+            for b in cols:
+                L.append(f"| {fnum(i1[a])} | {fnum(i2[b])} | "
+                         + " | ".join(fnum(t[k][2][a][b]) for k in
+                                      ("cell_rise", "cell_fall", "rise_transition",
+                                       "fall_transition")) + " |")
+        L.append("")
+    return "\n".join(L)
+
+
+def write_datasheet(cell: str, lef_path, libs: dict, out_path) -> Path:
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(datasheet_text(cell, lef_path, libs))
+    return out

@@ -1,0 +1,323 @@
+"""Sign-off checks: each one passes a good input and catches its damaged copy.
+
+Cell under test: build/lsup_xc_1 if it exists, else one built now with pinch_shift.synth, else
+(until the generator routes the cell) the kit's sg13g2_buf_1 copied from $PDK_ROOT at run time.
+The heavy kit runs (DRC ~20 s, LVS ~5 s) are all started at once in a session pool (nproc/2
+at a time) and the tests collect their results. No kit -> pytest.fail("nokit: ...").
+"""
+
+from __future__ import annotations
+
+import importlib.util
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from pinch_shift.signoff import NoKitError, _kit, check
+from pinch_shift.signoff import abut, drc, faults, lvs, qa, xor
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "signoff"
+REAL = "lsup_xc_1"
+
+
+def _vddh_cell():
+    spec = importlib.util.spec_from_file_location("vddh_cell", CASES / "vddh_cell.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@dataclass
+class Cell:
+    dir: Path
+    name: str
+    real: bool  # our generated cell (else a kit cell standing in)
+    inner: str  # inner net for the Cont / cut faults
+    origin: str
+
+    @property
+    def gds(self):
+        return self.dir / f"{self.name}.gds"
+
+    @property
+    def cdl(self):
+        return self.dir / f"{self.name}.cdl"
+
+
+def _need_kit():
+    try:
+        _kit.kit_root()
+        _kit.run_drc_script()
+        _kit.run_lvs_script()
+        _kit.python_exe()
+        _kit.stdcell_gds()
+        _kit.io_gds()
+        _kit.klayout_db()
+    except NoKitError as exc:
+        pytest.fail(str(exc))
+
+
+@pytest.fixture(scope="session")
+def work(tmp_path_factory):
+    _need_kit()
+    return tmp_path_factory.mktemp("signoff")
+
+
+@pytest.fixture(scope="session")
+def cell(work) -> Cell:
+    """The real cell if there is one (build/ or synth now), else the kit's sg13g2_buf_1."""
+    d = work / "cut" / REAL
+    built = REPO / "build" / REAL
+    origin = None
+    if (built / f"{REAL}.gds").is_file() and (built / f"{REAL}.cdl").is_file():
+        origin = f"{built}"
+    else:
+        try:
+            from pinch_shift.synth import synth  # noqa: PLC0415
+
+            out = work / "synth"
+            synth(REPO / "cells" / "lsup_xc.cdl", [1], out, progress=lambda *a: None)
+            built = out / REAL
+            origin = "pinch_shift.synth (this session)"
+        except Exception as exc:  # generator not ready yet: stand in with a kit cell
+            print(f"real cell not available ({type(exc).__name__}: {exc}); testing on sg13g2_buf_1")
+    if origin:
+        d.mkdir(parents=True, exist_ok=True)
+        for ext in ("gds", "cdl"):
+            shutil.copy(built / f"{REAL}.{ext}", d / f"{REAL}.{ext}")
+        return Cell(d, REAL, True, "AN", origin)
+    d = work / "cut" / "sg13g2_buf_1"
+    _kit.kit_cell_copy("sg13g2_buf_1", d)
+    return Cell(d, "sg13g2_buf_1", False, "net1", "kit sg13g2_buf_1")
+
+
+@pytest.fixture(scope="session")
+def fill2(work):
+    gds, _ = _kit.kit_cell_copy("sg13g2_fill_2", work / "fill2")
+    return gds
+
+
+@pytest.fixture(scope="session")
+def damaged(cell, work):
+    """Fault copies of the cell under test."""
+    f = work / "faults"
+    return {
+        "m1": faults.m1_spacing(cell.gds, f / "m1" / cell.gds.name, cdl=cell.cdl),
+        "cont": faults.remove_cont(cell.gds, f / "cont" / cell.gds.name, cell.inner, cdl=cell.cdl),
+        "cut": faults.cut_net(cell.gds, f / "cut" / cell.gds.name, cell.inner, cdl=cell.cdl),
+    }
+
+
+@pytest.fixture(scope="session")
+def runs(cell, damaged, fill2, work):
+    """Every kit run of the session, started at once; values are futures."""
+    pool = ThreadPoolExecutor(max_workers=max(1, (os.cpu_count() or 2) // 2))
+    shrunk = faults.shrink_psd(fill2, work / "faults" / "psd" / fill2.name)
+    jobs = {
+        "check": lambda: check(cell.dir, progress=lambda *a: None),
+        "drc_m1": lambda: drc.run_drc(damaged["m1"].out, cell.name, work / "r" / "drc_m1"),
+        "lvs_cont": lambda: lvs.run_lvs(damaged["cont"].out, cell.cdl, cell.name, work / "r" / "lvs_cont"),
+        "lvs_cut": lambda: lvs.run_lvs(damaged["cut"].out, cell.cdl, cell.name, work / "r" / "lvs_cut"),
+        "drc_psd_alone": lambda: drc.run_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "drc_psd"),
+        "abut_psd": lambda: abut.run_abut_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "abut_psd"),
+    }
+    futs = {k: pool.submit(v) for k, v in jobs.items()}
+    yield futs
+    pool.shutdown(wait=True)
+
+
+# ----------------------------------------------------------------------------- kit missing
+def test_nokit_messages(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_pdk_here"))
+    g = tmp_path / "x.gds"
+    g.write_bytes(b"")
+    for call in (lambda: drc.run_drc(g, "x", tmp_path / "d"),
+                 lambda: lvs.run_lvs(g, g, "x", tmp_path / "l"),
+                 lambda: xor.xor_against_kit(g),
+                 lambda: abut.build_abut_gds(g, "x", tmp_path / "a.gds")):
+        with pytest.raises(NoKitError, match="nokit"):
+            call()
+    monkeypatch.undo()
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
+    with pytest.raises(NoKitError, match="nokit"):
+        drc.run_drc(g, "x", tmp_path / "d2")
+
+
+# ----------------------------------------------------------------------------- DRC
+def test_drc_good_and_m1_spacing(cell, runs, damaged):
+    res = runs["check"].result()
+    good = res["steps"]["drc"]
+    assert good["pass"], good
+    assert good["total"] == 0
+    bad = runs["drc_m1"].result()
+    assert not bad.crashed, bad.message
+    assert len(bad.per_rule) > 500  # every rule of the full lyrdb, not only the log's
+    assert bad.per_rule.get("M1.b", 0) >= 1, (damaged["m1"].description, bad.violations)
+    assert not bad.ok
+
+
+def test_drc_crash_is_failure(work, cell):
+    r = drc.run_drc(cell.gds, "no_such_cell", work / "r" / "drc_crash")
+    assert r.crashed and not r.ok
+
+
+def test_lyrdb_counts(tmp_path):
+    """read_lyrdb counts every category, zeros included, and per-rule items."""
+    import klayout.rdb as rdb
+
+    rep = rdb.ReportDatabase("t")
+    a = rep.create_category("M1.b")
+    rep.create_category("Cnt.a")
+    c = rep.create_cell("top")
+    for _ in range(3):
+        rep.create_item(c.rdb_id(), a.rdb_id())
+    p = tmp_path / "t_full.lyrdb"
+    rep.save(str(p))
+    assert drc.read_lyrdb(p) == {"M1.b": 3, "Cnt.a": 0}
+
+
+# ----------------------------------------------------------------------------- LVS
+def test_lvs_good_cont_and_cut(cell, runs, damaged):
+    good = runs["check"].result()["steps"]["lvs"]
+    assert good["pass"], good
+    for key in ("lvs_cont", "lvs_cut"):
+        r = runs[key].result()
+        assert not r.ok, (key, damaged[key[4:]].description, r.outcome)
+        assert not r.crashed, r.message  # caught as a mismatch, not a crash
+        assert r.mismatch or (r.errors or 0) > 0
+
+
+def test_lvs_parse_and_crash(work, cell):
+    ok = "| Status | PASS |\n| Outcome | Comparison mode: PASS (netlists match). |\n| Errors | 0 |\n"
+    p = lvs.parse_lvs_output(ok)
+    assert p["match"] and p["errors"] == 0
+    # Status PASS but no outcome: a crash must never read as a pass
+    p = lvs.parse_lvs_output("| Status | PASS |\n| Errors | 0 |\n")
+    assert p["outcome"] is None and not p["match"]
+    bad = "| Outcome | Comparison mode: FAIL (netlists do not match). |\n| Errors | 1 |\n"
+    p = lvs.parse_lvs_output(bad)
+    assert p["mismatch"] and not p["match"]
+    empty = work / "empty.cdl"
+    empty.write_text("* no subckt\n")
+    r = lvs.run_lvs(cell.gds, empty, cell.name, work / "r" / "lvs_empty")
+    assert not r.ok and r.crashed
+
+
+# ----------------------------------------------------------------------------- QA rule
+def test_qa_rule_on_drawn_cell(work):
+    vc = _vddh_cell()
+    d = work / "qa"
+    good = vc.make(d / "good.gds")
+    assert qa.run_qa(good).violations == []
+    assert qa.run_qa(good, use_binary=shutil.which("klayout") is not None).violations == []
+    for variant, rule in (("side", "QA.VDDH.side"), ("rail", "QA.VDDH.rail"), ("m1label", "QA.VDDH.label_m1")):
+        v = qa.run_qa(vc.make(d / f"{variant}.gds", variant)).violations
+        assert rule in {x["rule"] for x in v}, (variant, v)
+    strap = faults.vddh_to_rail(good, d / "strap.gds", mode="strap")
+    v = {x["rule"] for x in qa.run_qa(strap.out).violations}
+    assert {"QA.VDDH.rail", "QA.VDDH.short"} <= v, (strap.description, v)
+    lab = faults.vddh_to_rail(good, d / "label.gds", mode="label")
+    v = {x["rule"] for x in qa.run_qa(lab.out).violations}
+    assert "QA.VDDH.label_m1" in v, (lab.description, v)
+
+
+def test_qa_on_cell(cell, runs, work):
+    step = runs["check"].result()["steps"]["qa"]
+    if cell.real:
+        assert step["pass"], step
+        for mode in ("strap", "label"):
+            f = faults.vddh_to_rail(cell.gds, work / "qa_cell" / f"{mode}.gds", mode=mode)
+            assert not qa.run_qa(f.out).ok, f.description
+    else:  # a kit cell has no VDDH at all: the rule must say so, not pass
+        assert not step["pass"]
+        assert {v["rule"] for v in step["violations"]} == {"QA.VDDH.missing"}
+
+
+# ----------------------------------------------------------------------------- XOR
+def test_xor(cell, runs, work, damaged):
+    step = runs["check"].result()["steps"]["xor"]
+    if cell.real:
+        assert step["pass"], step
+    else:
+        assert not step["pass"] and ["sg13g2_buf_1", "r0"] in [list(e) for e in step["equal"]]
+    # a kit cell mirrored is still caught; a damaged copy is no longer equal
+    import klayout.db as db
+
+    gds, _ = _kit.kit_cell_copy("sg13g2_inv_1", work / "xor")
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.top_cell().transform(db.Trans(db.Trans.M90))
+    ly.write(str(work / "xor" / "inv_my.gds"))
+    r = xor.xor_against_kit(work / "xor" / "inv_my.gds")
+    assert ("sg13g2_inv_1", "my") in r.equal and not r.ok
+    r = xor.xor_against_kit(damaged["m1"].out)
+    assert r.ok, r.equal
+    assert xor.xor_against_kit(_vddh_cell().make(work / "xor" / "vddh.gds")).ok
+
+
+# ----------------------------------------------------------------------------- abutment
+def test_abut(cell, runs, work):
+    step = runs["check"].result()["steps"]["drc_abut"]
+    assert step["pass"], step
+    alone = runs["drc_psd_alone"].result()
+    assert alone.ok, alone.violations  # the damaged fill cell is clean by itself ...
+    arr, r = runs["abut_psd"].result()
+    assert not r.ok and r.per_rule.get("pSD.b", 0) > 0, r.violations  # ... but not beside kit cells
+
+
+def test_abut_array_geometry(work):
+    """A double-height stand-in (buf_1 + flipped decap_4) gets all four orientations and
+    kit rows above and below; every edge of every copy touches a kit cell."""
+    import klayout.db as db
+
+    kit = db.Layout()
+    kit.read(str(_kit.stdcell_gds()))
+    ly = db.Layout()
+    top = ly.create_cell("fake2h")
+    a = ly.create_cell("sg13g2_buf_1")
+    a.copy_tree(kit.cell("sg13g2_buf_1"))
+    b = ly.create_cell("sg13g2_decap_4")
+    b.copy_tree(kit.cell("sg13g2_decap_4"))
+    top.insert(db.CellInstArray(a.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(b.cell_index(), db.Trans(db.Trans.M0, 0, 7560)))
+    top.flatten(True)
+    pb = ly.layer(189, 4)
+    top.shapes(pb).clear()
+    top.shapes(pb).insert(db.Box(0, 0, 1920, 7560))
+    g = work / "abut2h" / "fake2h.gds"
+    g.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(g))
+    arr = abut.build_abut_gds(g, "fake2h", work / "abut2h" / "abut.gds")
+    assert arr.rows == 2 and arr.orientations == ["r0", "my", "mx", "r180"]
+    out = db.Layout()
+    out.read(str(arr.gds))
+    t = out.cell(arr.topcell)
+    ours = [i for i in t.each_inst() if i.cell.name == "fake2h"]
+    assert len(ours) == 4
+    frames = db.Region()
+    for i in t.each_inst():
+        if i.cell.name != "fake2h":
+            frames.insert(i.cell.bbox_per_layer(out.layer(189, 4)).transformed(i.trans))
+    for i in ours:
+        fr = db.Box(0, 0, 1920, 7560).transformed(i.trans)
+        ring = db.Region(fr.enlarged(1, 1)) - db.Region(fr)
+        assert (ring - frames).is_empty(), f"an edge of {i.trans} has no kit neighbour"
+
+
+# ----------------------------------------------------------------------------- check()
+def test_check_summary(cell, runs):
+    res = runs["check"].result()
+    print(f"cell under test: {cell.name} from {cell.origin}")
+    for k, v in res["steps"].items():
+        print(f"  {k:9s} {'PASS' if v['pass'] else 'FAIL'} {v['seconds']:5.1f} s  {v['summary']}")
+    assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor"}
+    assert (cell.dir / "signoff" / "summary.json").is_file()
+    if cell.real:
+        assert res["pass"], {k: v["summary"] for k, v in res["steps"].items()}
+    else:
+        assert not res["pass"]  # a kit cell fails QA (no VDDH) and XOR (equals the kit)
