@@ -89,7 +89,7 @@ def write_views(build_dir, out_dir, log=print) -> dict:
         res["lef"].append(lef)
         w, h = parse_lef(lef)[cell].size
         log(f"views: {cell}: LEF {lef} ({w:g} x {h:g} um)")
-        chars = sorted((cdir / "char").glob("*.json"))
+        chars = sorted(f for f in (cdir / "char").glob("*.json") if f.name != "summary.json")
         if not chars:
             log(f"views: {cell}: no char/*.json, no Liberty or Verilog for it")
         for f in chars:

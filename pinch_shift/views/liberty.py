@@ -65,6 +65,8 @@ def find_chars(build_dir) -> dict:
     """{corner: {cell: char dict}} for every build/<cell>/char/<corner>.json."""
     out: dict = {}
     for f in sorted(Path(build_dir).glob("*/char/*.json")):
+        if f.name == "summary.json":        # char's run summary, not a corner
+            continue
         d = load_char(f)
         out.setdefault(f.stem, {})[f.parent.parent.name] = d
     return out

@@ -1,0 +1,85 @@
+"""The committed views against a rebuild from source: synth, Magic extraction, ngspice, views.
+
+The committed LEF must be equal, each Liberty figure within 1 % (or 0.5 ps), Verilog delays come
+from the Liberty file, one arc re-simulates within 5 % or 2 ps, and SHORTFALLS.md carries every
+conversion failure with its figure."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kit import need_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib"
+
+
+@pytest.fixture(scope="module")
+def rebuilt(tmp_path_factory):
+    need_kit("magic", "ngspice")
+    from pinch_shift.char import run_char
+    from pinch_shift.synth import synth
+    from pinch_shift.views import write_views
+    b = tmp_path_factory.mktemp("build")
+    (cell,) = synth(ROOT / "cells/lsup_xc.cdl", [1], b, progress=lambda *_: None)
+    summary = run_char(cell, ("typ", "slow_m40", "slow_125"), (1.2, 0.4, 0.3), 3.3,
+                       netlist="extracted", progress=lambda *_: None)
+    write_views(b, b / "views", log=lambda *_: None)
+    return b, cell, summary
+
+
+def test_committed_views_equal_regenerated(rebuilt):
+    from pinch_shift.views.compare import compare_views
+    b, _, _ = rebuilt
+    problems = compare_views(LIB, b / "views")
+    assert not problems, "\n".join(problems)
+
+
+def test_halved_liberty_delay_is_caught(rebuilt, tmp_path):
+    from pinch_shift.views.compare import compare_liberty
+    b, _, _ = rebuilt
+    src = (LIB / "liberty/pinch_shift_typ.lib").read_text()
+    m = re.search(r'(cell_rise \(\w+\) \{.*?values \(\s*"?)([\d.]+)', src, re.S)
+    bad = src[:m.start(2)] + f"{float(m.group(2)) / 2:.6f}" + src[m.end(2):]
+    (tmp_path / "x.lib").write_text(bad)
+    assert compare_liberty(tmp_path / "x.lib", b / "views/liberty/pinch_shift_typ.lib")
+
+
+def test_moved_lef_pin_is_caught(rebuilt, tmp_path):
+    from pinch_shift.views.lef import check_lef
+    b, cell, _ = rebuilt
+    lef = (LIB / "lef/lsup_xc_1.lef").read_text()
+    assert not check_lef(LIB / "lef/lsup_xc_1.lef", cell / "lsup_xc_1.gds")
+    m = re.search(r"PIN X.*?RECT ([\d.]+) ([\d.]+)", lef, re.S)
+    moved = lef[:m.start(1)] + f"{float(m.group(1)) + 0.5:.3f}" + lef[m.end(1):]
+    (tmp_path / "m.lef").write_text(moved)
+    assert check_lef(tmp_path / "m.lef", cell / "lsup_xc_1.gds")
+
+
+def test_verilog_delays_come_from_liberty():
+    from pinch_shift.views.verilog import check_verilog_delays
+    assert not check_verilog_delays(LIB / "verilog/pinch_shift.v",
+                                    LIB / "liberty/pinch_shift_typ.lib")
+
+
+def test_one_arc_resimulates(rebuilt):
+    from pinch_shift.char import resim_arc
+    b, cell, _ = rebuilt
+    net = cell / "extract/lsup_xc_1.pex.spice"
+    res = resim_arc(net, cell / "char/typ.json", 2, 2)
+    assert res["ok"], res
+
+
+def test_shortfalls_carry_every_failed_conversion(rebuilt):
+    _, _, summary = rebuilt
+    text = (ROOT / "SHORTFALLS.md").read_text()
+    for corner, c in summary["corners"].items():
+        assert c["converts"]["1.2"], f"{corner}: must convert at 1.2 V"
+        for v in ("0.4", "0.3"):
+            if not c["converts"][v]:
+                row = [l for l in text.splitlines() if f"lsup_xc_1 conversion at VDDL {v} V" in l]
+                assert row, f"SHORTFALLS.md has no row for lsup_xc_1 at {v} V"
+                fig = f"{c['min_vddl']:.2f} V"
+                assert fig in row[0], f"row for {v} V lacks the measured min VDDL {fig}"

@@ -1,0 +1,81 @@
+# pinch-shift
+
+Level-shifter standard cells for IHP SG13G2, built from transistor netlists. Sub-threshold
+sensor blocks (VDDL 0.3-0.4 V) hand signals to 1.2 V and 3.3 V logic through these cells; each is
+generated from a hand-written CDL with SG13G2 rule values, abuts `sg13g2_stdcell`, is signed off
+with the kit's own DRC and LVS decks, characterised with ngspice on its Magic-extracted netlist,
+and proven in a routed block.
+
+## Set-up and use (a fresh machine)
+
+The machine needs the IHP kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, ngspice,
+OpenROAD/OpenSTA and Python 3.11. `make` installs what is missing from the system packages
+(`apt-get`) and the Python side into `.venv` (`pip install -e .`).
+
+    make          # set up, then build, sign off, characterise and write the views of every cell
+    make test     # set up, then run the test suite (this is what .ci/run calls)
+
+`make block` places and routes a small block with the cells beside kit cells and runs the kit
+DRC and LVS on it.
+
+The commands behind `make`:
+
+    pinch-shift synth cells/lsup_xc.cdl --drive 1 --out build/
+    pinch-shift check build/lsup_xc_1
+    pinch-shift char build/lsup_xc_1 --corner typ,slow --vddl 1.2,0.4,0.3 --vddh 3.3
+    pinch-shift views build/          # LEF, Verilog with specify, Liberty, datasheet
+    pinch-shift area --compare sg13g2_stdcell
+
+## Cells
+
+| cell | what | size |
+|---|---|---|
+| `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 |
+
+Conventions (pins, layers, corners, file layout) are in `docs/CONVENTIONS.md`. Figures not yet
+met are in `SHORTFALLS.md`, the one list of them.
+
+## How a cell is built
+
+`netlist` (CDL in the kit's style) -> `rules` -> `fold` -> `order` -> `place` -> `draw` ->
+`route` -> files, in `pinch_shift/`:
+
+- **rules**: every value comes from c4m-pdk-ihpsg13g2 (PDKMaster `tech.primitives`) and is
+  compared with the kit deck's `sg13g2_tech_default.json`; a mismatch or a missing rule stops
+  synthesis. Rules PDKMaster lacks (NW.b1, NW.e/e1/f, pSD.c1/d1, Cnt.g1/g2, M1.e) are read from
+  the deck and named as such.
+- **frame**: row height, site, rail width, tap strips, NWell and pSD edges are measured from the
+  kit's `sg13g2_stdcell` GDS and LEF on every run.
+- **fold / order**: wide devices are cut into equal fingers; networkx Euler paths order fingers
+  into shared-diffusion chains.
+- **place**: thick-oxide cells are double height (VSS rails outside, VDD in the middle, SITE
+  `pinchSite2H`). Columns left to right: the thin-oxide input stage in the row's VDD NWell band,
+  hv nMOS in the 1.8 um PWell gap (NW.b1), the hv pMOS in the cell's own VDDH NWell, hv nMOS in
+  the gap to the right neighbour's NWell. OR-Tools CP-SAT chooses finger counts and columns for
+  the narrowest cell; an exact packer checks each column (contact rows kept off the rails) and
+  feeds failures back as cuts. The test enumerates every placement with CP-SAT and checks that
+  none is narrower.
+- **draw**: layout is drawn with **klayout.db**, not PDKMaster's layouter: the floorplan needs
+  horizontal gates stacked along y against the kit's rails, which PDKMaster's MOSFET layouter
+  does not produce, and c4m-flexcell's canvases do not fit the 3.78 um frame. Every dimension is
+  still a PDKMaster rule value.
+- **route**: a rule-checked maze router on Metal1/Metal2 (half-site grid plus a line through each
+  terminal); VDDH drops to its own Metal3 pin through Via2 and never touches a Metal1 rail.
+
+Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
+full lyrdb) on the cell and on an abutment array with kit cells on all sides, the kit's KLayout
+LVS against the CDL, our QA rule (`signoff/qa/vddh_rail.py`: VDDH may not touch a Metal1 rail),
+and a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell. CI damages copies of the
+cell and each check must catch its fault.
+
+Characterisation (`pinch_shift/char.py`, `extract.py`): Magic extracts R and C; ngspice (kit
+models, one thread a run) checks full-swing conversion at typ (mos_tt, 27 C) and slow (mos_ss at
+-40 C and 125 C), bisects the minimum VDDL and writes NLDM tables. Views
+(`pinch_shift/views/`) write LEF, Liberty with pg_pins and level-shifter attributes, Verilog
+with a specify block taken from the Liberty file, and a datasheet. The committed LEF and Liberty
+in `lib/` are regenerated and compared in CI.
+
+## Tests
+
+`make test` runs `pytest -q tests`. Tests that need the kit or a tool and do not find it fail
+with `nokit`; nothing is skipped. Test inputs written here are in `tests/cases/`.
