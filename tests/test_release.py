@@ -83,3 +83,28 @@ def test_shortfalls_carry_every_failed_conversion(rebuilt):
                 assert row, f"SHORTFALLS.md has no row for lsup_xc_1 at {v} V"
                 fig = f"{c['min_vddl']:.2f} V"
                 assert fig in row[0], f"row for {v} V lacks the measured min VDDL {fig}"
+
+
+def test_opensta_times_a_path_through_the_committed_liberty(tmp_path):
+    import subprocess
+    need_kit("sta")
+    from pinch_shift.views.liberty import arc_tables, parse_liberty
+    import os
+    kit = (Path(os.environ["PDK_ROOT"]) /
+           "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    lib = LIB / "liberty/pinch_shift_typ.lib"
+    cases = ROOT / "tests/cases/views"
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(
+        f"read_liberty {kit}\nread_liberty {lib}\nread_verilog {cases / 'sta_top.v'}\n"
+        f"link_design sta_top\nread_sdc {cases / 'sta_top.sdc'}\n"
+        "report_checks -through u_ls/X -path_delay max -digits 4\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                       cwd=tmp_path)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "Error" not in out, out
+    m = re.search(r"^\s*([\d.]+)\s+([\d.]+)\s+[v^]\s+u_ls/X \(lsup_xc_1\)", out, re.M)
+    assert m, out
+    rise = arc_tables(parse_liberty(lib), "lsup_xc_1")["cell_rise"][2]
+    flat = [v for row in rise for v in row]
+    assert min(flat) <= float(m.group(1)) <= max(flat), out
