@@ -114,13 +114,18 @@ def write_views(build_dir, out_dir, log=print) -> dict:
         res["verilog"] = v
         log(f"views: Verilog {v} (specify from {srcs[0].name}"
             + (" and others)" if len(srcs) > 1 else ")"))
-    from pinch_shift.views.datasheet import write_datasheet
+    from pinch_shift.views.datasheet import render_png, write_datasheet
     for lef in res["lef"]:
         cell = lef.stem
         libs = {c: p for c, p in res["liberty"].items() if cell in libcells[c]}
         ds = write_datasheet(cell, lef, libs, out_dir / "datasheet" / f"{cell}.md")
         res["datasheet"].append(ds)
         log(f"views: {cell}: datasheet {ds}")
+        gds = Path(build_dir) / cell / f"{cell}.gds"
+        if gds.is_file():
+            png = render_png(gds, out_dir / "datasheet" / f"{cell}.png")
+            if png:
+                log(f"views: {cell}: layout picture {png}")
     return res
 
 

@@ -51,3 +51,24 @@ def write_datasheet(cell: str, lef_path, libs: dict, out_path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(datasheet_text(cell, lef_path, libs))
     return out
+
+
+def render_png(gds, out_path, size: int = 900) -> Path | None:
+    """A picture of the cell's layout with the kit's layer colours (people look before they
+    read).  Returns None where KLayout's view module is not available."""
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return None
+    from pinch_shift.rules import pdk_root
+    v = lay.LayoutView()
+    v.load_layout(str(gds))
+    lyp = pdk_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+    if lyp.is_file():
+        v.load_layer_props(str(lyp))
+    v.max_hier()
+    v.zoom_fit()
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    v.save_image(str(out), size, size)
+    return out
