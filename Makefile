@@ -2,6 +2,7 @@
 #   make          set up, then build and sign off every cell (the main job)
 #   make test     set up, then run the test suite (what CI runs)
 #   make block    place and route a block that uses the cells, kit DRC and LVS on it
+#   make lib      copy the regenerated LEF, Liberty, Verilog and datasheets into lib/
 
 VENV    ?= .venv
 PY      := $(VENV)/bin/python
@@ -12,7 +13,7 @@ DRIVES  ?= 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools synth check char views area test block clean
+.PHONY: all setup tools synth check char views area lib test block clean
 
 all: setup synth check char views area
 
@@ -46,6 +47,12 @@ char: synth
 
 views: char
 	$(PS) views $(BUILD)/
+
+# After a change that moves the views: refresh the committed ones (CI compares them).
+lib: views
+	@for d in lef liberty verilog; do cp $(BUILD)/views/$$d/* lib/$$d/; done
+	cp $(BUILD)/views/datasheet/*.md lib/datasheet/
+	@git status --short lib
 
 area: synth
 	$(PS) area --compare sg13g2_stdcell --build-dir $(BUILD)

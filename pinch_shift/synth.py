@@ -50,7 +50,10 @@ def _vddh_y(p: Placement) -> int:
 def _vddh_pin(cv: Canvas, rt: Router, r: Rules, vddh_y: int):
     j = min(range(len(rt.ys)), key=lambda k: abs(rt.ys[k] - vddh_y))
     y = rt.ys[j]
-    h = max(nm(0.30), nm(r.v1_w + 2 * r.vn_enc2)) // 2
+    # 0.48 um tall so a strap's Via3 lands with room; kept 1 um off the rails (block PDN)
+    h = max(nm(0.48), nm(r.v1_w + 2 * r.vn_enc2)) // 2
+    if min(abs(y - k * cv.H // 2) for k in (0, 1, 2)) < nm(1.0):
+        raise PinchError(f"{cv.name}: VDDH pin at y={y / 1000} um sits within 1 um of a rail")
     stripe = Box(0, y - h, cv.W, y + h)
     cv.add("Metal3", stripe, "VDDH")
     cv.add("Metal3.pin", stripe, "VDDH")
@@ -118,6 +121,10 @@ def _pins(cv: Canvas, fr: Frame, r: Rules):
             raise PinchError(f"{cv.name}: pin {net} has no Metal1")
         for b in boxes:
             cv.add("Metal1.pin", b, net)
+        # The pin's own Metal2 belongs to the pin too: the block router may land there, and as
+        # an obstruction it can hide every Via1 spot of a small Metal1 pin.
+        for b in [b for b, n in cv.of("Metal2") if n == net]:
+            cv.add("Metal2.pin", b, net)
         # label on the largest piece, away from its edges
         big = max(boxes, key=lambda b: (b.w * b.h, b.x0, b.y0))
         cv.labels.append(("Metal1.text", net, (big.x0 + big.x1) // 2, (big.y0 + big.y1) // 2))

@@ -28,22 +28,50 @@ def _nokit_reason():
     return None
 
 
-def test_block_drc_lvs():
+@pytest.fixture(scope="module")
+def block():
+    """`make -C block` on the cells as synthesised now, timed with the committed Liberty."""
     reason = _nokit_reason()
     if reason:
-        pytest.fail(f"nokit: {reason}")
-    r = subprocess.run(["make", "-C", str(REPO / "block")], capture_output=True, text=True)
+        pytest.fail(f"nokit: {reason}", pytrace=False)
+    from pinch_shift.synth import synth
+    synth(REPO / "cells/lsup_xc.cdl", [1], REPO / "build", progress=lambda *_: None)
+    r = subprocess.run(["make", "-C", str(REPO / "block")], capture_output=True,
+                       text=True)
     out = r.stdout + r.stderr
     if "nokit:" in out:
-        pytest.fail("nokit: " + out.split("nokit:", 1)[1].strip().splitlines()[0])
+        pytest.fail("nokit: " + out.split("nokit:", 1)[1].strip().splitlines()[0], pytrace=False)
+    return r.returncode, out
+
+
+def test_block_drc_lvs(block):
+    rc, out = block
     report = RUN_DIR / "report.txt"
-    assert report.is_file(), f"no report (make rc={r.returncode}):\n{out[-3000:]}"
+    assert report.is_file(), f"no report (make rc={rc}):\n{out[-3000:]}"
     txt = report.read_text()
     m = re.search(r"^DRC: (\d+) errors", txt, re.M)
     assert m, f"no DRC count in report:\n{txt}"
     assert int(m.group(1)) == 0, f"kit DRC errors on the routed block:\n{txt}"
     assert re.search(r"^LVS: MATCH", txt, re.M), f"LVS does not match:\n{txt}"
     assert re.search(r"^VDDH below Metal3: none", txt, re.M), txt
+    assert re.search(r"^views: real \(", txt, re.M), f"block not built from the real cell:\n{txt}"
     m = re.search(r"^cells: .*?(\d+) level shifters", txt, re.M)
     assert m and int(m.group(1)) >= 1, f"no level shifter in the routed block:\n{txt}"
-    assert r.returncode == 0, f"make -C block failed (rc={r.returncode}):\n{out[-3000:]}"
+    assert rc == 0, f"make -C block failed (rc={rc}):\n{out[-3000:]}"
+
+
+def test_block_faults_are_caught(block, tmp_path):
+    """The block's sign-off can fail: a routed Metal2 crowded below Mn.b (kit DRC) and a level
+    shifter's input detached from its net (kit LVS, deep) are each caught."""
+    from concurrent.futures import ThreadPoolExecutor
+    from pinch_shift.signoff import drc, faults, lvs
+    gds, cdl = RUN_DIR / "pinch_block.gds", RUN_DIR / "pinch_block_lvs.cdl"
+    assert gds.is_file() and cdl.is_file(), f"no routed block to damage:\n{block[1][-2000:]}"
+    crowd = faults.crowd_wire(gds, tmp_path / "m2" / gds.name)
+    opened = faults.detach_pin(gds, tmp_path / "open" / gds.name, "lsup_xc_1", "A")
+    with ThreadPoolExecutor(2) as ex:
+        fd = ex.submit(drc.run_drc, crowd.out, "pinch_block", tmp_path / "drc")
+        fl = ex.submit(lvs.run_lvs, opened.out, cdl, "pinch_block", tmp_path / "lvs", deep=True)
+        d, v = fd.result(), fl.result()
+    assert not d.crashed and d.per_rule.get("M2.b", 0) >= 1, (crowd.description, d.violations)
+    assert not v.crashed and not v.ok and v.mismatch, (opened.description, v.outcome)

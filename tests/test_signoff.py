@@ -1,7 +1,6 @@
 """Sign-off checks: each one passes a good input and catches its damaged copy.
 
-Cell under test: build/lsup_xc_1 if it exists, else one built now with pinch_shift.synth, else
-(until the generator routes the cell) the kit's sg13g2_buf_1 copied from $PDK_ROOT at run time.
+Cell under test: lsup_xc_1, synthesised in this session from cells/lsup_xc.cdl.
 The heavy kit runs (DRC ~20 s, LVS ~5 s) are all started at once in a session pool (nproc/2
 at a time) and the tests collect their results. No kit -> pytest.fail("nokit: ...").
 """
@@ -36,7 +35,6 @@ def _vddh_cell():
 class Cell:
     dir: Path
     name: str
-    real: bool  # our generated cell (else a kit cell standing in)
     inner: str  # inner net for the Cont / cut faults
     origin: str
 
@@ -70,30 +68,16 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def cell(work) -> Cell:
-    """The real cell if there is one (build/ or synth now), else the kit's sg13g2_buf_1."""
-    d = work / "cut" / REAL
-    built = REPO / "build" / REAL
-    origin = None
-    if (built / f"{REAL}.gds").is_file() and (built / f"{REAL}.cdl").is_file():
-        origin = f"{built}"
-    else:
-        try:
-            from pinch_shift.synth import synth  # noqa: PLC0415
+    """lsup_xc_1 synthesised now from cells/lsup_xc.cdl: the checks judge the source as it is."""
+    from pinch_shift.synth import synth  # noqa: PLC0415
 
-            out = work / "synth"
-            synth(REPO / "cells" / "lsup_xc.cdl", [1], out, progress=lambda *a: None)
-            built = out / REAL
-            origin = "pinch_shift.synth (this session)"
-        except Exception as exc:  # generator not ready yet: stand in with a kit cell
-            print(f"real cell not available ({type(exc).__name__}: {exc}); testing on sg13g2_buf_1")
-    if origin:
-        d.mkdir(parents=True, exist_ok=True)
-        for ext in ("gds", "cdl"):
-            shutil.copy(built / f"{REAL}.{ext}", d / f"{REAL}.{ext}")
-        return Cell(d, REAL, True, "AN", origin)
-    d = work / "cut" / "sg13g2_buf_1"
-    _kit.kit_cell_copy("sg13g2_buf_1", d)
-    return Cell(d, "sg13g2_buf_1", False, "net1", "kit sg13g2_buf_1")
+    out = work / "synth"
+    (built,) = synth(REPO / "cells" / "lsup_xc.cdl", [1], out, progress=lambda *a: None)
+    d = work / "cut" / REAL
+    d.mkdir(parents=True, exist_ok=True)
+    for ext in ("gds", "cdl"):
+        shutil.copy(built / f"{REAL}.{ext}", d / f"{REAL}.{ext}")
+    return Cell(d, REAL, "AN", "pinch_shift.synth (this session)")
 
 
 @pytest.fixture(scope="session")
@@ -228,23 +212,19 @@ def test_qa_rule_on_drawn_cell(work):
 
 def test_qa_on_cell(cell, runs, work):
     step = runs["check"].result()["steps"]["qa"]
-    if cell.real:
-        assert step["pass"], step
-        for mode in ("strap", "label"):
-            f = faults.vddh_to_rail(cell.gds, work / "qa_cell" / f"{mode}.gds", mode=mode)
-            assert not qa.run_qa(f.out).ok, f.description
-    else:  # a kit cell has no VDDH at all: the rule must say so, not pass
-        assert not step["pass"]
-        assert {v["rule"] for v in step["violations"]} == {"QA.VDDH.missing"}
+    assert step["pass"], step
+    for mode in ("strap", "label"):
+        f = faults.vddh_to_rail(cell.gds, work / "qa_cell" / f"{mode}.gds", mode=mode)
+        assert not qa.run_qa(f.out).ok, f.description
+    # a kit cell has no VDDH at all: the rule must say so, not pass
+    gds, _ = _kit.kit_cell_copy("sg13g2_buf_1", work / "qa_kit")
+    assert {v["rule"] for v in qa.run_qa(gds).violations} == {"QA.VDDH.missing"}
 
 
 # ----------------------------------------------------------------------------- XOR
 def test_xor(cell, runs, work, damaged):
     step = runs["check"].result()["steps"]["xor"]
-    if cell.real:
-        assert step["pass"], step
-    else:
-        assert not step["pass"] and ["sg13g2_buf_1", "r0"] in [list(e) for e in step["equal"]]
+    assert step["pass"], step
     # a kit cell mirrored is still caught; a damaged copy is no longer equal
     import klayout.db as db
 
@@ -258,6 +238,22 @@ def test_xor(cell, runs, work, damaged):
     r = xor.xor_against_kit(damaged["m1"].out)
     assert r.ok, r.equal
     assert xor.xor_against_kit(_vddh_cell().make(work / "xor" / "vddh.gds")).ok
+    # a kit cell pasted into a double-height frame of no kit size is still found, in place
+    kit = db.Layout()
+    kit.read(str(_kit.stdcell_gds()))
+    top = ly.create_cell("paste2h")
+    nand = ly.create_cell("sg13g2_nand2_1")
+    nand.copy_tree(kit.cell("sg13g2_nand2_1"))
+    top.insert(db.CellInstArray(nand.cell_index(), db.Trans(db.Trans.M0, 960, 7560)))
+    top.flatten(True)
+    top.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 4800, 7560))
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(str(work / "xor" / "paste2h.gds"), opt)
+    r = xor.xor_against_kit(work / "xor" / "paste2h.gds", "paste2h")
+    assert not r.equal and ("sg13g2_nand2_1", "mx", 0.96, 3.78) in r.inside, r.summary()
+    assert not r.ok and r.windows > 0
+    assert step["windows"] > 0 and step["inside"] == []
 
 
 # ----------------------------------------------------------------------------- abutment
@@ -317,7 +313,4 @@ def test_check_summary(cell, runs):
         print(f"  {k:9s} {'PASS' if v['pass'] else 'FAIL'} {v['seconds']:5.1f} s  {v['summary']}")
     assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor"}
     assert (cell.dir / "signoff" / "summary.json").is_file()
-    if cell.real:
-        assert res["pass"], {k: v["summary"] for k, v in res["steps"].items()}
-    else:
-        assert not res["pass"]  # a kit cell fails QA (no VDDH) and XOR (equals the kit)
+    assert res["pass"], {k: v["summary"] for k, v in res["steps"].items()}

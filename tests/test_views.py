@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from pinch_shift.views import check_views, write_views
-from pinch_shift.views.compare import compare_lef, compare_liberty, compare_views
+from pinch_shift.views.compare import compare_lef, compare_liberty, compare_verilog, compare_views
 from pinch_shift.views.lef import check_lef, parse_lef, write_lef, write_site_lef
 from pinch_shift.views.liberty import arc_tables, find_chars, parse_liberty, write_liberty
 from pinch_shift.views.verilog import check_verilog_delays, read_specify, write_verilog
@@ -197,10 +197,21 @@ def test_verilog_delays_equal_liberty(views, tmp_path):
     again = write_verilog(lib, tmp_path / "again.v")
     assert again.read_bytes() == v.read_bytes()
     iv = shutil.which("iverilog")
-    if iv:  # syntax check where Icarus is installed (both with and without power pins)
-        for defs in ([], ["-DUSE_POWER_PINS"]):
-            r = subprocess.run([iv, *defs, "-o", os.devnull, str(v)], capture_output=True, text=True)
-            assert r.returncode == 0, r.stderr
+    if not iv:
+        pytest.fail("nokit: iverilog not on PATH", pytrace=False)
+    for defs in ([], ["-DUSE_POWER_PINS"]):  # syntax, with and without power pins
+        run = subprocess.run([iv, *defs, "-o", os.devnull, str(v)], capture_output=True,
+                             text=True)
+        assert run.returncode == 0, run.stderr
+    # committed against regenerated: 1 ps of rounding passes, a halved delay or a renamed
+    # module does not
+    one_ps = tmp_path / "one_ps.v"
+    one_ps.write_text(text.replace(f"({r:.3f}, {f:.3f})", f"({r + 0.001:.3f}, {f:.3f})"))
+    assert compare_verilog(one_ps, v) == []
+    assert compare_verilog(bad, v)
+    renamed = tmp_path / "renamed.v"
+    renamed.write_text(text.replace("module lsup_xc_1 (", "module lsup_xc_2 ("))
+    assert compare_verilog(renamed, v)
 
 
 # ----------------------------------------------------------------------------- whole tree

@@ -22,6 +22,9 @@ MACRO lsup_xc_1
         RECT 2.335 1.955 2.685 2.215 ;
         RECT 2.375 2.68 2.585 3.11 ;
         RECT 2.375 4.57 2.585 5 ;
+      LAYER Metal2 ;
+        RECT 2.335 1.11 2.625 1.4 ;
+        RECT 2.38 1.4 2.58 4.86 ;
     END
   END A
   PIN VDD
@@ -39,7 +42,7 @@ MACRO lsup_xc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.35 7.2 2.65 ;
+        RECT 0 2.26 7.2 2.74 ;
     END
   END VDDH
   PIN VSS
@@ -66,6 +69,13 @@ MACRO lsup_xc_1
         RECT 5.495 6.695 5.785 6.985 ;
         RECT 2.855 6.76 5.495 6.92 ;
         RECT 2.855 6.92 3.145 6.985 ;
+      LAYER Metal2 ;
+        RECT 2.855 1.015 3.145 1.305 ;
+        RECT 2.9 1.305 3.1 6.695 ;
+        RECT 5.495 5.45 5.785 5.74 ;
+        RECT 5.54 5.74 5.74 6.695 ;
+        RECT 2.855 6.695 3.145 6.985 ;
+        RECT 5.495 6.695 5.785 6.985 ;
     END
   END X
   OBS
@@ -152,11 +162,7 @@ MACRO lsup_xc_1
       RECT 5.015 0.695 5.305 0.985 ;
       RECT 0.36 0.92 0.65 1.12 ;
       RECT 5.06 0.985 5.26 1.94 ;
-      RECT 2.855 1.015 3.145 1.305 ;
-      RECT 2.335 1.11 2.625 1.4 ;
       RECT 0.44 1.12 0.64 6.215 ;
-      RECT 2.9 1.305 3.1 6.695 ;
-      RECT 2.38 1.4 2.58 4.86 ;
       RECT 6.695 1.43 6.985 1.72 ;
       RECT 1.89 1.525 2.09 1.94 ;
       RECT 5.74 1.57 6.15 1.77 ;
@@ -183,12 +189,8 @@ MACRO lsup_xc_1
       RECT 3.935 5.08 4.3 5.28 ;
       RECT 1.22 5.275 1.42 7.705 ;
       RECT 1.845 5.4 2.135 5.69 ;
-      RECT 5.495 5.45 5.785 5.74 ;
-      RECT 5.54 5.74 5.74 6.695 ;
       RECT 0.395 6.215 0.685 6.505 ;
       RECT 6.695 6.215 6.985 6.505 ;
-      RECT 2.855 6.695 3.145 6.985 ;
-      RECT 5.495 6.695 5.785 6.985 ;
   END
 END lsup_xc_1
 

@@ -44,9 +44,9 @@ library (pinch_shift_slow_125) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.327316;
+    cell_leakage_power : 0.327311;
     leakage_power () {
-      value : 0.327316;
+      value : 0.327311;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -63,7 +63,7 @@ library (pinch_shift_slow_125) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007589;
+      capacitance : 0.007599;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -87,52 +87,52 @@ library (pinch_shift_slow_125) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.599102, 0.647029, 0.751408, 0.955125, 1.52441", \
-            "0.618695, 0.666588, 0.770933, 0.974705, 1.54405", \
-            "0.662377, 0.710107, 0.814231, 1.01811, 1.5877", \
-            "0.801555, 0.849048, 0.952815, 1.15679, 1.72679", \
-            "1.1798, 1.22682, 1.32975, 1.53323, 2.1031" \
+            "0.599721, 0.647651, 0.752068, 0.9558, 1.52506", \
+            "0.619318, 0.667214, 0.771596, 0.975384, 1.54471", \
+            "0.663002, 0.710735, 0.814895, 1.01879, 1.58835", \
+            "0.802162, 0.849659, 0.953462, 1.15745, 1.72743", \
+            "1.18037, 1.2274, 1.33036, 1.53385, 2.1037" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.205451, 0.244541, 0.345763, 0.610912, 1.43468", \
-            "0.205163, 0.244261, 0.345545, 0.610822, 1.43468", \
-            "0.203878, 0.243016, 0.344627, 0.610473, 1.43467", \
-            "0.202064, 0.241277, 0.343395, 0.610021, 1.43466", \
-            "0.199321, 0.238752, 0.341834, 0.609584, 1.43465" \
+            "0.20579, 0.244895, 0.346115, 0.61119, 1.43486", \
+            "0.205505, 0.244614, 0.345895, 0.611099, 1.43486", \
+            "0.204218, 0.243369, 0.344977, 0.610748, 1.43485", \
+            "0.202403, 0.241626, 0.343742, 0.610294, 1.43484", \
+            "0.199665, 0.239106, 0.342181, 0.609854, 1.43483" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.954389, 0.997058, 1.09312, 1.27238, 1.71171", \
-            "0.964281, 1.007, 1.10313, 1.28245, 1.72185", \
-            "0.994294, 1.03696, 1.13306, 1.31241, 1.75187", \
-            "1.08034, 1.1229, 1.21884, 1.3981, 1.8376", \
-            "1.2308, 1.2733, 1.3691, 1.54819, 1.98773" \
+            "0.9561, 0.998757, 1.09482, 1.2741, 1.71347", \
+            "0.966, 1.0087, 1.10483, 1.28418, 1.72361", \
+            "0.996014, 1.03867, 1.13477, 1.31414, 1.75363", \
+            "1.08213, 1.12468, 1.22062, 1.3999, 1.83944", \
+            "1.2328, 1.2753, 1.3711, 1.55021, 1.98978" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.162472, 0.197685, 0.284148, 0.472555, 1.02099", \
-            "0.162476, 0.19769, 0.284155, 0.472563, 1.02099", \
-            "0.162481, 0.197697, 0.284167, 0.47257, 1.02099", \
-            "0.162489, 0.197708, 0.284185, 0.47258, 1.02099", \
-            "0.16251, 0.197746, 0.284259, 0.472651, 1.02099" \
+            "0.162715, 0.197924, 0.284384, 0.472792, 1.02119", \
+            "0.162718, 0.197926, 0.284393, 0.4728, 1.0212", \
+            "0.162724, 0.197934, 0.284404, 0.472807, 1.0212", \
+            "0.162729, 0.197944, 0.284421, 0.472818, 1.02119", \
+            "0.162753, 0.197984, 0.284497, 0.472887, 1.0212" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDDH;
-        rise_power (scalar) { values ("0.201802"); }
-        fall_power (scalar) { values ("0.201802"); }
+        rise_power (scalar) { values ("0.202143"); }
+        fall_power (scalar) { values ("0.202143"); }
       }
     }
   }

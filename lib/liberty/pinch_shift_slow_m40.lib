@@ -44,9 +44,9 @@ library (pinch_shift_slow_m40) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.001087;
+    cell_leakage_power : 0.001084;
     leakage_power () {
-      value : 0.001087;
+      value : 0.001084;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -63,7 +63,7 @@ library (pinch_shift_slow_m40) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007419;
+      capacitance : 0.007429;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -87,52 +87,52 @@ library (pinch_shift_slow_m40) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.452784, 0.486899, 0.560965, 0.711377, 1.13656", \
-            "0.474104, 0.508192, 0.582225, 0.732694, 1.15797", \
-            "0.52265, 0.556637, 0.630525, 0.781109, 1.20662", \
-            "0.675622, 0.709508, 0.783238, 0.933881, 1.35967", \
-            "1.08054, 1.11421, 1.18754, 1.33789, 1.76341" \
+            "0.453228, 0.487346, 0.561438, 0.71185, 1.13701", \
+            "0.474554, 0.508645, 0.582704, 0.733172, 1.15842", \
+            "0.523106, 0.557097, 0.631011, 0.781593, 1.20708", \
+            "0.676064, 0.709953, 0.783708, 0.934349, 1.36012", \
+            "1.08095, 1.11462, 1.18797, 1.33832, 1.76382" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.14016, 0.168886, 0.246066, 0.447915, 1.06352", \
-            "0.139956, 0.168682, 0.245926, 0.447868, 1.06352", \
-            "0.139158, 0.167914, 0.245406, 0.447719, 1.06352", \
-            "0.138343, 0.167131, 0.244892, 0.447582, 1.06352", \
-            "0.136977, 0.165861, 0.244159, 0.447443, 1.06351" \
+            "0.140405, 0.169134, 0.246305, 0.448094, 1.06364", \
+            "0.140196, 0.168932, 0.246166, 0.448047, 1.06364", \
+            "0.139401, 0.168167, 0.245646, 0.447897, 1.06364", \
+            "0.138583, 0.16738, 0.245133, 0.447759, 1.06364", \
+            "0.137225, 0.166111, 0.244395, 0.447619, 1.06363" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.700585, 0.732227, 0.804021, 0.940083, 1.28254", \
-            "0.71455, 0.746215, 0.818047, 0.954152, 1.29665", \
-            "0.753007, 0.784623, 0.856414, 0.992525, 1.33508", \
-            "0.86177, 0.893321, 0.965002, 1.10105, 1.44368", \
-            "1.06395, 1.09546, 1.16704, 1.30299, 1.64569" \
+            "0.701887, 0.733521, 0.805315, 0.941392, 1.28386", \
+            "0.715863, 0.74752, 0.819351, 0.955472, 1.29799", \
+            "0.754318, 0.785927, 0.857717, 0.993843, 1.33642", \
+            "0.863136, 0.894679, 0.96636, 1.10243, 1.44507", \
+            "1.06554, 1.09705, 1.16863, 1.30459, 1.64731" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.110997, 0.136989, 0.200868, 0.341932, 0.75649", \
-            "0.110999, 0.136995, 0.200874, 0.341936, 0.75649", \
-            "0.111005, 0.136999, 0.200881, 0.341938, 0.756488", \
-            "0.111008, 0.137008, 0.200893, 0.341939, 0.756482", \
-            "0.111039, 0.137047, 0.200955, 0.341991, 0.756485" \
+            "0.111167, 0.137157, 0.201035, 0.342097, 0.756631", \
+            "0.11117, 0.137161, 0.201043, 0.342101, 0.756631", \
+            "0.111174, 0.137168, 0.201051, 0.342104, 0.756629", \
+            "0.111181, 0.137173, 0.20106, 0.342105, 0.756622", \
+            "0.111203, 0.137215, 0.201125, 0.342156, 0.756626" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDDH;
-        rise_power (scalar) { values ("0.200963"); }
-        fall_power (scalar) { values ("0.200963"); }
+        rise_power (scalar) { values ("0.201304"); }
+        fall_power (scalar) { values ("0.201304"); }
       }
     }
   }

@@ -44,9 +44,9 @@ library (pinch_shift_typ) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.028202;
+    cell_leakage_power : 0.028197;
     leakage_power () {
-      value : 0.028202;
+      value : 0.028197;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -63,7 +63,7 @@ library (pinch_shift_typ) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007805;
+      capacitance : 0.007814;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -87,52 +87,52 @@ library (pinch_shift_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.402454, 0.4343, 0.503776, 0.644123, 1.03844", \
-            "0.421763, 0.453567, 0.522999, 0.663416, 1.05781", \
-            "0.467148, 0.498827, 0.568095, 0.708639, 1.10326", \
-            "0.615163, 0.646693, 0.715726, 0.8563, 1.25119", \
-            "1.00694, 1.03786, 1.10586, 1.24562, 1.63978" \
+            "0.402834, 0.434681, 0.504178, 0.644527, 1.03882", \
+            "0.422149, 0.453954, 0.523406, 0.663824, 1.0582", \
+            "0.467536, 0.499217, 0.568505, 0.709049, 1.10364", \
+            "0.615533, 0.647064, 0.716117, 0.856691, 1.25155", \
+            "1.00728, 1.03821, 1.10623, 1.24599, 1.64013" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.132492, 0.158261, 0.228066, 0.411906, 0.974019", \
-            "0.132151, 0.157931, 0.227829, 0.411826, 0.974017", \
-            "0.131141, 0.15696, 0.227161, 0.411618, 0.974013", \
-            "0.130034, 0.155923, 0.226499, 0.411429, 0.974009", \
-            "0.127263, 0.153467, 0.225158, 0.411161, 0.974004" \
+            "0.132709, 0.158486, 0.228285, 0.41207, 0.97412", \
+            "0.132367, 0.158156, 0.228046, 0.411991, 0.974118", \
+            "0.131356, 0.157187, 0.227379, 0.411782, 0.974114", \
+            "0.130253, 0.156147, 0.226714, 0.411591, 0.97411", \
+            "0.127485, 0.153696, 0.225376, 0.411322, 0.974105" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.648555, 0.678771, 0.74718, 0.876257, 1.20094", \
-            "0.659335, 0.689558, 0.757994, 0.887105, 1.21183", \
-            "0.691685, 0.721841, 0.790204, 0.919292, 1.24406", \
-            "0.776632, 0.806736, 0.874986, 1.00397, 1.32876", \
-            "0.913606, 0.943685, 1.01186, 1.14076, 1.46563" \
+            "0.649713, 0.679921, 0.74833, 0.87742, 1.20212", \
+            "0.660493, 0.690708, 0.759143, 0.888269, 1.21301", \
+            "0.692846, 0.722996, 0.791357, 0.92046, 1.24524", \
+            "0.777877, 0.807974, 0.876223, 1.00522, 1.33003", \
+            "0.915057, 0.945127, 1.0133, 1.14222, 1.4671" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.111239, 0.136346, 0.198384, 0.336369, 0.744409", \
-            "0.11124, 0.136351, 0.198392, 0.336376, 0.74441", \
-            "0.111246, 0.136357, 0.1984, 0.336382, 0.74441", \
-            "0.111249, 0.136364, 0.198416, 0.336395, 0.744409", \
-            "0.111654, 0.136714, 0.198695, 0.336561, 0.744437" \
+            "0.111407, 0.136508, 0.198548, 0.336531, 0.744545", \
+            "0.111406, 0.136513, 0.198555, 0.336537, 0.744546", \
+            "0.111413, 0.13652, 0.198565, 0.336544, 0.744547", \
+            "0.111418, 0.136529, 0.198582, 0.336556, 0.744546", \
+            "0.111814, 0.136871, 0.198856, 0.336721, 0.744574" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDDH;
-        rise_power (scalar) { values ("0.200471"); }
-        fall_power (scalar) { values ("0.200471"); }
+        rise_power (scalar) { values ("0.200803"); }
+        fall_power (scalar) { values ("0.200803"); }
       }
     }
   }

@@ -62,7 +62,8 @@ def _step_xor(gds, top, sdir):
     from .xor import xor_against_kit  # noqa: PLC0415
 
     r = xor_against_kit(gds, top)
-    return r.ok, r.summary(), {"compared": r.compared, "equal": r.equal}
+    return r.ok, r.summary(), {"compared": r.compared, "equal": r.equal, "inside": r.inside,
+                               "windows": r.windows}
 
 
 def check(cell_dir, progress=print) -> dict:

@@ -480,3 +480,105 @@ def shrink_psd(gds, out, topcell=None, pull_um=0.1) -> Fault:
     _set_layer(db, ly, cell, PSD, strips + (bands & keep))
     o = _write(ly, cell, out)
     return Fault("shrink_psd", Path(gds), o, cell.name, None, f"pSD band(s) cut back to {pull_um} um inside both cell sides")
+
+
+# ==================================================================== (f, g) a routed block
+# The routed block is hierarchical (kit cells, our cells and via cells under one top); these two
+# faults edit only the top level, where the router's wires and vias are, and need no tracer.
+_VIA_DRAWN = {19: "Via1", 29: "Via2"}
+
+
+def _pin_region(db, ly, master, pin):
+    """{drawing layer: Region} of ``pin`` in ``master``: the Metal1 pin polygons under the pin's
+    label, and the Metal2 pin polygons lying on them."""
+    lab = ly.find_layer(8, 25)
+    points = [s.text.trans.disp for s in master.shapes(lab).each()
+              if s.is_text() and s.text.string == pin] if lab is not None else []
+    if not points:
+        raise SignoffError(f"{master.name} has no Metal1 label {pin}")
+    m1 = db.Region()
+    for p in _polys(db, ly, master, (8, 2)).each():
+        if any(p.inside(pt) for pt in points):
+            m1.insert(p)
+    return {(8, 0): m1, (10, 0): _polys(db, ly, master, (10, 2)).interacting(m1)}
+
+
+def detach_pin(gds, out, cell_name, pin="A", topcell=None, which=0) -> Fault:
+    """Remove the top-level Metal1/Metal2 wires and Via1/Via2 that land on ``pin`` of one
+    instance of ``cell_name``: its net is open there, so LVS of the block must fail."""
+    db, ly, top = _load(gds, topcell)
+    master = ly.cell(cell_name)
+    if master is None:
+        raise SignoffError(f"no cell {cell_name} in {gds}")
+    insts = sorted((i for i in top.each_inst() if i.cell_index == master.cell_index()),
+                   key=lambda i: (i.bbox().bottom, i.bbox().left))
+    if len(insts) <= which:
+        raise SignoffError(f"{gds}: fewer than {which + 1} instances of {cell_name}")
+    inst = insts[which]
+    pin_at = {ld: r.transformed(inst.trans) for ld, r in _pin_region(db, ly, master, pin).items()}
+    # a via lands on the pin through its lower or its upper metal
+    via_on = {19: pin_at[(8, 0)] + pin_at[(10, 0)], 29: pin_at[(10, 0)]}
+    removed = []
+    for ld, region in pin_at.items():
+        idx = ly.find_layer(*ld)
+        if idx is None:
+            continue
+        shapes = top.shapes(idx)
+        for s in [s for s in shapes.each() if not s.is_text()]:
+            if not db.Region(s.polygon).interacting(region).is_empty():
+                removed.append(f"{ld[0]}/{ld[1]} {s.bbox()}")
+                shapes.erase(s)
+    for i in [i for i in top.each_inst() if i.cell.name.startswith("VIA_")]:
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if info.datatype != 0 or info.layer not in via_on:
+                continue
+            cuts = db.Region(i.cell.begin_shapes_rec(li)).transformed(i.trans)
+            if not cuts.is_empty() and not cuts.interacting(via_on[info.layer]).is_empty():
+                removed.append(f"{i.cell.name} at {i.trans.disp}")
+                top.erase(i)
+                break
+    if not removed:
+        raise SignoffError(f"no top-level wire lands on {cell_name} #{which} pin {pin}")
+    o = _write(ly, top, out)
+    return Fault("detach_pin", Path(gds), o, top.name, pin,
+                 f"pin {pin} of {cell_name} at {inst.trans.disp} detached: removed "
+                 f"{len(removed)} top-level shapes/vias ({'; '.join(removed[:4])})")
+
+
+def crowd_wire(gds, out, topcell=None, layer=("Metal2", (10, 0), "Mn_b"), gap_um=0.10,
+               length_um=1.0) -> Fault:
+    """Beside the longest top-level wire on ``layer``, add a stub of another (new) net at
+    ``gap_um``, below the deck's spacing rule, where nothing else lies within the rule."""
+    db, ly, top = _load(gds, topcell)
+    name, ld, rule = layer
+    space = deck_rule(rule)
+    if gap_um >= space:
+        raise SignoffError(f"gap {gap_um} um is not below {rule} {space} um")
+    dbu = ly.dbu
+    gap, length, s = (int(round(v / dbu)) for v in (gap_um, length_um, space))
+    idx = ly.find_layer(*ld)
+    if idx is None:
+        raise SignoffError(f"{gds}: no {name}")
+    everything = db.Region(top.begin_shapes_rec(idx)).merged()
+    wires = sorted((sh.bbox() for sh in top.shapes(idx).each() if not sh.is_text()),
+                   key=lambda b: (-max(b.width(), b.height()), b.left, b.bottom))
+    for b in wires:
+        horiz = b.width() >= b.height()
+        w = b.height() if horiz else b.width()
+        c = b.center()
+        for side in (1, -1):
+            if horiz:
+                y = b.top + gap if side > 0 else b.bottom - gap - w
+                stub = db.Box(c.x - length // 2, y, c.x + length // 2, y + w)
+            else:
+                x = b.right + gap if side > 0 else b.left - gap - w
+                stub = db.Box(x, c.y - length // 2, x + w, c.y + length // 2)
+            near = everything & db.Region(stub).sized(s)
+            if (near - db.Region(b).sized(gap)).is_empty():   # only the chosen wire is near
+                top.shapes(idx).insert(stub)
+                o = _write(ly, top, out)
+                return Fault("crowd_wire", Path(gds), o, top.name, None,
+                             f"{name} stub {stub} added {gap_um} um from the wire {b} "
+                             f"({rule} {space} um)", [_um(db, stub, dbu)])
+    raise SignoffError(f"no free spot beside a top-level {name} wire in {gds}")

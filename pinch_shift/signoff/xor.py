@@ -1,10 +1,15 @@
-"""XOR our cell against every kit cell of the same size: our cells must not be copies of kit cells.
+"""XOR our cell against the kit's cells: our cells must not be copies of kit cells.
 
-Compared layers: Activ 1/0, GatPoly 5/0, Metal1 8/0. Candidates: every cell of
-sg13g2_stdcell.gds and the LevelUp cells of sg13g2_io.gds whose frame (prBoundary 189/4, or
-bbox when a cell has none) or bbox has the same width and height as ours. Our cell is compared
-as drawn and mirrored (MX, MY, R180), aligned on the frame's lower-left corner. "equal" means
-all three XORs are empty for some orientation.
+Compared layers: Activ 1/0, GatPoly 5/0, Metal1 8/0.
+
+* Whole cell: every cell of sg13g2_stdcell.gds and the LevelUp cells of sg13g2_io.gds whose
+  frame (prBoundary 189/4, or bbox when a cell has none) or bbox has the same width and height
+  as ours, compared as drawn and mirrored (MX, MY, R180), aligned on the lower-left corner.
+* Windows: a double-height cell is never the size of a kit cell, but a kit cell could still be
+  pasted into it.  So every sg13g2_stdcell frame is also slid over ours, on every site and row,
+  in all four orientations, and both sides are clipped to the window before the XOR.
+
+"equal" means all three XORs are empty for some placement.
 """
 
 from __future__ import annotations
@@ -25,19 +30,24 @@ class XorResult:
     cell: str
     compared: list[str] = field(default_factory=list)  # kit cells of the same size
     equal: list[tuple[str, str]] = field(default_factory=list)  # (kit cell, orientation) with empty XOR
+    inside: list[tuple[str, str, float, float]] = field(default_factory=list)  # (kit, orient, x, y um) windows equal to a kit cell
+    windows: int = 0  # window placements compared
     diff: dict[str, dict[str, int]] = field(default_factory=dict)  # kit cell -> best orientation's XOR area per layer (dbu^2)
     seconds: float = 0.0
 
     @property
     def ok(self) -> bool:
-        return not self.equal
+        return not self.equal and not self.inside
 
     def summary(self) -> str:
         if self.equal:
             return "XOR equal to kit cell(s): " + ", ".join(f"{c} ({o})" for c, o in self.equal)
-        if not self.compared:
-            return "XOR: no kit cell has this size (not a kit copy)"
-        return f"XOR differs from all {len(self.compared)} same-size kit cell(s)"
+        if self.inside:
+            return "XOR: kit cell(s) inside: " + ", ".join(
+                f"{c} ({o}) at {x:g},{y:g} um" for c, o, x, y in self.inside)
+        whole = (f"differs from all {len(self.compared)} same-size kit cell(s)" if self.compared
+                 else "no kit cell has this size")
+        return f"XOR: {whole}; no kit cell inside ({self.windows} windows)"
 
 
 def _frames(db, ly, cell):
@@ -129,5 +139,44 @@ def xor_against_kit(gds, topcell: str | None = None) -> XorResult:
                 if best is None or sum(areas.values()) < sum(best.values()):
                     best = areas
         res.diff[kc.name] = best
+    _windows(db, ours_ly, ours, res)
     res.seconds = time.monotonic() - t0
     return res
+
+
+def _windows(db, ours_ly, ours, res, site_um=0.48):
+    """Slide every sg13g2_stdcell frame over our cell (sites x rows, four orientations)."""
+    ofr, _ = _frames(db, ours_ly, ours)
+    oreg = _regions(db, ours_ly, ours, 1.0)
+    kit = db.Layout()
+    kit.read(str(stdcell_gds()))
+    scale = kit.dbu / ours_ly.dbu
+    site = int(round(site_um / ours_ly.dbu))
+    shapes = {}  # (width, height) -> [(kit cell, orientation, {layer: region at origin})]
+    for kc in kit.each_cell():
+        kfr, _ = _frames(db, kit, kc)
+        kfr = kfr.transformed(db.ICplxTrans(scale))
+        if kfr.width() > ofr.width() or kfr.height() > ofr.height() or kfr.empty():
+            continue
+        kreg = _regions(db, kit, kc, scale)
+        for o in ORIENTATIONS:
+            t = _orient(db, o)
+            moved = kfr.transformed(t)
+            tt = db.Trans(-moved.left, -moved.bottom) * t
+            frame = db.Region(db.Box(0, 0, kfr.width(), kfr.height()))
+            regs = {n: (kreg[n].transformed(tt) & frame).merged() for n in LAYERS}
+            shapes.setdefault((kfr.width(), kfr.height()), []).append((kc.name, o, regs))
+    for (w, h), cands in sorted(shapes.items()):
+        for y in range(ofr.bottom, ofr.top - h + 1, h):
+            for x in range(ofr.left, ofr.right - w + 1, site):
+                win = db.Region(db.Box(x, y, x + w, y + h))
+                back = db.Trans(-x, -y)
+                ours_here = {n: (oreg[n] & win).transformed(back).merged() for n in LAYERS}
+                area = {n: r.area() for n, r in ours_here.items()}
+                res.windows += 1
+                for name, o, regs in cands:
+                    if any(regs[n].area() != area[n] for n in LAYERS):
+                        continue   # cheap reject: an equal window has equal areas
+                    if all((regs[n] ^ ours_here[n]).is_empty() for n in LAYERS):
+                        res.inside.append((name, o, round(x * ours_ly.dbu, 3),
+                                           round(y * ours_ly.dbu, 3)))

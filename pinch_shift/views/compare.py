@@ -6,11 +6,14 @@
   whichever is larger.  The absolute allowance is applied only to figures in ns (timing
   tables and their index_1, max_transition); other figures (capacitance, power, area,
   voltages) get the 1 % alone.
-* Verilog: byte-equal.
+* Verilog: the same text but for the specify delays, each within 1 % of the regenerated one or
+  1 ps (the `timescale resolution it is rounded to).  That the committed delays are the
+  committed Liberty's own is checked by views.verilog.check_verilog_delays.
 """
 from __future__ import annotations
 
 import difflib
+import re
 from pathlib import Path
 
 from pinch_shift.views.liberty import Group, parse_liberty
@@ -40,8 +43,23 @@ def compare_lef(committed, regenerated) -> list[str]:
     return compare_text(committed, regenerated, "LEF")
 
 
+_DELAY = re.compile(r"(\(\s*\w+\s*=>\s*\w+\s*\)\s*=\s*\()([^)]*)\)")
+VERILOG_ABS_NS = 0.001
+
+
 def compare_verilog(committed, regenerated) -> list[str]:
-    return compare_text(committed, regenerated, "Verilog")
+    a, b = _read(committed), _read(regenerated)
+    if _DELAY.sub(r"\1#)", a) != _DELAY.sub(r"\1#)", b):
+        return compare_text(committed, regenerated, "Verilog")
+    problems = []
+    for ma, mb in zip(_DELAY.finditer(a), _DELAY.finditer(b)):
+        for x, y in zip(ma.group(2).split(","), mb.group(2).split(",")):
+            fx, fy = float(x), float(y)
+            tol = max(REL_TOL * abs(fy), VERILOG_ABS_NS)
+            if abs(fx - fy) > tol + 1e-12:
+                problems.append(f"Verilog {committed} {ma.group(1).strip()}...: {fx} committed, "
+                                f"{fy} regenerated (allowed {tol:.4g})")
+    return problems
 
 
 def _flt(s: str):

@@ -16,7 +16,8 @@ OpenROAD/OpenSTA and Python 3.11. `make` installs what is missing from the syste
     make test     # set up, then run the test suite (this is what .ci/run calls)
 
 `make block` places and routes a small block with the cells beside kit cells and runs the kit
-DRC and LVS on it.
+DRC and LVS on it (`block/README.md` says how VDDH reaches the cells' Metal3 pins). `make lib`
+copies regenerated views into `lib/` after a change that moves them; CI compares the two.
 
 The commands behind `make`:
 
@@ -65,8 +66,12 @@ met are in `SHORTFALLS.md`, the one list of them.
 Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
 full lyrdb) on the cell and on an abutment array with kit cells on all sides, the kit's KLayout
 LVS against the CDL, our QA rule (`signoff/qa/vddh_rail.py`: VDDH may not touch a Metal1 rail),
-and a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell. CI damages copies of the
-cell and each check must catch its fault.
+and a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (whole cell, and every kit
+cell slid over ours site by site and row by row, so a pasted kit cell is found too). CI damages
+copies and each check must catch its fault: a Metal1 gap below M1.b (DRC), the only contact of
+AN removed and AN cut (LVS), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
+in (abutment DRC), a LEF pin moved, a Liberty delay halved; on the routed block, a Metal2 stub
+below Mn.b (DRC) and a level shifter's input detached (LVS).
 
 Characterisation (`pinch_shift/char.py`, `extract.py`): Magic extracts R and C; ngspice (kit
 models, one thread a run) checks full-swing conversion at typ (mos_tt, 27 C) and slow (mos_ss at
