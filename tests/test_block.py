@@ -61,17 +61,22 @@ def test_block_drc_lvs(block):
 
 
 def test_block_faults_are_caught(block, tmp_path):
-    """The block's sign-off can fail: a routed Metal2 crowded below Mn.b (kit DRC) and a level
-    shifter's input detached from its net (kit LVS, deep) are each caught."""
+    """The block's sign-off can fail: a routed Metal2 crowded below Mn.b (kit DRC), a level
+    shifter's input detached from its net and its VDDH pin cut from the Metal5 stripe (kit LVS,
+    deep) are each caught."""
     from concurrent.futures import ThreadPoolExecutor
     from pinch_shift.signoff import drc, faults, lvs
     gds, cdl = RUN_DIR / "pinch_block.gds", RUN_DIR / "pinch_block_lvs.cdl"
     assert gds.is_file() and cdl.is_file(), f"no routed block to damage:\n{block[1][-2000:]}"
     crowd = faults.crowd_wire(gds, tmp_path / "m2" / gds.name)
-    opened = faults.detach_pin(gds, tmp_path / "open" / gds.name, "lsup_xc_1", "A")
-    with ThreadPoolExecutor(2) as ex:
+    opens = [faults.detach_pin(gds, tmp_path / pin / gds.name, "lsup_xc_1", pin)
+             for pin in ("A", "VDDH")]
+    with ThreadPoolExecutor(3) as ex:
         fd = ex.submit(drc.run_drc, crowd.out, "pinch_block", tmp_path / "drc")
-        fl = ex.submit(lvs.run_lvs, opened.out, cdl, "pinch_block", tmp_path / "lvs", deep=True)
-        d, v = fd.result(), fl.result()
-    assert not d.crashed and d.per_rule.get("M2.b", 0) >= 1, (crowd.description, d.violations)
-    assert not v.crashed and not v.ok and v.mismatch, (opened.description, v.outcome)
+        fl = [ex.submit(lvs.run_lvs, f.out, cdl, "pinch_block", f.out.parent / "lvs", deep=True)
+              for f in opens]
+        d = fd.result()
+        assert not d.crashed and d.per_rule.get("M2.b", 0) >= 1, (crowd.description, d.violations)
+        for f, fut in zip(opens, fl):
+            v = fut.result()
+            assert not v.crashed and not v.ok and v.mismatch, (f.description, v.outcome)

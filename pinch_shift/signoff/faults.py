@@ -485,27 +485,40 @@ def shrink_psd(gds, out, topcell=None, pull_um=0.1) -> Fault:
 # ==================================================================== (f, g) a routed block
 # The routed block is hierarchical (kit cells, our cells and via cells under one top); these two
 # faults edit only the top level, where the router's wires and vias are, and need no tracer.
-_VIA_DRAWN = {19: "Via1", 29: "Via2"}
+# (metal drawing layer, its pin datatype, its text datatype, the via cut above it)
+_STACK = [((8, 0), 2, 25, 19), ((10, 0), 2, 25, 29), ((30, 0), 2, 25, 49), ((50, 0), 2, 25, 66)]
 
 
 def _pin_region(db, ly, master, pin):
-    """{drawing layer: Region} of ``pin`` in ``master``: the Metal1 pin polygons under the pin's
-    label, and the Metal2 pin polygons lying on them."""
-    lab = ly.find_layer(8, 25)
-    points = [s.text.trans.disp for s in master.shapes(lab).each()
-              if s.is_text() and s.text.string == pin] if lab is not None else []
-    if not points:
-        raise SignoffError(f"{master.name} has no Metal1 label {pin}")
-    m1 = db.Region()
-    for p in _polys(db, ly, master, (8, 2)).each():
-        if any(p.inside(pt) for pt in points):
-            m1.insert(p)
-    return {(8, 0): m1, (10, 0): _polys(db, ly, master, (10, 2)).interacting(m1)}
+    """{metal drawing layer: Region} of ``pin`` in ``master``: the pin polygons under the pin's
+    label, and the pin polygons of the neighbouring metals lying on them."""
+    regs = {}
+    for (l, d), pdt, tdt, _ in _STACK:
+        lab = ly.find_layer(l, tdt)
+        points = [s.text.trans.disp for s in master.shapes(lab).each()
+                  if s.is_text() and s.text.string == pin] if lab is not None else []
+        regs[(l, d)] = db.Region([p for p in _polys(db, ly, master, (l, pdt)).each()
+                                  if any(p.inside(pt) for pt in points)])
+    if all(r.is_empty() for r in regs.values()):
+        raise SignoffError(f"{master.name} has no pin shape under a label {pin}")
+    # grow through the master's own via cuts, up then down (pins of other nets may overlap
+    # on a neighbouring metal without touching)
+    order = list(range(len(_STACK) - 1)) + list(range(len(_STACK) - 2, -1, -1))
+    for n, k in enumerate(order):
+        (lo, plo, _, cut), (hi, phi, _, _) = _STACK[k][:4], _STACK[k + 1][:4]
+        cuts = _polys(db, ly, master, (cut, 0))
+        if n < len(_STACK) - 1:
+            regs[hi] += _polys(db, ly, master, (hi[0], phi)).interacting(
+                cuts.interacting(regs[lo]))
+        else:
+            regs[lo] += _polys(db, ly, master, (lo[0], plo)).interacting(
+                cuts.interacting(regs[hi]))
+    return {ld: r.merged() for ld, r in regs.items()}
 
 
 def detach_pin(gds, out, cell_name, pin="A", topcell=None, which=0) -> Fault:
-    """Remove the top-level Metal1/Metal2 wires and Via1/Via2 that land on ``pin`` of one
-    instance of ``cell_name``: its net is open there, so LVS of the block must fail."""
+    """Remove the top-level wires and vias that land on ``pin`` of one instance of
+    ``cell_name`` (Metal1 to Metal4): its net is open there, so LVS of the block must fail."""
     db, ly, top = _load(gds, topcell)
     master = ly.cell(cell_name)
     if master is None:
@@ -517,11 +530,14 @@ def detach_pin(gds, out, cell_name, pin="A", topcell=None, which=0) -> Fault:
     inst = insts[which]
     pin_at = {ld: r.transformed(inst.trans) for ld, r in _pin_region(db, ly, master, pin).items()}
     # a via lands on the pin through its lower or its upper metal
-    via_on = {19: pin_at[(8, 0)] + pin_at[(10, 0)], 29: pin_at[(10, 0)]}
+    via_on = {}
+    for k, (ld, _, _, cut) in enumerate(_STACK):
+        upper = pin_at[_STACK[k + 1][0]] if k + 1 < len(_STACK) else db.Region()
+        via_on[cut] = pin_at[ld] + upper
     removed = []
     for ld, region in pin_at.items():
         idx = ly.find_layer(*ld)
-        if idx is None:
+        if idx is None or region.is_empty():
             continue
         shapes = top.shapes(idx)
         for s in [s for s in shapes.each() if not s.is_text()]:

@@ -71,7 +71,8 @@ cell slid over ours site by site and row by row, so a pasted kit cell is found t
 copies and each check must catch its fault: a Metal1 gap below M1.b (DRC), the only contact of
 AN removed and AN cut (LVS), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
 in (abutment DRC), a LEF pin moved, a Liberty delay halved; on the routed block, a Metal2 stub
-below Mn.b (DRC) and a level shifter's input detached (LVS).
+below Mn.b (DRC), and a level shifter's input detached and its VDDH pin cut from the Metal5
+stripe (LVS).
 
 Characterisation (`pinch_shift/char.py`, `extract.py`): Magic extracts R and C; ngspice (kit
 models, one thread a run) checks full-swing conversion at typ (mos_tt, 27 C) and slow (mos_ss at
