@@ -134,14 +134,19 @@ def kit_cell_copy(cell: str, run_dir: Path | str) -> tuple[Path, Path]:
     return gds, cdl
 
 
-def top_cell_name(gds: Path | str) -> str:
-    db = klayout_db()
-    ly = db.Layout()
+def open_cell(gds: Path | str, topcell: str | None = None):
+    """(layout, cell) of a GDS: the cell named ``topcell``, else its only top cell."""
+    ly = klayout_db().Layout()
     ly.read(str(gds))
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        raise SignoffError(f"{gds} has {len(tops)} top cells: name one")
-    return tops[0].name
+    if not topcell:
+        tops = ly.top_cells()
+        if len(tops) != 1:
+            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
+        return ly, tops[0]
+    cell = ly.cell(topcell)
+    if cell is None:
+        raise SignoffError(f"cell {topcell} not in {gds}")
+    return ly, cell
 
 
 def deck_rule(key: str) -> float:

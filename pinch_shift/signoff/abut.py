@@ -18,7 +18,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ._kit import SignoffError, klayout_db, stdcell_gds
+from ._kit import SignoffError, klayout_db, open_cell, stdcell_gds
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_fill_1")
 PRBOUNDARY = (189, 4)
@@ -46,15 +46,8 @@ def _frame(db, ly, cell):
 def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> AbutArray:
     db = klayout_db()
     kit_gds = stdcell_gds()  # nokit before anything else
-    src = db.Layout()
-    src.read(str(gds))
-    if topcell is None:
-        tops = src.top_cells()
-        if len(tops) != 1:
-            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
-        topcell = tops[0].name
-    if not src.has_cell(topcell):
-        raise SignoffError(f"cell {topcell} not in {gds}")
+    src, src_top = open_cell(gds, topcell)
+    topcell = src_top.name
     kit = db.Layout()
     kit.read(str(kit_gds))
 

@@ -20,7 +20,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ._kit import SignoffError, deck_rule, klayout_db
+from ._kit import SignoffError, deck_rule, klayout_db, open_cell
 
 METALS = [  # name, drawing, pin, text
     ("Metal1", (8, 0), (8, 2), (8, 25)),
@@ -48,19 +48,8 @@ class Fault:
 
 
 def _load(gds, topcell):
-    db = klayout_db()
-    ly = db.Layout()
-    ly.read(str(gds))
-    if topcell is None:
-        tops = ly.top_cells()
-        if len(tops) != 1:
-            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
-        cell = tops[0]
-    else:
-        cell = ly.cell(topcell)
-        if cell is None:
-            raise SignoffError(f"cell {topcell} not in {gds}")
-    return db, ly, cell
+    ly, cell = open_cell(gds, topcell)
+    return klayout_db(), ly, cell
 
 
 def _um(db, box, dbu):

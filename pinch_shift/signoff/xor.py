@@ -16,9 +16,8 @@ from __future__ import annotations
 
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from ._kit import SignoffError, io_gds, klayout_db, stdcell_gds
+from ._kit import io_gds, klayout_db, open_cell, stdcell_gds
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 PRBOUNDARY = (189, 4)
@@ -95,17 +94,7 @@ def xor_against_kit(gds, topcell: str | None = None) -> XorResult:
     db = klayout_db()
     t0 = time.monotonic()
     stdcell_gds(), io_gds()  # nokit before anything else
-    ours_ly = db.Layout()
-    ours_ly.read(str(gds))
-    if topcell:
-        ours = ours_ly.cell(topcell)
-        if ours is None:
-            raise SignoffError(f"cell {topcell} not in {gds}")
-    else:
-        tops = ours_ly.top_cells()
-        if len(tops) != 1:
-            raise SignoffError(f"{gds}: {len(tops)} top cells, give topcell")
-        ours = tops[0]
+    ours_ly, ours = open_cell(gds, topcell)
     res = XorResult(cell=ours.name)
     cache = {}
     for ly, kc in kit_candidates(db):
