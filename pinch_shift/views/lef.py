@@ -6,20 +6,40 @@ Geometry read from the GDS (layer/datatype from docs/CONVENTIONS.md):
   * PINs from pin shapes (Metal1 8/2, Metal2 10/2, Metal3 30/2), each merged pin polygon named
     by the text label (8/25, 10/25, 30/25) that lies on it.  Polygons are cut into rectangles.
   * OBS from the drawing layers (8/0, 10/0, 30/0) minus the pin shapes, merged.
+  * Antenna data of every SIGNAL pin (views/antenna.py traces it through the layout):
+    ANTENNAGATEAREA = gate area (GatPoly AND Activ) on the pin's net, ANTENNADIFFAREA =
+    source/drain Activ on it; each written only when non-zero, whatever the pin's direction
+    (an input with a pass device's diffusion gets both, an output feeding a gate back too).
+    Statement forms and order are the kit's (sg13g2_stdcell.lef, sg13g2_sighold SH):
+        ANTENNADIFFAREA 0.204 LAYER Metal1 ;
+        ANTENNAMODEL OXIDE1 ;
+          ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
+    LAYER: one statement per metal the pin's PORT has, lowest first.  The kit gives its only
+    Metal1+Metal2 pin (sg13g2_sdfbbp_1 D) the same gate area on both; for Metal1-only pins that
+    is the kit's LAYER Metal1.  OpenROAD's checker takes the largest figure over the layers, so
+    the repeat changes nothing there and keeps the pin valid for a tool that reads per layer.
+    ANTENNAMODEL: always OXIDE1, thick-oxide (ThickGateOx) gates included.  The kit's tech LEF
+    defines antenna ratios for OXIDE1 only (Cont's ANTENNAMODEL OXIDE1, the metal and via
+    layers' default model), sg13g2_io.lef (the thick-oxide cells) carries no antenna data at
+    all, and the kit's antenna deck (antenna.drc) takes `gate = GatPoly AND Activ` with no
+    oxide split.  A thick gate filed under OXIDE2 would meet no ratio in OpenROAD and go
+    unchecked; under OXIDE1 it is held to the thin-oxide ratios, as the kit's DRC holds it.
 
 Output is deterministic: pins sorted by name, rectangles sorted, numbers written from integer
-database units as exact decimals (trailing zeros stripped), no dates.
+database units as exact decimals (trailing zeros stripped), antenna areas in um^2 to 4
+decimals like the kit's, no dates.
 """
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
 
 from pinch_shift import PinchError
+from pinch_shift.views.antenna import fmt_area, pin_antenna_areas, same_figure
 
 PR_BOUNDARY = (189, 4)
 # name -> (drawing, pin, label)
@@ -86,6 +106,7 @@ class CellGeometry:
     pins: dict                     # net -> {metal: Region}
     unlabelled: dict               # metal -> Region of pin shapes without a label
     obs: dict                      # metal -> Region (drawing minus pin)
+    antenna: dict = field(default_factory=dict)   # net -> (gate, diff) area, dbu^2
 
 
 def _layout(gds_path):
@@ -158,7 +179,8 @@ def read_cell_geometry(gds_path, cell: str) -> CellGeometry:
     for net in pins:
         for metal in pins[net]:
             pins[net][metal] = pins[net][metal].merged()
-    return CellGeometry(cell, ly.dbu, bnd.bbox(), pins, unlabelled, obs)
+    return CellGeometry(cell, ly.dbu, bnd.bbox(), pins, unlabelled, obs,
+                        pin_antenna_areas(ly, c, pins))
 
 
 VIAS = {("Metal1", "Metal2"): (19, 0), ("Metal2", "Metal3"): (29, 0)}
@@ -259,6 +281,20 @@ def _norm_pin_info(pin_info) -> dict:
     return out
 
 
+def _pin_layers(g: CellGeometry, net: str) -> list[str]:
+    return [m for m in METALS if m in g.pins[net]]
+
+
+def _antenna_lines(g: CellGeometry, net: str) -> list[str]:
+    gate, diff = g.antenna[net]
+    layers = _pin_layers(g, net)
+    L = [f"    ANTENNADIFFAREA {fmt_area(diff, g.dbu)} LAYER {m} ;" for m in layers if diff]
+    if gate:
+        L.append("    ANTENNAMODEL OXIDE1 ;")
+        L += [f"      ANTENNAGATEAREA {fmt_area(gate, g.dbu)} LAYER {m} ;" for m in layers]
+    return L
+
+
 def lef_header() -> str:
     return 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
@@ -287,6 +323,8 @@ def macro_text(gds_path, cell: str, site: str | None = None, pin_info=None) -> s
         d, u = info[net]
         rects = {m: [r.moved(dx, dy) for r in _rects(reg)] for m, reg in g.pins[net].items()}
         L += [f"  PIN {net}", f"    DIRECTION {d} ;", f"    USE {u} ;"]
+        if u == "SIGNAL":
+            L += _antenna_lines(g, net)
         if u in ("POWER", "GROUND") and any(
                 r.left <= 0 and r.right >= w for rs in rects.values() for r in rs):
             L.append("    SHAPE ABUTMENT ;")
@@ -347,11 +385,14 @@ class LefMacro:
     size: tuple | None
     site: str | None
     pins: dict            # name -> {"direction", "use", "shape", "rects": [(layer, x1, y1, x2, y2)]}
+                          # + "antenna_gate": [(model, layer, um2)], "antenna_diff": [(layer, um2)]
     obs: list             # [(layer, x1, y1, x2, y2)]
 
 
 def parse_lef(path_or_text) -> dict:
-    """Minimal LEF reader for macros: name -> LefMacro (pins, rects, obs, size, site)."""
+    """Minimal LEF reader for macros: name -> LefMacro (pins, rects, obs, size, site, and the
+    pins' ANTENNAGATEAREA (with the ANTENNAMODEL it falls under, OXIDE1 by default) and
+    ANTENNADIFFAREA statements; a statement without LAYER has layer None)."""
     text = str(path_or_text)
     if "\n" not in text and Path(text).exists():
         text = Path(text).read_text()
@@ -365,6 +406,7 @@ def parse_lef(path_or_text) -> dict:
     in_obs = False
     in_site_def = False
     layer = None
+    model = "OXIDE1"
     while i < n:
         t = toks[i]
         if mac is None:
@@ -405,12 +447,27 @@ def parse_lef(path_or_text) -> dict:
             continue
         if t == "PIN":
             pin = toks[i + 1]
-            mac.pins[pin] = {"direction": None, "use": None, "shape": None, "rects": []}
+            mac.pins[pin] = {"direction": None, "use": None, "shape": None, "rects": [],
+                             "antenna_gate": [], "antenna_diff": []}
+            model = "OXIDE1"
             i += 2
             continue
         if t == "OBS":
             in_obs = True
             i += 1
+            continue
+        if pin is not None and t.startswith("ANTENNA"):
+            # to its ';' so the statement's LAYER is not taken for a PORT layer
+            j = toks.index(";", i) if ";" in toks[i:] else n
+            args = toks[i + 1:j]
+            lay = args[args.index("LAYER") + 1] if "LAYER" in args[:-1] else None
+            if t == "ANTENNAMODEL" and args:
+                model = args[0]
+            elif t == "ANTENNAGATEAREA" and args:
+                mac.pins[pin]["antenna_gate"].append((model, lay, float(args[0])))
+            elif t == "ANTENNADIFFAREA" and args:
+                mac.pins[pin]["antenna_diff"].append((lay, float(args[0])))
+            i = j + 1
             continue
         if pin is not None and t in ("DIRECTION", "USE", "SHAPE"):
             mac.pins[pin][t.lower()] = toks[i + 1]
@@ -436,7 +493,10 @@ def check_lef(lef, gds, cell: str | None = None) -> list[str]:
     """Problems found comparing a LEF macro with the GDS it claims to abstract.
 
     Every LEF pin RECT must lie on a pin shape (x/2) of the same net (label) and layer in the
-    GDS; every GDS pin must appear in the LEF; SIZE must equal the prBoundary.
+    GDS; every GDS pin must appear in the LEF; SIZE must equal the prBoundary.  Every SIGNAL
+    pin must state the gate and diffusion areas traced in the GDS (within half a unit of the
+    4th decimal, views.antenna.TOL_UM2) on each metal of its pin, gate areas under OXIDE1, and
+    state none the GDS does not have.
     """
     problems: list[str] = []
     macros = parse_lef(lef)
@@ -478,4 +538,37 @@ def check_lef(lef, gds, cell: str | None = None) -> list[str]:
                     problems.append(f"{name}: LEF pin {net} RECT {x1} {y1} {x2} {y2} on {layer} "
                                     f"lies off the GDS pin shape (area off "
                                     f"{outside.area() * g.dbu ** 2:.4f} um^2)")
+            if p["use"] == "SIGNAL":
+                problems += _check_antenna(name, net, p, g)
+    return problems
+
+
+def _check_antenna(name: str, net: str, p: dict, g: CellGeometry) -> list[str]:
+    problems = []
+    gate, diff = g.antenna[net]
+    layers = _pin_layers(g, net)
+    for (model, lay, v) in p["antenna_gate"]:
+        if model != "OXIDE1":
+            problems.append(f"{name}: LEF pin {net} ANTENNAGATEAREA {v} LAYER {lay} under "
+                            f"ANTENNAMODEL {model}; the kit's tech LEF has ratios for OXIDE1 only")
+    for kind, area, stated in (("ANTENNAGATEAREA", gate, [e[1:] for e in p["antenna_gate"]]),
+                               ("ANTENNADIFFAREA", diff, p["antenna_diff"])):
+        drawn = fmt_area(area, g.dbu)
+        want = layers if area else []
+        got: dict = {}
+        for lay, v in stated:
+            if lay in got:
+                problems.append(f"{name}: LEF pin {net} states {kind} twice on {lay}")
+            got[lay] = v
+        for lay in want:
+            if lay not in got:
+                problems.append(f"{name}: LEF pin {net} has no {kind} LAYER {lay}; the GDS "
+                                f"connects {drawn} um^2 to it")
+            elif not same_figure(got[lay], area, g.dbu):
+                problems.append(f"{name}: LEF pin {net} {kind} {got[lay]} LAYER {lay} differs "
+                                f"from the {drawn} um^2 the GDS connects to it")
+        for lay in sorted(set(got) - set(want), key=str):
+            why = (f"the GDS connects no {'gate' if kind == 'ANTENNAGATEAREA' else 'diffusion'}"
+                   " to it" if not area else f"the GDS pin has no {lay} shape")
+            problems.append(f"{name}: LEF pin {net} {kind} {got[lay]} LAYER {lay}: {why}")
     return problems
