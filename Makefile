@@ -43,13 +43,14 @@ check: synth
 
 char: synth
 	@for d in $(BUILD)/*/cell.json; do \
-	  $(PS) char $$(dirname $$d) --corner typ,slow --vddl 1.2,0.4,0.3 --vddh 3.3 || exit 1; done
+	  $(PS) char $$(dirname $$d) --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3 || exit 1; done
 
 views: char
 	$(PS) views $(BUILD)/
 
 # After a change that moves the views: refresh the committed ones (CI compares them).
 lib: views
+	rm -f lib/liberty/*.lib
 	@for d in lef liberty verilog; do cp $(BUILD)/views/$$d/* lib/$$d/; done
 	cp $(BUILD)/views/datasheet/*.md lib/datasheet/
 	@git status --short lib

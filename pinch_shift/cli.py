@@ -36,10 +36,11 @@ def cmd_check(a):
 
 def cmd_char(a):
     from .char import run_char
-    corners = []
-    for c in a.corner:
-        corners += ["slow_m40", "slow_125"] if c == "slow" else [c]
-    run_char(Path(a.cell_dir), corners, a.vddl, a.vddh, netlist=a.netlist)
+    from .corners import expand
+    cell_dir = Path(a.cell_dir)
+    if not (cell_dir / f"{cell_dir.name}.gds").is_file() and a.netlist == "extracted":
+        raise PinchError(f"{cell_dir}: no {cell_dir.name}.gds (run pinch-shift synth first)")
+    run_char(cell_dir, expand(a.corner), a.vddl, a.vddh, netlist=a.netlist)
     return 0
 
 
@@ -69,9 +70,14 @@ def main(argv=None) -> int:
     s.set_defaults(fn=cmd_check)
     s = sub.add_parser("char", help="extract and characterise with ngspice")
     s.add_argument("cell_dir")
-    s.add_argument("--corner", type=lambda t: t.split(","), default=["typ", "slow"])
-    s.add_argument("--vddl", type=_floats, default=[1.2, 0.4, 0.3])
-    s.add_argument("--vddh", type=float, default=3.3)
+    s.add_argument("--corner", type=lambda t: t.split(","), default=["typ", "slow", "fast"],
+                   help="typ, slow (125 C and -40 C), fast, all, or corner names "
+                        "(typ, slow_125, slow_m40, fast_m40); default typ,slow,fast")
+    s.add_argument("--vddl", type=_floats, default=[1.2, 0.4, 0.3],
+                   help="input supplies to check conversion at, applied as stated")
+    s.add_argument("--vddh", type=float, default=3.3,
+                   help="nominal output supply (3.3 or 1.2 V); each corner runs at its own "
+                        "value of it (slow 3.0 V, fast 3.6 V for 3.3 V)")
     s.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
     s.set_defaults(fn=cmd_char)
     s = sub.add_parser("views", help="LEF, Liberty, Verilog with specify, datasheet")

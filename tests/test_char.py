@@ -86,7 +86,8 @@ def test_timing_point_and_resim(kit):
     table = {k: [[round(r[k], 6)]] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     js = {"cell": "lsup_xc",
-          "corner": {"name": "typ", "lib": "mos_tt", "temp": 27.0, "vddl": 1.2, "vddh": 3.3},
+          "corner": {"name": "typ", "process": "typ", "lib": "mos_tt", "temp": 25.0,
+                     "vddl": 1.2, "vddh": 3.3},
           "index_1": [0.06], "index_2": [0.004], "pins": {"A": {"capacitance": 0.005}},
           "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
                     **table}],

@@ -18,6 +18,8 @@ from pinch_shift.views.verilog import check_verilog_delays, read_specify, write_
 
 CASES = Path(__file__).parent / "cases" / "views"
 CELL = "lsup_xc_1"
+TYP = "pinch_shift_typ_1p2V_3p3V_25C"
+TYP_LIB = TYP + ".lib"
 
 
 def _fake_cell():
@@ -91,7 +93,7 @@ def test_site_lef(tmp_path):
 # ----------------------------------------------------------------------------- Liberty
 
 def test_liberty_content(views):
-    lib = parse_liberty(views / "liberty" / "pinch_shift_typ.lib")
+    lib = parse_liberty(views / "liberty" / TYP_LIB)
     vm = {x[1][0]: float(x[1][1]) for x in lib.items if isinstance(x, tuple) and x[0] == "voltage_map"}
     assert vm == {"VDD": 1.2, "VDDH": 3.3, "VSS": 0.0}
     c = lib.find("cell", CELL)
@@ -109,13 +111,48 @@ def test_liberty_content(views):
     t = arc_tables(lib, CELL)
     assert set(t) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert sorted(p.name for p in (views / "liberty").iterdir()) == [
-        "pinch_shift_slow_125.lib", "pinch_shift_slow_m40.lib", "pinch_shift_typ.lib"]
+        "pinch_shift_fast_1p32V_3p6V_m40C.lib", "pinch_shift_slow_1p08V_3p0V_125C.lib",
+        "pinch_shift_slow_1p08V_3p0V_m40C.lib", TYP_LIB]
+
+
+def test_liberty_states_power_and_operating_point(views):
+    """Each library states what it was simulated at; leakage per state; energy per supply."""
+    import json
+    from pinch_shift.views.liberty import numbers
+    for f in sorted((views / "liberty").iterdir()):
+        lib = parse_liberty(f)
+        corner = {"typ": "typ", "fast": "fast_m40"}.get(f.stem.split("_")[2]) or \
+            ("slow_125" if f.stem.endswith("_125C") else "slow_m40")
+        ch = json.loads((CASES / "fake_build" / CELL / "char" / f"{corner}.json").read_text())
+        cc = ch["corner"]
+        vm = {x[1][0]: float(x[1][1]) for x in lib.items
+              if isinstance(x, tuple) and x[0] == "voltage_map"}
+        assert vm == {"VDD": cc["vddl"], "VDDH": cc["vddh"], "VSS": 0.0}, f
+        assert float(lib.attr("nom_voltage")[0]) == cc["vddl"]
+        assert float(lib.attr("nom_temperature")[0]) == cc["temp"]
+        c = lib.find("cell", CELL)
+        # a range covers no voltage no corner simulated: the one simulated
+        assert numbers(c.find("pin", "A").attr("input_voltage_range")) == [cc["vddl"]] * 2
+        assert numbers(c.find("pin", "X").attr("output_voltage_range")) == [cc["vddh"]] * 2
+        leak = {g.attr("when")[0]: float(g.attr("value")[0])
+                for g in c.groups if g.kind == "leakage_power"}
+        assert leak == {s["when"]: s["value"] for s in ch["leakage"]}
+        assert float(c.attr("cell_leakage_power")[0]) == ch["leakage_power"]
+        x = c.find("pin", "X")
+        ips = {g.attr("related_pg_pin")[0]: g for g in x.groups if g.kind == "internal_power"}
+        assert set(ips) == {"VDD", "VDDH"}
+        for ip in ch["internal_power"]:
+            g = ips[ip["related_pg_pin"]]
+            assert g.attr("related_pin") == ["A"]
+            for t in ("rise_power", "fall_power"):
+                rows = [numbers([r]) for r in g.find(t).attr("values")]
+                assert rows == ip[t], (f, ip["related_pg_pin"], t)
 
 
 def test_liberty_regenerated_equal_and_halved_delay_caught(build, views, tmp_path):
-    lib = views / "liberty" / "pinch_shift_typ.lib"
+    lib = views / "liberty" / TYP_LIB
     chars = find_chars(build)["typ"]
-    regen = write_liberty(tmp_path / "regen.lib", "typ", [(CELL, 2.88 * 7.56, chars[CELL])])
+    regen = write_liberty(tmp_path / "regen.lib", TYP, [(CELL, 2.88 * 7.56, chars[CELL])])
     assert regen.read_bytes() == lib.read_bytes()
     assert compare_liberty(lib, regen) == []
     text = lib.read_text()
@@ -151,7 +188,7 @@ def test_opensta_reads_liberty_and_times_the_arc(views, tmp_path):
     kit = _kit_lib()
     if sta is None or kit is None:
         pytest.fail(f"nokit: OpenSTA ({sta}) or the SG13G2 kit Liberty ({kit}) is missing")
-    lib = views / "liberty" / "pinch_shift_typ.lib"
+    lib = views / "liberty" / TYP_LIB
     tcl = tmp_path / "sta.tcl"
     tcl.write_text(
         f"read_liberty {kit}\nread_liberty {lib}\nread_verilog {CASES / 'sta_top.v'}\n"
@@ -183,7 +220,7 @@ def test_opensta_reads_liberty_and_times_the_arc(views, tmp_path):
 
 def test_verilog_delays_equal_liberty(views, tmp_path):
     v = views / "verilog" / "pinch_shift.v"
-    lib = views / "liberty" / "pinch_shift_typ.lib"
+    lib = views / "liberty" / TYP_LIB
     assert check_verilog_delays(v, lib) == []
     t = arc_tables(parse_liberty(lib), CELL)
     r, f = t["cell_rise"][2][3][3], t["cell_fall"][2][3][3]
@@ -237,8 +274,8 @@ def test_cells_at_different_supplies_get_one_library_each(build, tmp_path):
     out = tmp_path / "v2"
     write_views(build, out, log=lambda *a: None)
     names = sorted(p.name for p in (out / "liberty").iterdir())
-    assert "pinch_shift_typ_vddl0p4_vddh3p3.lib" in names
-    assert "pinch_shift_typ_vddl1p2_vddh3p3.lib" in names
+    assert "pinch_shift_typ_0p4V_3p3V_25C.lib" in names
+    assert TYP_LIB in names
     assert set(read_specify(out / "verilog" / "pinch_shift.v")) == {CELL, other}
     assert check_views(build, out) == []
 

@@ -3,7 +3,8 @@
 `pinch-shift views build/` calls write_views(build_dir, out_dir).  Output tree (the same as
 the committed lib/ tree, see docs/CONVENTIONS.md):
     <out>/lef/<cell>.lef, <out>/lef/pinch_shift_sites.lef (SITE pinchSite2H)
-    <out>/liberty/pinch_shift_<corner>.lib   (every cell characterised at that corner)
+    <out>/liberty/pinch_shift_<process>_<VDD>V_<VDDH>V_<T>C.lib   (one per simulated
+                                             operating point, named like the kit's libraries)
     <out>/verilog/pinch_shift.v              (specify delays from the typ library)
     <out>/datasheet/<cell>.md
 """
@@ -16,7 +17,8 @@ from pathlib import Path
 from pinch_shift import PinchError
 from pinch_shift.views.lef import (DEFAULT_PIN_INFO, check_lef, parse_lef, pin_info_from_cdl,
                                    write_lef, write_site_lef)
-from pinch_shift.views.liberty import CORNERS, load_char, write_liberty
+from pinch_shift.corners import order_key
+from pinch_shift.views.liberty import library_name, load_char, write_liberty
 from pinch_shift.views.verilog import check_verilog_delays, write_verilog
 
 __all__ = ["write_views", "check_views", "find_cells", "main"]
@@ -50,24 +52,6 @@ def _pin_info(cdir: Path) -> dict:
     return DEFAULT_PIN_INFO
 
 
-def _corner_order(c: str):
-    base = next((k for k in CORNERS if c == k or c.startswith(k + "_v")), None)
-    return (CORNERS.index(base) if base else len(CORNERS), c)
-
-
-def _by_operating_point(cells: list) -> dict:
-    out: dict = {}
-    for item in cells:
-        cc = item[2]["corner"]
-        out.setdefault((float(cc["vddl"]), float(cc["vddh"])), []).append(item)
-    return dict(sorted(out.items()))
-
-
-def _vname(vddl: float, vddh: float) -> str:
-    f = lambda v: f"{v:g}".replace(".", "p").replace("-", "m")  # noqa: E731
-    return f"vddl{f(vddl)}_vddh{f(vddh)}"
-
-
 def write_views(build_dir, out_dir, log=print) -> dict:
     """Write every view for every built cell; returns {"lef": [...], "liberty": {...}, ...}."""
     build_dir, out_dir = Path(build_dir), Path(out_dir)
@@ -75,9 +59,13 @@ def write_views(build_dir, out_dir, log=print) -> dict:
     if not cells:
         raise PinchError(f"{build_dir}: no build/<cell>/<cell>.gds found")
     res: dict = {"lef": [], "liberty": {}, "verilog": None, "datasheet": []}
+    # libraries are named by what was simulated: one left from an earlier run at other
+    # supplies would pass for a current one
+    for stale in (out_dir / "liberty").glob("pinch_shift_*.lib"):
+        stale.unlink()
     site = write_site_lef(out_dir / "lef" / SITE_LEF)
     log(f"views: site LEF {site}")
-    per_corner: dict = {}
+    per_lib: dict = {}
     libcells: dict = {}
     for cdir in cells:
         cell = cdir.name
@@ -96,20 +84,19 @@ def write_views(build_dir, out_dir, log=print) -> dict:
             d = load_char(f)
             if d["cell"] != cell:
                 raise PinchError(f"{f}: char JSON names cell {d['cell']!r}, folder is {cell}")
-            per_corner.setdefault(f.stem, []).append((cell, round(w * h, 6), d))
-    for corner in sorted(per_corner, key=_corner_order):
-        groups = _by_operating_point(per_corner[corner])
-        for (vddl, vddh), cells_here in groups.items():
-            # one operating point per library; a corner characterised at several gets one
-            # library each, named by its supplies
-            name = corner if len(groups) == 1 else f"{corner}_{_vname(vddl, vddh)}"
-            p = write_liberty(out_dir / "liberty" / f"pinch_shift_{name}.lib", name, cells_here)
-            res["liberty"][name] = p
-            libcells[name] = {c[0] for c in cells_here}
-            log(f"views: Liberty {name}: {p} ({len(cells_here)} cells)")
+            per_lib.setdefault(library_name(d), []).append((cell, round(w * h, 6), d))
+    for name in sorted(per_lib, key=order_key):
+        cells_here = per_lib[name]
+        dup = {c for c, _, _ in cells_here if sum(1 for x in cells_here if x[0] == c) > 1}
+        if dup:
+            raise PinchError(f"library {name}: {sorted(dup)} characterised twice at one "
+                             f"operating point (two char JSON files)")
+        p = write_liberty(out_dir / "liberty" / f"{name}.lib", name, cells_here)
+        res["liberty"][name] = p
+        libcells[name] = {c[0]: c[2] for c in cells_here}
+        log(f"views: Liberty {name}: {p} ({len(cells_here)} cells)")
     if res["liberty"]:
-        order = sorted(res["liberty"], key=_corner_order)
-        srcs = [res["liberty"][n] for n in order]
+        srcs = [res["liberty"][n] for n in sorted(res["liberty"], key=order_key)]
         v = write_verilog(srcs, out_dir / "verilog" / VERILOG)
         res["verilog"] = v
         log(f"views: Verilog {v} (specify from {srcs[0].name}"
@@ -118,7 +105,8 @@ def write_views(build_dir, out_dir, log=print) -> dict:
     for lef in res["lef"]:
         cell = lef.stem
         libs = {c: p for c, p in res["liberty"].items() if cell in libcells[c]}
-        ds = write_datasheet(cell, lef, libs, out_dir / "datasheet" / f"{cell}.md")
+        chars = {c: libcells[c][cell] for c in libs}
+        ds = write_datasheet(cell, lef, libs, out_dir / "datasheet" / f"{cell}.md", chars)
         res["datasheet"].append(ds)
         log(f"views: {cell}: datasheet {ds}")
         gds = Path(build_dir) / cell / f"{cell}.gds"
@@ -140,8 +128,7 @@ def check_views(build_dir, out_dir) -> list[str]:
             continue
         problems += check_lef(lef, cdir / f"{cdir.name}.gds", cdir.name)
     v = out_dir / "verilog" / VERILOG
-    libs = sorted((out_dir / "liberty").glob("pinch_shift_*.lib"),
-                  key=lambda p: _corner_order(p.stem[len("pinch_shift_"):]))
+    libs = sorted((out_dir / "liberty").glob("pinch_shift_*.lib"), key=lambda p: order_key(p.stem))
     if v.is_file() and libs:
         problems += check_verilog_delays(v, libs)
     return problems

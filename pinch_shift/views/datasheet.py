@@ -1,4 +1,6 @@
-"""Short markdown datasheet per cell: pins, area, supplies, delay table excerpt per corner."""
+"""Short markdown datasheet per cell: pins, area, supplies, and per library (corner) the pin
+capacitance, leakage per input state, internal energy per supply, the worst safe-operating-area
+margins and a delay table excerpt."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -7,8 +9,24 @@ from pinch_shift.views.lef import parse_lef
 from pinch_shift.views.liberty import Group, arc_tables, fnum, parse_liberty
 
 
-def datasheet_text(cell: str, lef_path, libs: dict) -> str:
-    """libs: {corner: liberty path}."""
+def _soa_lines(soa: dict | None) -> list[str]:
+    if not soa:
+        return []
+    L = ["| SOA (worst over every bench) | device | model | quantity | peak V | limit V | "
+         "margin V |", "|---|---|---|---|---|---|---|"]
+    for key, what in (("thin", "thin oxide, peak vs model card"),
+                      ("thick", "thick oxide, settled vs VDDH"),
+                      ("thick_peak", "thick oxide, instantaneous peak vs VDDH")):
+        w = soa.get(key)
+        if w:
+            L.append(f"| {what} | {w['device']} | {w['model']} | {w['quantity'].capitalize()} | "
+                     f"{fnum(w['peak'])} | {fnum(w['limit'])} | {fnum(w['margin'])} |")
+    return L + [""]
+
+
+def datasheet_text(cell: str, lef_path, libs: dict, chars: dict | None = None) -> str:
+    """libs: {library name: liberty path}; chars: {library name: char dict} (SOA, energies)."""
+    chars = chars or {}
     mac = parse_lef(lef_path)[cell]
     w, h = mac.size
     L = [f"# {cell}", "",
@@ -27,9 +45,24 @@ def datasheet_text(cell: str, lef_path, libs: dict) -> str:
               if not isinstance(x, Group) and x[0] == "voltage_map"}
         temp = (lib.attr("nom_temperature") or ["?"])[0]
         leak = (c.attr("cell_leakage_power") or ["?"])[0]
+        states = ", ".join(f"{(g.attr('when') or ['?'])[0]}: {(g.attr('value') or ['?'])[0]}"
+                           for g in c.groups if g.kind == "leakage_power")
         cap = (c.find("pin", "A").attr("capacitance") or ["?"])[0] if c.find("pin", "A") else "?"
         L += [f"## {corner}: VDD {vm.get('VDD', '?')} V, VDDH {vm.get('VDDH', '?')} V, {temp} C", "",
-              f"A capacitance {cap} pF, leakage {leak} nW.", ""]
+              f"A capacitance {cap} pF, leakage {leak} nW (mean; per state {states} nW).", ""]
+        ch = chars.get(corner, {})
+        ip = ch.get("internal_power") or []
+        if ip:
+            i1n, i2n = len(ch["index_1"]), len(ch["index_2"])
+            a, b = i1n // 2, i2n // 2
+            L += [f"Internal energy per output edge at {fnum(ch['index_1'][a])} ns, "
+                  f"{fnum(ch['index_2'][b])} pF (pJ; the load's C V^2 excluded):", "",
+                  "| supply | X rise | X fall |", "|---|---|---|"]
+            for p in ip:
+                L.append(f"| {p['related_pg_pin']} | {fnum(p['rise_power'][a][b])} | "
+                         f"{fnum(p['fall_power'][a][b])} |")
+            L.append("")
+        L += _soa_lines(ch.get("soa"))
         t = arc_tables(lib, cell)
         i1, i2, _ = t["cell_rise"]
         cols = sorted({0, len(i2) // 2, len(i2) - 1})
@@ -46,10 +79,10 @@ def datasheet_text(cell: str, lef_path, libs: dict) -> str:
     return "\n".join(L)
 
 
-def write_datasheet(cell: str, lef_path, libs: dict, out_path) -> Path:
+def write_datasheet(cell: str, lef_path, libs: dict, out_path, chars: dict | None = None) -> Path:
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(datasheet_text(cell, lef_path, libs))
+    out.write_text(datasheet_text(cell, lef_path, libs, chars))
     return out
 
 

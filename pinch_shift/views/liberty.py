@@ -1,21 +1,26 @@
-"""Liberty (NLDM) libraries of the level shifters, one library per corner, from char JSON.
+"""Liberty (NLDM) libraries of the level shifters, one library per simulated operating point.
 
-Input: `build/<cell>/char/<corner>.json` (schema in docs/CONVENTIONS.md).  One library
-`pinch_shift_<corner>.lib` holds every cell characterised at that corner.
+Input: `build/<cell>/char/<corner>.json` (schema in docs/CONVENTIONS.md).  A library holds the
+cells characterised at one (process corner, VDD, VDDH, temperature) and is named by it, as the
+kit names its own (`sg13g2_io_slow_1p08V_3p0V_125C.lib`): `pinch_shift_slow_1p08V_3p0V_125C`.
 
 Choices (documented here, checked by tests/test_views.py):
   * units: time 1ns, capacitance 1pF, voltage 1V, current 1uA, leakage 1nW (the JSON's nW),
     pulling resistance 1kohm; internal energy therefore in pJ (pF x V^2).
   * nom_voltage / operating_conditions voltage = VDDL, the row rail the cell shares with
-    sg13g2_stdcell (VDD); VDDH is given by voltage_map and the pg_pin VDDH.
-  * nom_process 1 for every corner (as the kit libraries do); temperature from the JSON.
+    sg13g2_stdcell (VDD); VDDH is given by voltage_map and the pg_pin VDDH.  Every voltage
+    and the temperature are the ones the tables were simulated at.
+  * input_voltage_range / output_voltage_range: exactly the simulated VDDL / VDDH (a range
+    must not cover a voltage no corner simulated; each library is one operating point).
+  * nom_process 1 for every corner (as the kit libraries do).
   * pg_pins: VDD primary_power (std_cell_main_rail, the row rail), VDDH primary_power,
     VSS primary_ground.
-  * input_voltage_range / output_voltage_range: the JSON corner may carry
-    "input_voltage_range"/"output_voltage_range" [lo, hi]; otherwise +-10 % around the
-    characterised VDDL / VDDH.  That default is a declared supply tolerance, NOT characterised.
-  * internal_power: scalar rise_power/fall_power = energy_per_transition (pJ) of the JSON,
-    which was measured with the char load, so it includes that load's switching energy.
+  * leakage: cell_leakage_power is the mean over the input states; one leakage_power group per
+    state with its `when`.
+  * internal_power: one group per supply pin (related_pg_pin VDD and VDDH), rise_power and
+    fall_power tables over input transition x load, in pJ, the energy each supply delivers per
+    output edge less what the load takes (C V^2 from VDDH on a rise): the tools add that
+    switching energy themselves.
   * numbers: '%.6g'; no date or tool version, so a regenerated file is byte-equal.
 """
 from __future__ import annotations
@@ -26,7 +31,6 @@ from pathlib import Path
 
 from pinch_shift import PinchError
 
-CORNERS = ("typ", "slow_m40", "slow_125")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -44,7 +48,8 @@ def load_char(path) -> dict:
         d = json.loads(p.read_text())
     except (OSError, ValueError) as e:
         raise PinchError(f"{p}: cannot read char JSON: {e}") from e
-    need = ("cell", "corner", "index_1", "index_2", "pins", "arcs", "leakage_power")
+    need = ("cell", "corner", "index_1", "index_2", "pins", "arcs", "leakage_power", "leakage",
+            "internal_power")
     miss = [k for k in need if k not in d]
     if miss:
         raise PinchError(f"{p}: char JSON lacks {miss}")
@@ -58,7 +63,23 @@ def load_char(path) -> dict:
             if tab is None or len(tab) != n1 or any(len(r) != n2 for r in tab):
                 raise PinchError(f"{p}: arc {arc.get('related_pin')}->{arc.get('pin')} table {t} "
                                  f"is not {n1}x{n2}")
+    for ip in d["internal_power"]:
+        for t in ("rise_power", "fall_power"):
+            tab = ip.get(t)
+            if tab is None or len(tab) != n1 or any(len(r) != n2 for r in tab):
+                raise PinchError(f"{p}: internal_power {ip.get('related_pg_pin')} {t} is not "
+                                 f"{n1}x{n2}")
+    if not d["leakage"] or any("when" not in s or "value" not in s for s in d["leakage"]):
+        raise PinchError(f"{p}: leakage needs one {{when, value}} entry per input state")
     return d
+
+
+def library_name(ch: dict) -> str:
+    """pinch_shift_<process>_<VDDL>V_<VDDH>V_<temp>C of a char dict: what was simulated."""
+    from pinch_shift.corners import lib_name
+    c = ch["corner"]
+    process = c.get("process") or c["name"].split("_")[0]
+    return lib_name(process, float(c["vddl"]), float(c["vddh"]), float(c["temp"]))
 
 
 def find_chars(build_dir) -> dict:
@@ -74,15 +95,8 @@ def find_chars(build_dir) -> dict:
 
 # ----------------------------------------------------------------------------- writing
 
-def _vrange(corner: dict, key: str, nominal: float) -> tuple[float, float]:
-    r = corner.get(key)
-    if r:
-        return float(r[0]), float(r[1])
-    return round(0.9 * nominal, 4), round(1.1 * nominal, 4)
-
-
-def _tmpl_name(n1: int, n2: int) -> str:
-    return f"pinch_delay_{n1}x{n2}"
+def _tmpl_name(n1: int, n2: int, kind: str = "delay") -> str:
+    return f"pinch_{kind}_{n1}x{n2}"
 
 
 def _table(ind: str, name: str, tmpl: str, i1, i2, vals) -> list[str]:
@@ -96,20 +110,20 @@ def _table(ind: str, name: str, tmpl: str, i1, i2, vals) -> list[str]:
     return L
 
 
-def liberty_text(corner: str, cells: list) -> str:
-    """Text of library pinch_shift_<corner>; cells = [(cell name, area um^2, char dict)]."""
+def liberty_text(lib: str, cells: list) -> str:
+    """Text of library ``lib``; cells = [(cell name, area um^2, char dict)], all simulated at
+    one operating point (the one the name states)."""
     if not cells:
-        raise PinchError(f"no characterised cell for corner {corner}")
+        raise PinchError(f"no characterised cell for library {lib}")
     cells = sorted(cells, key=lambda c: c[0])
     c0 = cells[0][2]["corner"]
     vddl, vddh, temp = float(c0["vddl"]), float(c0["vddh"]), float(c0["temp"])
     for name, _, ch in cells:
         cc = ch["corner"]
         if (float(cc["vddl"]), float(cc["vddh"]), float(cc["temp"])) != (vddl, vddh, temp):
-            raise PinchError(f"corner {corner}: {name} was characterised at VDDL {cc['vddl']} "
+            raise PinchError(f"library {lib}: {name} was characterised at VDDL {cc['vddl']} "
                              f"VDDH {cc['vddh']} {cc['temp']} C, others at {vddl}/{vddh}/{temp}: "
                              f"one library holds one operating point")
-    lib = f"pinch_shift_{corner}"
     L = [f"library ({lib}) {{",
          '  comment : "pinch-shift level shifters; generated from char JSON by pinch_shift.views";',
          "  delay_model : table_lookup;",
@@ -146,18 +160,18 @@ def liberty_text(corner: str, cells: list) -> str:
          f"    voltage : {fnum(vddl)};",
          "  }",
          f"  default_operating_conditions : {lib};"]
-    tmpls = sorted({(len(ch["index_1"]), len(ch["index_2"])) for _, _, ch in cells})
     first = {}
     for _, _, ch in cells:
         first.setdefault((len(ch["index_1"]), len(ch["index_2"])), ch)
-    for n1, n2 in tmpls:
-        ch = first[(n1, n2)]
-        L += [f"  lu_table_template ({_tmpl_name(n1, n2)}) {{",
-              "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;",
-              f'    index_1 ("{", ".join(fnum(x) for x in ch["index_1"])}");',
-              f'    index_2 ("{", ".join(fnum(x) for x in ch["index_2"])}");',
-              "  }"]
+    for (n1, n2), ch in sorted(first.items()):
+        for kind, group, v1 in (("delay", "lu_table_template", "input_net_transition"),
+                                ("energy", "power_lut_template", "input_transition_time")):
+            L += [f"  {group} ({_tmpl_name(n1, n2, kind)}) {{",
+                  f"    variable_1 : {v1};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{", ".join(fnum(x) for x in ch["index_1"])}");',
+                  f'    index_2 ("{", ".join(fnum(x) for x in ch["index_2"])}");',
+                  "  }"]
     for name, area, ch in cells:
         L += _cell_lines(name, area, ch)
     L.append("}")
@@ -169,30 +183,30 @@ def _cell_lines(name: str, area: float, ch: dict) -> list[str]:
     vddl, vddh = float(cc["vddl"]), float(cc["vddh"])
     i1, i2 = ch["index_1"], ch["index_2"]
     tmpl = _tmpl_name(len(i1), len(i2))
-    ivr = _vrange(cc, "input_voltage_range", vddl)
-    ovr = _vrange(cc, "output_voltage_range", vddh)
-    leak = float(ch["leakage_power"])
+    etmpl = _tmpl_name(len(i1), len(i2), "energy")
     L = [f"  cell ({name}) {{",
          f"    area : {fnum(area)};",
          "    is_level_shifter : true;",
          "    level_shifter_type : LH;",
-         f"    cell_leakage_power : {fnum(leak)};",
-         "    leakage_power () {",
-         f"      value : {fnum(leak)};",
-         "    }",
-         "    pg_pin (VDD) {",
-         "      pg_type : primary_power;",
-         "      voltage_name : VDD;",
-         "      std_cell_main_rail : true;",
-         "    }",
-         "    pg_pin (VDDH) {",
-         "      pg_type : primary_power;",
-         "      voltage_name : VDDH;",
-         "    }",
-         "    pg_pin (VSS) {",
-         "      pg_type : primary_ground;",
-         "      voltage_name : VSS;",
-         "    }"]
+         f"    cell_leakage_power : {fnum(ch['leakage_power'])};"]
+    for st in ch["leakage"]:
+        L += ["    leakage_power () {",
+              f'      when : "{st["when"]}";',
+              f"      value : {fnum(st['value'])};",
+              "    }"]
+    L += ["    pg_pin (VDD) {",
+          "      pg_type : primary_power;",
+          "      voltage_name : VDD;",
+          "      std_cell_main_rail : true;",
+          "    }",
+          "    pg_pin (VDDH) {",
+          "      pg_type : primary_power;",
+          "      voltage_name : VDDH;",
+          "    }",
+          "    pg_pin (VSS) {",
+          "      pg_type : primary_ground;",
+          "      voltage_name : VSS;",
+          "    }"]
     outs = sorted({a["pin"] for a in ch["arcs"]})
     ins = sorted(set(ch["pins"]) | {a["related_pin"] for a in ch["arcs"]})
     for pin in ins:
@@ -204,7 +218,7 @@ def _cell_lines(name: str, area: float, ch: dict) -> list[str]:
               "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;",
               "      input_signal_level : VDD;",
-              f"      input_voltage_range ({fnum(ivr[0])}, {fnum(ivr[1])});",
+              f"      input_voltage_range ({fnum(vddl)}, {fnum(vddl)});",
               "      level_shifter_data_pin : true;",
               "    }"]
     for pin in outs:
@@ -218,7 +232,7 @@ def _cell_lines(name: str, area: float, ch: dict) -> list[str]:
               "      related_power_pin : VDDH;",
               "      related_ground_pin : VSS;",
               "      output_signal_level : VDDH;",
-              f"      output_voltage_range ({fnum(ovr[0])}, {fnum(ovr[1])});"]
+              f"      output_voltage_range ({fnum(vddh)}, {fnum(vddh)});"]
         for a in arcs:
             L += ["      timing () {",
                   f'        related_pin : "{a["related_pin"]}";',
@@ -227,25 +241,24 @@ def _cell_lines(name: str, area: float, ch: dict) -> list[str]:
             for t in TABLES:
                 L += _table("        ", t, tmpl, i1, i2, a[t])
             L.append("      }")
-        if "energy_per_transition" in ch:
-            e = fnum(ch["energy_per_transition"])
-            for a in arcs:
-                L += ["      internal_power () {",
-                      f'        related_pin : "{a["related_pin"]}";',
-                      "        related_pg_pin : VDDH;",
-                      f'        rise_power (scalar) {{ values ("{e}"); }}',
-                      f'        fall_power (scalar) {{ values ("{e}"); }}',
-                      "      }"]
+        for ip in sorted((p for p in ch["internal_power"] if p["pin"] == pin),
+                         key=lambda p: (p["related_pin"], p["related_pg_pin"])):
+            L += ["      internal_power () {",
+                  f'        related_pin : "{ip["related_pin"]}";',
+                  f"        related_pg_pin : {ip['related_pg_pin']};"]
+            for t in ("rise_power", "fall_power"):
+                L += _table("        ", t, etmpl, i1, i2, ip[t])
+            L.append("      }")
         L.append("    }")
     L.append("  }")
     return L
 
 
-def write_liberty(out_path, corner: str, cells: list) -> Path:
-    """Write pinch_shift_<corner> to out_path; cells = [(name, area um^2, char dict)]."""
+def write_liberty(out_path, lib: str, cells: list) -> Path:
+    """Write library ``lib`` to out_path; cells = [(name, area um^2, char dict)]."""
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(liberty_text(corner, cells))
+    out.write_text(liberty_text(lib, cells))
     return out
 
 
