@@ -74,12 +74,17 @@ in (abutment DRC), a LEF pin moved, a Liberty delay halved; on the routed block,
 below Mn.b (DRC), and a level shifter's input detached and its VDDH pin cut from the Metal5
 stripe (LVS).
 
-Characterisation (`pinch_shift/char.py`, `extract.py`): Magic extracts R and C; ngspice (kit
-models, one thread a run) checks full-swing conversion at typ (mos_tt, 27 C) and slow (mos_ss at
--40 C and 125 C), bisects the minimum VDDL and writes NLDM tables. Views
-(`pinch_shift/views/`) write LEF, Liberty with pg_pins and level-shifter attributes, Verilog
-with a specify block taken from the Liberty file, and a datasheet. The committed LEF and Liberty
-in `lib/` are regenerated and compared in CI.
+Characterisation (`pinch_shift/char.py`, `extract.py`): the netlist takes R from Magic's
+extresist and C from a plain C-only Magic extraction of the same GDS (extresist's devices and
+resistors, the C-only capacitors spread over each net's split nodes, couplings kept as
+couplings), because Magic's own R+C netlist drops the substrate C of the nets extresist splits
+and grounds their couplings (Magic issue #550; A's pin C came out 35 % low), and klayout-pex
+needs Python 3.12. Every extraction is checked net by net against the C-only totals (2 %, table
+in `<cell>.cap.txt`). ngspice (kit models, one thread a run) checks full-swing conversion at typ
+(mos_tt, 27 C) and slow (mos_ss at -40 C and 125 C), bisects the minimum VDDL and writes NLDM
+tables. Views (`pinch_shift/views/`) write LEF, Liberty with pg_pins and level-shifter
+attributes, Verilog with a specify block taken from the Liberty file, and a datasheet. The
+committed LEF and Liberty in `lib/` are regenerated and compared in CI.
 
 ## Tests
 
