@@ -16,20 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
 
 
-@pytest.fixture(scope="module")
-def rebuilt(tmp_path_factory):
-    need_kit("magic", "ngspice")
-    from pinch_shift.char import run_char
-    from pinch_shift.synth import synth
-    from pinch_shift.views import write_views
-    b = tmp_path_factory.mktemp("build")
-    (cell,) = synth(ROOT / "cells/lsup_xc.cdl", [1], b, progress=lambda *_: None)
-    summary = run_char(cell, ("typ", "slow_m40", "slow_125"), (1.2, 0.4, 0.3), 3.3,
-                       netlist="extracted", progress=lambda *_: None)
-    write_views(b, b / "views", log=lambda *_: None)
-    return b, cell, summary
-
-
 def test_committed_views_equal_regenerated(rebuilt):
     from pinch_shift.views.compare import compare_views
     b, _, _ = rebuilt
