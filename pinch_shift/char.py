@@ -58,7 +58,8 @@ CONVERT_LOAD = 5e-15      # F, about one hv inverter input plus wire
 CONVERT_HALF = 5e-6       # s, half period of the conversion bench (100 kHz)
 CONVERT_STEPS = 1000      # max steps per half period (tmax = half / steps)
 HOLD_TIME = 20e-6         # s, each input state in the leakage bench
-TIMING_STEPS = 20000     # max steps per timing half period (tmax = half / steps)
+TIMING_STEPS = 4000      # max steps per timing half period (tmax = half / steps); on lsup_xc_1
+                         # 4000 agree with 20000 within 0.3 ps and run 5x faster
 PRE = 0.2                # first (settling) segment of the timing bench, x half period
 SWING = 0.10             # X must be within 10 % of its rail
 TOL_REL, TOL_ABS = 0.05, 2e-3   # resim tolerance: 5 % or 2 ps (ns units)
@@ -744,6 +745,14 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
         src = Path(netlist)
         netlist = "schematic" if src.suffix.lower() == ".cdl" else "extracted"
     dut = load_dut(src, None)
+    cap_worst = None
+    if netlist == "extracted":
+        from .extract import read_cap_report
+        rep = Path(src).with_name(f"{cell}.cap.txt")
+        if rep.is_file():
+            cap_worst = read_cap_report(rep)
+            progress(f"{cell}: per-net C against the C-only extraction: worst {cap_worst[0]} "
+                     f"{cap_worst[1]:+.2f} %")
     runner = Runner(workers, work) if (workers or work) else default_runner()
     progress(f"{cell}: {netlist} netlist {src}, {runner.workers} ngspice workers, corners "
              + ", ".join(f"{c.name} ({c.section}, {c.temp:g} C)" for c in cs))
@@ -803,6 +812,7 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
         results = dict(ex.map(per_corner, cs))
     summary = {"cell": cell, "netlist": netlist, "source": str(src), "vddh_nominal": vddh,
                "char_vddl_nominal": char_vddl, "vddl_list": list(vddl_list),
+               "cap_check_worst": list(cap_worst) if cap_worst else None,
                "corners": results, "runs": runner.count,
                "seconds": round(time.monotonic() - t_start, 1)}
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")

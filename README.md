@@ -23,7 +23,7 @@ The commands behind `make`:
 
     pinch-shift synth cells/lsup_xc.cdl --drive 1 --out build/
     pinch-shift check build/lsup_xc_1
-    pinch-shift char build/lsup_xc_1 --corner typ,slow --vddl 1.2,0.4,0.3 --vddh 3.3
+    pinch-shift char build/lsup_xc_1 --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3
     pinch-shift views build/          # LEF, Verilog with specify, Liberty, datasheet
     pinch-shift area --compare sg13g2_stdcell
 
@@ -80,11 +80,21 @@ resistors, the C-only capacitors spread over each net's split nodes, couplings k
 couplings), because Magic's own R+C netlist drops the substrate C of the nets extresist splits
 and grounds their couplings (Magic issue #550; A's pin C came out 35 % low), and klayout-pex
 needs Python 3.12. Every extraction is checked net by net against the C-only totals (2 %, table
-in `<cell>.cap.txt`). ngspice (kit models, one thread a run) checks full-swing conversion at typ
-(mos_tt, 27 C) and slow (mos_ss at -40 C and 125 C), bisects the minimum VDDL and writes NLDM
-tables. Views (`pinch_shift/views/`) write LEF, Liberty with pg_pins and level-shifter
-attributes, Verilog with a specify block taken from the Liberty file, and a datasheet. The
-committed LEF and Liberty in `lib/` are regenerated and compared in CI.
+in `<cell>.cap.txt`). ngspice (kit models, one thread a run) runs at the corners of one table
+(`pinch_shift/corners.py`, the kit's own values: typ mos_tt 25 C 1.2/3.3 V, slow mos_ss
+1.08/3.0 V at 125 C and -40 C, fast mos_ff 1.32/3.6 V -40 C): full-swing conversion at each
+stated VDDL, a fixed-count bisection of the minimum VDDL, and NLDM tables at the corner's VDD.
+Every bench records each MOSFET's peak terminal voltages (`pinch_shift/soa.py`) and fails when
+thin oxide passes its model card's `*_MAX` or thick oxide passes the corner's VDDH (settled;
+the instantaneous thick-oxide peak is reported and listed in SHORTFALLS.md), so a cell that
+switches only by overstressing a device does not convert. Views (`pinch_shift/views/`) write
+LEF (with the antenna gate and diffusion areas traced from the layout), one Liberty per
+simulated operating point named like the kit's (`pinch_shift_slow_1p08V_3p0V_125C.lib`) with
+pg_pins, level-shifter attributes, leakage per input state and internal power per supply pin,
+Verilog with a specify block taken from the Liberty file, and a datasheet with the worst SOA
+margins. The committed LEF and Liberty in `lib/` are regenerated and compared in CI, and
+`tests/test_independent.py` re-simulates one point of every Liberty entry type at every corner
+with a bench of its own.
 
 ## Tests
 
