@@ -3,6 +3,8 @@
 # merged GDS off with the kit's run_drc.py and run_lvs.py.  Everything lands in runs/block/.
 #   make -C block                      the cells of build/<cell>/, Liberty of build/views or lib/
 #   make -C block signoff              redo CDL/DRC/LVS/report on the existing ORFS results
+# spec.toml names the Liberty file per corner; PINCH_LIBERTY_DIR=DIR takes them from DIR only.
+# NUM_CORES=n caps the flow's threads (default: every core).
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 REPO      := $(abspath $(BLOCK_DIR)/..)
 RUN_DIR   ?= $(REPO)/runs/block

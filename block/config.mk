@@ -1,6 +1,8 @@
 # ORFS design config for the pinch-shift test block (ihp-sg13g2).
-# Driven by block/Makefile, which exports BLOCK_DIR, LS_CELLS, LS_LEFS, LS_GDS, LS_TYP_LIBS,
-# LS_SLOW_LIBS and LS_DONT_USE (every cell name in our Liberty files).
+# Driven by block/scripts/run_block.py, which passes BLOCK_DIR, LS_CELLS, LS_LEFS, LS_GDS,
+# LS_TYP_LIBS, LS_SLOW_LIBS, LS_FAST_LIBS (our Liberty per corner, named in spec.toml) and
+# LS_DONT_USE (every cell name in our Liberty files).  spec.toml states the corners and the SDC
+# values; tests/test_block_spec.py compares what ORFS resolves from this file with it.
 export DESIGN_NAME     = pinch_block
 export DESIGN_NICKNAME = pinch_block
 export PLATFORM        = ihp-sg13g2
@@ -13,6 +15,11 @@ export ADDITIONAL_LEFS      = $(LS_LEFS)
 export ADDITIONAL_GDS       = $(LS_GDS)
 export ADDITIONAL_TYP_LIBS  = $(LS_TYP_LIBS)
 export ADDITIONAL_SLOW_LIBS = $(LS_SLOW_LIBS)
+export ADDITIONAL_FAST_LIBS = $(LS_FAST_LIBS)
+# STA corners: each reads <CORNER>_LIB_FILES (the platform's kit Liberty plus ours above).
+# Without CORNERS, ORFS reads LIB_FILES (typ) only and never times the slow corner.
+# fast waits for a fast view of lsup_xc_1 (spec.toml).  Synthesis maps with typ (LIB_FILES).
+export CORNERS = typ slow
 # synthesis and repair never pick a level shifter as a buffer; the instances are dont_touch
 export DONT_USE_CELLS += $(LS_DONT_USE)
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -30,7 +31,8 @@ def _nokit_reason():
 
 @pytest.fixture(scope="module")
 def block():
-    """`make -C block` on the cells as synthesised now, timed with the committed Liberty."""
+    """`make -C block` on the cells as synthesised now, timed with the Liberty block/spec.toml
+    names per corner (build/views, lib/liberty, or $PINCH_LIBERTY_DIR alone)."""
     reason = _nokit_reason()
     if reason:
         pytest.fail(f"nokit: {reason}", pytrace=False)
@@ -55,6 +57,10 @@ def test_block_drc_lvs(block):
     assert re.search(r"^LVS: MATCH", txt, re.M), f"LVS does not match:\n{txt}"
     assert re.search(r"^VDDH below Metal3: none", txt, re.M), txt
     assert re.search(r"^views: real \(", txt, re.M), f"block not built from the real cell:\n{txt}"
+    # every corner the spec runs, with the spec's Liberty file for it
+    spec = tomllib.loads((REPO / "block" / "spec.toml").read_text())
+    want = ", ".join(f"{c} ({v['lib']})" for c, v in spec["corner"].items() if v.get("run"))
+    assert re.search(rf"^corners: {re.escape(want)}$", txt, re.M), f"corners not {want}:\n{txt}"
     m = re.search(r"^cells: .*?(\d+) level shifters", txt, re.M)
     assert m and int(m.group(1)) >= 1, f"no level shifter in the routed block:\n{txt}"
     assert rc == 0, f"make -C block failed (rc={rc}):\n{out[-3000:]}"

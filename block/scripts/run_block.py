@@ -2,9 +2,12 @@
 """Place and route the pinch-shift test block and sign it off with the kit's DRC and LVS.
 
     run_block.py --block-dir block --run-dir runs/block [--cells lsup_xc_1] [--skip-flow]
+                 [--liberty-dir DIR]
 
-Steps: take the level-shifter views (GDS, LEF, CDL from build/<cell>/, Liberty from
-build/views or the committed lib/liberty), run OpenROAD-flow-scripts (ihp-sg13g2) to 6_final,
+Steps: take the level-shifter views (GDS, LEF, CDL from build/<cell>/; Liberty per corner by the
+file names in block/spec.toml, from --liberty-dir or $PINCH_LIBERTY_DIR alone if given, else
+build/views/liberty, then the committed lib/liberty), run OpenROAD-flow-scripts (ihp-sg13g2)
+at the corners of spec.toml (config.mk CORNERS) to 6_final,
 write the LVS CDL from the final .odb, run the kit's run_drc.py (--no_density) and
 run_lvs.py (--run_mode=deep) on the merged GDS, and write <run-dir>/report.txt.
 Exit status: 0 = DRC clean and LVS match, 1 = sign-off failed, 2 = flow failed,
@@ -19,6 +22,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 
 T0 = time.time()
 
@@ -91,8 +95,44 @@ def lef_width(path, cell):
     return float(m.group(1)) if m else None
 
 
-def real_views(repo, cells, run_dir, env, block_dir):
-    """Real views of every cell or None.  Liberty: build/views/ first, then lib/liberty/."""
+def load_spec(block_dir):
+    with open(os.path.join(block_dir, "spec.toml"), "rb") as fh:
+        return tomllib.load(fh)
+
+
+def run_corners(spec):
+    """The corners the block times (ORFS CORNERS), in spec order."""
+    return [c for c, v in spec["corner"].items() if v.get("run")]
+
+
+def liberty_dirs(repo, liberty_dir=None):
+    """Where our Liberty is looked for.  A given folder is the only one: a run told to use a
+    scratch set must not fall back to another."""
+    liberty_dir = liberty_dir or os.environ.get("PINCH_LIBERTY_DIR")
+    if liberty_dir:
+        return [os.path.abspath(liberty_dir)]
+    return [os.path.join(repo, "build", "views", "liberty"), os.path.join(repo, "lib", "liberty")]
+
+
+def find_liberty(spec, repo, cells, liberty_dir=None):
+    """{corner: path} of the spec's Liberty file for every run corner, first folder that has it
+    with every cell; and the list of what is missing."""
+    libs, missing = {}, []
+    dirs = liberty_dirs(repo, liberty_dir)
+    for corner in run_corners(spec):
+        name = spec["corner"][corner]["lib"]
+        for d in dirs:
+            p = os.path.join(d, name)
+            if os.path.isfile(p) and all(c in lib_cells(p) for c in cells):
+                libs[corner] = p
+                break
+        else:
+            missing.append(f"{corner}: {name} with {cells} in {' or '.join(dirs)}")
+    return libs, missing
+
+
+def real_views(repo, cells, run_dir, env, block_dir, liberty_dir=None):
+    """Real views of every cell or None.  Liberty: the spec's file per corner (find_liberty)."""
     lefs, gds, cdls = [], [], []
     for c in cells:
         d = os.path.join(repo, "build", c)
@@ -104,27 +144,19 @@ def real_views(repo, cells, run_dir, env, block_dir):
         os.makedirs(snap, exist_ok=True)
         files = [shutil.copy2(f, snap) for f in files]
         lefs.append(files[0]); gds.append(files[1]); cdls.append(files[2])
-    libs = {}
-    for corner, names in (("typ", ["typ"]), ("slow", ["slow_125", "slow"])):
-        for base in (os.path.join(repo, "build", "views"), os.path.join(repo, "lib", "liberty")):
-            for n in names:
-                p = os.path.join(base, f"pinch_shift_{n}.lib")
-                if os.path.isfile(p) and all(c in lib_cells(p) for c in cells) \
-                        and corner not in libs:
-                    libs[corner] = shutil.copy2(p, os.path.join(run_dir, "real_views"))
+    spec = load_spec(block_dir)
+    found, missing = find_liberty(spec, repo, cells, liberty_dir)
+    if missing:
+        # a real cell is proven with its own timing at every corner: no stand-in Liberty
+        die(2, "no Liberty for corner " + "; ".join(missing) + " (run pinch-shift views)")
+    libs = {c: [shutil.copy2(p, os.path.join(run_dir, "real_views"))] for c, p in found.items()}
     site_lef = None
     for base in (os.path.join(repo, "build", "views", "lef"), os.path.join(repo, "lib", "lef")):
         p = os.path.join(base, "pinch_shift_sites.lef")
         if os.path.isfile(p) and lef_defines_site(p):
             site_lef = shutil.copy2(p, os.path.join(run_dir, "real_views"))
             break
-    kind = "real"
-    if "typ" not in libs:
-        # a real cell is proven with its own timing only: no stand-in Liberty
-        die(2, f"no Liberty with {cells} in build/views or lib/liberty (run pinch-shift views)")
-    libs.setdefault("slow", libs["typ"])
-    typ, slow = [libs["typ"]], [libs["slow"]]
-    return dict(kind=kind, lefs=lefs, gds=gds, cdls=cdls, typ=typ, slow=slow, site_lef=site_lef)
+    return dict(kind="real", lefs=lefs, gds=gds, cdls=cdls, libs=libs, site_lef=site_lef)
 
 
 def lef_defines_site(path, site="pinchSite2H"):
@@ -155,36 +187,59 @@ def orfs_progress(line):
             or "Elapsed time" in s and "stage" in s.lower())
 
 
-def run_orfs(args, env, views, cells, run_dir):
-    work = os.path.join(run_dir, "orfs")
-    if os.path.isdir(work):
-        shutil.rmtree(work)
-    os.makedirs(work)
+def flow_lefs(views, quiet=False):
     lefs = list(views["lefs"])
     if not all(lef_defines_site(l) for l in lefs):
         site = views.get("site_lef")
         if not site:
             die(2, "no pinch_shift_sites.lef in build/views/lef or lib/lef (run pinch-shift views)")
         lefs.insert(0, site)
-        log(f"cell LEF does not define SITE pinchSite2H: reading {site} first")
-    dont_use = sorted(set(sum((lib_cells(l) for l in views["typ"] + views["slow"]), [])))
-    nproc = os.cpu_count() or 1
+        if not quiet:
+            log(f"cell LEF does not define SITE pinchSite2H: reading {site} first")
+    return lefs
+
+
+def flow_make_vars(block_dir, work, cells, lefs, gds, libs, spec):
+    """The make variables of an ORFS run on the block; libs = {corner: [our Liberty files]}.
+    tests/test_block_spec.py resolves the flow's settings from these same variables."""
+    dont_use = sorted(set(sum((lib_cells(l) for ls in libs.values() for l in ls), [])))
     make_vars = {
-        "DESIGN_CONFIG": os.path.join(args.block_dir, "config.mk"),
+        "DESIGN_CONFIG": os.path.join(block_dir, "config.mk"),
         "WORK_HOME": work,
-        "BLOCK_DIR": args.block_dir,
+        "BLOCK_DIR": block_dir,
         "LS_CELLS": " ".join(cells),
         "LS_LEFS": " ".join(lefs),
-        "LS_GDS": " ".join(views["gds"]),
-        "LS_TYP_LIBS": " ".join(views["typ"]),
-        "LS_SLOW_LIBS": " ".join(views["slow"]),
+        "LS_GDS": " ".join(gds),
         "LS_DONT_USE": " ".join(dont_use),
-        "NUM_CORES": str(nproc),
+        # NUM_CORES from the environment: the machine is shared
+        "NUM_CORES": os.environ.get("NUM_CORES") or str(os.cpu_count() or 1),
     }
+    for corner in spec["corner"]:
+        make_vars[f"LS_{corner.upper()}_LIBS"] = " ".join(libs.get(corner, []))
+    return make_vars
+
+
+def flow_env(make_vars):
     e = dict(os.environ)
     e.update({k: v for k, v in make_vars.items() if k.startswith(("LS_", "BLOCK_"))})
-    cmd = ["make", "-f", os.path.join(env["flow"], "Makefile")] + \
-          [f"{k}={v}" for k, v in make_vars.items()] + ["finish"]
+    return e
+
+
+def flow_command(flow, make_vars, targets):
+    return ["make", "-f", os.path.join(flow, "Makefile")] + \
+           [f"{k}={v}" for k, v in make_vars.items()] + list(targets)
+
+
+def run_orfs(args, env, views, cells, run_dir):
+    work = os.path.join(run_dir, "orfs")
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
+    make_vars = flow_make_vars(args.block_dir, work, cells, flow_lefs(views), views["gds"],
+                               views["libs"], load_spec(args.block_dir))
+    nproc = make_vars["NUM_CORES"]
+    e = flow_env(make_vars)
+    cmd = flow_command(env["flow"], make_vars, ["finish"])
     log(f"ORFS ihp-sg13g2, WORK_HOME={work}, NUM_CORES={nproc}")
     rc = run_logged(cmd, os.path.join(run_dir, "orfs.log"), cwd=env["flow"], env=e,
                     progress=orfs_progress)
@@ -194,6 +249,25 @@ def run_orfs(args, env, views, cells, run_dir):
                 if l.startswith("[ERROR")][:6]
         die(2, f"ORFS failed (rc={rc}): {' | '.join(errs)}; see {run_dir}/orfs.log")
     return work, base, e
+
+
+def corner_timing(args, env, views, cells, work):
+    """{corner: {"setup": ns, "hold": ns}}: worst slack over the path groups at each corner."""
+    make_vars = flow_make_vars(args.block_dir, work, cells, flow_lefs(views, quiet=True),
+                               views["gds"], views["libs"], load_spec(args.block_dir))
+    make_vars["NUM_CORES"] = "1"
+    cmd = flow_command(env["flow"], make_vars, [
+        "run", f"RUN_SCRIPT={os.path.join(args.block_dir, 'scripts', 'corner_timing.tcl')}",
+        "RUN_LOG_NAME_STEM=pinch_corner_timing"])
+    r = subprocess.run(cmd, cwd=env["flow"], env=flow_env(make_vars), capture_output=True,
+                       text=True)
+    out = {}
+    for corner, pd, _, slack in re.findall(r"^PINCH_SLACK (\S+) (max|min) (\S+) (\S+)$",
+                                           r.stdout, re.M):
+        k = "setup" if pd == "max" else "hold"
+        c = out.setdefault(corner, {})
+        c[k] = min(c.get(k, float("inf")), float(slack))
+    return out
 
 
 # ---------------------------------------------------------------------------- sign-off
@@ -345,6 +419,9 @@ def main():
     ap.add_argument("--repo", default=None)
     ap.add_argument("--cells", default="lsup_xc_1")
     ap.add_argument("--skip-flow", action="store_true", help="reuse the ORFS results")
+    ap.add_argument("--liberty-dir", default=None,
+                    help="the only folder to take our Liberty from (default $PINCH_LIBERTY_DIR, "
+                         "else build/views/liberty, then lib/liberty)")
     a = ap.parse_args()
     a.block_dir = os.path.abspath(a.block_dir)
     a.run_dir = os.path.abspath(a.run_dir)
@@ -366,10 +443,11 @@ def main():
     env = find_env(a)
     cells = a.cells.split(",")
 
-    views = real_views(repo, cells, a.run_dir, env, a.block_dir)
+    views = real_views(repo, cells, a.run_dir, env, a.block_dir, a.liberty_dir)
     if views is None:
         die(2, f"views of {cells} not found in {repo}/build (run pinch-shift synth)")
-    log(f"views: {views['kind']}: " + ", ".join(views["lefs"] + views["typ"]))
+    log(f"views: {views['kind']}: " + ", ".join(views["lefs"]) + "; Liberty " +
+        ", ".join(f"{c}={os.path.basename(p)}" for c, ls in views["libs"].items() for p in ls))
 
     if a.skip_flow:
         work = os.path.join(a.run_dir, "orfs")
@@ -385,6 +463,7 @@ def main():
     drc_total, drc_counts = run_drc(gds, a.run_dir, env)
     lvs_ok, lvs_outcome, lvs_errors = run_lvs(gds, cdl, a.run_dir, env)
     timing = timing_summary(work)
+    per_corner = corner_timing(a, env, views, cells, work)
 
     n_ls = 0
     for line in open(cdl):
@@ -395,6 +474,8 @@ def main():
     lines = [
         "pinch-shift block report (pinch_block, ihp-sg13g2, OpenROAD-flow-scripts)",
         f"views: {views['kind']} ({', '.join(cells)})",
+        "corners: " + ", ".join(f"{c} ({', '.join(os.path.basename(p) for p in ls)})"
+                                for c, ls in views["libs"].items()),
         f"cells: {stats.get('insts', '?')} placed cells ({n_ls} level shifters) "
         f"+ {stats.get('fillers', '?')} fill cells",
         f"area: cells {stats.get('inst_area', 0):.1f} um^2, core {stats.get('core', '?')} um, "
@@ -408,7 +489,11 @@ def main():
         f"VDDH below Metal3: {'none' if vddh_ok else stats.get('vddh_low_layers')}",
         "timing:",
     ] + [f"  {k}: {v}" for k, v in sorted(timing.items()) if "__timing__" in k] + [
-        f"run time: {time.time() - T0:.0f} s (flow {t_flow:.0f} s), nproc {os.cpu_count()}",
+        f"  worst {k} slack per corner: " + (", ".join(
+            f"{c} {v[k]:.3f} ns" for c, v in per_corner.items() if k in v) or "not found")
+        for k in ("setup", "hold")] + [
+        f"run time: {time.time() - T0:.0f} s (flow {t_flow:.0f} s), "
+        f"NUM_CORES {os.environ.get('NUM_CORES') or os.cpu_count()}",
         f"RESULT: {'PASS' if ok else 'FAIL'}",
     ]
     with open(report, "w") as fh:

@@ -16,7 +16,8 @@ OpenROAD/OpenSTA and Python 3.11. `make` installs what is missing from the syste
     make test     # set up, then run the test suite (this is what .ci/run calls)
 
 `make block` places and routes a small block with the cells beside kit cells and runs the kit
-DRC and LVS on it (`block/README.md` says how VDDH reaches the cells' Metal3 pins). `make lib`
+DRC and LVS on it (`block/README.md` says how VDDH reaches the cells' Metal3 pins;
+`block/spec.toml` states its clock, derates, limits and corners). `make lib`
 copies regenerated views into `lib/` after a change that moves them; CI compares the two.
 
 The commands behind `make`:

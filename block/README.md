@@ -8,11 +8,32 @@ written with `write_cdl -include_fillers` and the kit CDL plus our cell CDL as m
 All output goes to `runs/block/`: `orfs/` is the flow's WORK_HOME, plus `drc/`, `lvs/` and
 `report.txt`. make exits non-zero on a flow, DRC or LVS failure.
 
-    make -C block                    # views from build/<cell>/, Liberty from build/views or lib/liberty
+    make -C block                    # views from build/<cell>/, Liberty per corner (spec.toml)
     make -C block signoff            # redo CDL/DRC/LVS/report on the existing flow results
+    PINCH_LIBERTY_DIR=DIR make -C block   # take our Liberty from DIR only
+    NUM_CORES=2 make -C block        # cap the flow's threads
 
-The cells need their Liberty (build/views or the committed lib/liberty); without it the run
-stops rather than time the cell with a stand-in.
+## Spec and corners (spec.toml)
+`spec.toml` is the one statement of the block's timing: clock (20 ns on `clk`), input and
+output delays (2 ns), output load (5 fF), derates (cells 0.95/1.05, nets 0.90/1.10 early/late;
+setup/hold checks not derated), max transition 1 ns and max capacitance 0.08 pF (the ends of
+lsup_xc_1's tables), and the corners. `constraint.sdc` and `config.mk` (CORNERS) carry the
+values; `tests/test_block_spec.py` reads back what ORFS resolves and what OpenSTA applies
+(`scripts/spec_readback.tcl` through `make ... run`) and compares each with the spec.
+
+| corner | kit Liberty | our Liberty | RC |
+|---|---|---|---|
+| typ | sg13g2_stdcell_typ_1p20V_25C | pinch_shift_typ_1p2V_3p3V_25C.lib | nominal |
+| slow | sg13g2_stdcell_slow_1p08V_125C | pinch_shift_slow_1p08V_3p0V_125C.lib | nominal |
+| fast (not run) | sg13g2_stdcell_fast_1p32V_m40C | pinch_shift_fast_1p32V_3p6V_m40C.lib | nominal |
+
+The platform has one RC corner: `setRC.tcl` (no `-corner`, so every STA corner gets the same
+wire RC) and one OpenRCX model (`rcx_patterns.rules`, model 0). Without CORNERS, ORFS reads
+only LIB_FILES (typ) and never times slow. fast waits for a fast view of lsup_xc_1: OpenSTA
+refuses a corner without it (STA-1112). Our Liberty is taken by the spec's file names from
+`$PINCH_LIBERTY_DIR` alone if set, else `build/views/liberty`, then the committed `lib/liberty`;
+a missing corner stops the run rather than time the cell with a stand-in. The report gives the
+worst setup and hold slack at each corner (`scripts/corner_timing.tcl`).
 
 ## Double-height cell in OpenROAD 26Q2 (dpl)
 - The cell LEF must say `SITE pinchSite2H ;`, with `SIZE w BY 7.56` and `SYMMETRY X Y`. The site
