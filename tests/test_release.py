@@ -14,6 +14,7 @@ from kit import need_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
+TYP = "pinch_shift_typ_1p2V_3p3V_25C"
 
 
 def test_committed_views_equal_regenerated(rebuilt):
@@ -26,11 +27,11 @@ def test_committed_views_equal_regenerated(rebuilt):
 def test_halved_liberty_delay_is_caught(rebuilt, tmp_path):
     from pinch_shift.views.compare import compare_liberty
     b, _, _ = rebuilt
-    src = (LIB / "liberty/pinch_shift_typ.lib").read_text()
+    src = (LIB / f"liberty/{TYP}.lib").read_text()
     m = re.search(r'(cell_rise \(\w+\) \{.*?values \(\s*"?)([\d.]+)', src, re.S)
     bad = src[:m.start(2)] + f"{float(m.group(2)) / 2:.6f}" + src[m.end(2):]
     (tmp_path / "x.lib").write_text(bad)
-    assert compare_liberty(tmp_path / "x.lib", b / "views/liberty/pinch_shift_typ.lib")
+    assert compare_liberty(tmp_path / "x.lib", b / f"views/liberty/{TYP}.lib")
 
 
 def test_moved_lef_pin_is_caught(rebuilt, tmp_path):
@@ -47,7 +48,7 @@ def test_moved_lef_pin_is_caught(rebuilt, tmp_path):
 def test_verilog_delays_come_from_liberty():
     from pinch_shift.views.verilog import check_verilog_delays
     assert not check_verilog_delays(LIB / "verilog/pinch_shift.v",
-                                    LIB / "liberty/pinch_shift_typ.lib")
+                                    LIB / f"liberty/{TYP}.lib")
 
 
 def test_one_arc_resimulates(rebuilt):
@@ -58,17 +59,48 @@ def test_one_arc_resimulates(rebuilt):
     assert res["ok"], res
 
 
+def _row(text: str, key: str) -> str:
+    rows = [l for l in text.splitlines() if key in l]
+    assert rows, f"SHORTFALLS.md has no row for '{key}'"
+    return rows[0]
+
+
 def test_shortfalls_carry_every_failed_conversion(rebuilt):
     _, _, summary = rebuilt
     text = (ROOT / "SHORTFALLS.md").read_text()
+    from pinch_shift.corners import CORNERS
+    assert set(summary["corners"]) == set(CORNERS)
     for corner, c in summary["corners"].items():
         assert c["converts"]["1.2"], f"{corner}: must convert at 1.2 V"
+        assert c["min_vddl_bracket_ok"], f"{corner}: min VDDL bisection bracket too wide"
         for v in ("0.4", "0.3"):
             if not c["converts"][v]:
-                row = [l for l in text.splitlines() if f"lsup_xc_1 conversion at VDDL {v} V" in l]
-                assert row, f"SHORTFALLS.md has no row for lsup_xc_1 at {v} V"
-                fig = f"{c['min_vddl']:.2f} V"
-                assert fig in row[0], f"row for {v} V lacks the measured min VDDL {fig}"
+                row = _row(text, f"lsup_xc_1 conversion at VDDL {v} V")
+                fig = f"{corner} {c['min_vddl']:.2f} V"
+                assert fig in row, f"row for {v} V lacks the measured min VDDL '{fig}'"
+
+
+def test_soa_per_corner_and_shortfall_for_the_thick_oxide_peak(rebuilt):
+    """Thin oxide inside its model card and thick oxide settled inside VDDH at every corner
+    (else the cell would not convert); the instantaneous thick-oxide peak past VDDH is a
+    SHORTFALLS row carrying the measured peak per corner."""
+    _, _, summary = rebuilt
+    text = (ROOT / "SHORTFALLS.md").read_text()
+    for corner, c in summary["corners"].items():
+        s = c["soa"]
+        assert s and s["ok"], (corner, s)
+        assert s["thin"]["margin"] > 0 and s["thin"]["limit"] == 1.6, (corner, s["thin"])
+        assert s["thick"]["limit"] == c["vddh"], (corner, s["thick"])
+        if s["thick_peak"]["margin"] < 0:
+            row = _row(text, "lsup_xc_1 thick-oxide instantaneous peak")
+            fig = f"{corner} {s['thick_peak']['peak']:.2f} V"
+            assert fig in row, f"thick-oxide peak row lacks '{fig}'"
+
+
+def test_extracted_capacitance_matches_the_c_only_extraction(rebuilt):
+    _, _, summary = rebuilt
+    net, pct = summary["cap_check_worst"]
+    assert abs(pct) <= 2.0, (net, pct)
 
 
 def test_opensta_times_a_path_through_the_committed_liberty(tmp_path):
@@ -78,7 +110,7 @@ def test_opensta_times_a_path_through_the_committed_liberty(tmp_path):
     import os
     kit = (Path(os.environ["PDK_ROOT"]) /
            "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-    lib = LIB / "liberty/pinch_shift_typ.lib"
+    lib = LIB / f"liberty/{TYP}.lib"
     cases = ROOT / "tests/cases/views"
     tcl = tmp_path / "sta.tcl"
     tcl.write_text(
