@@ -69,15 +69,21 @@ class Canvas:
     shapes: dict = field(default_factory=dict)      # layer -> [(Box, net or None)]
     labels: list = field(default_factory=list)      # (layer, text, x, y)
     terminals: dict = field(default_factory=dict)   # net -> [Box on Metal1]
+    # layer -> [Box] drawn to merge with a neighbour's identical shape (the kit's frame: rails,
+    # their taps and contacts, pSD strips and band, the VDD NWell; the VDDH stripe); edges.py
+    # keeps everything else off the cell edges
+    merging: dict = field(default_factory=dict)
 
-    def add(self, layer: str, box: Box, net: str | None = None):
+    def add(self, layer: str, box: Box, net: str | None = None, merge: bool = False):
         self.shapes.setdefault(layer, []).append((box, net))
+        if merge:
+            self.merging.setdefault(layer, []).append(box)
 
     def of(self, layer: str):
         return self.shapes.get(layer, [])
 
-    def terminal(self, net: str, box: Box):
-        self.add("Metal1", box, net)
+    def terminal(self, net: str, box: Box, merge: bool = False):
+        self.add("Metal1", box, net, merge)
         self.terminals.setdefault(net, []).append(box)
 
     def to_gds(self, path, extra_cells=None):
@@ -124,7 +130,7 @@ def draw(p: Placement, r: Rules, fr: Frame) -> Canvas:
     mid = H // 2
     cv.add("prBoundary", Box(0, 0, W, H))
     for y, net in ((0, "VSS"), (mid, "VDD"), (H, "VSS")):
-        cv.terminal(net, Box(0, y - rail_h, W, y + rail_h))
+        cv.terminal(net, Box(0, y - rail_h, W, y + rail_h), merge=True)
     cw = nm(r.cnt_w)
     site = nm(fr.site_w)
     # substrate taps under both VSS rails, as in the kit's cells
@@ -132,26 +138,28 @@ def draw(p: Placement, r: Rules, fr: Frame) -> Canvas:
     tp0, tp1 = nm(fr.tap_psd[0]), nm(fr.tap_psd[1])
     po = nm(fr.psd_over)
     for y in (0, H):
-        cv.add("Activ", Box(0, y + ta0, W, y + ta1), "VSS")
-        cv.add("pSD", Box(-po, y + tp0, W + po, y + tp1))
+        cv.add("Activ", Box(0, y + ta0, W, y + ta1), "VSS", merge=True)
+        cv.add("pSD", Box(-po, y + tp0, W + po, y + tp1), merge=True)
         for xc in range(site // 2, W, site):
-            cv.add("Cont", Box(xc - cw // 2, y - cw // 2, xc + cw // 2, y + cw // 2), "VSS")
-    # NWells
+            cv.add("Cont", Box(xc - cw // 2, y - cw // 2, xc + cw // 2, y + cw // 2), "VSS",
+                   merge=True)
+    # NWells: the VDD one is the kit row's and merges; VDDH keeps its distance (edges.py)
     for x0, y0, x1, y1, net in p.nwells:
-        cv.add("NWell", Box(x0, y0, x1, y1), net)
+        cv.add("NWell", Box(x0, y0, x1, y1), net, merge=net == "VDD")
     # thin-oxide region: VDD NWell tap under the VDD rail and the kit's pSD bands
     lv = [c for c in p.chains if c.column == "LV"]
     lv_x = p.columns["LV"]
     lv_w = max([c.w for c in lv] + [nm(r.act_w)])
     n0, n1 = nm(fr.ntap_act[0]), nm(fr.ntap_act[1])
     ntap_r = lv_x + lv_w
-    cv.add("Activ", Box(0, n0, ntap_r, n1), "VDD")
+    cv.add("Activ", Box(0, n0, ntap_r, n1), "VDD", merge=True)
     for xc in range(site // 2, ntap_r - cw // 2 - nm(r.cnt_act_enc) + 1, site):
-        cv.add("Cont", Box(xc - cw // 2, mid - cw // 2, xc + cw // 2, mid + cw // 2), "VDD")
+        cv.add("Cont", Box(xc - cw // 2, mid - cw // 2, xc + cw // 2, mid + cw // 2), "VDD",
+               merge=True)
     b0, b1 = nm(fr.psd_band[0]), nm(fr.psd_band[1])
     psd_r = lv_x + lv_w + nm(r.psd_gate_lv)
-    cv.add("pSD", Box(-po, b0, psd_r, b1))
-    cv.add("pSD", Box(-po, H - b1, psd_r, H - b0))
+    cv.add("pSD", Box(-po, b0, psd_r, b1), merge=True)
+    cv.add("pSD", Box(-po, H - b1, psd_r, H - b0), merge=True)
     # thick oxide over the whole hv region
     if p.tgo:
         cv.add("ThickGateOx", Box(*p.tgo))

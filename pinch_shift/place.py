@@ -280,7 +280,9 @@ def zones(r: Rules, fr: Frame):
     lvp = Zone("lvp0", "lvp", max(nw0 + nm(r.nw_enc_lv), band0 + nm(r.psd_enc_act)),
                band1 - nm(r.psd_enc_act), band0 + nm(r.psd_gate_lv), band1 - nm(r.psd_gate_lv),
                row_b, pad_b)
-    tgo_y0 = tap_top + nm(r.tgo_act_s)
+    # ThickGateOx clears the rail taps (TGO.b) and keeps half of TGO.e from the top and bottom
+    # edges, so a copy stacked or mirrored across a VSS rail is TGO.e-clean too
+    tgo_y0 = max(tap_top + nm(r.tgo_act_s), nm(r.tgo_s / 2))
     hvn = Zone("hvn", "hvn", max(tgo_y0 + nm(r.tgo_enc_act), psd_tap + nm(r.psd_sep_act)),
                H - max(tgo_y0 + nm(r.tgo_enc_act), psd_tap + nm(r.psd_sep_act)),
                max(tgo_y0 + nm(r.tgo_gate_enc), psd_tap + nm(r.nsd_gate_hv)),
@@ -311,7 +313,8 @@ def plan(r: Rules, fr: Frame, w_lv: int, w_p: int, w_n2: int) -> Plan:
     over = nm(fr.nwell_over)
     terms = (nwh_r + nm(r.nw_b1) + over,                      # PWell to the neighbour's NWell
              max(g2_x + w_n2 + nm(r.nw_sep_hv) + over,        # GAP2 nMOS to that NWell
-                 g2_x + w_n2 + pe + nm(r.poly_s / 2)))        # GAP2 gate pads inside the cell
+                 g2_x + w_n2 + pe + nm(r.poly_s / 2),         # GAP2 gate pads inside the cell
+                 g2_x + w_n2 + nm(r.tgo_gate_enc + r.tgo_s / 2)))  # TGO half TGO.e off the edge
     W = math.ceil(max(terms) / site) * site
     tgo_l = g1_x - nm(r.tgo_gate_enc)
     if tgo_l < max(lv_act_r, ntap_r) + nm(r.tgo_act_s):

@@ -108,10 +108,23 @@ class Router:
             if n == net:
                 continue        # same-net gaps are closed afterwards (close_notches)
             return False
-        return 0 <= box.x0 - self.edge_keep(L) and box.x1 + self.edge_keep(L) <= self.cv.W
+        k = self.edge_keep(L)
+        if box.x0 - k < 0 or box.x1 + k > self.cv.W:
+            return False
+        # A copy stacked or mirrored across a VSS rail brings its own Metal2 to the top and
+        # bottom edges; Metal1 may reach them, as the rails do (other nets keep off the rails).
+        return L == M1 or (box.y0 - k >= 0 and box.y1 + k <= self.cv.H)
 
     def edge_keep(self, L):
         return self.space[L] // 2
+
+    def cut_ok(self, cut: Box) -> bool:
+        """A Via1 cut keeps half of V1.b from every cell edge (no neighbour's cut can come
+        nearer) and V1.b from the cuts already placed."""
+        k = self.v1_s // 2
+        if min(cut.x0, cut.y0, self.cv.W - cut.x1, self.cv.H - cut.y1) < k:
+            return False
+        return all(cut.dist(o) >= self.v1_s or o == cut for o, _ in self.near("Via1", cut))
 
     # -- search ----------------------------------------------------------------------------
     def route_all(self, nets: list[str], max_orders: int = 60, seed: int = 1):
@@ -224,7 +237,7 @@ class Router:
                     break
             if p1 is None:
                 continue
-            if any(cut.dist(o) < self.v1_s for o, _ in self.near("Via1", cut)):
+            if not self.cut_ok(cut):
                 continue
             # Metal2: straight bridges to grid nodes in the four directions
             for i, gx in enumerate(self.xs):
@@ -355,8 +368,7 @@ class Router:
             if (i, j) not in ok_via:
                 v = self.node_box(M1, i, j, pad=False)
                 cut = Box(v.x0 + 5, v.y0 + 5, v.x1 - 5, v.y1 - 5)
-                good = (all(cut.dist(o) >= self.v1_s or o == cut
-                            for o, _ in self.near("Via1", cut))
+                good = (self.cut_ok(cut)
                         and self.legal(M1, self.node_box(M1, i, j, pad=True), net)
                         and self.legal(M2, self.node_box(M2, i, j, pad=True), net))
                 ok_via[(i, j)] = good

@@ -78,6 +78,7 @@ class Rules:
     v1_enc2: float        # V1.c1
     vn_enc: float         # Vn.c
     vn_enc2: float        # Vn.c1
+    vn_s: float           # Vn.b (Via2 and up)
     nw_w: float           # NW.a
     nw_s: float           # NW.b
     nw_enc_lv: float      # NW.c
@@ -156,6 +157,7 @@ def _c4m_values():
         "v1_enc2": enc(P["Via1"].min_bottom_enclosure[0], 1),
         "vn_enc": enc(P["Via1"].min_top_enclosure[0], 0),
         "vn_enc2": enc(P["Via1"].min_top_enclosure[0], 1),
+        "vn_s": P["Via2"].min_space,
         "nw_w": P["NWell"].min_width, "nw_s": P["NWell"].min_space,
         "nw_enc_lv": enc(act.min_well_enclosure[0]),
         "nw_enc_hv": enc(act.min_well_enclosure4oxide[tgo][0]),
@@ -184,6 +186,7 @@ DECK_KEYS = {
     "cnt_gate_s": "Cnt_f", "m1_w": "M1_a", "m1_s": "M1_b", "m1_area": "M1_d",
     "m1_cnt_enc": "M1_c1", "m2_w": "Mn_a", "m2_s": "Mn_b", "m2_area": "Mn_d", "v1_w": "V1_a",
     "v1_s": "V1_b", "v1_enc": "V1_c", "v1_enc2": "V1_c1", "vn_enc": "Vn_c", "vn_enc2": "Vn_c1",
+    "vn_s": "Vn_b",
     "nw_w": "NW_a", "nw_s": "NW_b", "nw_enc_lv": "NW_c", "nw_enc_hv": "NW_c1",
     "nw_sep_lv": "NW_d", "nw_sep_hv": "NW_d1", "psd_w": "pSD_a", "psd_s": "pSD_b",
     "psd_enc_act": "pSD_c", "psd_sep_act": "pSD_d", "psd_gate_lv": "pSD_i",

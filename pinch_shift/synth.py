@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import PinchError
 from .draw import Box, Canvas, draw
+from .edges import edge_problems
 from .frame import Frame, measure
 from .netlist import Netlist, parse_cdl, scale, write_cdl
 from .place import Placement, nm, place
@@ -37,6 +38,10 @@ def build(nl: Netlist, r: Rules, fr: Frame, progress=print):
     _vddh_pin(cv, rt, r, vddh_y)
     _fix_min_area(cv, rt, r)
     _pins(cv, fr, r)
+    bad = edge_problems(cv, r, fr)
+    if bad:
+        raise PinchError(f"{cv.name}: shapes too near the cell edges to abut itself or the kit "
+                         f"cells:\n  " + "\n  ".join(bad))
     return p, cv
 
 
@@ -55,7 +60,7 @@ def _vddh_pin(cv: Canvas, rt: Router, r: Rules, vddh_y: int):
     if min(abs(y - k * cv.H // 2) for k in (0, 1, 2)) < nm(1.0):
         raise PinchError(f"{cv.name}: VDDH pin at y={y / 1000} um sits within 1 um of a rail")
     stripe = Box(0, y - h, cv.W, y + h)
-    cv.add("Metal3", stripe, "VDDH")
+    cv.add("Metal3", stripe, "VDDH", merge=True)    # the stripe runs on through R0/MY copies
     cv.add("Metal3.pin", stripe, "VDDH")
     cv.labels.append(("Metal3.text", "VDDH", cv.W // 2, y))
     if not rt.drops:

@@ -94,6 +94,8 @@ def damaged(cell, work):
         "m1": faults.m1_spacing(cell.gds, f / "m1" / cell.gds.name, cdl=cell.cdl),
         "cont": faults.remove_cont(cell.gds, f / "cont" / cell.gds.name, cell.inner, cdl=cell.cdl),
         "cut": faults.cut_net(cell.gds, f / "cut" / cell.gds.name, cell.inner, cdl=cell.cdl),
+        "tgo": faults.grow_tgo(cell.gds, f / "tgo" / cell.gds.name),
+        "via": faults.edge_via(cell.gds, f / "via" / cell.gds.name),
     }
 
 
@@ -110,6 +112,9 @@ def runs(cell, damaged, fill2, work):
         "drc_psd_alone": lambda: drc.run_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "drc_psd"),
         "abut_psd": lambda: abut.run_abut_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "abut_psd"),
     }
+    for key in ("tgo", "via"):
+        jobs[f"drc_{key}_alone"] = lambda k=key: drc.run_drc(damaged[k].out, cell.name, work / "r" / f"drc_{k}")
+        jobs[f"abut_{key}"] = lambda k=key: abut.run_abut_drc(damaged[k].out, cell.name, work / "r" / f"abut_{k}")
     futs = {k: pool.submit(v) for k, v in jobs.items()}
     yield futs
     pool.shutdown(wait=True)
@@ -266,43 +271,110 @@ def test_abut(cell, runs, work):
     assert not r.ok and r.per_rule.get("pSD.b", 0) > 0, r.violations  # ... but not beside kit cells
 
 
-def test_abut_array_geometry(work):
-    """A double-height stand-in (buf_1 + flipped decap_4) gets all four orientations and
-    kit rows above and below; every edge of every copy touches a kit cell."""
+def test_abut_self(cell, runs, damaged):
+    """Damaged copies that only a copy of the cell itself can catch: kit cells carry no
+    ThickGateOx, Via1 or Metal2 at their rails, so alone and beside kit cells they are clean."""
+    step = runs["check"].result()["steps"]["drc_abut"]
+    assert step["pass"] and "beside itself" in step["summary"], step
+    for key, rules in (("tgo", {"TGO.e"}), ("via", {"V1.a", "V1.b"})):
+        alone = runs[f"drc_{key}_alone"].result()
+        assert alone.ok, (damaged[key].description, alone.violations)
+        arr, r = runs[f"abut_{key}"].result()
+        assert not r.ok and rules & set(r.violations), (damaged[key].description, r.violations)
+
+
+def test_self_pattern_rails():
+    """Part B's rows must keep rails on rails: any order for an even row count, alternating
+    R0/MX for an odd one; a pattern that puts VDD on a VSS row is refused."""
+    for n in (1, 2, 3):
+        v, c = abut.self_pattern(n)
+        abut.check_stack(v, n)
+        assert c == ["r0", "r0", "my", "r0"]
+    assert abut.self_pattern(2)[0] == ["r0", "r0", "mx", "r0"]
+    assert abut.self_pattern(1)[0] == ["r0", "mx", "r0", "mx"]
+    for bad in (["r0", "r0", "mx", "r0"], ["mx", "r0", "mx", "r0"], ["r0", "mx", "r0"]):
+        with pytest.raises(abut.SignoffError):
+            abut.check_stack(bad, 1)
+    with pytest.raises(abut.SignoffError):
+        abut.check_stack(["r0", "r0", "mx", "mx", "r0"], 3)
+
+
+def _stand_ins(work):
+    """A double-height stand-in (buf_1 + flipped decap_4) and a single-height one (buf_2)."""
     import klayout.db as db
 
     kit = db.Layout()
     kit.read(str(_kit.stdcell_gds()))
-    ly = db.Layout()
-    top = ly.create_cell("fake2h")
-    a = ly.create_cell("sg13g2_buf_1")
-    a.copy_tree(kit.cell("sg13g2_buf_1"))
-    b = ly.create_cell("sg13g2_decap_4")
-    b.copy_tree(kit.cell("sg13g2_decap_4"))
-    top.insert(db.CellInstArray(a.cell_index(), db.Trans()))
-    top.insert(db.CellInstArray(b.cell_index(), db.Trans(db.Trans.M0, 0, 7560)))
-    top.flatten(True)
-    pb = ly.layer(189, 4)
-    top.shapes(pb).clear()
-    top.shapes(pb).insert(db.Box(0, 0, 1920, 7560))
-    g = work / "abut2h" / "fake2h.gds"
-    g.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(g))
-    arr = abut.build_abut_gds(g, "fake2h", work / "abut2h" / "abut.gds")
-    assert arr.rows == 2 and arr.orientations == ["r0", "my", "mx", "r180"]
+    out = {}
+    for name, parts, frame in (("fake2h", [("sg13g2_buf_1", db.Trans()),
+                                           ("sg13g2_decap_4", db.Trans(db.Trans.M0, 0, 7560))], (1920, 7560)),
+                               ("fake1h", [("sg13g2_buf_2", db.Trans())], (2400, 3780))):
+        ly = db.Layout()
+        top = ly.create_cell(name)
+        for part, t in parts:
+            c = ly.create_cell(part)
+            c.copy_tree(kit.cell(part))
+            top.insert(db.CellInstArray(c.cell_index(), t))
+        top.flatten(True)
+        pb = ly.layer(189, 4)
+        top.shapes(pb).clear()
+        top.shapes(pb).insert(db.Box(0, 0, *frame))
+        g = work / "abut_geo" / f"{name}.gds"
+        g.parent.mkdir(parents=True, exist_ok=True)
+        ly.write(str(g))
+        out[name] = (g, frame)
+    return out
+
+
+@pytest.mark.parametrize("name", ["fake2h", "fake1h"])
+def test_abut_array_geometry(work, name):
+    """Part A: every edge of every copy touches a kit cell. Part B: 4 x 4 copies in the composed
+    orientations, edge to edge, with kit rows under and over the block. Everywhere: every VSS/VDD
+    rail label, ours and the kit's, lies on a row boundary holding that rail."""
+    import klayout.db as db
+
+    g, (w, hh) = _stand_ins(work)[name]
+    arr = abut.build_abut_gds(g, name, work / "abut_geo" / f"abut_{name}.gds")
+    n = hh // 3780
+    # a single-height cell flipped would put VDD on a VSS row beside the kit cells: part A says so
+    assert arr.rows == n and arr.notes == ([] if n == 2 else
+                                           ["odd row count: MX/R180 copies not placed beside kit cells"])
+    assert arr.orientations == (["r0", "my", "mx", "r180"] if n == 2 else ["r0", "my"])
+    assert arr.self_grid == [[abut.COMPOSE[v, c] for c in arr.self_cols] for v in arr.self_rows]
     out = db.Layout()
     out.read(str(arr.gds))
     t = out.cell(arr.topcell)
-    ours = [i for i in t.each_inst() if i.cell.name == "fake2h"]
-    assert len(ours) == 4
+    pb = out.layer(189, 4)
+    a_end = int(round(arr.width_um * 1000)) - 4 * w
+    ours = [i for i in t.each_inst() if i.cell.name == name]
+    part_a = [i for i in ours if i.bbox_per_layer(pb).left < a_end]
+    part_b = [i for i in ours if i.bbox_per_layer(pb).left >= a_end]
+    assert len(part_a) == len(arr.orientations) and len(part_b) == 16
     frames = db.Region()
     for i in t.each_inst():
-        if i.cell.name != "fake2h":
-            frames.insert(i.cell.bbox_per_layer(out.layer(189, 4)).transformed(i.trans))
-    for i in ours:
-        fr = db.Box(0, 0, 1920, 7560).transformed(i.trans)
+        if i.cell.name != name:
+            frames.insert(i.cell.bbox_per_layer(pb).transformed(i.trans))
+    for i in part_a:
+        fr = db.Box(0, 0, w, hh).transformed(i.trans)
         ring = db.Region(fr.enlarged(1, 1)) - db.Region(fr)
         assert (ring - frames).is_empty(), f"an edge of {i.trans} has no kit neighbour"
+    codes = {o: db.Trans(c, 0, 0).rot for o, c in
+             (("r0", db.Trans.R0), ("my", db.Trans.M90), ("mx", db.Trans.M0), ("r180", db.Trans.R180))}
+    placed = {(i.bbox_per_layer(pb).left, i.bbox_per_layer(pb).bottom): i.trans.rot for i in part_b}
+    for r, line in enumerate(arr.self_grid):
+        for c, o in enumerate(line):
+            assert placed.get((a_end + c * w, r * hh)) == codes[o], (r, c, o)
+    block = db.Box(a_end, 0, a_end + 4 * w, 4 * hh)
+    for strip in (db.Box(block.left, -1, block.right, 0), db.Box(block.left, block.top, block.right, block.top + 1)):
+        assert (db.Region(strip) - frames).is_empty(), f"no kit row along {strip}"
+    t.flatten(-1, True)
+    for s in t.shapes(out.layer(8, 25)).each():
+        if not s.is_text() or s.text.string not in ("VSS", "VDD"):
+            continue
+        y = s.text.trans.disp.y
+        k = round(y / 3780)
+        assert abs(y - k * 3780) < 220, (s.text, "off the rails")  # inside a 0.44 um rail
+        assert s.text.string == ("VSS" if k % 2 == 0 else "VDD"), (s.text, f"on row boundary {k}")
 
 
 # ----------------------------------------------------------------------------- check()

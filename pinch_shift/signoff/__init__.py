@@ -38,7 +38,9 @@ def _step_abut(gds, top, sdir):
 
     arr, r = run_abut_drc(gds, top, sdir / "abut")
     note = f"; notes: {'; '.join(arr.notes)}" if arr.notes else ""
-    return r.ok, f"{r.summary()} on {arr.topcell} ({', '.join(arr.orientations)}){note}", {
+    return r.ok, (f"{r.summary()} on {arr.topcell} (beside kit cells: {', '.join(arr.orientations)}; "
+                  f"beside itself: rows {'/'.join(arr.self_rows)} x columns "
+                  f"{'/'.join(arr.self_cols)}){note}"), {
         "per_rule_nonzero": r.violations, "total": r.total, "gds": str(arr.gds)}
 
 

@@ -1,21 +1,33 @@
-"""Abutment test: our cell surrounded by kit cells, every edge touching kit cells, then kit DRC.
+"""Abutment test: our cell beside kit cells on every edge, and beside copies of itself; kit DRC.
 
 Layout of the test array (rows of the kit row height h, row r spans y = r*h .. (r+1)*h; even rows
 R0 (VSS at the bottom), odd rows MX (VSS at the top), so neighbouring rows share their rails):
 
+    part A, kit cells against ours (x = 0 .. a):
     row n   : kit cells over the full width                 (shares our top rail)
     rows 0..n-1: [kit][ours R0][kit][ours MY][kit][ours MX][kit][ours R180][kit]
     row -1  : kit cells over the full width                 (shares our VSS rail at y=0)
 
-n = our height / h (2 for the thick-oxide cells). MX/R180 copies are placed only when n is even
-(a flipped even-height cell keeps VSS at its bottom). The kit groups between copies hold
-sg13g2_inv_1, sg13g2_buf_1 and sg13g2_fill_1 in an order that changes with the row, so each row
-puts a different kit cell against our sides. Kit cells are read from $PDK_ROOT at run time.
+    part B, ours against ours (x = a .. a + 4w), right of part A:
+    row 4n  : kit cells over the block
+    rows 0..4n-1: 4 x 4 copies of ours; block row i has vertical orientation V[i], block column
+              j horizontal orientation C[j], the copy V[i] composed with C[j] (MX+MY = R180)
+    row -1  : kit cells (part A's row -1 runs on)
+
+n = our height / h (2 for the thick-oxide cells). MX/R180 copies in part A are placed only when n
+is even (a flipped even-height cell keeps VSS at its bottom). In part B, C = (R0, R0, MY, R0)
+puts R0 beside R0, right edge against right edge and left against left; for even n
+V = (R0, R0, MX, R0) stacks R0 on R0 across the top rail, then top against top and bottom
+against bottom (MX about a VSS rail); for odd n the rails differ, so V alternates R0/MX (top
+against top, bottom against bottom). Every corner where four copies meet is in the block too.
+The kit groups between copies hold sg13g2_inv_1, sg13g2_buf_1 and sg13g2_fill_1 in an order that
+changes with the row, so each row puts a different kit cell against our sides. Kit cells are read
+from $PDK_ROOT at run time.
 """
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ._kit import SignoffError, klayout_db, open_cell, stdcell_gds
@@ -29,10 +41,42 @@ class AbutArray:
     gds: Path
     topcell: str
     rows: int  # rows spanned by our cell
-    orientations: list[str]
+    orientations: list[str]  # part A: our copies among kit cells
     width_um: float
     height_um: float
     notes: list[str]
+    self_rows: list[str] = field(default_factory=list)  # part B: V, bottom to top
+    self_cols: list[str] = field(default_factory=list)  # part B: C, left to right
+    self_grid: list[list[str]] = field(default_factory=list)  # composed, [row][col]
+
+
+COMPOSE = {("r0", "r0"): "r0", ("r0", "my"): "my", ("mx", "r0"): "mx", ("mx", "my"): "r180"}
+
+
+def self_pattern(n: int) -> tuple[list[str], list[str]]:
+    """(V, C): vertical orientations of part B's block rows, bottom up, and horizontal ones of its
+    columns, left to right, for a cell n kit rows tall."""
+    v = ["r0", "r0", "mx", "r0"] if n % 2 == 0 else ["r0", "mx", "r0", "mx"]
+    return v, ["r0", "r0", "my", "r0"]
+
+
+def _rails(orient: str, n: int) -> tuple[str, str]:
+    """(bottom, top) rail of a copy n rows tall: R0 has VSS at the bottom and VSS/VDD on top as n
+    is even/odd; MX swaps them."""
+    bottom, top = "VSS", ("VSS" if n % 2 == 0 else "VDD")
+    return (top, bottom) if orient == "mx" else (bottom, top)
+
+
+def check_stack(v: list[str], n: int) -> None:
+    """Each block row of part B must start on a kit row of its own rail (row k*n: VSS at the
+    bottom when even) and end under the kit row above with VSS on top."""
+    for i, o in enumerate(v):
+        want = "VSS" if (i * n) % 2 == 0 else "VDD"
+        if _rails(o, n)[0] != want:
+            raise SignoffError(f"self-abutment rows {v}: block row {i} ({o}) has "
+                               f"{_rails(o, n)[0]} at the bottom where the row holds {want}")
+    if _rails(v[-1], n)[1] != "VSS":
+        raise SignoffError(f"self-abutment rows {v}: the top block row does not end on VSS")
 
 
 def _frame(db, ly, cell):
@@ -98,19 +142,32 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
             x = place_kit(name, x, row)
         return x
 
-    def place_ours(orient, x):
+    def fill_row(row, x, x_end):
+        """Kit cells from x to x_end in one row: groups while they fit, then the narrowest."""
+        k = 0
+        gw = sum(f.width() for f in kfr.values())
+        while x_end - x >= gw:
+            x = group(row, x, k)
+            k += 1
+        fill = min(kfr, key=lambda nm: kfr[nm].width())
+        while x_end - x >= kfr[fill].width():
+            x = place_kit(fill, x, row)
+        if x != x_end:
+            notes.append(f"row {row}: {(x_end - x) * ly.dbu} um left unfilled")
+
+    def place_ours(orient, x, row=0):
         base = {"r0": db.Trans.R0, "my": db.Trans.M90, "mx": db.Trans.M0, "r180": db.Trans.R180}[orient]
         t = db.Trans(base, 0, 0)
         moved = fr.transformed(t)
-        t = db.Trans(x - moved.left, 0 - moved.bottom) * t
+        t = db.Trans(x - moved.left, row * h - moved.bottom) * t
         top.insert(db.CellInstArray(ours.cell_index(), t))
         return x + w
 
+    # part A: rows 0..n-1, kit groups between our copies; all groups are one width, so rows line up
     orients = ["r0", "my"] + (["mx", "r180"] if n % 2 == 0 else [])
     if n % 2:
-        notes.append("odd row count: MX/R180 copies not placed")
-    # rows 0..n-1: kit groups between our copies; all groups are one width, so rows line up
-    end = 0
+        notes.append("odd row count: MX/R180 copies not placed beside kit cells")
+    a_end = 0
     for row in range(n):
         x = 0
         for k, o in enumerate(orients):
@@ -119,24 +176,25 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
                 place_ours(o, x)
             x += w
         x = group(row, x, len(orients))
-        end = x
-    # rows -1 and n: full width of kit cells
-    for row in (-1, n):
-        x, k = 0, 0
-        gw = sum(f.width() for f in kfr.values())
-        while end - x >= gw:
-            x = group(row, x, k)
-            k += 1
-        fill = min(kfr, key=lambda nm: kfr[nm].width())
-        while end - x >= kfr[fill].width():
-            x = place_kit(fill, x, row)
-        if x != end:
-            notes.append(f"row {row}: {(end - x) * ly.dbu} um left unfilled")
+        a_end = x
+    # part B: 4 x 4 copies of ours right of part A
+    v, c = self_pattern(n)
+    check_stack(v, n)
+    grid = [[COMPOSE[vo, co] for co in c] for vo in v]
+    for i, line in enumerate(grid):
+        for j, o in enumerate(line):
+            place_ours(o, a_end + j * w, i * n)
+    end = a_end + len(c) * w
+    # kit rows: below both parts, above part A, above part B
+    fill_row(-1, 0, end)
+    fill_row(n, 0, a_end)
+    fill_row(len(v) * n, a_end, end)
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return AbutArray(gds=out, topcell=top.name, rows=n, orientations=orients, width_um=end * ly.dbu,
-                     height_um=(n + 2) * h * ly.dbu, notes=notes)
+                     height_um=(len(v) * n + 2) * h * ly.dbu, notes=notes, self_rows=v,
+                     self_cols=c, self_grid=grid)
 
 
 def run_abut_drc(gds, topcell: str | None, run_dir):

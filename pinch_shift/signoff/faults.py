@@ -8,6 +8,11 @@ Fault record saying what was changed:
   (c) cut_net        remove a Metal1/Metal2 wire segment of an inner net (e.g. AN)         -> LVS
   (d) vddh_to_rail   strap VDDH's Metal1 onto the VDD rail, or move the VDDH label onto it -> QA
   (e) shrink_psd     pull the pSD band back from the cell sides: clean alone, fails abutment
+  (h) grow_tgo       ThickGateOx 0.01 um nearer a rail edge: clean alone and beside kit cells,
+                     fails TGO.e against a copy of the cell across that rail
+  (i) edge_via       a Via1 + Metal2 pad on the VSS rail, the cut 0.02 um past the edge: clean
+                     alone, fails V1.a against a copy mirrored about that rail
+((f, g) damage a routed block, below.)
 
 Nets are found with NetTracer: a klayout.db LayoutToNetlist of the SG13G2 stack (Activ, GatPoly,
 Cont, Metal1..TopMetal2) with labels, plus MOS extraction (lv/hv by ThickGateOx 44/0, n/p by NWell)
@@ -17,6 +22,7 @@ KLayout's NetlistComparer.
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -587,3 +593,89 @@ def crowd_wire(gds, out, topcell=None, layer=("Metal2", (10, 0), "Mn_b"), gap_um
                              f"{name} stub {stub} added {gap_um} um from the wire {b} "
                              f"({rule} {space} um)", [_um(db, stub, dbu)])
     raise SignoffError(f"no free spot beside a top-level {name} wire in {gds}")
+
+
+# ==================================================================== (h, i) self-abutment
+# Both leave the cell DRC-clean alone and beside kit cells (which carry no ThickGateOx, Via1 or
+# Metal2 near their rails); only a copy of the cell stacked or mirrored across the rail meets them.
+def _edge_y(fr, edge):
+    if edge not in ("top", "bottom"):
+        raise SignoffError(f"edge must be top or bottom, not {edge}")
+    return (fr.top, -1) if edge == "top" else (fr.bottom, 1)
+
+
+def grow_tgo(gds, out, topcell=None, grow_um=0.01, edge="top") -> Fault:
+    """Grow the ThickGateOx nearest the ``edge`` rail by ``grow_um`` towards it.
+
+    Kept small: the ThickGateOx clears the rail's tap Activ by TGO.b with little to spare, so a
+    larger step would fail the cell alone; past half of TGO.e from the edge is enough to fail
+    TGO.e against a copy mirrored about, or stacked across, that rail."""
+    db, ly, cell = _load(gds, topcell)
+    cell.flatten(-1, True)
+    dbu = ly.dbu
+    fr = _frame(db, ly, cell)
+    y_edge, inward = _edge_y(fr, edge)
+    tgo = _polys(db, ly, cell, TGO).merged()
+    if tgo.is_empty():
+        raise SignoffError(f"{cell.name} has no ThickGateOx (44/0)")
+    g = int(round(grow_um / dbu))
+
+    def reach(b):  # how far the polygon stays from the edge
+        return (y_edge - b.top) if inward < 0 else (b.bottom - y_edge)
+    d = min(reach(p.bbox()) for p in tgo.each())
+    strips = []
+    for p in tgo.each():
+        b = p.bbox()
+        if reach(b) == d:
+            strips.append(db.Box(b.left, b.top, b.right, b.top + g) if inward < 0
+                          else db.Box(b.left, b.bottom - g, b.right, b.bottom))
+    _set_layer(db, ly, cell, TGO, (tgo + db.Region(strips)).merged())
+    o = _write(ly, cell, out)
+    return Fault("grow_tgo", Path(gds), o, cell.name, None,
+                 f"ThickGateOx grown {grow_um} um towards the {edge} edge: {d * dbu:.3f} -> "
+                 f"{(d - g) * dbu:.3f} um from it (half of TGO.e {deck_rule('TGO_e') / 2:.3f})",
+                 [_um(db, b, dbu) for b in strips])
+
+
+def edge_via(gds, out, topcell=None, edge="top", over_um=0.02) -> Fault:
+    """A Via1 with its Metal2 pad on the ``edge`` rail, the cut ``over_um`` past the cell edge.
+
+    The rail encloses the cut by V1.c1 on its inner side; the pad encloses it by Vn.c1 and is
+    long enough for Mn.d. A copy mirrored about the rail puts its cut over this one (V1.a)."""
+    db, ly, cell = _load(gds, topcell)
+    cell.flatten(-1, True)
+    dbu = ly.dbu
+    fr = _frame(db, ly, cell)
+    y_edge, inward = _edge_y(fr, edge)
+    um = lambda v: int(round(v / dbu))  # noqa: E731
+    a, c1, e1 = um(deck_rule("V1_a")), um(deck_rule("Vn_c1")), um(deck_rule("V1_c1"))
+    over = um(over_um)
+    rail_m1 = _polys(db, ly, cell, (8, 0)).merged() & db.Region(db.Box(fr.left, y_edge - 1, fr.right, y_edge + 1))
+    if rail_m1.is_empty():
+        raise SignoffError(f"{cell.name}: no Metal1 rail on the {edge} edge")
+    y0 = y_edge - over if inward > 0 else y_edge + over - a
+    cut_y = (y0, y0 + a)
+    pad_h = a + 2 * c1
+    area = deck_rule("Mn_d") / (dbu * dbu)
+    pad_w = max(pad_h, math.ceil(area / pad_h / 10) * 10)
+    m2 = _polys(db, ly, cell, (10, 0)).merged()
+    v1 = _polys(db, ly, cell, (19, 0)).merged()
+    m1 = _polys(db, ly, cell, (8, 0)).merged()
+    s2, sv = um(deck_rule("Mn_b")), um(deck_rule("V1_b"))
+    step = um(0.48)
+    for x in range(fr.left + step * 2, fr.right - step * 2, step):
+        cut = db.Box(x - a // 2, cut_y[0], x - a // 2 + a, cut_y[1])
+        pad = db.Box(x - pad_w // 2, cut.bottom - c1, x - pad_w // 2 + pad_w, cut.top + c1)
+        if not (m2 & db.Region(pad).sized(s2)).is_empty():
+            continue
+        if not (v1 & db.Region(cut).sized(sv)).is_empty():
+            continue
+        if not (db.Region(cut).sized(e1) - m1).is_empty():
+            continue  # the rail must enclose the cut by V1.c1 (alone the cell stays clean)
+        cell.shapes(ly.layer(19, 0)).insert(cut)
+        cell.shapes(ly.layer(10, 0)).insert(pad)
+        o = _write(ly, cell, out)
+        return Fault("edge_via", Path(gds), o, cell.name, "VSS",
+                     f"Via1 {_um(db, cut, dbu)} with Metal2 pad on the {edge} rail, "
+                     f"{over_um} um past the cell edge", [_um(db, cut, dbu), _um(db, pad, dbu)])
+    raise SignoffError(f"{cell.name}: no free spot for a Via1 pad on the {edge} rail")

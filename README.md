@@ -64,15 +64,19 @@ met are in `SHORTFALLS.md`, the one list of them.
   terminal); VDDH drops to its own Metal3 pin through Via2 and never touches a Metal1 rail.
 
 Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
-full lyrdb) on the cell and on an abutment array with kit cells on all sides, the kit's KLayout
+full lyrdb) on the cell and on an abutment array (kit cells on all sides, and a 4 x 4 block of the
+cell against itself between kit rows: R0 on R0, mirrored top to top and bottom to bottom across
+its VSS rails, R0 and MY side by side, every corner; synthesis already refuses a shape other than
+the kit's frame within half its spacing rule of an edge, `pinch_shift/edges.py`), the kit's KLayout
 LVS against the CDL, our QA rule (`signoff/qa/vddh_rail.py`: VDDH may not touch a Metal1 rail),
 and a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (whole cell, and every kit
 cell slid over ours site by site and row by row, so a pasted kit cell is found too). CI damages
 copies and each check must catch its fault: a Metal1 gap below M1.b (DRC), the only contact of
 AN removed and AN cut (LVS), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
-in (abutment DRC), a LEF pin moved, a Liberty delay halved; on the routed block, a Metal2 stub
-below Mn.b (DRC), and a level shifter's input detached and its VDDH pin cut from the Metal5
-stripe (LVS).
+in (abutment DRC), ThickGateOx grown towards a rail and a Via1 pad on the VSS rail at the edge
+(clean alone, caught by the cell against itself), a LEF pin moved, a Liberty delay halved; on the
+routed block, a Metal2 stub below Mn.b (DRC), and a level shifter's input detached and its VDDH
+pin cut from the Metal5 stripe (LVS).
 
 Characterisation (`pinch_shift/char.py`, `extract.py`): Magic extracts R and C; ngspice (kit
 models, one thread a run) checks full-swing conversion at typ (mos_tt, 27 C) and slow (mos_ss at
