@@ -18,8 +18,8 @@ export ADDITIONAL_SLOW_LIBS = $(LS_SLOW_LIBS)
 export ADDITIONAL_FAST_LIBS = $(LS_FAST_LIBS)
 # STA corners: each reads <CORNER>_LIB_FILES (the platform's kit Liberty plus ours above).
 # Without CORNERS, ORFS reads LIB_FILES (typ) only and never times the slow corner.
-# fast waits for a fast view of lsup_xc_1 (spec.toml).  Synthesis maps with typ (LIB_FILES).
-export CORNERS = typ slow
+# Synthesis maps with typ (LIB_FILES).
+export CORNERS = typ slow fast
 # synthesis and repair never pick a level shifter as a buffer; the instances are dont_touch
 export DONT_USE_CELLS += $(LS_DONT_USE)
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl

@@ -774,7 +774,7 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
             progress(f"  {c.name}: VDDL {v:g} V -> VDDH {vh:g} V "
                      + (f"converts (rise {max(det['delay_ns']['rise']):.3f} ns, fall "
                         f"{max(det['delay_ns']['fall']):.3f} ns)" if ok else
-                        f"FAILS ({det['reason'][:80]})"))
+                        f"FAILS ({det['reason'].split('; ')[0]})"))
         vmin, hist = min_vddl(dut, c, vh, runner=runner, soa_log=log)
         res["min_vddl"] = vmin
         res["min_vddl_resolution"] = (BISECT[1] - BISECT[0]) / 2 ** BISECT[2]
@@ -803,7 +803,7 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
         res["soa"] = w.as_dict() if w else None
         if w:
             progress(f"  {c.name}: SOA worst {w.device} ({w.model}) |{w.quantity}| "
-                     f"{w.peak:.3f} V of {w.limit:.3f} V, margin {w.margin:+.3f} V"
+                     f"{w.peak:.3f} V of {w.limit:.3f} V, margin {round(w.margin, 3) + 0.0:+.3f} V"
                      + (f"; thin oxide {w.thin['device']} margin {w.thin['margin']:+.3f} V"
                         if w.thin else ""))
         return c.name, res

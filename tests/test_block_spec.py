@@ -48,6 +48,9 @@ def load_spec():
         return tomllib.load(fh)
 
 
+RUN = [c for c, v in load_spec()["corner"].items() if v.get("run")]
+
+
 def _nokit_reason():
     if not (FLOW / "Makefile").is_file() or not (FLOW / "platforms" / "ihp-sg13g2").is_dir():
         return f"OpenROAD-flow-scripts ihp-sg13g2 platform not found under {str(FLOW)!r}"
@@ -391,7 +394,7 @@ def test_flow_applies_the_spec(inputs, real):
     bad = compare(inputs["spec"], real)
     assert bad == [], "\n".join(f"{k}: {m}" for k, m in bad)
     # the readback really saw the block: both corners, all ports, the shifter and a kit flop
-    assert real["scenes"] == ["typ", "slow"]
+    assert real["scenes"] == RUN
     assert {"clk", "q_h[0]", "par"} <= set(real["ports"])
     assert all(set(real["pvt"][c]) == {"ls", "kit"} for c in real["scenes"])
 
@@ -421,7 +424,7 @@ VALUES = [
     ("derate.net_late", ("sdc", "derate", "late net_delay")),
     ("limits.max_transition", ("sdc", "max_transition", "[current_design]")),
     ("limits.max_capacitance", ("sdc", "max_capacitance", "[current_design]")),
-] + [(f"corner.{c}.rc", ("rc", c, k)) for c in ("typ", "slow")
+] + [(f"corner.{c}.rc", ("rc", c, k)) for c in RUN
      for k in ("signal_r_kohm_per_um", "signal_c_pf_per_um",
                "clock_r_kohm_per_um", "clock_c_pf_per_um")]
 
@@ -446,7 +449,7 @@ def test_abc_period_and_pvt_gates_at_their_tolerance(inputs, real):
         rec["env"]["ABC_CLOCK_PERIOD_IN_PS"] = value
         want = {"clock.abc_period"} if fails else set()
         assert {k for k, _ in compare(spec, rec)} == want, value
-    for corner in ("typ", "slow"):
+    for corner in RUN:
         for what in ("ls", "kit"):
             for i in range(3):        # P, V, T
                 for delta, fails in ((PVT_TOL * 1.5, True), (-PVT_TOL * 1.5, True),
@@ -468,7 +471,7 @@ def test_structural_gates(inputs, real):
         ("ext_model_index", 1, "rc.rcx_model"),
         ("rcx_models", [1], "rc.rcx_model"),
         ("rc_sourced", [], "rc.layer_rc_file"),
-        ("scenes", ["slow", "typ"], "corners"),
+        ("scenes", RUN[1:2] + RUN[:1] + RUN[2:], "corners"),
     ]
     for field, value, key in cases:
         rec = copy.deepcopy(real)
@@ -518,10 +521,9 @@ DAMAGES = [
     ("max capacitance", SDC,
      (r"set_max_capacitance 0.08", "set_max_capacitance 0.1"), {"limits.max_capacitance"}),
     ("slow corner dropped", MK,
-     (r"export CORNERS = typ slow", "export CORNERS = typ"), {"corners"}),
-    # the flow itself refuses this one too (STA-1112: lsup_xc_1 not found for corner fast)
-    ("fast corner without our view", MK,
-     (r"export CORNERS = typ slow", "export CORNERS = typ slow fast"), {"corners", "flow"}),
+     (r"export CORNERS = typ slow fast", "export CORNERS = typ fast"), {"corners"}),
+    ("fast corner dropped", MK,
+     (r"export CORNERS = typ slow fast", "export CORNERS = typ slow"), {"corners"}),
     ("slow paired with our typ Liberty", MK,
      (r"ADDITIONAL_SLOW_LIBS = \$\(LS_SLOW_LIBS\)", "ADDITIONAL_SLOW_LIBS = $(LS_TYP_LIBS)"),
      {"corner.slow.lib"}),
@@ -597,16 +599,41 @@ def test_block_takes_the_spec_liberty_per_corner(inputs, tmp_path):
     # old names only: every run corner missing
     old = tmp_path / "old"
     old.mkdir()
-    for c, n in (("typ", "typ"), ("slow", "slow_125")):
-        shutil.copy(libs[c], old / f"pinch_shift_{n}.lib")
+    for c, n in (("typ", "typ"), ("slow", "slow_125"), ("fast", "fast")):
+        if c in libs:
+            shutil.copy(libs[c], old / f"pinch_shift_{n}.lib")
     got, missing = rb.find_liberty(spec, str(REPO), CELLS, str(old))
-    assert got == {} and len(missing) == 2, missing
+    assert got == {} and len(missing) == len(RUN), missing
     # slow file without lsup_xc_1, the cold slow file beside it: slow is missing
     bad = tmp_path / "bad"
     bad.mkdir()
-    shutil.copy(libs["typ"], bad)
+    for c in RUN:
+        if c != "slow":
+            shutil.copy(libs[c], bad)
     (bad / spec["corner"]["slow"]["lib"]).write_text(
         Path(libs["slow"]).read_text().replace("cell (lsup_xc_1)", "cell (other_1)"))
     shutil.copy(libs["slow"], bad / "pinch_shift_slow_1p08V_3p0V_m40C.lib")
     got, missing = rb.find_liberty(spec, str(REPO), CELLS, str(bad))
-    assert set(got) == {"typ"} and len(missing) == 1 and "slow" in missing[0], missing
+    assert set(got) == set(RUN) - {"slow"} and len(missing) == 1 and "slow" in missing[0], missing
+
+
+def test_our_liberty_is_simulated_at_the_paired_kit_corner():
+    """Each corner pairs two libraries simulated at one operating point: the kit's
+    core voltage and temperature are ours (and our VDDH is the kit io library's)."""
+    from pinch_shift.views.liberty import parse_liberty
+    spec = load_spec()
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref"
+    if not kit.is_dir():
+        pytest.fail(f"nokit: {kit} missing")
+
+    def op(path):
+        lib = parse_liberty(path)
+        vm = {x[1][0]: float(x[1][1]) for x in lib.items
+              if isinstance(x, tuple) and x[0] == "voltage_map"}
+        return float(lib.attr("nom_voltage")[0]), float(lib.attr("nom_temperature")[0]), vm
+    for c in RUN:
+        ours = op(REPO / "lib/liberty" / spec["corner"][c]["lib"])
+        theirs = op(kit / "sg13g2_stdcell/lib" / spec["corner"][c]["kit_lib"])
+        assert ours[:2] == theirs[:2], (c, ours, theirs)
+        ios = [op(p)[2] for p in (kit / "sg13g2_io/lib").glob(f"sg13g2_io_{c}_*V_*V_*C.lib")]
+        assert any(ours[2]["VDDH"] == io["iovdd"] and ours[0] == io["vdd"] for io in ios), c

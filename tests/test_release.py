@@ -28,7 +28,7 @@ def test_halved_liberty_delay_is_caught(rebuilt, tmp_path):
     from pinch_shift.views.compare import compare_liberty
     b, _, _ = rebuilt
     src = (LIB / f"liberty/{TYP}.lib").read_text()
-    m = re.search(r'(cell_rise \(\w+\) \{.*?values \(\s*"?)([\d.]+)', src, re.S)
+    m = re.search(r'(cell_rise \(\w+\) \{.*?values \(\s*\\?\s*")([\d.]+)', src, re.S)
     bad = src[:m.start(2)] + f"{float(m.group(2)) / 2:.6f}" + src[m.end(2):]
     (tmp_path / "x.lib").write_text(bad)
     assert compare_liberty(tmp_path / "x.lib", b / f"views/liberty/{TYP}.lib")
@@ -39,8 +39,10 @@ def test_moved_lef_pin_is_caught(rebuilt, tmp_path):
     b, cell, _ = rebuilt
     lef = (LIB / "lef/lsup_xc_1.lef").read_text()
     assert not check_lef(LIB / "lef/lsup_xc_1.lef", cell / "lsup_xc_1.gds")
-    m = re.search(r"PIN X.*?RECT ([\d.]+) ([\d.]+)", lef, re.S)
-    moved = lef[:m.start(1)] + f"{float(m.group(1)) + 0.5:.3f}" + lef[m.end(1):]
+    # the first rectangle of X, moved 0.5 um right as a whole (not merely narrowed)
+    m = re.search(r"PIN X.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", lef, re.S)
+    x0, y0, x1, y1 = (float(g) for g in m.groups())
+    moved = (lef[:m.start(1)] + f"{x0 + 0.5:g} {y0:g} {x1 + 0.5:g} {y1:g}" + lef[m.end(4):])
     (tmp_path / "m.lef").write_text(moved)
     assert check_lef(tmp_path / "m.lef", cell / "lsup_xc_1.gds")
 

@@ -1,5 +1,5 @@
 // pinch-shift level shifters: behavioural models.
-// specify delays from pinch_shift_typ.lib:
+// specify delays from pinch_shift_typ_1p2V_3p3V_25C.lib:
 // cell_rise/cell_fall at the middle table point.
 `timescale 1ns/1ps
 `celldefine
@@ -16,7 +16,7 @@ module lsup_xc_1 (
     buf (X, A);
     // delays: typ Liberty cell_rise/cell_fall at input transition 0.15 ns, load 0.012 pF
     specify
-        (A => X) = (0.569, 0.791);
+        (A => X) = (0.608, 0.958);
     endspecify
 endmodule
 `endcelldefine

@@ -1,9 +1,12 @@
 # Shortfalls
 
 Every figure not yet met, one row each. No release is cut while a row stands.
-Rows are checked by `tests/test_release.py` against the characterisation it reruns.
+Rows are checked by `tests/test_release.py` against the characterisation it reruns (corners of
+`pinch_shift/corners.py`: typ 1.2/3.3 V 25 C, slow_125 and slow_m40 1.08/3.0 V, fast_m40
+1.32/3.6 V -40 C).
 
-| id | cell / check | figure not met | measured (extracted netlist, VDDH 3.3 V) |
+| id | cell / check | figure not met | measured (extracted netlist) |
 |---|---|---|---|
-| xc-0p4 | lsup_xc_1 conversion at VDDL 0.4 V | full-swing X at typ, slow -40 C, slow 125 C | fails at all three corners (min VDDL: typ 0.82 V, slow -40 C 0.93 V, slow 125 C 0.78 V) |
-| xc-0p3 | lsup_xc_1 conversion at VDDL 0.3 V | full-swing X at typ, slow -40 C, slow 125 C | fails at all three corners (min VDDL: typ 0.82 V, slow -40 C 0.93 V, slow 125 C 0.78 V) |
+| xc-0p4 | lsup_xc_1 conversion at VDDL 0.4 V | full-swing X at every corner | fails at all four corners (min VDDL: typ 0.83 V, slow_125 0.78 V, slow_m40 0.93 V, fast_m40 0.80 V) |
+| xc-0p3 | lsup_xc_1 conversion at VDDL 0.3 V | full-swing X at every corner | fails at all four corners (min VDDL: typ 0.83 V, slow_125 0.78 V, slow_m40 0.93 V, fast_m40 0.80 V) |
+| xc-soa-peak | lsup_xc_1 thick-oxide instantaneous peak | every thick-oxide terminal pair within VDDH at every instant (issue 5 words the limit as a peak; the benches gate thick oxide on settled voltages, see pinch_shift/soa.py) | latch node Q kicked below VSS when AN falls: worst hv peak typ 3.72 V (VDDH 3.3), slow_125 3.38 V (3.0), slow_m40 3.39 V (3.0), fast_m40 4.03 V (3.6), on MP1's gate; settled voltages stay within VDDH |

@@ -25,12 +25,13 @@ values; `tests/test_block_spec.py` reads back what ORFS resolves and what OpenST
 |---|---|---|---|
 | typ | sg13g2_stdcell_typ_1p20V_25C | pinch_shift_typ_1p2V_3p3V_25C.lib | nominal |
 | slow | sg13g2_stdcell_slow_1p08V_125C | pinch_shift_slow_1p08V_3p0V_125C.lib | nominal |
-| fast (not run) | sg13g2_stdcell_fast_1p32V_m40C | pinch_shift_fast_1p32V_3p6V_m40C.lib | nominal |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | pinch_shift_fast_1p32V_3p6V_m40C.lib | nominal |
 
 The platform has one RC corner: `setRC.tcl` (no `-corner`, so every STA corner gets the same
 wire RC) and one OpenRCX model (`rcx_patterns.rules`, model 0). Without CORNERS, ORFS reads
-only LIB_FILES (typ) and never times slow. fast waits for a fast view of lsup_xc_1: OpenSTA
-refuses a corner without it (STA-1112). Our Liberty is taken by the spec's file names from
+only LIB_FILES (typ) and never times slow or fast. The cold slow view
+(`pinch_shift_slow_1p08V_3p0V_m40C.lib`) has no kit stdcell Liberty to pair with, so the cell is
+signed off cold on its own, not in this block. Our Liberty is taken by the spec's file names from
 `$PINCH_LIBERTY_DIR` alone if set, else `build/views/liberty`, then the committed `lib/liberty`;
 a missing corner stops the run rather than time the cell with a stand-in. The report gives the
 worst setup and hold slack at each corner (`scripts/corner_timing.tcl`).

@@ -11,6 +11,11 @@
   Subckt port order: `A X VDD VDDH VSS`.
 - Thick-oxide cells are double height (2 x 3.78 um): VSS rails at y=0 and y=7.56, VDD rail at
   y=3.78, width a multiple of 0.48 um, own SITE `pinchSite2H` (0.48 BY 7.56).
+- Edges (pinch_shift/edges.py, checked at synthesis): a shape that is not meant to merge with
+  the neighbour's (Via1, Metal2, ThickGateOx, implants, wells of another net) keeps half its
+  spacing rule from every cell edge; the kit's frame shapes run to the edge. One exception: the
+  VDDH NWell sits 0.39 um from the top and bottom edges (half of NW.b1 does not fit the height),
+  so cells stacked across a VSS rail must share one VDDH net (NW.b, 0.62 um, same net).
 
 ## SG13G2 layers (GDS layer/datatype)
 Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0 pin 8/2 label 8/25, Via1 19/0, Metal2 10/0 pin 10/2
