@@ -44,6 +44,7 @@ from pathlib import Path
 
 from . import PinchError, soa
 from .corners import Corner, corner as get_corner
+from .netlist import joined_lines
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -159,16 +160,6 @@ class Dut:
         return sorted(n for n in nets if n.upper() not in up)
 
 
-def _join_continuations(text: str) -> list:
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
-
-
 _MOS = re.compile(r"\bsg13_(lv|hv)_[np]mos\b", re.I)
 
 
@@ -184,7 +175,7 @@ def load_dut(netlist, name: str | None = None) -> Dut:
         text = p.read_text()
     else:
         text = netlist
-    lines, subs, keep, inside = _join_continuations(text), [], [], False
+    lines, subs, keep, inside = joined_lines(text), [], [], False
     mos: dict = {}
     cur = None
     for line in lines:

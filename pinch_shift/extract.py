@@ -28,6 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import PinchError
+from .netlist import joined_lines
 
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 
@@ -136,13 +137,7 @@ def _femto(tok: str) -> float:
 
 def _lines(text: str) -> list:
     """Lines with continuations joined and Magic's trailing comments ('**FLOATING') cut."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return [re.sub(r"\s(\*\*|\$).*$", "", ln).strip() for ln in out]
+    return [re.sub(r"\s(\*\*|\$).*$", "", ln).strip() for ln in joined_lines(text)]
 
 
 def _top_cards(text: str, cell: str | None = None) -> list:

@@ -79,6 +79,19 @@ def _value(text: str, where: str) -> float:
     return float(m.group(1)) * _SCALE[m.group(2)]
 
 
+def joined_lines(text: str) -> list[str]:
+    """SPICE text as lines with '+' continuations joined (leading blanks allowed before the
+    '+', as in the kit's model files); lenient where _logical_lines reports errors."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.lstrip()
+        if s.startswith("+") and out:
+            out[-1] = out[-1].rstrip() + " " + s[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
 def _logical_lines(text: str):
     """Join '+' continuation lines, keep the line number of the first physical line."""
     out: list[tuple[int, str]] = []

@@ -33,6 +33,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import PinchError
+from .netlist import joined_lines
 
 # a limit is passed when the peak exceeds it by more than the simulator resolves (the benches
 # run at reltol 1e-4): a node resting on VDDH reads 3.3000001 V, which is not an overstress
@@ -94,14 +95,7 @@ def _models_dir() -> Path:
 
 
 def _join(text: str) -> list[str]:
-    out = []
-    for line in text.splitlines():
-        s = line.strip()
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            out.append(s)
-    return out
+    return [s.strip() for s in joined_lines(text) if s.strip() and not s.lstrip().startswith("*")]
 
 
 @lru_cache(maxsize=None)
