@@ -42,7 +42,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import PinchError, soa
+from . import PinchError, cores, soa
 from .corners import Corner, corner as get_corner
 from .netlist import joined_lines
 
@@ -70,6 +70,12 @@ BISECT_ROUND = 1e-6      # V: bisection midpoints are rounded to this (stable hi
 
 class CharError(PinchError):
     """Simulation set-up or run failed (message starts with 'nokit:' if the kit is missing)."""
+
+
+def sig(x: float, digits: int = 6) -> float:
+    """x to ``digits`` significant digits: a fW leakage or a sub-fJ energy keeps its digits
+    where a fixed count of decimals would leave one or two."""
+    return float(f"{x:.{digits}g}")
 
 
 # --------------------------------------------------------------------------- gates (pure)
@@ -225,7 +231,7 @@ class Runner:
     """At most ``workers`` ngspice processes at a time, each in its own folder."""
 
     def __init__(self, workers: int | None = None, work: Path | None = None):
-        self.workers = max(1, min(workers or os.cpu_count() or 1, os.cpu_count() or 1))
+        self.workers = max(1, min(workers or cores(), cores()))
         base = Path(work) if work else REPO / "runs" / "char"
         self.base = base / f"pool-{os.getpid()}-{id(self) & 0xffff:04x}"
         self.free = queue.Queue()
@@ -285,7 +291,7 @@ _RUNNER: Runner | None = None
 
 
 def default_runner() -> Runner:
-    """Shared runner (os.cpu_count() workers under runs/char/); its folders are removed at
+    """Shared runner (a worker per usable core, under runs/char/); its folders are removed at
     exit unless PINCH_KEEP_RUNS is set."""
     global _RUNNER
     if _RUNNER is None:
@@ -650,7 +656,7 @@ def nldm(netlist, corner="typ", vddl=1.2, vddh=3.3, index_1=INDEX_1, index_2=IND
     def grid(key):
         g = [[None] * len(index_2) for _ in index_1]
         for (i, j), r in zip(jobs, pts):
-            g[i][j] = round(r[key], 6)
+            g[i][j] = sig(r[key])
         return g
 
     tab = {k: grid(k) for k in TABLES}
@@ -667,14 +673,14 @@ def nldm(netlist, corner="typ", vddl=1.2, vddh=3.3, index_1=INDEX_1, index_2=IND
         "corner": {"name": c.name, "process": c.process, "lib": c.section, "temp": c.temp,
                    "vddl": vddl, "vddh": vddh},
         "index_1": list(index_1), "index_2": list(index_2),
-        "pins": {"A": {"capacitance": round(cap, 6)}},
+        "pins": {"A": {"capacitance": sig(cap)}},
         "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate", **tab}],
         "internal_power": power,
-        "leakage": [{"when": s["when"], "value": round(s["value"], 6),
-                     "VDD": round(s["VDD"], 6), "VDDH": round(s["VDDH"], 6)}
+        "leakage": [{"when": s["when"], "value": sig(s["value"]),
+                     "VDD": sig(s["VDD"]), "VDDH": sig(s["VDDH"])}
                     for s in lk["states"]],
-        "leakage_power": round(lk["mean_nw"], 6),
-        "energy_per_transition": round(0.5 * (en["energy_rise_pj"] + en["energy_fall_pj"]), 8),
+        "leakage_power": sig(lk["mean_nw"]),
+        "energy_per_transition": sig(0.5 * (en["energy_rise_pj"] + en["energy_fall_pj"])),
         "soa": worst.as_dict() if worst else None,
         "netlist": netlist_kind,
     }

@@ -334,7 +334,9 @@ def merge_caps(rc_text: str, ref_caps, ground: str, cell: str | None = None) -> 
     than a picosecond."""
     spread = _spread(_top_cards(rc_text, cell), ground)
     new = []
-    for a, b, c in ref_caps:
+    # Magic writes the C-only capacitors in a different order from run to run: sorted, the
+    # netlist (and every figure simulated on it) is the same for the same GDS
+    for a, b, c in sorted(ref_caps):
         na, nb = fold(a), fold(b)
         for n, orig in ((na, a), (nb, b)):
             if n not in spread:

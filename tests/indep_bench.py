@@ -28,6 +28,13 @@ from pinch_shift.views.liberty import Group, numbers, parse_liberty
 
 REL = 0.05            # agreement: 5 % ...
 ABS_NS = 0.002        # ... or 2 ps, for time figures only
+# ... or, for leakage, what a transient can resolve at all: on lsup_xc_1 (A=1, slow_m40, about
+# 0.07 pW) the characteriser's own hold bench gives 0.064-0.099 pW as only its time step moves
+# (1-20 ns), and .op gives 0.062-0.071 pW as reltol moves; its other state (1.29 pW) repeats
+# to 1.5 %.  A leakage figure below this agrees only to within it, and SHORTFALLS.md carries
+# every figure whose agreement rests on it (tests/test_independent.py checks that).
+LEAK_RES_NW = 5e-5
+LEAK_FIGURES = ("leak !A", "leak A")
 TIME_FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_FIGURES = tuple(f"{pg} {t}" for pg in ("VDD", "VDDH") for t in ("rise_power", "fall_power"))
 FIGURES = TIME_FIGURES + ("cap_A", "leak !A", "leak A") + POWER_FIGURES
@@ -127,7 +134,14 @@ def liberty_figures(lib, cell: str, i: int, j: int) -> dict:
 # --------------------------------------------------------------------------- comparison
 
 def tolerance(figure: str, ref: float) -> float:
-    return max(REL * abs(ref), ABS_NS) if figure in TIME_FIGURES else REL * abs(ref)
+    floor = ABS_NS if figure in TIME_FIGURES else LEAK_RES_NW if figure in LEAK_FIGURES else 0.0
+    return max(REL * abs(ref), floor)
+
+
+def below_resolution(figure: str, ref: float, sim: float) -> bool:
+    """Agreement that holds only by the leakage resolution, not by the 5 %."""
+    return (figure in LEAK_FIGURES and agree(figure, ref, sim)
+            and abs(sim - ref) > REL * abs(ref))
 
 
 def agree(figure: str, ref: float, sim: float) -> bool:

@@ -203,6 +203,21 @@ def test_real_cell_passes_the_check(cell):
     assert abs(pct) <= ex.CAP_LIMIT_PCT and net_name in {r[0] for r in chk.rows}
 
 
+def test_same_gds_same_netlist(cell, tmp_path):
+    """Magic orders its C-only capacitors differently from run to run; the merged netlist
+    must not follow it (a marginal bisection step would)."""
+    import random
+    d, out, net = cell
+    rc = (out / "magic_rc" / f"{CELL}.raw.spice").read_text()
+    ref = ex.parse_caps((out / "magic_c" / f"{CELL}.raw.spice").read_text(), CELL)
+    shuffled = list(ref)
+    random.Random(7).shuffle(shuffled)
+    assert shuffled != ref
+    assert ex.merge_caps(rc, shuffled, "VSS", CELL) == ex.merge_caps(rc, ref, "VSS", CELL)
+    again = ex.extract(d / f"{CELL}.gds", CELL, tmp_path / "again")
+    assert again.read_text().splitlines()[1:] == net.read_text().splitlines()[1:]
+
+
 def test_old_flow_netlist_is_caught(cell):
     """Magic's own extresist netlist (what the old flow wrote) fails the same check."""
     _, out, _ = cell

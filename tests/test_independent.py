@@ -69,6 +69,14 @@ def test_liberty_agrees_with_independent_bench(corner, sims):
           + table(lib, sim))
     bad = ib.compare(lib, sim)
     assert not bad, f"{LIBS[corner].name}:\n" + "\n".join(bad) + "\n" + table(lib, sim)
+    # a leakage figure that agrees only within the bench's resolution is a shortfall
+    rows = [r for r in (ROOT / "SHORTFALLS.md").read_text().splitlines()
+            if "lsup_xc_1 leakage below the bench's resolution" in r]
+    for f in ib.LEAK_FIGURES:
+        if ib.below_resolution(f, lib[f], sim[f]):
+            state = f.split()[1]
+            assert rows and f"{corner} {state}" in rows[0], \
+                f"SHORTFALLS.md has no row for {f} at {corner} ({lib[f]:.3g} vs {sim[f]:.3g} nW)"
 
 
 # --------------------------------------------------------------------------- its limits
@@ -76,10 +84,14 @@ def test_liberty_agrees_with_independent_bench(corner, sims):
 @pytest.mark.parametrize("figure,ref", [("cell_rise", 1.0),       # 5 % wins
                                         ("cell_fall", 0.02),      # 2 ps wins
                                         ("cap_A", 0.012),         # no 2 ps floor off time
-                                        ("VDD rise_power", -0.001)])
+                                        ("VDD rise_power", -0.001),
+                                        ("leak !A", 0.0213),      # 5 % wins
+                                        ("leak A", 8.8e-05)])     # the resolution wins
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_tolerance_just_inside_passes_just_past_fails(figure, ref, sign):
-    tol = max(ib.REL * abs(ref), ib.ABS_NS) if figure in ib.TIME_FIGURES else ib.REL * abs(ref)
+    floor = ib.ABS_NS if figure in ib.TIME_FIGURES else \
+        ib.LEAK_RES_NW if figure in ib.LEAK_FIGURES else 0.0
+    tol = max(ib.REL * abs(ref), floor)
     assert ib.tolerance(figure, ref) == pytest.approx(tol)
     step = EPS * abs(ref)
     assert ib.agree(figure, ref, ref + sign * (tol - step))
@@ -133,8 +145,17 @@ def test_a_figure_halved_or_doubled_is_caught(corner, sims):
     sim = sims[corner]
     exact = dict(figures(LIBS[corner].read_text(), sim), **{f: sim[f] for f in ib.FIGURES})
     assert ib.compare(exact, sim) == []
+    rows = [r for r in (ROOT / "SHORTFALLS.md").read_text().splitlines()
+            if "lsup_xc_1 leakage below the bench's resolution" in r]
     for f in ib.FIGURES:
-        for factor in (0.5, 2.0):
+        if f in ib.LEAK_FIGURES and abs(sim[f]) <= 2 * ib.LEAK_RES_NW:
+            # half of it is within what the bench resolves: no bench can catch that, and the
+            # figure stands in SHORTFALLS.md as not verified
+            assert rows and f"{corner} {f.split()[1]}" in rows[0], (corner, f, sim[f])
+            factors = (2.0,) if abs(sim[f]) > ib.LEAK_RES_NW else ()
+        else:
+            factors = (0.5, 2.0)
+        for factor in factors:
             problems = ib.compare(dict(exact, **{f: sim[f] * factor}), sim)
             assert len(problems) == 1 and problems[0].startswith(f"{f}:"), (f, factor, problems)
 

@@ -3,12 +3,8 @@
 The committed LEF must be equal, each Liberty figure within 1 % (or 0.5 ps), Verilog delays come
 from the Liberty file, one arc re-simulates within 5 % or 2 ps, and SHORTFALLS.md carries every
 conversion failure with its figure."""
-import json
 import re
-import shutil
 from pathlib import Path
-
-import pytest
 
 from kit import need_kit
 

@@ -8,7 +8,6 @@ at a time) and the tests collect their results. No kit -> pytest.fail("nokit: ..
 from __future__ import annotations
 
 import importlib.util
-import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+from pinch_shift import cores
 from pinch_shift.signoff import NoKitError, _kit, check
 from pinch_shift.signoff import abut, drc, faults, lvs, qa, xor
 
@@ -102,7 +102,7 @@ def damaged(cell, work):
 @pytest.fixture(scope="session")
 def runs(cell, damaged, fill2, work):
     """Every kit run of the session, started at once; values are futures."""
-    pool = ThreadPoolExecutor(max_workers=max(1, (os.cpu_count() or 2) // 2))
+    pool = ThreadPoolExecutor(max_workers=max(1, cores() // 2))
     shrunk = faults.shrink_psd(fill2, work / "faults" / "psd" / fill2.name)
     jobs = {
         "check": lambda: check(cell.dir, progress=lambda *a: None),

@@ -212,7 +212,7 @@ def flow_make_vars(block_dir, work, cells, lefs, gds, libs, spec):
         "LS_GDS": " ".join(gds),
         "LS_DONT_USE": " ".join(dont_use),
         # NUM_CORES from the environment: the machine is shared
-        "NUM_CORES": os.environ.get("NUM_CORES") or str(os.cpu_count() or 1),
+        "NUM_CORES": os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0))),
     }
     for corner in spec["corner"]:
         make_vars[f"LS_{corner.upper()}_LIBS"] = " ".join(libs.get(corner, []))
@@ -493,7 +493,7 @@ def main():
             f"{c} {v[k]:.3f} ns" for c, v in per_corner.items() if k in v) or "not found")
         for k in ("setup", "hold")] + [
         f"run time: {time.time() - T0:.0f} s (flow {t_flow:.0f} s), "
-        f"NUM_CORES {os.environ.get('NUM_CORES') or os.cpu_count()}",
+        f"NUM_CORES {os.environ.get('NUM_CORES') or len(os.sched_getaffinity(0))}",
         f"RESULT: {'PASS' if ok else 'FAIL'}",
     ]
     with open(report, "w") as fh:

@@ -50,14 +50,14 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.031881;
+    cell_leakage_power : 0.0318867;
     leakage_power () {
       when : "!A";
-      value : 0.041724;
+      value : 0.0417276;
     }
     leakage_power () {
       when : "A";
-      value : 0.022037;
+      value : 0.0220458;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.014096;
+      capacitance : 0.0140955;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -109,11 +109,11 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.066655, 0.0856, 0.133633, 0.259844, 0.641771", \
-            "0.066502, 0.085492, 0.133476, 0.259807, 0.641772", \
-            "0.066059, 0.085027, 0.133222, 0.259727, 0.641778", \
-            "0.065056, 0.084158, 0.132799, 0.259684, 0.641791", \
-            "0.074885, 0.092458, 0.137459, 0.260756, 0.641823" \
+            "0.0666546, 0.0855998, 0.133633, 0.259844, 0.641771", \
+            "0.0665022, 0.0854924, 0.133476, 0.259807, 0.641772", \
+            "0.0660587, 0.0850272, 0.133222, 0.259727, 0.641778", \
+            "0.0650559, 0.0841584, 0.132799, 0.259684, 0.641791", \
+            "0.074885, 0.0924583, 0.137459, 0.260756, 0.641823" \
           );
         }
         cell_fall (pinch_delay_5x5) {
@@ -131,11 +131,11 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.07199, 0.091674, 0.138409, 0.241195, 0.548564", \
-            "0.071961, 0.091661, 0.138414, 0.241231, 0.548573", \
-            "0.072028, 0.091711, 0.138472, 0.241257, 0.548582", \
-            "0.07203, 0.091742, 0.138489, 0.241305, 0.548588", \
-            "0.072905, 0.092583, 0.139502, 0.242283, 0.548879" \
+            "0.0719899, 0.0916744, 0.138409, 0.241195, 0.548564", \
+            "0.0719606, 0.0916608, 0.138414, 0.241231, 0.548573", \
+            "0.0720282, 0.0917108, 0.138472, 0.241257, 0.548582", \
+            "0.07203, 0.0917424, 0.138489, 0.241305, 0.548588", \
+            "0.0729054, 0.0925826, 0.139502, 0.242283, 0.548879" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000502, 0.000504, 0.000507, 0.000508, 0.000509", \
-            "0.000365, 0.000365, 0.000366, 0.000367, 0.000367", \
-            "0.000378, 0.000378, 0.000378, 0.000377, 0.000378", \
-            "0.001081, 0.001081, 0.00108, 0.00108, 0.00108", \
-            "0.003792, 0.003793, 0.003793, 0.003793, 0.003793" \
+            "0.000502157, 0.000504442, 0.000506921, 0.000508481, 0.000509382", \
+            "0.00036471, 0.000365019, 0.000365783, 0.000366703, 0.00036747", \
+            "0.000377999, 0.000377809, 0.000377535, 0.000377474, 0.000377672", \
+            "0.00108069, 0.00108058, 0.00108032, 0.00107997, 0.00107966", \
+            "0.00379209, 0.00379265, 0.003793, 0.00379285, 0.00379254" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.025451, 0.025457, 0.025463, 0.025466, 0.025468", \
-            "0.025359, 0.025361, 0.025363, 0.025365, 0.025366", \
-            "0.025517, 0.025517, 0.025517, 0.025517, 0.025518", \
-            "0.026459, 0.026459, 0.026459, 0.026459, 0.026459", \
-            "0.029451, 0.029452, 0.029451, 0.029451, 0.029451" \
+            "0.0254512, 0.0254568, 0.0254626, 0.0254662, 0.0254683", \
+            "0.0253595, 0.0253605, 0.0253626, 0.0253648, 0.0253664", \
+            "0.0255166, 0.0255166, 0.0255168, 0.0255172, 0.0255178", \
+            "0.0264591, 0.0264591, 0.026459, 0.0264589, 0.0264589", \
+            "0.0294514, 0.0294517, 0.0294508, 0.0294509, 0.0294508" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.269679;
+    cell_leakage_power : 0.269673;
     leakage_power () {
       when : "!A";
-      value : 0.210681;
+      value : 0.210676;
     }
     leakage_power () {
       when : "A";
-      value : 0.328677;
+      value : 0.328669;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013374;
+      capacitance : 0.0133735;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -101,7 +101,7 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
             "1.11968, 1.19211, 1.3335, 1.56473, 2.16848", \
             "1.13909, 1.21155, 1.35298, 1.58425, 2.18805", \
             "1.17827, 1.25054, 1.39181, 1.6231, 2.22723", \
-            "1.30198, 1.37385, 1.5147, 1.74591, 2.35069", \
+            "1.30197, 1.37385, 1.5147, 1.74591, 2.3507", \
             "1.67326, 1.74481, 1.88526, 2.1163, 2.72129" \
           );
         }
@@ -122,9 +122,9 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           values ( \
             "1.72648, 1.78143, 1.89628, 2.09958, 2.57873", \
             "1.72679, 1.78184, 1.89688, 2.10031, 2.57952", \
-            "1.74229, 1.79703, 1.9119, 2.11527, 2.59444", \
+            "1.74228, 1.79703, 1.9119, 2.11527, 2.59444", \
             "1.82316, 1.8777, 1.9922, 2.19528, 2.67424", \
-            "2.02591, 2.08042, 2.19482, 2.39771, 2.87641" \
+            "2.02591, 2.08042, 2.19482, 2.39771, 2.8764" \
           );
         }
         fall_transition (pinch_delay_5x5) {
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000531, 0.000533, 0.000534, 0.000535, 0.000536", \
-            "0.000462, 0.000463, 0.000465, 0.000465, 0.000466", \
-            "0.000371, 0.000371, 0.000371, 0.000372, 0.000373", \
-            "0.000309, 0.000309, 0.000309, 0.000309, 0.000309", \
-            "0.000454, 0.000454, 0.000454, 0.000454, 0.000454" \
+            "0.00053123, 0.000532946, 0.00053438, 0.00053513, 0.000535522", \
+            "0.000462339, 0.000463344, 0.000464564, 0.00046541, 0.000465929", \
+            "0.000370725, 0.000370952, 0.000371443, 0.00037202, 0.00037251", \
+            "0.000308646, 0.000308618, 0.000308567, 0.000308591, 0.000308745", \
+            "0.00045436, 0.000454341, 0.000454296, 0.00045423, 0.000454169" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.016429, 0.016432, 0.016434, 0.016436, 0.016436", \
-            "0.016349, 0.016352, 0.016355, 0.016357, 0.016358", \
-            "0.016268, 0.016269, 0.016271, 0.016272, 0.016273", \
-            "0.01625, 0.01625, 0.01625, 0.01625, 0.016251", \
-            "0.016431, 0.016431, 0.016431, 0.016431, 0.016432" \
+            "0.0164289, 0.0164318, 0.0164343, 0.0164357, 0.0164364", \
+            "0.016349, 0.0163519, 0.0163551, 0.0163571, 0.0163582", \
+            "0.016268, 0.016269, 0.0162707, 0.0162722, 0.0162733", \
+            "0.0162496, 0.0162497, 0.0162499, 0.0162503, 0.0162508", \
+            "0.0164314, 0.0164314, 0.0164314, 0.0164314, 0.0164315" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.000678;
+    cell_leakage_power : 0.000678467;
     leakage_power () {
       when : "!A";
-      value : 0.001281;
+      value : 0.00127943;
     }
     leakage_power () {
       when : "A";
-      value : 7.5e-05;
+      value : 7.75084e-05;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013165;
+      capacitance : 0.0131646;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,10 +98,10 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.08174, 1.13206, 1.23137, 1.3953, 1.84003", \
+            "1.08175, 1.13206, 1.23136, 1.3953, 1.84003", \
             "1.10159, 1.15176, 1.25102, 1.41505, 1.85991", \
-            "1.14263, 1.19261, 1.29165, 1.45567, 1.90084", \
-            "1.27883, 1.32863, 1.42745, 1.59148, 2.03716", \
+            "1.14262, 1.19261, 1.29165, 1.45567, 1.90084", \
+            "1.27884, 1.32863, 1.42745, 1.59148, 2.03716", \
             "1.68235, 1.73203, 1.83075, 1.99488, 2.4408" \
           );
         }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000529, 0.00053, 0.000532, 0.000532, 0.000533", \
-            "0.000476, 0.000477, 0.000477, 0.000478, 0.000478", \
-            "0.000391, 0.000392, 0.000392, 0.000392, 0.000393", \
-            "0.000281, 0.000281, 0.000281, 0.000281, 0.000281", \
-            "0.000198, 0.000198, 0.000198, 0.000198, 0.000198" \
+            "0.000529172, 0.000530482, 0.000531673, 0.000532315, 0.000532651", \
+            "0.000476081, 0.000476663, 0.000477447, 0.000478043, 0.000478429", \
+            "0.000391485, 0.000391625, 0.00039189, 0.000392231, 0.000392562", \
+            "0.000280706, 0.000280713, 0.000280712, 0.000280724, 0.000280799", \
+            "0.000198248, 0.000198257, 0.000198265, 0.000198268, 0.000198264" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.016169, 0.016172, 0.016174, 0.016175, 0.016176", \
-            "0.01611, 0.016112, 0.016115, 0.016117, 0.016118", \
-            "0.016034, 0.016035, 0.016036, 0.016037, 0.016038", \
-            "0.01596, 0.01596, 0.01596, 0.015961, 0.015961", \
-            "0.015911, 0.015911, 0.015911, 0.015911, 0.015911" \
+            "0.0161692, 0.0161717, 0.016174, 0.0161751, 0.0161758", \
+            "0.0161102, 0.0161125, 0.0161151, 0.0161167, 0.0161177", \
+            "0.0160342, 0.0160349, 0.0160361, 0.0160374, 0.0160383", \
+            "0.0159598, 0.01596, 0.0159602, 0.0159606, 0.015961", \
+            "0.0159107, 0.0159108, 0.0159108, 0.0159109, 0.0159111" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.025927;
+    cell_leakage_power : 0.0259309;
     leakage_power () {
       when : "!A";
-      value : 0.020584;
+      value : 0.0205846;
     }
     leakage_power () {
       when : "A";
-      value : 0.03127;
+      value : 0.0312771;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013675;
+      capacitance : 0.0136749;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -123,7 +123,7 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
             "0.8137, 0.849054, 0.923971, 1.059, 1.38668", \
             "0.820077, 0.855336, 0.930198, 1.06521, 1.39288", \
             "0.848204, 0.883319, 0.958003, 1.09287, 1.42047", \
-            "0.938244, 0.973315, 1.04791, 1.18264, 1.51012", \
+            "0.938244, 0.973315, 1.04792, 1.18264, 1.51012", \
             "1.10471, 1.13976, 1.21433, 1.34894, 1.67628" \
           );
         }
@@ -146,22 +146,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000538, 0.00054, 0.000542, 0.000543, 0.000544", \
-            "0.00043, 0.000431, 0.000432, 0.000433, 0.000434", \
-            "0.000323, 0.000323, 0.000323, 0.000323, 0.000324", \
-            "0.000379, 0.000379, 0.000379, 0.000379, 0.000379", \
-            "0.001, 0.001, 0.001, 0.001, 0.001" \
+            "0.00053788, 0.000540026, 0.000542045, 0.000543187, 0.00054381", \
+            "0.000430033, 0.000430773, 0.000431919, 0.000432895, 0.00043357", \
+            "0.000322824, 0.000322851, 0.000323004, 0.000323363, 0.000323804", \
+            "0.000379156, 0.000379119, 0.000379026, 0.000378923, 0.000378912", \
+            "0.00100002, 0.001, 0.000999945, 0.000999853, 0.000999739" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.02057, 0.020575, 0.020579, 0.020582, 0.020583", \
-            "0.020455, 0.020457, 0.02046, 0.020463, 0.020464", \
-            "0.020401, 0.020402, 0.020402, 0.020403, 0.020404", \
-            "0.020561, 0.020561, 0.020561, 0.020561, 0.020561", \
-            "0.021295, 0.021295, 0.021295, 0.021295, 0.021295" \
+            "0.0205699, 0.0205746, 0.020579, 0.0205815, 0.0205829", \
+            "0.0204546, 0.020457, 0.0204603, 0.0204629, 0.0204644", \
+            "0.0204012, 0.0204015, 0.0204022, 0.0204033, 0.0204043", \
+            "0.0205608, 0.0205608, 0.0205609, 0.020561, 0.0205613", \
+            "0.0212952, 0.0212952, 0.0212951, 0.0212951, 0.0212951" \
           );
         }
       }

@@ -10,11 +10,11 @@ message contains ``nokit``.
 from __future__ import annotations
 
 import json
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import cores
 from ._kit import NoKitError, SignoffError
 
 __all__ = ["check", "NoKitError", "SignoffError", "STEPS"]
@@ -23,7 +23,7 @@ STEPS = ("drc", "drc_abut", "lvs", "qa", "xor")
 
 
 def _workers() -> int:
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, cores() // 2)
 
 
 def _step_drc(gds, top, sdir):

@@ -6,13 +6,13 @@ The log's per-rule lines cover only the maximal rule set; the complete result is
 
 from __future__ import annotations
 
-import os
 import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cores
 from ._kit import NoKitError, SignoffError, kit_env, python_exe, run_drc_script
 
 
@@ -88,7 +88,7 @@ def run_drc(gds, topcell: str, run_dir, extra_args: list[str] | None = None, thr
     for stale in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         stale.unlink()
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-           "--no_density", f"--density_thr={threads or max(1, (os.cpu_count() or 2) // 2)}", *(extra_args or [])]
+           "--no_density", f"--density_thr={threads or max(1, cores() // 2)}", *(extra_args or [])]
     t0 = time.monotonic()
     with open(run_dir / "run_drc.stdout.txt", "w") as out:
         proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit_env(), cwd=run_dir)

@@ -12,13 +12,13 @@ Size 7.2 x 7.56 um = 54.432 um^2, SITE pinchSite2H.
 
 ## pinch_shift_typ_1p2V_3p3V_25C: VDD 1.2 V, VDDH 3.3 V, 25 C
 
-A capacitance 0.013675 pF, leakage 0.025927 nW (mean; per state !A: 0.020584, A: 0.03127 nW).
+A capacitance 0.0136749 pF, leakage 0.0259309 nW (mean; per state !A: 0.0205846, A: 0.0312771 nW).
 
 Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 excluded):
 
 | supply | X rise | X fall |
 |---|---|---|
-| VDD | 0.000323 | 0.020402 |
+| VDD | 0.000323004 | 0.0204022 |
 | VDDH | 0.213336 | 0.222102 |
 
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
@@ -41,13 +41,13 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 
 ## pinch_shift_slow_1p08V_3p0V_125C: VDD 1.08 V, VDDH 3 V, 125 C
 
-A capacitance 0.013374 pF, leakage 0.269679 nW (mean; per state !A: 0.210681, A: 0.328677 nW).
+A capacitance 0.0133735 pF, leakage 0.269673 nW (mean; per state !A: 0.210676, A: 0.328669 nW).
 
 Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 excluded):
 
 | supply | X rise | X fall |
 |---|---|---|
-| VDD | 0.000371 | 0.016271 |
+| VDD | 0.000371443 | 0.0162707 |
 | VDDH | 0.221023 | 0.213736 |
 
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
@@ -61,22 +61,22 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 | 0.02 | 0.001 | 1.11968 | 1.72648 | 0.275404 | 0.161171 |
 | 0.02 | 0.012 | 1.3335 | 1.89628 | 0.420431 | 0.300808 |
 | 0.02 | 0.08 | 2.16848 | 2.57873 | 1.50123 | 1.08309 |
-| 0.15 | 0.001 | 1.17827 | 1.74229 | 0.27414 | 0.161293 |
+| 0.15 | 0.001 | 1.17827 | 1.74228 | 0.27414 | 0.161293 |
 | 0.15 | 0.012 | 1.39181 | 1.9119 | 0.4194 | 0.300843 |
 | 0.15 | 0.08 | 2.22723 | 2.59444 | 1.5012 | 1.08311 |
 | 1 | 0.001 | 1.67326 | 2.02591 | 0.268056 | 0.161305 |
 | 1 | 0.012 | 1.88526 | 2.19482 | 0.414499 | 0.300953 |
-| 1 | 0.08 | 2.72129 | 2.87641 | 1.50111 | 1.08316 |
+| 1 | 0.08 | 2.72129 | 2.8764 | 1.50111 | 1.08316 |
 
 ## pinch_shift_slow_1p08V_3p0V_m40C: VDD 1.08 V, VDDH 3 V, -40 C
 
-A capacitance 0.013165 pF, leakage 0.000678 nW (mean; per state !A: 0.001281, A: 7.5e-05 nW).
+A capacitance 0.0131646 pF, leakage 0.000678467 nW (mean; per state !A: 0.00127943, A: 7.75084e-05 nW).
 
 Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 excluded):
 
 | supply | X rise | X fall |
 |---|---|---|
-| VDD | 0.000392 | 0.016036 |
+| VDD | 0.00039189 | 0.0160361 |
 | VDDH | 0.261264 | 0.247304 |
 
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
@@ -87,10 +87,10 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
-| 0.02 | 0.001 | 1.08174 | 1.52737 | 0.177224 | 0.108443 |
-| 0.02 | 0.012 | 1.23137 | 1.65228 | 0.286409 | 0.208647 |
+| 0.02 | 0.001 | 1.08175 | 1.52737 | 0.177224 | 0.108443 |
+| 0.02 | 0.012 | 1.23136 | 1.65228 | 0.286409 | 0.208647 |
 | 0.02 | 0.08 | 1.84003 | 2.16873 | 1.1076 | 0.78425 |
-| 0.15 | 0.001 | 1.14263 | 1.55416 | 0.176881 | 0.108372 |
+| 0.15 | 0.001 | 1.14262 | 1.55416 | 0.176881 | 0.108372 |
 | 0.15 | 0.012 | 1.29165 | 1.67874 | 0.286059 | 0.208689 |
 | 0.15 | 0.08 | 1.90084 | 2.19524 | 1.1076 | 0.784257 |
 | 1 | 0.001 | 1.68235 | 1.92918 | 0.175734 | 0.108636 |
@@ -99,13 +99,13 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 
 ## pinch_shift_fast_1p32V_3p6V_m40C: VDD 1.32 V, VDDH 3.6 V, -40 C
 
-A capacitance 0.014096 pF, leakage 0.031881 nW (mean; per state !A: 0.041724, A: 0.022037 nW).
+A capacitance 0.0140955 pF, leakage 0.0318867 nW (mean; per state !A: 0.0417276, A: 0.0220458 nW).
 
 Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 excluded):
 
 | supply | X rise | X fall |
 |---|---|---|
-| VDD | 0.000378 | 0.025517 |
+| VDD | 0.000377535 | 0.0255168 |
 | VDDH | 0.226395 | 0.245895 |
 
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
@@ -116,12 +116,12 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
-| 0.02 | 0.001 | 0.207076 | 0.467817 | 0.066655 | 0.07199 |
+| 0.02 | 0.001 | 0.207076 | 0.467817 | 0.0666546 | 0.0719899 |
 | 0.02 | 0.012 | 0.279062 | 0.546491 | 0.133633 | 0.138409 |
 | 0.02 | 0.08 | 0.648321 | 0.893236 | 0.641771 | 0.548564 |
-| 0.15 | 0.001 | 0.27066 | 0.506734 | 0.066059 | 0.072028 |
+| 0.15 | 0.001 | 0.27066 | 0.506734 | 0.0660587 | 0.0720282 |
 | 0.15 | 0.012 | 0.342189 | 0.58503 | 0.133222 | 0.138472 |
 | 0.15 | 0.08 | 0.711317 | 0.93146 | 0.641778 | 0.548582 |
-| 1 | 0.001 | 0.76316 | 0.690584 | 0.074885 | 0.072905 |
+| 1 | 0.001 | 0.76316 | 0.690584 | 0.074885 | 0.0729054 |
 | 1 | 0.012 | 0.833238 | 0.769179 | 0.137459 | 0.139502 |
 | 1 | 0.08 | 1.19263 | 1.11585 | 0.641823 | 0.548879 |
