@@ -1,5 +1,9 @@
 """ngspice characterisation of pinch-shift level shifters (IHP SG13G2 kit models).
 
+Benches start from the DC operating point with no ``.nodeset`` or ``.ic``: that is power-up,
+and a latch that only works from a chosen start state would pass unseen (the first half period
+of the conversion bench, A low, is the power-up check).
+
 Benches (every run: ngspice batch, one thread, kit ``.spiceinit`` beside the deck,
 ``PDK=ihp-sg13g2``, gear integration, reltol 1e-4, a fixed maximum time step given as a
 fraction of the bench length, so a run is bounded by a step count, never by seconds).  Every
@@ -43,8 +47,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import PinchError, cores, soa
-from .corners import Corner, corner as get_corner
+from .corners import Corner, corner as _corner
 from .netlist import joined_lines
+from .rules import pdk_root
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -128,10 +133,10 @@ def bracket_ok(hist, resolution: float) -> bool:
 # --------------------------------------------------------------------------- kit / tools
 
 def kit_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("nokit: PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2"
+    try:
+        kit = pdk_root()
+    except PinchError as e:
+        raise CharError(str(e)) from None
     init = kit / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise CharError(f"nokit: {init} not found")
@@ -304,11 +309,6 @@ def default_runner() -> Runner:
 
 # --------------------------------------------------------------------------- deck
 
-def _corner(c) -> Corner:
-    """A Corner from the table (by name) or as given."""
-    return get_corner(c)
-
-
 def corner_from_json(c: dict) -> Corner:
     """The Corner a char JSON was simulated at (its own supplies, not the table's)."""
     return Corner(c["name"], c.get("process", c["name"].split("_")[0]), c["lib"],
@@ -318,14 +318,12 @@ def corner_from_json(c: dict) -> Corner:
 COLS = ["a", "x", "il", "ih", "ia"]
 
 
-def _deck(dut: Dut, corner, vddl, vddh, a_pwl, cload, tstop, tmax, nodeset=None,
+def _deck(dut: Dut, corner, vddl, vddh, a_pwl, cload, tstop, tmax,
           extra="") -> tuple[str, list]:
     """Bench text and its output columns: the COLS, then every internal net of the DUT's
     MOSFETs (for the SOA check)."""
     c = _corner(corner)
     pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in a_pwl)
-    ns = dict(nodeset or {})
-    ns_lines = "".join(f".nodeset v({k})={v:.6g}\n" for k, v in ns.items())
     probes = dut.probes()
     pv = " ".join(f"v(xdut.{n})" for n in probes)
     deck = f"""* pinch-shift bench {dut.name} {c.name}
@@ -337,7 +335,7 @@ VL vddl 0 {vddl:.6g}
 VH vddh 0 {vddh:.6g}
 VA a 0 PWL({pwl})
 CL x 0 {cload:.6e}
-{extra}{ns_lines}.options method=gear reltol=1e-4
+{extra}.options method=gear reltol=1e-4
 .temp {c.temp:g}
 .control
 set num_threads=1
@@ -413,16 +411,6 @@ def _supply_power(d, vddl, vddh):
     return ([-vddl * i for i in d["il"]], [-vddh * i for i in d["ih"]])
 
 
-def default_nodeset(dut: Dut, vddh: float) -> dict:
-    """Start state for A = 0 (X low); latch nodes Q/QB of the schematic if present."""
-    ns = {"x": 0.0}
-    nets = set(re.findall(r"\S+", dut.text))
-    if "QB" in nets and "Q" in nets:
-        ns["xdut.qb"] = vddh
-        ns["xdut.q"] = 0.0
-    return ns
-
-
 def _log(soa_log, r):
     if soa_log is not None:
         soa_log.append(r)
@@ -451,8 +439,8 @@ def converts(netlist, corner="typ", vddl=1.2, vddh=3.3, half_period=CONVERT_HALF
         t += H
         pts.append((t, s * vddl))
     ends = [(k + 1) * H + k * e - e for k in range(len(seq))]      # the swing check instants
-    d, sr = _run(runner, dut, _deck(dut, corner, vddl, vddh, pts, cload, t, H / steps,
-                                    default_nodeset(dut, vddh)), vddl, vddh, ends)
+    d, sr = _run(runner, dut, _deck(dut, corner, vddl, vddh, pts, cload, t, H / steps),
+                 vddl, vddh, ends)
     T, X = d["time"], d["x"]
     checks, ok, reasons = [], True, []
     delays = {"rise": [], "fall": []}
@@ -501,11 +489,11 @@ def min_vddl(netlist, corner="typ", vddh=3.3, lo=BISECT[0], hi=BISECT[1],
 
 def _timing_job(dut, corner, vddl, vddh, slew_ns, load_pf, H, steps=TIMING_STEPS):
     s = slew_ns * 1e-9 / 0.6          # 0-100 % ramp for a 20-80 % transition
-    p = PRE * H                       # settle after the operating point (latch nodeset)
+    p = PRE * H                       # settle after the operating point
     pts = [(0.0, 0.0), (p, 0.0), (p + s, vddl), (p + H + s, vddl), (p + H + 2 * s, 0.0),
            (p + 2 * H + 2 * s, 0.0)]
     return _deck(dut, corner, vddl, vddh, pts, load_pf * 1e-12, p + 2 * H + 2 * s,
-                 H / steps, default_nodeset(dut, vddh)), (p, H, s)
+                 H / steps), (p, H, s)
 
 
 def _edge_energy(T, P, t0, t1):
@@ -593,7 +581,7 @@ def leakage(netlist, corner, vddl, vddh, hold=HOLD_TIME, steps=2000,
     e = 1e-9
     pts = [(0.0, 0.0), (hold, 0.0), (hold + e, vddl), (2 * hold + e, vddl)]
     d, sr = _run(runner, dut, _deck(dut, corner, vddl, vddh, pts, 0.0, 2 * hold + e,
-                                    hold / steps, default_nodeset(dut, vddh)),
+                                    hold / steps),
                  vddl, vddh, (hold, 2 * hold + e))
     _log(soa_log, sr)
     if not sr.ok:

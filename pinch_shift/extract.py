@@ -19,7 +19,6 @@ port names a net of the layout.
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -29,6 +28,7 @@ from pathlib import Path
 
 from . import PinchError
 from .netlist import joined_lines
+from .rules import pdk_root
 
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 
@@ -38,13 +38,10 @@ class ExtractError(PinchError):
 
 
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractError("nokit: PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise ExtractError(f"nokit: {kit} does not exist")
-    return kit
+    try:
+        return pdk_root()
+    except PinchError as e:
+        raise ExtractError(str(e)) from None
 
 
 def magicrc() -> Path:

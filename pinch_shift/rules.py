@@ -28,6 +28,8 @@ def snap_up(v: float) -> float:
 
 
 def pdk_root() -> Path:
+    """``$PDK_ROOT/ihp-sg13g2``, checked to exist: the one place the kit is looked up (callers
+    re-raise the PinchError as their own kind, message unchanged, starting 'nokit')."""
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / "ihp-sg13g2").is_dir():
         raise PinchError("nokit: $PDK_ROOT does not hold ihp-sg13g2 (set PDK_ROOT to the kit's root)")

@@ -26,7 +26,6 @@ waveforms, and the indices of the settled samples; it returns the worst device a
 """
 from __future__ import annotations
 
-import os
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -34,6 +33,7 @@ from pathlib import Path
 
 from . import PinchError
 from .netlist import joined_lines
+from .rules import pdk_root
 
 # a limit is passed when the peak exceeds it by more than the simulator resolves (the benches
 # run at reltol 1e-4): a node resting on VDDH reads 3.3000001 V, which is not an overstress
@@ -85,10 +85,10 @@ class SoaResult:
 
 
 def _models_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SoaError("nokit: PDK_ROOT is not set")
-    d = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    try:
+        d = pdk_root() / "libs.tech" / "ngspice" / "models"
+    except PinchError as e:
+        raise SoaError(str(e)) from None
     if not d.is_dir():
         raise SoaError(f"nokit: {d} not found")
     return d

@@ -116,3 +116,26 @@ def test_extract_kit_cell(kit, tmp_path):
     assert "**" not in text.split("\n", 1)[1]          # ngspice rejects "**FLOATING"
     with pytest.raises(extract.ExtractError, match="not nets"):
         extract.extract(gds, "sg13g2_inv_1", tmp_path)      # no X / VDDH in an inverter
+
+
+def test_benches_start_from_power_up(kit, monkeypatch):
+    """No bench sets a start state (.nodeset / .ic): each starts from the DC operating point,
+    as at power-up, and the conversion bench's first half period (A low) judges that state."""
+    decks = []
+    real = kit.run
+
+    def spy(deck, columns):
+        decks.append(deck)
+        return real(deck, columns)
+    monkeypatch.setattr(kit, "run", spy)
+    ok, det = char.converts(CDL, "typ", 1.2, 3.3, runner=kit)
+    assert ok and det["checks"][0]["A"] == 0 and det["checks"][0]["ok"]
+    char.timing_point(CDL, "typ", 1.2, 3.3, 0.06, 0.004, half=20e-9, runner=kit)
+    char.leakage(CDL, "typ", 1.2, 3.3, runner=kit)
+    assert len(decks) == 3
+    for d in decks:
+        assert not re.search(r"^\s*\.(nodeset|ic)\b", d, re.M | re.I), d[:400]
+    # the power-up check has teeth: the same cell with its output inverter dropped (X = QB)
+    # powers up with X high while A is low, and the first half period says so
+    ok, det = char.converts(broken_no_output_inverter(), "typ", 1.2, 3.3, runner=kit)
+    assert not ok and det["checks"][0]["A"] == 0 and not det["checks"][0]["ok"]

@@ -28,14 +28,12 @@ class SignoffError(PinchError):
 
 
 def kit_root() -> Path:
-    """``$PDK_ROOT/ihp-sg13g2``, checked to exist."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NoKitError("PDK_ROOT is not set (expected $PDK_ROOT/ihp-sg13g2)")
-    kit = Path(root) / KIT_NAME
-    if not kit.is_dir():
-        raise NoKitError(f"{kit} does not exist")
-    return kit
+    """``$PDK_ROOT/ihp-sg13g2``, checked to exist (rules.pdk_root, as a NoKitError)."""
+    from ..rules import pdk_root
+    try:
+        return pdk_root()
+    except PinchError as e:
+        raise NoKitError(str(e).removeprefix("nokit: ")) from None
 
 
 def _need(path: Path, what: str) -> Path:

@@ -88,7 +88,8 @@ needs Python 3.12. Every extraction is checked net by net against the C-only tot
 in `<cell>.cap.txt`). ngspice (kit models, one thread a run) runs at the corners of one table
 (`pinch_shift/corners.py`, the kit's own values: typ mos_tt 25 C 1.2/3.3 V, slow mos_ss
 1.08/3.0 V at 125 C and -40 C, fast mos_ff 1.32/3.6 V -40 C): full-swing conversion at each
-stated VDDL, a fixed-count bisection of the minimum VDDL, and NLDM tables at the corner's VDD.
+stated VDDL, a fixed-count bisection of the minimum VDDL, and NLDM tables at the corner's VDD;
+every bench starts from the DC operating point with no `.nodeset` or `.ic` (power-up).
 Every bench records each MOSFET's peak terminal voltages (`pinch_shift/soa.py`) and fails when
 thin oxide passes its model card's `*_MAX` or thick oxide passes the corner's VDDH (settled;
 the instantaneous thick-oxide peak is reported and listed in SHORTFALLS.md), so a cell that
