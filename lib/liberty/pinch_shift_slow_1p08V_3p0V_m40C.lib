@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.000678467;
+    cell_leakage_power : 0.000678492;
     leakage_power () {
       when : "!A";
-      value : 0.00127943;
+      value : 0.00127946;
     }
     leakage_power () {
       when : "A";
-      value : 7.75084e-05;
+      value : 7.75283e-05;
     }
     pg_pin (VDD) {
       pg_type : primary_power;

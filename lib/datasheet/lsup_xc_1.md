@@ -70,7 +70,7 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 
 ## pinch_shift_slow_1p08V_3p0V_m40C: VDD 1.08 V, VDDH 3 V, -40 C
 
-A capacitance 0.0131646 pF, leakage 0.000678467 nW (mean; per state !A: 0.00127943, A: 7.75084e-05 nW).
+A capacitance 0.0131646 pF, leakage 0.000678492 nW (mean; per state !A: 0.00127946, A: 7.75283e-05 nW).
 
 Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 excluded):
 
