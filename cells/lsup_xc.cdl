@@ -10,6 +10,11 @@
 
 .SUBCKT lsup_xc A X VDD VDDH VSS
 *.PININFO A:I X:O VDD:B VDDH:B VSS:B
+*.POWER VDD:1.2 VDDH:3.3
+*.GROUND VSS
+*.RELATED A:VDD X:VDDH
+*.FUNCTION X=A
+*.KIND level_shifter LH
 *.DRIVE MN3 MP3
 MN0 AN A VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP0 AN A VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1

@@ -11,14 +11,26 @@ bench also records the peak terminal voltages of each MOSFET and fails on a safe
 violation (pinch_shift.soa): a cell that switches only by overstressing a device does not
 convert.
 
-* ``converts(netlist, corner, vddl, vddh)`` -> (ok, details): A is 0, VDDL, 0, VDDL, 0 for
-  five half periods (default 5 us each, i.e. 100 kHz); at the end of every half period X must
-  be within 10 % of the rail that the Verilog model ``assign X = A`` asks for
-  (``full_swing``), and the SOA check must be clean.
+The bench is built from the cell spec (the CDL's header pragmas, pinch_shift.netlist): one
+voltage source per power pin, ground is node 0, one PWL source per input (swinging to its own
+power pin's supply), a load on each output.  ``vddl`` is the supply of the inputs' power pin
+and ``vddh`` that of the outputs' (for lsup_xc: VDD and VDDH); other power pins run at the
+corner's value of their nominal, or as ``supplies={pin: V}`` says.  A one-supply cell (inputs
+and outputs on one power pin) takes vddl == vddh.
+
+* ``converts(netlist, corner, vddl, vddh)`` -> (ok, details): the function check.  The inputs
+  step through one vector per half period (default 5 us each, i.e. 100 kHz): for one input 0,
+  1, 0, 1, 0; for more a Gray-code walk over every state and back; or ``vectors=``.  At the
+  end of every half period each output must be within 10 % of the rail its *.FUNCTION asks
+  for, on its own supply (``full_swing``), and the SOA check must be clean.  Delays are
+  measured per input edge and output edge.  ``load="inverter"`` loads each output with a
+  minimum inverter on the output's supply instead of the 5 fF capacitor.
 * ``min_vddl(netlist, corner, vddh)``: fixed-count bisection (12 steps in 0.1..1.2 V).
-* ``nldm(netlist, corner, vddl, vddh)``: cell_rise/cell_fall/rise_transition/fall_transition
-  and internal energy per supply pin over index_1 (input transition, ns, 20-80 %) x index_2
-  (load, pF), A pin capacitance, leakage per input state (long hold transient).
+* ``nldm(netlist, corner, vddl, vddh)``: per arc (each input an output depends on, the other
+  inputs at sensitizing values, timing_sense from the function's unateness)
+  cell_rise/cell_fall/rise_transition/fall_transition and internal energy per power pin
+  over index_1 (input transition, ns, 20-80 %) x index_2 (load, pF); each input's
+  capacitance; leakage per input state (long hold transient).
 * ``resim_arc(netlist, char_json, i, j)``: re-simulate one table point and compare
   (``agrees``: 5 % or 2 ps).
 * ``run_char(cell_dir, corners, vddl_list, vddh, netlist=...)``: what the CLI calls; writes
@@ -30,7 +42,8 @@ the supply family); the conversion VDDLs are applied as stated (sub-threshold su
 kit corners); the NLDM tables are taken at the corner's VDD, the row rail A is driven from.
 
 ``netlist`` everywhere is a path to a CDL/SPICE file (kit CDL with M cards, or Magic output with
-X cards), or a ``Dut`` from ``load_dut``. Ports are matched by name (A X VDD VDDH VSS).
+X cards), or a ``Dut`` from ``load_dut``.  Ports are matched by name against the spec's, which
+comes from the file's own pragmas or, for an extracted netlist, from the cell's source CDL.
 """
 from __future__ import annotations
 
@@ -48,13 +61,11 @@ from pathlib import Path
 
 from . import PinchError, cores, soa
 from .corners import Corner, corner as _corner
-from .netlist import joined_lines
+from . import logic
+from .netlist import CellSpec, joined_lines, read_spec
 from .rules import pdk_root
 
 REPO = Path(__file__).resolve().parents[1]
-
-PORTS = ("A", "X", "VDD", "VDDH", "VSS")
-BENCH_NODES = {"A": "a", "X": "x", "VDD": "vddl", "VDDH": "vddh", "VSS": "0"}
 
 # NLDM grid for a drive-1 cell with a 3.3 V output (hv devices, L 0.45 um)
 INDEX_1 = [0.02, 0.06, 0.15, 0.4, 1.0]        # input transition 20-80 %, ns
@@ -159,9 +170,14 @@ class Dut:
     text: str            # all subckt definitions, ngspice-ready
     source: str = ""
     mosfets: list = field(default_factory=list)   # [soa.Mosfet] of the top subckt
+    spec: CellSpec | None = None                  # what the pins are (pinch_shift.netlist)
+
+    def pin(self, port: str) -> str:
+        """The spec's name of a header port (an extractor may change the case)."""
+        return {p.upper(): p for p in self.spec.ports}[port.upper()]
 
     def instance(self) -> str:
-        nodes = [BENCH_NODES[p.upper()] for p in self.ports]
+        nodes = [node(self.spec, self.pin(p)) for p in self.ports]
         return f"XDUT {' '.join(nodes)} {self.name}"
 
     def probes(self) -> list:
@@ -171,12 +187,32 @@ class Dut:
         return sorted(n for n in nets if n.upper() not in up)
 
 
+def node(spec: CellSpec, pin: str) -> str:
+    """Bench node of a port: ground is node 0, every other port the node of its own name."""
+    return "0" if pin in spec.ground else pin.lower()
+
+
 _MOS = re.compile(r"\bsg13_(lv|hv)_[np]mos\b", re.I)
 
 
-def load_dut(netlist, name: str | None = None) -> Dut:
+def _source_spec(path: Path | None, name: str) -> CellSpec | None:
+    """The spec of an extracted netlist's cell: its source CDL, build/<cell>/<cell>.cdl, beside
+    the netlist or one folder up (extract/ sits in the cell's build folder)."""
+    if path is None:
+        return None
+    for cdl in (path.parent / f"{name}.cdl", path.parent.parent / f"{name}.cdl"):
+        if cdl.is_file() and cdl.resolve() != path.resolve():
+            return read_spec(cdl, name)[2]
+    return None
+
+
+def load_dut(netlist, name: str | None = None, spec: CellSpec | None = None) -> Dut:
     """Read a CDL / SPICE file (or text), pick subckt ``name`` (default: the last one) and make
-    it ngspice-ready: M cards of sg13_* models become X calls (the kit models are subckts)."""
+    it ngspice-ready: M cards of sg13_* models become X calls (the kit models are subckts).
+
+    The cell spec is ``spec``, else the pragmas of the file itself, else (an extracted
+    netlist carries none) those of the cell's source CDL beside it or one folder up; the
+    subckt's ports must be the spec's ports, in any order."""
     if isinstance(netlist, Dut):
         return netlist
     p = Path(netlist) if not (isinstance(netlist, str) and "\n" in netlist) else None
@@ -222,12 +258,17 @@ def load_dut(netlist, name: str | None = None) -> Dut:
         if not hits:
             raise CharError(f"subckt {name} not in {p} (has {[s[0] for s in subs]})")
         name, ports = hits[0]
-    up = [q.upper() for q in ports]
-    if sorted(up) != sorted(PORTS):
-        raise CharError(f"subckt {name} ports {ports}: expected {' '.join(PORTS)}")
+    if spec is None:
+        spec = read_spec(text if p is None else p, name)[2] or _source_spec(p, name)
+    if spec is None:
+        raise CharError(f"{p or 'netlist text'}: subckt {name} has no cell spec: its file carries "
+                        "no *.POWER/*.GROUND/*.RELATED/*.FUNCTION/*.KIND pragmas, no spec was "
+                        f"given and no source CDL {name}.cdl lies beside it or one folder up")
+    if sorted(q.upper() for q in ports) != sorted(q.upper() for q in spec.ports):
+        raise CharError(f"subckt {name} ports {ports}: the cell spec has {' '.join(spec.ports)}")
     if not mos.get(name):
         raise CharError(f"subckt {name} holds no sg13 MOSFET")
-    return Dut(name, ports, "\n".join(keep) + "\n", str(p or ""), mos[name])
+    return Dut(name, ports, "\n".join(keep) + "\n", str(p or ""), mos[name], spec)
 
 
 # --------------------------------------------------------------------------- running
@@ -315,46 +356,132 @@ def corner_from_json(c: dict) -> Corner:
                   float(c["vddl"]), float(c["vddh"]), float(c["temp"]))
 
 
-COLS = ["a", "x", "il", "ih", "ia"]
-
-
-def _deck(dut: Dut, corner, vddl, vddh, a_pwl, cload, tstop, tmax,
-          extra="") -> tuple[str, list]:
-    """Bench text and its output columns: the COLS, then every internal net of the DUT's
-    MOSFETs (for the SOA check)."""
+def bench_supplies(spec: CellSpec, corner, vddl=None, vddh=None, supplies=None) -> dict:
+    """{power pin: V} a bench applies: ``vddl`` on the power pin of the inputs, ``vddh`` on that
+    of the outputs, ``supplies`` on the pins it names (it wins), every other power pin at the
+    corner's value of its nominal.  A one-supply cell (inputs and outputs on one power pin)
+    takes vddl == vddh, or its value from ``supplies``."""
+    given = dict(supplies or {})
+    for pin in given:
+        if pin not in spec.power:
+            raise CharError(f"supplies names {pin}, not a power pin ({' '.join(spec.power)})")
+    out: dict = {}
+    ins = {spec.related[q] for q in spec.inputs}
+    outs = {spec.related[q] for q in spec.outputs}
+    if len(ins) == 1 and vddl is not None:
+        out[ins.pop()] = float(vddl)
+    if len(outs) == 1 and vddh is not None:
+        pin = outs.pop()
+        if pin in out and out[pin] != float(vddh) and pin not in given:
+            raise CharError(f"the inputs and outputs share the power pin {pin}: VDDL {vddl:g} V "
+                            f"and VDDH {vddh:g} V cannot both be applied (give the same value, "
+                            "or supplies={pin: V})")
+        out[pin] = float(vddh)
+    out.update({k: float(v) for k, v in given.items()})
     c = _corner(corner)
-    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in a_pwl)
+    for pin, nominal in spec.power.items():
+        if pin not in out:
+            try:
+                out[pin] = c.supply(nominal)
+            except PinchError as e:
+                raise CharError(f"power pin {pin}: {e}") from None
+    return {pin: out[pin] for pin in spec.power}
+
+
+def rail_of(spec: CellSpec, sup: dict, pin: str) -> float:
+    """The supply voltage a signal pin swings to."""
+    return sup[spec.related[pin]]
+
+
+def _columns(spec: CellSpec) -> list:
+    """Bench vectors (ngspice names) and our column keys: every signal pin's voltage, the
+    current of each power pin's source and each input's source."""
+    sig_pins = [q for q in spec.ports if q in spec.related]
+    cols = [(f"v({node(spec, q)})", f"v:{q}") for q in sig_pins]
+    cols += [(f"i(vp_{q.lower()})", f"i:{q}") for q in spec.power]
+    cols += [(f"i(vi_{q.lower()})", f"i:{q}") for q in spec.inputs]
+    return cols
+
+
+def _load_lines(spec: CellSpec, loads: dict, load: str) -> list:
+    """Each output's load: a capacitor (``load`` "cap"), or a minimum inverter on the output's
+    supply (``load`` "inverter"), thick oxide when that supply passes the thin-oxide limit."""
+    if load not in ("cap", "inverter"):
+        raise CharError(f"load must be 'cap' or 'inverter', not {load!r}")
+    L = []
+    for out in spec.outputs:
+        n = node(spec, out)
+        if load == "cap":
+            L.append(f"CL_{out.lower()} {n} 0 {loads.get(out, 0.0):.6e}")
+            continue
+        pwr = spec.related[out]
+        kind, w, l = _min_inverter(spec.power[pwr])
+        o, v = f"xl_{out.lower()}", node(spec, pwr)
+        L.append(f"XLN_{out.lower()} {o} {n} 0 0 sg13_{kind}_nmos w={w:.3f}u l={l:.3f}u ng=1 m=1")
+        L.append(f"XLP_{out.lower()} {o} {n} {v} {v} sg13_{kind}_pmos w={w:.3f}u l={l:.3f}u "
+                 "ng=1 m=1")
+    return L
+
+
+def _min_inverter(nominal: float) -> tuple[str, float, float]:
+    """(oxide, W um, L um) of the smallest inverter the kit allows on a supply of ``nominal``
+    V: thin oxide up to its model cards' limit, thick oxide above it."""
+    from .rules import load_rules
+    r = load_rules()
+    if nominal <= min(soa.model_limits("sg13_lv_nmos").values()):
+        return "lv", r.act_w, r.lv_l
+    return "hv", r.hv_w, r.hv_l
+
+
+def _pwl(pts) -> str:
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+
+
+def _deck(dut: Dut, corner, sup: dict, pwl: dict, loads: dict, tstop, tmax,
+          extra="", load="cap") -> tuple[str, list]:
+    """Bench text and its output columns: the signal pins' voltages, the sources' currents,
+    then every internal net of the DUT's MOSFETs (for the SOA check).  ``pwl``: {input:
+    [(t, V)]}; ``loads``: {output: F}."""
+    c = _corner(corner)
+    spec = dut.spec
     probes = dut.probes()
     pv = " ".join(f"v(xdut.{n})" for n in probes)
+    cols = _columns(spec)
+    src = [f"VP_{q.lower()} {node(spec, q)} 0 {sup[q]:.6g}" for q in spec.power]
+    src += [f"VI_{q.lower()} {node(spec, q)} 0 PWL({_pwl(pwl[q])})" for q in spec.inputs]
+    src += _load_lines(spec, loads, load)
+    save = " ".join(v[2:-1] + ("#branch" if v.startswith("i(") else "") for v, _ in cols)
     deck = f"""* pinch-shift bench {dut.name} {c.name}
 .lib cornerMOSlv.lib {c.section}
 .lib cornerMOShv.lib {c.section}
 {dut.text}
 {dut.instance()}
-VL vddl 0 {vddl:.6g}
-VH vddh 0 {vddh:.6g}
-VA a 0 PWL({pwl})
-CL x 0 {cload:.6e}
+{chr(10).join(src)}
 {extra}.options method=gear reltol=1e-4
 .temp {c.temp:g}
 .control
 set num_threads=1
-save a x vl#branch vh#branch va#branch {pv}
+save {save} {pv}
 tran {tmax:.6e} {tstop:.6e} 0 {tmax:.6e}
 set wr_singlescale
 set wr_vecnames
-wrdata out.txt v(a) v(x) i(vl) i(vh) i(va) {pv}
+wrdata out.txt {' '.join(v for v, _ in cols)} {pv}
 quit
 .endc
 .end
 """
-    return deck, COLS + [f"n:{n}" for n in probes]
+    return deck, [k for _, k in cols] + [f"n:{n}" for n in probes]
 
 
-def _soa(dut: Dut, d: dict, vddl: float, vddh: float, settled=()) -> soa.SoaResult:
+def _soa(dut: Dut, d: dict, sup: dict, settled=()) -> soa.SoaResult:
+    """The SOA of one run; thick oxide is held to the highest supply applied (VDDH)."""
     T = d["time"]
     n = len(T)
-    port = {"A": d["a"], "X": d["x"], "VDD": [vddl] * n, "VDDH": [vddh] * n, "VSS": [0.0] * n}
+    spec = dut.spec
+    port = {q: [sup[q]] * n for q in spec.power}
+    port.update({q: [0.0] * n for q in spec.ground})
+    port.update({q: d[f"v:{q}"] for q in spec.related})
+    port = {q.upper(): w for q, w in port.items()}
     waves = {}
     for m in dut.mosfets:
         for net in (m.d, m.g, m.s, m.b):
@@ -362,15 +489,15 @@ def _soa(dut: Dut, d: dict, vddl: float, vddh: float, settled=()) -> soa.SoaResu
                 waves[net] = port[net.upper()] if net.upper() in port else d[f"n:{net}"]
     # the last sample at or before each settled instant
     idx = [max(0, min(n - 1, bisect_left(T, t + 1e-15) - 1)) for t in settled]
-    return soa.check(dut.mosfets, waves, vddh, idx)
+    return soa.check(dut.mosfets, waves, max(sup.values()), idx)
 
 
-def _run(runner, dut, bench, vddl, vddh, settled):
+def _run(runner, dut, bench, sup, settled):
     """Run one bench; returns (waveforms, SoaResult).  ``settled``: the bench's instants at
     which every node has come to rest (thick oxide is judged there, see pinch_shift.soa)."""
     deck, cols = bench
     d = runner.run(deck, cols)
-    return d, _soa(dut, d, vddl, vddh, settled)
+    return d, _soa(dut, d, sup, settled)
 
 
 def _interp(t, v, tq):
@@ -406,9 +533,9 @@ def _integral(t, y, t0, t1):
     return s
 
 
-def _supply_power(d, vddl, vddh):
-    """Power drawn from VDD (VDDL) and from VDDH, W, per sample."""
-    return ([-vddl * i for i in d["il"]], [-vddh * i for i in d["ih"]])
+def _supply_power(d, sup: dict) -> dict:
+    """{power pin: power it delivers, W, per sample}."""
+    return {q: [-v * i for i in d[f"i:{q}"]] for q, v in sup.items()}
 
 
 def _log(soa_log, r):
@@ -416,51 +543,109 @@ def _log(soa_log, r):
         soa_log.append(r)
 
 
-# --------------------------------------------------------------------------- conversion
+# --------------------------------------------------------------------------- function check
+
+def input_vectors(spec: CellSpec, vectors=None) -> list[dict]:
+    """Input states of the function-check bench, one per half period: ``vectors`` as given
+    (each a {input: 0/1} of every input), else 0, 1, 0, 1, 0 for a one-input cell and for more
+    inputs a Gray-code walk over every state and back to the first (each step flips one input,
+    so every flip is seen in both directions and every delay has one cause)."""
+    if vectors is None:
+        if len(spec.inputs) == 1:
+            return [{spec.inputs[0]: v} for v in (0, 1, 0, 1, 0)]
+        walk = logic.gray(spec.inputs)
+        return walk + walk[-2::-1]
+    out = []
+    for k, v in enumerate(vectors):
+        if set(v) != set(spec.inputs) or any(x not in (0, 1, True, False) for x in v.values()):
+            raise CharError(f"vector {k} {v}: give 0/1 for exactly the inputs "
+                            f"{' '.join(spec.inputs)}")
+        out.append({q: int(v[q]) for q in spec.inputs})
+    if not out:
+        raise CharError("no input vector")
+    return out
+
+
+def _vector_pwl(spec, sup, vecs, H, e) -> tuple[dict, list]:
+    """PWL points per input for ``vecs`` (a step of ``e`` between half periods of ``H``), and
+    the end time of each half period."""
+    pts = {q: [(0.0, vecs[0][q] * rail_of(spec, sup, q))] for q in spec.inputs}
+    t, ends = 0.0, []
+    for k, vec in enumerate(vecs):
+        if k:
+            t += e
+            for q in spec.inputs:
+                pts[q].append((t, vec[q] * rail_of(spec, sup, q)))
+        t += H
+        for q in spec.inputs:
+            pts[q].append((t, vec[q] * rail_of(spec, sup, q)))
+        ends.append(t)
+    return pts, ends
+
+
+def _want(high: int, rail: float) -> str:
+    return f">= {(1 - SWING) * rail:.2f}" if high else f"<= {SWING * rail:.2f}"
+
 
 def converts(netlist, corner="typ", vddl=1.2, vddh=3.3, half_period=CONVERT_HALF,
              cload=CONVERT_LOAD, steps=CONVERT_STEPS, runner: Runner | None = None,
-             soa_log: list | None = None):
-    """Does the cell convert A (0..vddl) into X (0..vddh) following A, inside its SOA?
+             soa_log: list | None = None, vectors=None, supplies=None, load="cap"):
+    """Does the cell do its function (each output its *.FUNCTION, within SWING of its own
+    supply, at the end of every half period) inside its SOA?  For a level shifter: does it
+    convert its inputs (0..vddl) into outputs (0..vddh)?
 
-    Returns (ok, details); details has per half period the expected and measured X, the
-    delays (50 % A to 50 % X) of the rises and falls, the SOA result and the reason for a
-    failure."""
+    ``vddl`` is applied to the inputs' power pin and ``vddh`` to the outputs' (bench_supplies;
+    a one-supply cell takes vddl == vddh or ``supplies``); ``vectors`` the input states, one
+    per half period (input_vectors); ``load`` "cap" (``cload`` on each output) or "inverter"
+    (a minimum inverter on the output's supply).  Returns (ok, details); details has per half
+    period the inputs and the measured outputs, the delays (50 % input to 50 % output) per
+    input edge and output edge ("delays") and by output edge ("delay_ns": rise, fall), the SOA
+    result and the reason for a failure."""
     dut = load_dut(netlist)
+    spec = dut.spec
     runner = runner or default_runner()
+    sup = bench_supplies(spec, corner, vddl, vddh, supplies)
+    vecs = input_vectors(spec, vectors)
     H = half_period
     e = H / 1000.0
-    pts, t = [(0.0, 0.0)], 0.0
-    seq = [0, 1, 0, 1, 0]
-    for k, s in enumerate(seq):
-        if k:
-            pts.append((t + e, s * vddl))
-            t += e
-        t += H
-        pts.append((t, s * vddl))
-    ends = [(k + 1) * H + k * e - e for k in range(len(seq))]      # the swing check instants
-    d, sr = _run(runner, dut, _deck(dut, corner, vddl, vddh, pts, cload, t, H / steps),
-                 vddl, vddh, ends)
-    T, X = d["time"], d["x"]
+    pts, ends = _vector_pwl(spec, sup, vecs, H, e)
+    loads = {o: cload for o in spec.outputs}
+    d, sr = _run(runner, dut, _deck(dut, corner, sup, pts, loads, ends[-1], H / steps,
+                                    load=load),
+                 sup, [t - e for t in ends])
+    T = d["time"]
     checks, ok, reasons = [], True, []
     delays = {"rise": [], "fall": []}
-    t = 0.0
-    for k, s in enumerate(seq):
-        start = t
-        if k:
-            t += e
-        t += H
-        xs = _interp(T, X, t - e)
-        good = full_swing(xs, bool(s), vddh)
-        checks.append({"t": t, "A": s, "X": round(xs, 4), "ok": bool(good)})
-        if not good:
-            ok = False
-            reasons.append(f"X={xs:.3f} V at t={t * 1e6:.2f} us with A={s} (want "
-                           f"{'>= %.2f' % ((1 - SWING) * vddh) if s else '<= %.2f' % (SWING * vddh)})")
-        if k:
-            ta = start + e / 2
-            tx = _cross(T, X, vddh / 2, start, t, rising=bool(s))
-            delays["rise" if s else "fall"].append(None if tx is None else (tx - ta) * 1e9)
+    arcs = []
+    prev = None
+    for k, (vec, t) in enumerate(zip(vecs, ends)):
+        start = ends[k - 1] if k else 0.0
+        want = spec.evaluate(vec)
+        row = {"t": t, **vec}
+        good_all = True
+        for out in spec.outputs:
+            rail = rail_of(spec, sup, out)
+            xs = _interp(T, d[f"v:{out}"], t - e)
+            good = full_swing(xs, bool(want[out]), rail)
+            row[out] = round(xs, 4)
+            good_all &= good
+            if not good:
+                reasons.append(f"{out}={xs:.3f} V at t={t * 1e6:.2f} us with "
+                               + ", ".join(f"{q}={v}" for q, v in vec.items())
+                               + f" (want {_want(want[out], rail)})")
+            if prev is not None and want[out] != prev[1][out]:
+                edge = "rise" if want[out] else "fall"
+                tx = _cross(T, d[f"v:{out}"], rail / 2, start, t, rising=bool(want[out]))
+                ns = None if tx is None else (tx - (start + e / 2)) * 1e9
+                delays[edge].append(ns)
+                for q in spec.inputs:
+                    if vec[q] != prev[0][q]:
+                        arcs.append({"input": q, "input_edge": "rise" if vec[q] else "fall",
+                                     "output": out, "output_edge": edge, "t": t, "ns": ns})
+        row["ok"] = bool(good_all)
+        checks.append(row)
+        ok &= good_all
+        prev = (vec, want)
     if ok:
         # the SOA of an operating point: a run that does not switch cleanly is no operating
         # point of the cell (its "settled" instants may catch a late, contested flip)
@@ -468,9 +653,9 @@ def converts(netlist, corner="typ", vddl=1.2, vddh=3.3, half_period=CONVERT_HALF
     if not sr.ok:
         ok = False
         reasons.append("SOA: " + "; ".join(sr.violations[:3]))
-    det = {"corner": _corner(corner).name, "vddl": vddl, "vddh": vddh, "ok": ok,
-           "checks": checks, "delay_ns": delays, "reason": "; ".join(reasons),
-           "half_period_us": H * 1e6, "soa": sr.as_dict()}
+    det = {"corner": _corner(corner).name, "vddl": vddl, "vddh": vddh, "supplies": sup,
+           "ok": ok, "checks": checks, "delay_ns": delays, "delays": arcs,
+           "reason": "; ".join(reasons), "half_period_us": H * 1e6, "soa": sr.as_dict()}
     return ok, det
 
 
@@ -487,13 +672,35 @@ def min_vddl(netlist, corner="typ", vddh=3.3, lo=BISECT[0], hi=BISECT[1],
 
 # --------------------------------------------------------------------------- NLDM
 
-def _timing_job(dut, corner, vddl, vddh, slew_ns, load_pf, H, steps=TIMING_STEPS):
+def _arc(spec: CellSpec, arc) -> tuple[str, str]:
+    """(input, output) of a timing arc; None is the cell's first."""
+    arcs = spec.arcs()
+    if not arcs:
+        raise CharError("the cell has no timing arc (no output depends on an input)")
+    if arc is None:
+        return arcs[0]
+    if tuple(arc) not in arcs:
+        raise CharError(f"no arc {arc[0]} -> {arc[1]} (arcs: "
+                        + ", ".join(f"{i} -> {o}" for i, o in arcs) + ")")
+    return tuple(arc)
+
+
+def _timing_job(dut, corner, sup, arc, slew_ns, load_pf, H, steps=TIMING_STEPS):
+    """The arc's input rises then falls (ramps of ``slew_ns`` 20-80 %), the other inputs held at
+    values that let the output follow it, ``load_pf`` on the output."""
+    spec = dut.spec
+    pin, out = arc
+    sens = spec.sensitizing(pin, out)
     s = slew_ns * 1e-9 / 0.6          # 0-100 % ramp for a 20-80 % transition
     p = PRE * H                       # settle after the operating point
-    pts = [(0.0, 0.0), (p, 0.0), (p + s, vddl), (p + H + s, vddl), (p + H + 2 * s, 0.0),
-           (p + 2 * H + 2 * s, 0.0)]
-    return _deck(dut, corner, vddl, vddh, pts, load_pf * 1e-12, p + 2 * H + 2 * s,
-                 H / steps), (p, H, s)
+    tstop = p + 2 * H + 2 * s
+    v = rail_of(spec, sup, pin)
+    pwl = {q: [(0.0, sens[q] * rail_of(spec, sup, q)), (tstop, sens[q] * rail_of(spec, sup, q))]
+           for q in spec.inputs if q != pin}
+    pwl[pin] = [(0.0, 0.0), (p, 0.0), (p + s, v), (p + H + s, v), (p + H + 2 * s, 0.0),
+                (tstop, 0.0)]
+    loads = {o: (load_pf * 1e-12 if o == out else 0.0) for o in spec.outputs}
+    return _deck(dut, corner, sup, pwl, loads, tstop, H / steps), (p, H, s)
 
 
 def _edge_energy(T, P, t0, t1):
@@ -503,40 +710,42 @@ def _edge_energy(T, P, t0, t1):
     return _integral(T, P, t0, t1) - pst * (t1 - t0)
 
 
-def _timing_measure(d, vddl, vddh, p, H, s, load_pf=0.0):
-    T, X = d["time"], d["x"]
-    r0, f0 = p, p + H + s                       # ramp starts
-    ta_r, ta_f = r0 + s / 2, f0 + s / 2
+def _timing_measure(d, spec, sup, arc, p, H, s, load_pf=0.0):
+    """Delays and transitions of the arc's output, keyed by the output's edge; the input's
+    capacitance; energy per power pin and output edge (``energy_pj``) and the internal part
+    (``internal_pj``: the load's C V^2 out of the output supply on the output's rise)."""
+    pin, out = arc
+    T, X = d["time"], d[f"v:{out}"]
+    vo = rail_of(spec, sup, out)
+    follows = spec.evaluate({**spec.sensitizing(pin, out), pin: 1})[out] == 1
+    r0, f0 = p, p + H + s                       # input ramp starts
+    first, second = (r0, f0), (f0, T[-1])
+    win = {"rise": first if follows else second, "fall": second if follows else first}
     res = {}
-    x50r = _cross(T, X, 0.5 * vddh, r0, f0, True)
-    x20r = _cross(T, X, 0.2 * vddh, r0, f0, True)
-    x80r = _cross(T, X, 0.8 * vddh, r0, f0, True)
-    x50f = _cross(T, X, 0.5 * vddh, f0, T[-1], False)
-    x80f = _cross(T, X, 0.8 * vddh, f0, T[-1], False)
-    x20f = _cross(T, X, 0.2 * vddh, f0, T[-1], False)
-    if None in (x50r, x20r, x80r, x50f, x80f, x20f):
-        raise CharError("X did not switch in the timing bench (half period "
-                        f"{H * 1e9:.1f} ns); the cell does not convert here")
-    res["cell_rise"] = (x50r - ta_r) * 1e9
-    res["rise_transition"] = (x80r - x20r) * 1e9
-    res["cell_fall"] = (x50f - ta_f) * 1e9
-    res["fall_transition"] = (x20f - x80f) * 1e9
-    # input pin charge (the A source), both edges
-    qr = -_integral(T, d["ia"], r0, f0)
-    qf = _integral(T, d["ia"], f0, T[-1])
-    res["cap_a_pf"] = 0.5 * (qr + qf) / vddl * 1e12
-    # energy from each supply per edge; X rising also charges the load from VDDH, which the
-    # tools add themselves (C V^2 per rise and fall pair), so it is taken out of the rise
-    pl, ph = _supply_power(d, vddl, vddh)
-    for tag, t0, t1 in (("rise", r0, f0), ("fall", f0, T[-1])):
-        res[f"e_vdd_{tag}_pj"] = _edge_energy(T, pl, t0, t1) * 1e12
-        res[f"e_vddh_{tag}_pj"] = _edge_energy(T, ph, t0, t1) * 1e12
-    res["int_vdd_rise_pj"] = res["e_vdd_rise_pj"]
-    res["int_vdd_fall_pj"] = res["e_vdd_fall_pj"]
-    res["int_vddh_rise_pj"] = res["e_vddh_rise_pj"] - load_pf * vddh ** 2
-    res["int_vddh_fall_pj"] = res["e_vddh_fall_pj"]
-    res["energy_rise_pj"] = res["e_vdd_rise_pj"] + res["e_vddh_rise_pj"]
-    res["energy_fall_pj"] = res["e_vdd_fall_pj"] + res["e_vddh_fall_pj"]
+    for edge, rising in (("rise", True), ("fall", False)):
+        t0, t1 = win[edge]
+        lo, hi = (0.2, 0.8) if rising else (0.8, 0.2)
+        x50 = _cross(T, X, 0.5 * vo, t0, t1, rising)
+        xa = _cross(T, X, lo * vo, t0, t1, rising)
+        xb = _cross(T, X, hi * vo, t0, t1, rising)
+        if None in (x50, xa, xb):
+            raise CharError(f"{out} did not switch in the timing bench of {pin} -> {out} "
+                            f"(half period {H * 1e9:.1f} ns); the cell does not convert here")
+        res[f"cell_{edge}"] = (x50 - (t0 + s / 2)) * 1e9
+        res[f"{edge}_transition"] = (xb - xa) * 1e9
+    # input pin charge (the input's source), both edges
+    qr = -_integral(T, d[f"i:{pin}"], r0, f0)
+    qf = _integral(T, d[f"i:{pin}"], f0, T[-1])
+    res["cap_pf"] = 0.5 * (qr + qf) / rail_of(spec, sup, pin) * 1e12
+    # energy from each supply per output edge; the output rising also charges the load from its
+    # supply, which the tools add themselves (C V^2 per rise and fall pair), so it is taken out
+    power = _supply_power(d, sup)
+    res["energy_pj"] = {q: {edge: _edge_energy(T, power[q], *win[edge]) * 1e12
+                            for edge in ("rise", "fall")} for q in spec.power}
+    res["internal_pj"] = {q: dict(e) for q, e in res["energy_pj"].items()}
+    res["internal_pj"][spec.related[out]]["rise"] -= load_pf * vo ** 2
+    for edge in ("rise", "fall"):
+        res[f"energy_{edge}_pj"] = sum(e[edge] for e in res["energy_pj"].values())
     return res
 
 
@@ -545,62 +754,82 @@ def _bench_half(delay_ns: float, slew_ns: float) -> float:
     return max(10e-9, 10 * delay_ns * 1e-9 + 3 * slew_ns * 1e-9 / 0.6 + 2e-9)
 
 
-def _probe_half(dut, corner, vddl, vddh, slew_ns, runner, soa_log=None) -> float:
-    ok, det = converts(dut, corner, vddl, vddh, runner=runner, soa_log=soa_log)
+def _max_delay(det) -> float:
+    return max(det["delay_ns"]["rise"] + det["delay_ns"]["fall"])
+
+
+def _probe_half(dut, corner, vddl, vddh, slew_ns, runner, soa_log=None, supplies=None) -> float:
+    ok, det = converts(dut, corner, vddl, vddh, runner=runner, soa_log=soa_log,
+                       supplies=supplies)
     if not ok:
         raise CharError(f"{dut.name} does not convert at {_corner(corner).name} "
                         f"VDDL={vddl}: " + det["reason"])
-    return _bench_half(max(det["delay_ns"]["rise"] + det["delay_ns"]["fall"]), slew_ns)
+    return _bench_half(_max_delay(det), slew_ns)
 
 
 def timing_point(netlist, corner, vddl, vddh, slew_ns, load_pf, half=None,
-                 runner: Runner | None = None, soa_log: list | None = None) -> dict:
-    """One NLDM point: cell_rise, cell_fall, rise/fall_transition (ns), A cap (pF), energy per
-    supply and edge (pJ), internal energy per supply (load's C V^2 out of the VDDH rise)."""
+                 runner: Runner | None = None, soa_log: list | None = None, arc=None,
+                 supplies=None) -> dict:
+    """One NLDM point of ``arc`` (input, output; default the first): cell_rise, cell_fall,
+    rise/fall_transition (ns, by output edge), the input's capacitance (``cap_pf``), energy
+    per supply and output edge (pJ), internal energy per supply (the load's C V^2 out of the
+    output supply's rise)."""
     dut = load_dut(netlist)
+    spec = dut.spec
+    arc = _arc(spec, arc)
     runner = runner or default_runner()
+    sup = bench_supplies(spec, corner, vddl, vddh, supplies)
     if half is None:
-        half = _probe_half(dut, corner, vddl, vddh, slew_ns, runner, soa_log)
-    bench, (p, H, s) = _timing_job(dut, corner, vddl, vddh, slew_ns, load_pf, half)
-    d, sr = _run(runner, dut, bench, vddl, vddh, (p, p + H + s, p + 2 * H + 2 * s))
+        half = _probe_half(dut, corner, vddl, vddh, slew_ns, runner, soa_log, supplies)
+    bench, (p, H, s) = _timing_job(dut, corner, sup, arc, slew_ns, load_pf, half)
+    d, sr = _run(runner, dut, bench, sup, (p, p + H + s, p + 2 * H + 2 * s))
     _log(soa_log, sr)
     if not sr.ok:
-        raise CharError(f"{dut.name} at {_corner(corner).name}, slew {slew_ns} ns, load "
-                        f"{load_pf} pF: SOA violated: " + "; ".join(sr.violations[:3]))
-    res = _timing_measure(d, vddl, vddh, p, H, s, load_pf=load_pf)
+        raise CharError(f"{dut.name} at {_corner(corner).name}, {arc[0]} -> {arc[1]}, slew "
+                        f"{slew_ns} ns, load {load_pf} pF: SOA violated: "
+                        + "; ".join(sr.violations[:3]))
+    res = _timing_measure(d, spec, sup, arc, p, H, s, load_pf=load_pf)
     res["soa"] = sr.as_dict()
     return res
 
 
 def leakage(netlist, corner, vddl, vddh, hold=HOLD_TIME, steps=2000,
-            runner: Runner | None = None, soa_log: list | None = None) -> dict:
-    """Static power per input state from a long hold transient: A=0 then A=1, each ``hold``
-    long, the last quarter of each averaged; split into what VDD and VDDH supply (nW)."""
+            runner: Runner | None = None, soa_log: list | None = None, supplies=None) -> dict:
+    """Static power per input state from a long hold transient: every input state in Gray
+    order (A=0 then A=1 for one input), each ``hold`` long, the last quarter of each averaged;
+    split into what each power pin supplies (nW)."""
     dut = load_dut(netlist)
+    spec = dut.spec
     runner = runner or default_runner()
+    sup = bench_supplies(spec, corner, vddl, vddh, supplies)
+    vecs = logic.gray(spec.inputs)
     e = 1e-9
-    pts = [(0.0, 0.0), (hold, 0.0), (hold + e, vddl), (2 * hold + e, vddl)]
-    d, sr = _run(runner, dut, _deck(dut, corner, vddl, vddh, pts, 0.0, 2 * hold + e,
-                                    hold / steps),
-                 vddl, vddh, (hold, 2 * hold + e))
+    pts, ends = _vector_pwl(spec, sup, vecs, hold, e)
+    d, sr = _run(runner, dut, _deck(dut, corner, sup, pts, {}, ends[-1], hold / steps),
+                 sup, ends)
     _log(soa_log, sr)
     if not sr.ok:
         raise CharError(f"{dut.name} leakage bench at {_corner(corner).name}: SOA violated: "
                         + "; ".join(sr.violations[:3]))
     T = d["time"]
-    pl, ph = _supply_power(d, vddl, vddh)
+    power = _supply_power(d, sup)
     states = []
-    for a, (t0, t1) in ((0, (0.75 * hold, hold)), (1, (1.75 * hold + e, 2 * hold + e))):
-        x = _interp(T, d["x"], t1)
-        if not full_swing(x, bool(a), vddh):
-            raise CharError(f"{dut.name} leakage bench at {_corner(corner).name}: X={x:.3f} V "
-                            f"with A={a}: not the state whose leakage is asked for")
-        vdd = _integral(T, pl, t0, t1) / (t1 - t0) * 1e9
-        vh = _integral(T, ph, t0, t1) / (t1 - t0) * 1e9
-        states.append({"when": "A" if a else "!A", "value": vdd + vh, "VDD": vdd,
-                       "VDDH": vh, "x": x})
-    return {"states": states, "a0_nw": states[0]["value"], "a1_nw": states[1]["value"],
-            "mean_nw": 0.5 * (states[0]["value"] + states[1]["value"]), "soa": sr.as_dict()}
+    for vec, t1 in zip(vecs, ends):
+        t0 = t1 - 0.25 * hold
+        want = spec.evaluate(vec)
+        outs = {}
+        for out in spec.outputs:
+            x = _interp(T, d[f"v:{out}"], t1)
+            if not full_swing(x, bool(want[out]), rail_of(spec, sup, out)):
+                raise CharError(f"{dut.name} leakage bench at {_corner(corner).name}: "
+                                f"{out}={x:.3f} V with {spec.when(vec)}: not the state whose "
+                                "leakage is asked for")
+            outs[out] = x
+        per = {q: _integral(T, power[q], t0, t1) / (t1 - t0) * 1e9 for q in spec.power}
+        states.append({"when": spec.when(vec), "value": sum(per.values()), **per,
+                       "outputs": outs})
+    return {"states": states, "mean_nw": sum(s["value"] for s in states) / len(states),
+            "soa": sr.as_dict()}
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -608,65 +837,76 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 def nldm(netlist, corner="typ", vddl=1.2, vddh=3.3, index_1=INDEX_1, index_2=INDEX_2,
          runner: Runner | None = None, netlist_kind="schematic", progress=None,
-         soa_log: list | None = None) -> dict:
-    """Full table set for one corner, as the char JSON dict of docs/CONVENTIONS.md."""
+         soa_log: list | None = None, supplies=None) -> dict:
+    """Full table set for one corner, as the char JSON dict of docs/CONVENTIONS.md: one arc per
+    (input, output) the function links, the other inputs at sensitizing values, timing_sense
+    from the function's unateness; each input's capacitance; leakage per input state; internal
+    power per arc and power pin."""
     dut = load_dut(netlist)
+    spec = dut.spec
     runner = runner or default_runner()
     c = _corner(corner)
     log = [] if soa_log is None else soa_log
-    ok, det = converts(dut, c, vddl, vddh, runner=runner, soa_log=log)
+    ok, det = converts(dut, c, vddl, vddh, runner=runner, soa_log=log, supplies=supplies)
     if not ok:
         raise CharError(f"{dut.name} does not convert at {c.name} VDDL={vddl}: {det['reason']}")
-    dmax = max(det["delay_ns"]["rise"] + det["delay_ns"]["fall"])
+    dmax = _max_delay(det)
+    _arc(spec, None)                  # a cell without an arc stops here
+    arcs = spec.arcs()
+    lonely = [q for q in spec.inputs if all(q != a[0] for a in arcs)]
+    if lonely:
+        raise CharError(f"inputs {' '.join(lonely)} drive no output: no bench measures them")
     # half period per slew; same for all loads (covers the largest load with margin)
     halves = {sl: _bench_half(dmax, sl) for sl in index_1}
-    jobs = [(i, j) for i in range(len(index_1)) for j in range(len(index_2))]
+    jobs = [(a, i, j) for a in range(len(arcs)) for i in range(len(index_1))
+            for j in range(len(index_2))]
 
-    def one(ij):
-        i, j = ij
-        return timing_point(dut, c, vddl, vddh, index_1[i], index_2[j],
-                            half=halves[index_1[i]], runner=runner, soa_log=log)
+    def one(aij):
+        a, i, j = aij
+        return timing_point(dut, c, vddl, vddh, index_1[i], index_2[j], half=halves[index_1[i]],
+                            runner=runner, soa_log=log, arc=arcs[a], supplies=supplies)
 
     def leak(_):
-        return leakage(dut, c, vddl, vddh, runner=runner, soa_log=log)
+        return leakage(dut, c, vddl, vddh, runner=runner, soa_log=log, supplies=supplies)
+
+    mid = index_1[len(index_1) // 2]
 
     def energy(_):
-        mid = index_1[len(index_1) // 2]
         return timing_point(dut, c, vddl, vddh, mid, 0.0, half=halves[mid], runner=runner,
-                            soa_log=log)
+                            soa_log=log, arc=arcs[0], supplies=supplies)
 
     with ThreadPoolExecutor(max_workers=runner.workers) as ex:
         fl = ex.submit(leak, None)
         fe = ex.submit(energy, None)
-        pts = list(ex.map(one, jobs))
+        pts = dict(zip(jobs, ex.map(one, jobs)))
         lk, en = fl.result(), fe.result()
 
-    def grid(key):
-        g = [[None] * len(index_2) for _ in index_1]
-        for (i, j), r in zip(jobs, pts):
-            g[i][j] = sig(r[key])
-        return g
+    def grid(a, get):
+        return [[sig(get(pts[(a, i, j)])) for j in range(len(index_2))]
+                for i in range(len(index_1))]
 
-    tab = {k: grid(k) for k in TABLES}
-    power = [{"related_pin": "A", "pin": "X", "related_pg_pin": pg,
-              "rise_power": grid(f"int_{pg.lower()}_rise_pj"),
-              "fall_power": grid(f"int_{pg.lower()}_fall_pj")} for pg in ("VDD", "VDDH")]
-    cap = pts[jobs.index((len(index_1) // 2, 0))]["cap_a_pf"]
+    tabs = [{k: grid(a, lambda r, k=k: r[k]) for k in TABLES} for a in range(len(arcs))]
+    power = [{"related_pin": pin, "pin": out, "related_pg_pin": pg,
+              "rise_power": grid(a, lambda r, pg=pg: r["internal_pj"][pg]["rise"]),
+              "fall_power": grid(a, lambda r, pg=pg: r["internal_pj"][pg]["fall"])}
+             for a, (pin, out) in enumerate(arcs) for pg in spec.power]
+    first = {q: next(a for a, arc in enumerate(arcs) if arc[0] == q) for q in spec.inputs}
+    caps = {q: pts[(first[q], len(index_1) // 2, 0)]["cap_pf"] for q in spec.inputs}
     worst = soa.worst(log)
     if progress:
         progress(f"  {c.name}: nldm {len(jobs)} points, cell_rise "
-                 f"{tab['cell_rise'][0][0]:.4f}..{tab['cell_rise'][-1][-1]:.4f} ns")
+                 f"{tabs[0]['cell_rise'][0][0]:.4f}..{tabs[0]['cell_rise'][-1][-1]:.4f} ns")
     return {
         "cell": dut.name,
         "corner": {"name": c.name, "process": c.process, "lib": c.section, "temp": c.temp,
                    "vddl": vddl, "vddh": vddh},
         "index_1": list(index_1), "index_2": list(index_2),
-        "pins": {"A": {"capacitance": sig(cap)}},
-        "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate", **tab}],
+        "pins": {q: {"capacitance": sig(caps[q])} for q in spec.inputs},
+        "arcs": [{"related_pin": pin, "pin": out, "timing_sense": spec.sense(pin, out), **tab}
+                 for (pin, out), tab in zip(arcs, tabs)],
         "internal_power": power,
         "leakage": [{"when": s["when"], "value": sig(s["value"]),
-                     "VDD": sig(s["VDD"]), "VDDH": sig(s["VDDH"])}
-                    for s in lk["states"]],
+                     **{q: sig(s[q]) for q in spec.power}} for s in lk["states"]],
         "leakage_power": sig(lk["mean_nw"]),
         "energy_per_transition": sig(0.5 * (en["energy_rise_pj"] + en["energy_fall_pj"])),
         "soa": worst.as_dict() if worst else None,
@@ -675,25 +915,25 @@ def nldm(netlist, corner="typ", vddl=1.2, vddh=3.3, index_1=INDEX_1, index_2=IND
 
 
 def resim_arc(netlist, char, i: int, j: int, runner: Runner | None = None,
-              rel=TOL_REL, abs_ns=TOL_ABS) -> dict:
-    """Re-simulate table point (index_1[i], index_2[j]) of a char JSON (path or dict) and
-    compare the four tables (``agrees``: 5 % or 2 ps). Returns {"ok", "points": {name:
-    (table, sim, ok)}}."""
+              rel=TOL_REL, abs_ns=TOL_ABS, arc: int = 0) -> dict:
+    """Re-simulate table point (index_1[i], index_2[j]) of arc number ``arc`` of a char JSON
+    (path or dict) and compare the four tables (``agrees``: 5 % or 2 ps). Returns {"ok",
+    "points": {name: (table, sim, ok)}}."""
     if not isinstance(char, dict):
         char = json.loads(Path(char).read_text())
     c = corner_from_json(char["corner"])
-    arc = char["arcs"][0]
+    entry = char["arcs"][arc]
     sl, ld = char["index_1"][i], char["index_2"][j]
     dut = load_dut(netlist)
     runner = runner or default_runner()
     ok, det = converts(dut, c, c.vdd, c.vddh, runner=runner)
     if not ok:
         return {"ok": False, "points": {}, "reason": det["reason"]}
-    dmax = max(det["delay_ns"]["rise"] + det["delay_ns"]["fall"])
-    r = timing_point(dut, c, c.vdd, c.vddh, sl, ld, half=_bench_half(dmax, sl), runner=runner)
+    r = timing_point(dut, c, c.vdd, c.vddh, sl, ld, half=_bench_half(_max_delay(det), sl),
+                     runner=runner, arc=(entry["related_pin"], entry["pin"]))
     pts, all_ok = {}, True
     for k in TABLES:
-        tv, sv = arc[k][i][j], r[k]
+        tv, sv = entry[k][i][j], r[k]
         good = agrees(tv, sv, rel, abs_ns)
         all_ok &= good
         pts[k] = (tv, sv, good)
@@ -703,22 +943,23 @@ def resim_arc(netlist, char, i: int, j: int, runner: Runner | None = None,
 # --------------------------------------------------------------------------- entry point
 
 def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
-             vddl_list=(1.2, 0.4, 0.3), vddh=3.3, netlist="extracted", progress=print,
-             char_vddl=1.2, workers: int | None = None, work=None, nldm_tables=True) -> dict:
+             vddl_list=(1.2, 0.4, 0.3), vddh=None, netlist="extracted", progress=print,
+             char_vddl=None, workers: int | None = None, work=None, nldm_tables=True) -> dict:
     """Characterise build/<cell>/ (cell_dir): conversion at each VDDL and min VDDL per corner,
     NLDM tables at the corner's value of ``char_vddl`` into char/<corner>.json, the worst SOA
     margin per corner, and char/summary.json.
 
-    ``vddh`` and ``char_vddl`` are nominal supplies (3.3 / 1.2 V): each corner runs at its
-    own value of them (pinch_shift.corners); a ``char_vddl`` that is no kit supply (a
-    sub-threshold VDDL) is applied as stated."""
+    ``vddh`` and ``char_vddl`` are nominal supplies (3.3 / 1.2 V) of the outputs' and the
+    inputs' power pins, by default the nominals the cell spec gives them: each corner runs at
+    its own value of them (pinch_shift.corners); a ``char_vddl`` that is no kit supply (a
+    sub-threshold VDDL) is applied as stated.  A one-supply cell (inputs and outputs on one
+    power pin) has nothing to convert: its function is checked at the corner's supply, and no
+    minimum VDDL is searched."""
     import time
     t_start = time.monotonic()
     cell_dir = Path(cell_dir)
     cell = cell_dir.name
     cs = [_corner(c) for c in corners]
-    for c in cs:
-        c.supply(vddh)             # an unknown nominal fails here, before any run
     if netlist == "schematic":
         src = cell_dir / f"{cell}.cdl"
     elif netlist == "extracted":
@@ -730,6 +971,17 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
         src = Path(netlist)
         netlist = "schematic" if src.suffix.lower() == ".cdl" else "extracted"
     dut = load_dut(src, None)
+    spec = dut.spec
+    try:
+        pin_l, pin_h = spec.input_supply, spec.output_supply
+    except PinchError as e:
+        raise CharError(f"{cell}: run_char needs one power pin for the inputs and one for the "
+                        f"outputs: {e}") from None
+    single = pin_l == pin_h
+    vddh = spec.power[pin_h] if vddh is None else vddh
+    char_vddl = spec.power[pin_l] if char_vddl is None else char_vddl
+    for c in cs:
+        c.supply(vddh)             # an unknown nominal fails here, before any run
     cap_worst = None
     if netlist == "extracted":
         from .extract import read_cap_report
@@ -741,6 +993,9 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
     runner = Runner(workers, work) if (workers or work) else default_runner()
     progress(f"{cell}: {netlist} netlist {src}, {runner.workers} ngspice workers, corners "
              + ", ".join(f"{c.name} ({c.section}, {c.temp:g} C)" for c in cs))
+    if single:
+        progress(f"{cell}: inputs and outputs on {pin_h}: function check at each corner's "
+                 f"{pin_h}, no conversion VDDLs, no min VDDL")
     out = cell_dir / "char"
     out.mkdir(parents=True, exist_ok=True)
 
@@ -750,9 +1005,11 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
             vl_char = c.supply(char_vddl)
         except PinchError:
             vl_char = char_vddl
+        if single:
+            vl_char = vh
         log: list = []
         res = {"vddh": vh, "char_vddl": vl_char, "converts": {}, "delay_ns": {}}
-        for v in vddl_list:
+        for v in ([vh] if single else vddl_list):
             ok, det = converts(dut, c, v, vh, runner=runner, soa_log=log)
             res["converts"][f"{v:g}"] = ok
             res["delay_ns"][f"{v:g}"] = det["delay_ns"] if ok else None
@@ -760,12 +1017,13 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
                      + (f"converts (rise {max(det['delay_ns']['rise']):.3f} ns, fall "
                         f"{max(det['delay_ns']['fall']):.3f} ns)" if ok else
                         f"FAILS ({det['reason'].split('; ')[0]})"))
-        vmin, hist = min_vddl(dut, c, vh, runner=runner, soa_log=log)
-        res["min_vddl"] = vmin
-        res["min_vddl_resolution"] = (BISECT[1] - BISECT[0]) / 2 ** BISECT[2]
-        res["min_vddl_bracket_ok"] = bracket_ok(hist, res["min_vddl_resolution"])
-        progress(f"  {c.name}: min VDDL {vmin if vmin is None else f'{vmin:.4f}'} V "
-                 f"({len(hist)} runs)")
+        if not single:
+            vmin, hist = min_vddl(dut, c, vh, runner=runner, soa_log=log)
+            res["min_vddl"] = vmin
+            res["min_vddl_resolution"] = (BISECT[1] - BISECT[0]) / 2 ** BISECT[2]
+            res["min_vddl_bracket_ok"] = bracket_ok(hist, res["min_vddl_resolution"])
+            progress(f"  {c.name}: min VDDL {vmin if vmin is None else f'{vmin:.4f}'} V "
+                     f"({len(hist)} runs)")
         if nldm_tables:
             try:
                 js = nldm(dut, c, vl_char, vh, runner=runner, netlist_kind=netlist,
@@ -780,7 +1038,8 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
                 res.update(char_json=str(p), leakage_nw=js["leakage_power"],
                            leakage_states_nw={s["when"]: s["value"] for s in js["leakage"]},
                            energy_pj=js["energy_per_transition"],
-                           cap_a_pf=js["pins"]["A"]["capacitance"],
+                           **{f"cap_{q.lower()}_pf": v["capacitance"]
+                              for q, v in js["pins"].items()},
                            cell_rise_ns=js["arcs"][0]["cell_rise"][2][2],
                            cell_fall_ns=js["arcs"][0]["cell_fall"][2][2])
                 progress(f"  {c.name}: wrote {p}")

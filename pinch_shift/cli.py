@@ -75,8 +75,9 @@ def main(argv=None) -> int:
                         "(typ, slow_125, slow_m40, fast_m40); default typ,slow,fast")
     s.add_argument("--vddl", type=_floats, default=[1.2, 0.4, 0.3],
                    help="input supplies to check conversion at, applied as stated")
-    s.add_argument("--vddh", type=float, default=3.3,
-                   help="nominal output supply (3.3 or 1.2 V); each corner runs at its own "
+    s.add_argument("--vddh", type=float, default=None,
+                   help="nominal output supply (3.3 or 1.2 V; default the nominal the cell's "
+                        "*.POWER gives its outputs' power pin); each corner runs at its own "
                         "value of it (slow 3.0 V, fast 3.6 V for 3.3 V)")
     s.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
     s.set_defaults(fn=cmd_char)

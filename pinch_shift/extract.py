@@ -1,7 +1,8 @@
 """Layout extraction with Magic for pinch-shift cells.
 
 ``extract(gds, cell, out_dir)`` writes ``out_dir/<cell>.pex.spice`` holding one
-``.subckt <cell> A X VDD VDDH VSS`` (port order of docs/CONVENTIONS.md): Magic's extresist
+``.subckt <cell> <ports>``, the ports of the cell spec in the order of the cell's CDL
+(``<cell>.cdl`` beside the GDS, e.g. ``A X VDD VDDH VSS`` for lsup_xc): Magic's extresist
 resistor network and devices, with the capacitors of a plain C-only extraction of the same GDS.
 Magic's own R+C netlist cannot be used as it comes: extresist drops the substrate C of every net
 it splits and grounds the couplings between split nets (Magic issue #550; 35 % off A's pin C on
@@ -27,10 +28,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import PinchError
-from .netlist import joined_lines
+from .netlist import joined_lines, read_spec
 from .rules import pdk_root
-
-PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 
 
 class ExtractError(PinchError):
@@ -446,8 +445,23 @@ def _run_magic(script: str, work: Path, gds: Path, cell: str) -> str:
     return text
 
 
-def extract(gds, cell: str, out_dir, mode: str = "rc", ports=PORTS) -> Path:
+def cell_ports(gds, cell: str, cdl=None) -> tuple[str, ...]:
+    """The ports of ``cell`` from its cell spec: ``cdl``, by default ``<cell>.cdl`` beside the
+    GDS (build/<cell>/ holds both), in the order of its subckt header."""
+    cdl = Path(cdl) if cdl else Path(gds).with_name(f"{cell}.cdl")
+    if not cdl.is_file():
+        raise ExtractError(f"no ports for {cell}: its CDL {cdl} is missing (give ports= or cdl=)")
+    _, ports, spec = read_spec(cdl, cell)
+    if spec is None:
+        raise ExtractError(f"no ports for {cell}: {cdl} carries no cell spec (*.POWER, "
+                           "*.GROUND, *.RELATED, *.FUNCTION, *.KIND)")
+    return ports
+
+
+def extract(gds, cell: str, out_dir, mode: str = "rc", ports=None, cdl=None) -> Path:
     """Extract ``cell`` from ``gds`` into ``out_dir``; return the SPICE netlist path.
+
+    ``ports``: the subckt's ports, by default those of the cell spec (``cell_ports``).
 
     mode "rc": extresist R, C-only extraction's C, X sg13_* device calls (for ngspice)
     -> <cell>.pex.spice, and the per-net C check -> <cell>.cap.txt (ExtractError beyond 2 %)
@@ -459,6 +473,7 @@ def extract(gds, cell: str, out_dir, mode: str = "rc", ports=PORTS) -> Path:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ExtractError(f"GDS file {gds} not found")
+    ports = tuple(ports) if ports else cell_ports(gds, cell, cdl)
     out_dir = Path(out_dir).resolve()
     out = out_dir / f"{cell}.{'pex' if mode == 'rc' else 'lvs'}.spice"
     report = out_dir / f"{cell}.cap.txt"
@@ -497,10 +512,13 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("out_dir")
     ap.add_argument("--mode", choices=("rc", "lvs"), default="rc")
-    ap.add_argument("--ports", default=" ".join(PORTS))
+    ap.add_argument("--ports", help="subckt ports (default: the cell spec of <cell>.cdl beside "
+                                     "the GDS, or of --cdl)")
+    ap.add_argument("--cdl")
     a = ap.parse_args(argv)
     try:
-        print(extract(a.gds, a.cell, a.out_dir, a.mode, a.ports.split()))
+        print(extract(a.gds, a.cell, a.out_dir, a.mode,
+                      a.ports.split() if a.ports else None, a.cdl))
     except ExtractError as e:
         print(f"error: {e}")
         return 1

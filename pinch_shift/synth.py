@@ -15,18 +15,36 @@ from . import PinchError
 from .draw import Box, Canvas, draw
 from .edges import edge_problems
 from .frame import Frame, measure
-from .netlist import Netlist, parse_cdl, scale, write_cdl
+from .netlist import CellSpec, Netlist, parse_cdl, require_spec, scale, write_cdl
 from .place import Placement, nm, place
 from .route import M1, M2, Router, apply
 from .rules import Rules, load_rules
 
-PIN_USE = {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
-           "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 SITE_2H = "pinchSite2H"
+# The floorplan template (place, draw, route) builds one frame: the row rail VDD, VSS rails, and
+# a second supply VDDH on its own Metal3 pin; issue 7 replaces it with a floorplan from the spec.
+TEMPLATE_SUPPLIES = (("VDD", "VDDH"), ("VSS",))
+
+
+def pin_uses(spec: CellSpec) -> dict:
+    """{port: {"direction", "use"}} for cell.json and the LEF: power pins POWER, ground pins
+    GROUND, inputs INPUT SIGNAL, outputs OUTPUT SIGNAL."""
+    return {p: dict(zip(("direction", "use"), spec.pin_use(p))) for p in spec.ports}
+
+
+def _check_template(nl: Netlist) -> CellSpec:
+    spec = require_spec(nl, "synth")
+    if (tuple(spec.power), spec.ground) != TEMPLATE_SUPPLIES:
+        raise PinchError(f"{nl.name}: power pins {' '.join(spec.power)} and ground "
+                         f"{' '.join(spec.ground)}: synth's floorplan template builds only "
+                         f"power {' '.join(TEMPLATE_SUPPLIES[0])} and ground "
+                         f"{' '.join(TEMPLATE_SUPPLIES[1])} (a spec-driven floorplan is issue 7)")
+    return spec
 
 
 def build(nl: Netlist, r: Rules, fr: Frame, progress=print):
     """Placement and finished canvas of one cell (pure: writes nothing)."""
+    spec = _check_template(nl)
     progress(f"{nl.name}: {len(nl.devices)} devices")
     p = place(nl, r, fr, progress=progress)
     cv = draw(p, r, fr)
@@ -37,7 +55,7 @@ def build(nl: Netlist, r: Rules, fr: Frame, progress=print):
     apply(cv, routed, r, None, rt.xs, rt.ys)
     _vddh_pin(cv, rt, r, vddh_y)
     _fix_min_area(cv, rt, r)
-    _pins(cv, fr, r)
+    _pins(cv, fr, r, spec)
     bad = edge_problems(cv, r, fr)
     if bad:
         raise PinchError(f"{cv.name}: shapes too near the cell edges to abut itself or the kit "
@@ -111,8 +129,8 @@ def _fix_min_area(cv: Canvas, rt: Router, r: Rules):
                 cv.add(layer, grown, net)
 
 
-def _pins(cv: Canvas, fr: Frame, r: Rules):
-    """Pin shapes and labels: rails on Metal1, A and X on their Metal1, VDDH on Metal3."""
+def _pins(cv: Canvas, fr: Frame, r: Rules, spec: CellSpec):
+    """Pin shapes and labels: rails on Metal1, each signal pin on its Metal1, VDDH on Metal3."""
     rail_h = nm(fr.rail_w / 2)
     H, W = cv.H, cv.W
     for y, net in ((0, "VSS"), (H // 2, "VDD"), (H, "VSS")):
@@ -120,7 +138,7 @@ def _pins(cv: Canvas, fr: Frame, r: Rules):
     cv.labels.append(("Metal1.text", "VSS", W // 2, 0))
     cv.labels.append(("Metal1.text", "VSS", W // 2, H))
     cv.labels.append(("Metal1.text", "VDD", W // 2, H // 2))
-    for net in ("A", "X"):
+    for net in spec.inputs + spec.outputs:
         boxes = [b for b, n in cv.of("Metal1") if n == net]
         if not boxes:
             raise PinchError(f"{cv.name}: pin {net} has no Metal1")
@@ -137,6 +155,7 @@ def _pins(cv: Canvas, fr: Frame, r: Rules):
 
 def synth(cdl: str | Path, drives: list[int], out: str | Path, progress=print) -> list[Path]:
     src = parse_cdl(cdl)
+    _check_template(src)
     r = load_rules()
     fr = measure()
     out = Path(out)
@@ -155,7 +174,7 @@ def synth(cdl: str | Path, drives: list[int], out: str | Path, progress=print) -
                 "cell": nl.name, "source": str(cdl), "drive": drive,
                 "width_um": p.W / 1000, "height_um": p.H / 1000, "sites": p.sites,
                 "area_um2": round(p.W * p.H / 1e6, 4), "site": SITE_2H,
-                "pins": {n: {"direction": PIN_USE[n][0], "use": PIN_USE[n][1]} for n in nl.ports},
+                "pins": pin_uses(nl.spec),
                 "folds": {d: {"fingers": c[0], "zone": c[1]} for d, c in sorted(p.choice.items())},
             }
             (tmp / "cell.json").write_text(json.dumps(info, indent=1, sort_keys=True) + "\n")

@@ -82,7 +82,7 @@ def test_timing_point_and_resim(kit):
     r = char.timing_point(CDL, "typ", 1.2, 3.3, 0.06, 0.004, runner=kit)
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert 0.001 < r[k] < 20, (k, r[k])
-    assert 0.0005 < r["cap_a_pf"] < 0.05
+    assert 0.0005 < r["cap_pf"] < 0.05
     table = {k: [[round(r[k], 6)]] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     js = {"cell": "lsup_xc",
@@ -114,8 +114,10 @@ def test_extract_kit_cell(kit, tmp_path):
     assert re.search(r"^X\S* .*sg13_lv_nmos", text, re.M)
     assert re.search(r"^R\d", text, re.M) and re.search(r"^C\d", text, re.M)
     assert "**" not in text.split("\n", 1)[1]          # ngspice rejects "**FLOATING"
-    with pytest.raises(extract.ExtractError, match="not nets"):
-        extract.extract(gds, "sg13g2_inv_1", tmp_path)      # no X / VDDH in an inverter
+    with pytest.raises(extract.ExtractError, match="not nets"):      # no X / VDDH in an inverter
+        extract.extract(gds, "sg13g2_inv_1", tmp_path, ports=("A", "X", "VDD", "VDDH", "VSS"))
+    with pytest.raises(extract.ExtractError, match="sg13g2_inv_1.cdl is missing"):
+        extract.extract(gds, "sg13g2_inv_1", tmp_path)      # ports come from the cell's CDL
 
 
 def test_benches_start_from_power_up(kit, monkeypatch):
@@ -139,3 +141,95 @@ def test_benches_start_from_power_up(kit, monkeypatch):
     # powers up with X high while A is low, and the first half period says so
     ok, det = char.converts(broken_no_output_inverter(), "typ", 1.2, 3.3, runner=kit)
     assert not ok and det["checks"][0]["A"] == 0 and not det["checks"][0]["ok"]
+
+
+# ----------------------------------------------------------------------------- the cell spec
+
+AND = Path(__file__).resolve().parent / "cases" / "netlist" / "spec_good_and.cdl"
+
+
+def test_vectors_and_supplies_come_from_the_spec():
+    from pinch_shift.netlist import parse_cdl
+    xc, iso = parse_cdl(CDL).spec, parse_cdl(AND).spec
+    assert char.input_vectors(xc) == [{"A": v} for v in (0, 1, 0, 1, 0)]
+    walk = char.input_vectors(iso)
+    assert walk[0] == walk[-1] == {"A": 0, "EN": 0} and len(walk) == 7
+    assert {tuple(v.values()) for v in walk} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(sum(a[q] != b[q] for q in a) == 1 for a, b in zip(walk, walk[1:]))
+    with pytest.raises(char.CharError, match="exactly the inputs"):
+        char.input_vectors(iso, [{"A": 1}])
+    assert char.bench_supplies(xc, "slow_m40", 0.3, 3.0) == {"VDD": 0.3, "VDDH": 3.0}
+    assert char.bench_supplies(xc, "fast_m40", 0.4, None) == {"VDD": 0.4, "VDDH": 3.6}
+    assert char.bench_supplies(iso, "typ", 1.2, 1.2) == {"VDD": 1.2}
+    with pytest.raises(char.CharError, match="share the power pin VDD"):
+        char.bench_supplies(iso, "typ", 0.4, 1.2)
+    assert char.bench_supplies(iso, "typ", 0.4, 1.2, supplies={"VDD": 1.0}) == {"VDD": 1.0}
+
+
+def test_netlist_without_pragmas_takes_the_spec_given_or_its_source_cdl(tmp_path):
+    from pinch_shift.netlist import parse_cdl
+    bare = "\n".join(ln for ln in CDL.read_text().splitlines()
+                     if not ln.startswith("*.")) + "\n"
+    with pytest.raises(char.CharError, match="no cell spec"):
+        char.load_dut(bare)
+    spec = parse_cdl(CDL).spec
+    assert char.load_dut(bare, spec=spec).spec == spec
+    with pytest.raises(char.CharError, match="the cell spec has A EN X VDD VSS"):
+        char.load_dut(bare, spec=parse_cdl(AND).spec)
+    # an extraction in build/<cell>/extract/ finds build/<cell>/<cell>.cdl
+    (tmp_path / "extract").mkdir()
+    (tmp_path / "lsup_xc.cdl").write_text(CDL.read_text())
+    (tmp_path / "extract" / "lsup_xc.pex.spice").write_text(bare)
+    assert char.load_dut(tmp_path / "extract" / "lsup_xc.pex.spice").spec == spec
+
+
+def test_two_input_function_check(kit):
+    """The isolation AND test case: a Gray walk over A, EN and back, each output state checked
+    against X=A&EN, delays per input edge; a wrong *.FUNCTION on the same devices fails."""
+    ok, det = char.converts(AND, "typ", 1.2, 1.2, runner=kit)
+    assert ok, det["reason"]
+    assert [(c["A"], c["EN"]) for c in det["checks"]] == [
+        (0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0)]
+    causes = {(d["input"], d["input_edge"], d["output_edge"]) for d in det["delays"]}
+    assert causes == {("EN", "rise", "rise"), ("A", "fall", "fall"), ("A", "rise", "rise"),
+                      ("EN", "fall", "fall")}
+    assert all(d["ns"] is not None and 0 < d["ns"] < 5 for d in det["delays"])
+    with pytest.raises(char.CharError, match="share the power pin"):
+        char.converts(AND, "typ", 0.4, 1.2, runner=kit)
+    wrong = AND.read_text().replace("*.FUNCTION X=A&EN", "*.FUNCTION X=A|EN") \
+        .replace("*.KIND isolation EN", "*.KIND plain")
+    ok, det = char.converts(wrong, "typ", 1.2, 1.2, runner=kit)
+    assert not ok and "X=0.0" in det["reason"] and "A=1, EN=0" in det["reason"]
+
+
+def test_inverter_load_follows_the_output_supply(kit, monkeypatch):
+    decks = []
+    real = kit.run
+
+    def spy(deck, columns):
+        decks.append(deck)
+        return real(deck, columns)
+    monkeypatch.setattr(kit, "run", spy)
+    for net, v in ((CDL, 3.3), (AND, 1.2)):
+        ok, det = char.converts(net, "typ", 1.2, v, runner=kit, load="inverter")
+        assert ok, det["reason"]
+    hv, lv = decks
+    assert re.search(r"^XLN_x xl_x x 0 0 sg13_hv_nmos w=0\.300u l=0\.450u", hv, re.M), hv[-900:]
+    assert re.search(r"^XLP_x xl_x x vddh vddh sg13_hv_pmos", hv, re.M)
+    assert re.search(r"^XLN_x xl_x x 0 0 sg13_lv_nmos w=0\.150u l=0\.130u", lv, re.M)
+    assert re.search(r"^XLP_x xl_x x vdd vdd sg13_lv_pmos", lv, re.M)
+    assert not re.search(r"^CL_", hv + lv, re.M)
+
+
+def test_nldm_arcs_from_the_function(kit):
+    js = char.nldm(AND, "typ", 1.2, 1.2, index_1=[0.06], index_2=[0.004], runner=kit)
+    assert [(a["related_pin"], a["pin"], a["timing_sense"]) for a in js["arcs"]] == [
+        ("A", "X", "positive_unate"), ("EN", "X", "positive_unate")]
+    assert set(js["pins"]) == {"A", "EN"}
+    assert all(0.0002 < p["capacitance"] < 0.01 for p in js["pins"].values())
+    assert [s["when"] for s in js["leakage"]] == ["!A&!EN", "A&!EN", "A&EN", "!A&EN"]
+    assert all(set(s) == {"when", "value", "VDD"} for s in js["leakage"])
+    assert {(p["related_pin"], p["related_pg_pin"]) for p in js["internal_power"]} == {
+        ("A", "VDD"), ("EN", "VDD")}
+    for a in js["arcs"]:
+        assert 0.001 < a["cell_rise"][0][0] < 2 and 0.001 < a["cell_fall"][0][0] < 2

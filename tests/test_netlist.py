@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from pinch_shift import PinchError
-from pinch_shift.netlist import parse_cdl, parse_cdl_text, scale, write_cdl
+from pinch_shift.netlist import (parse_cdl, parse_cdl_text, read_spec, require_spec, scale,
+                                 write_cdl)
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,6 +29,7 @@ def test_scale_and_round_trip():
     assert n2.device("MN1").w == nl.device("MN1").w
     back = parse_cdl_text(write_cdl(n2))
     assert back.devices == n2.devices and back.ports == n2.ports
+    assert back.spec == n2.spec == nl.spec and back.drive_devices == nl.drive_devices
 
 
 def test_continuation_lines():
@@ -60,3 +62,68 @@ def test_cli_reports_bad_input_without_traceback(tmp_path, capsys):
     err = capsys.readouterr().err
     assert rc == 2 and "unknown device" in err and "Traceback" not in err
     assert not any(tmp_path.iterdir())   # nothing half-written
+
+
+# ----------------------------------------------------------------------------- cell spec
+
+def test_lsup_xc_spec():
+    s = parse_cdl(ROOT / "cells/lsup_xc.cdl").spec
+    assert s.inputs == ("A",) and s.outputs == ("X",)
+    assert s.power == {"VDD": 1.2, "VDDH": 3.3} and s.ground == ("VSS",) and s.rail == "VDD"
+    assert s.related == {"A": "VDD", "X": "VDDH"}
+    assert (s.input_supply, s.output_supply) == ("VDD", "VDDH")
+    assert s.supply_of("X") == "VDDH" and s.supply_of("VDDH") == "VDDH"
+    assert (s.kind, s.kind_args) == ("level_shifter", ("LH",))
+    assert s.arcs() == [("A", "X")] and s.sense("A", "X") == "positive_unate"
+    assert s.pin_use("VSS") == ("INOUT", "GROUND") and s.pin_use("A") == ("INPUT", "SIGNAL")
+    assert [s.when(st) for st in ({"A": 0}, {"A": 1})] == ["!A", "A"]
+
+
+def test_good_spec_case_reads_and_round_trips():
+    nl = parse_cdl(CASES / "spec_good_and.cdl")
+    s = nl.spec
+    assert s.inputs == ("A", "EN") and s.enable == "EN" and s.kind == "isolation"
+    assert s.evaluate({"A": 1, "EN": 0}) == {"X": 0} and s.evaluate({"A": 1, "EN": 1}) == {"X": 1}
+    assert s.sensitizing("A", "X") == {"EN": 1} and s.sensitizing("EN", "X") == {"A": 1}
+    assert s.arcs() == [("A", "X"), ("EN", "X")]
+    assert s.when({"A": 1, "EN": 0}) == "A&!EN"
+    back = parse_cdl_text(write_cdl(scale(nl, 2)))
+    assert back.spec == s
+    # the spec alone, from any SPICE text (an extracted netlist's header is read the same way)
+    assert read_spec(CASES / "spec_good_and.cdl") == ("and_iso", nl.ports, s)
+
+
+def test_old_netlist_without_spec_parses_and_what_needs_it_says_so():
+    nl = parse_cdl(CASES / "continuation.cdl")
+    assert nl.spec is None and nl.pininfo["A"] == "I"
+    with pytest.raises(PinchError) as e:
+        require_spec(nl, "char")
+    msg = str(e.value)
+    assert "continuation.cdl" in msg and "char" in msg
+    assert all(f"*.{p}" in msg for p in ("POWER", "GROUND", "RELATED", "FUNCTION", "KIND"))
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("spec_bad_not_port.cdl", 4, ["*.POWER", "'VCC' is not a port"]),
+    ("spec_bad_pininfo_missing.cdl", 3, ["*.PININFO", "port VSS", "missing"]),
+    ("spec_bad_no_related.cdl", 6, ["*.RELATED", "signal pin EN has no power pin"]),
+    ("spec_bad_related_ground.cdl", 6, ["*.RELATED", "EN:VSS", "not a *.POWER pin"]),
+    ("spec_bad_function_input.cdl", 8, ["*.FUNCTION", "EN is not an output"]),
+    ("spec_bad_no_function.cdl", 2, ["output X", "no *.FUNCTION"]),
+    ("spec_bad_function_var.cdl", 7, ["*.FUNCTION", "'B' is not an input"]),
+    ("spec_bad_function_syntax.cdl", 7, ["*.FUNCTION", "X: syntax error", "column"]),
+    ("spec_bad_ls_one_supply.cdl", 8, ["*.KIND", "share one power pin (VDD)"]),
+    ("spec_bad_iso_not_input.cdl", 8, ["*.KIND", "enable X is not an input"]),
+    ("spec_bad_iso_no_clamp.cdl", 8, ["*.KIND", "EN=0 does not clamp X"]),
+    ("spec_bad_unknown_kind.cdl", 8, ["*.KIND", "unknown kind 'clamp EN'"]),
+    ("spec_bad_duplicate.cdl", 6, ["*.GROUND given twice", "first at line 5"]),
+    ("spec_bad_missing_kind.cdl", 2, ["no *.KIND"]),
+])
+def test_bad_spec_is_named(case, line, words):
+    """A spec that disagrees with the ports or itself: file, line, pragma and pin named."""
+    with pytest.raises(PinchError) as e:
+        parse_cdl(CASES / case)
+    msg = str(e.value)
+    assert f"{case}:{line}:" in msg, msg
+    for w in words:
+        assert w in msg, msg

@@ -77,7 +77,7 @@ def cell(work) -> Cell:
     d.mkdir(parents=True, exist_ok=True)
     for ext in ("gds", "cdl"):
         shutil.copy(built / f"{REAL}.{ext}", d / f"{REAL}.{ext}")
-    return Cell(d, REAL, "AN", "pinch_shift.synth (this session)")
+    return Cell(d, REAL, faults.inner_net(d / f"{REAL}.cdl"), "pinch_shift.synth (this session)")
 
 
 @pytest.fixture(scope="session")

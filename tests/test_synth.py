@@ -43,6 +43,8 @@ def test_schematic_is_the_source_not_the_layout(two_runs):
     got = parse_cdl(d / "lsup_xc_1.cdl")
     want = scale(parse_cdl(CDL), 1)
     assert got.devices == want.devices and got.ports == want.ports
+    # the cell spec travels with it (char, views and check read it from this file)
+    assert got.spec == want.spec and got.drive_devices == want.drive_devices
 
 
 def test_width_is_the_exhaustive_optimum(two_runs, capsys):
@@ -156,3 +158,20 @@ def test_cell_edge_distances(capsys):
                 ("left", lambda b: b.x0), ("right", lambda b: cv.W - b.x1))}
             print(f"\n{layer}: nearest to the edges (nm) {d}, keep-out {table[layer][1]['top']}", end="")
             assert min(d.values()) >= table[layer][1]["top"]
+
+
+def test_synth_reads_the_spec_and_refuses_what_its_template_cannot_build(tmp_path):
+    """Pins come from the cell spec; a cell without one, or with supplies the floorplan template
+    does not build (issue 7), stops before anything is drawn."""
+    from pinch_shift import PinchError
+    from pinch_shift.netlist import parse_cdl
+    from pinch_shift.synth import pin_uses, synth
+    cases = ROOT / "tests" / "cases" / "netlist"
+    uses = {p: (u["direction"], u["use"]) for p, u in pin_uses(parse_cdl(CDL).spec).items()}
+    assert uses == {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
+                    "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+    with pytest.raises(PinchError, match=r"synth needs the cell spec"):
+        synth(cases / "continuation.cdl", [1], tmp_path, progress=lambda *_: None)
+    with pytest.raises(PinchError, match=r"floorplan template builds only power VDD VDDH"):
+        synth(cases / "spec_good_and.cdl", [1], tmp_path, progress=lambda *_: None)
+    assert not any(tmp_path.iterdir())

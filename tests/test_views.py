@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from pinch_shift.views import check_views, write_views
+from pinch_shift.views import cell_spec, check_views, write_views
 from pinch_shift.views.compare import compare_lef, compare_liberty, compare_verilog, compare_views
 from pinch_shift.views.lef import check_lef, parse_lef, write_lef, write_site_lef
 from pinch_shift.views.liberty import arc_tables, find_chars, parse_liberty, write_liberty
@@ -152,7 +152,8 @@ def test_liberty_states_power_and_operating_point(views):
 def test_liberty_regenerated_equal_and_halved_delay_caught(build, views, tmp_path):
     lib = views / "liberty" / TYP_LIB
     chars = find_chars(build)["typ"]
-    regen = write_liberty(tmp_path / "regen.lib", TYP, [(CELL, 2.88 * 7.56, chars[CELL])])
+    spec = cell_spec(build / CELL)
+    regen = write_liberty(tmp_path / "regen.lib", TYP, [(CELL, 2.88 * 7.56, chars[CELL], spec)])
     assert regen.read_bytes() == lib.read_bytes()
     assert compare_liberty(lib, regen) == []
     text = lib.read_text()
@@ -218,7 +219,7 @@ def test_opensta_reads_liberty_and_times_the_arc(views, tmp_path):
 
 # ----------------------------------------------------------------------------- Verilog
 
-def test_verilog_delays_equal_liberty(views, tmp_path):
+def test_verilog_delays_equal_liberty(build, views, tmp_path):
     v = views / "verilog" / "pinch_shift.v"
     lib = views / "liberty" / TYP_LIB
     assert check_verilog_delays(v, lib) == []
@@ -231,7 +232,7 @@ def test_verilog_delays_equal_liberty(views, tmp_path):
     bad.write_text(text.replace(f"({r:.3f}, {f:.3f})", f"({r / 2:.3f}, {f:.3f})"))
     probs = check_verilog_delays(bad, lib)
     assert len(probs) == 1 and "rise" in probs[0], probs
-    again = write_verilog(lib, tmp_path / "again.v")
+    again = write_verilog(lib, tmp_path / "again.v", {CELL: cell_spec(build / CELL)})
     assert again.read_bytes() == v.read_bytes()
     iv = shutil.which("iverilog")
     if not iv:
@@ -286,3 +287,69 @@ def test_unlabelled_rail_named_by_connectivity(tmp_path):
     vss = parse_lef(lef)[CELL].pins["VSS"]["rects"]
     assert sorted(r[2] for r in vss) == [-0.22, 7.34]
     assert check_lef(lef, gds) == []
+
+
+# ----------------------------------------------------------------------------- the cell spec
+
+def _iso_char(build):
+    """The fake typ char data re-keyed for a two-input isolation AND (X = A & EN)."""
+    import copy
+    import json
+    d = json.loads((build / CELL / "char" / "typ.json").read_text())
+    arc = d["arcs"][0]
+    ip = d["internal_power"]
+    d["cell"], d["corner"]["vddh"] = "and_iso", d["corner"]["vddl"]
+    d["pins"] = {"A": d["pins"]["A"], "EN": copy.deepcopy(d["pins"]["A"])}
+    d["arcs"] = [arc, {**copy.deepcopy(arc), "related_pin": "EN"}]
+    d["internal_power"] = [{**p, "related_pin": q, "related_pg_pin": "VDD"}
+                           for q in ("A", "EN") for p in ip[:1]]
+    d["leakage"] = [{"when": w, "value": 0.01, "VDD": 0.01}
+                    for w in ("!A&!EN", "A&!EN", "A&EN", "!A&EN")]
+    return d
+
+
+def test_isolation_cell_liberty_and_verilog_from_the_spec(build, tmp_path):
+    from pinch_shift import PinchError
+    from pinch_shift.netlist import parse_cdl
+    from pinch_shift.views.verilog import verilog_text
+    spec = parse_cdl(Path(__file__).parent / "cases" / "netlist" / "spec_good_and.cdl").spec
+    lib_name = "pinch_shift_typ_1p2V_1p2V_25C"
+    p = write_liberty(tmp_path / f"{lib_name}.lib", lib_name,
+                      [("and_iso", 10.0, _iso_char(build), spec)])
+    lib = parse_liberty(p)
+    c = lib.find("cell", "and_iso")
+    assert c.attr("is_isolation_cell") == ["true"] and c.attr("is_level_shifter") is None
+    assert {g.args[0] for g in c.groups if g.kind == "pg_pin"} == {"VDD", "VSS"}
+    vm = {x[1][0]: float(x[1][1]) for x in lib.items
+          if isinstance(x, tuple) and x[0] == "voltage_map"}
+    assert vm == {"VDD": 1.2, "VSS": 0.0}
+    a, en, x = (c.find("pin", q) for q in ("A", "EN", "X"))
+    assert en.attr("isolation_cell_enable_pin") == ["true"]
+    assert a.attr("isolation_cell_data_pin") == ["true"]
+    assert a.attr("level_shifter_data_pin") is None and a.attr("input_voltage_range") is None
+    assert x.attr("function") == ["A&EN"] and x.attr("related_power_pin") == ["VDD"]
+    assert [t.attr("related_pin") for t in x.groups if t.kind == "timing"] == [["A"], ["EN"]]
+    text = verilog_text(p, {"and_iso": spec})
+    assert "    input  A,\n    input  EN,\n    output X\n" in text
+    assert "    assign X = A & EN;" in text and "inout  VDDH" not in text
+    assert set(read_specify(text)["and_iso"]) == {("A", "X"), ("EN", "X")}
+    # the writers need the spec, and say so
+    with pytest.raises(PinchError, match=r"needs the cell spec"):
+        write_liberty(tmp_path / "x.lib", lib_name, [("and_iso", 10.0, _iso_char(build))])
+    with pytest.raises(PinchError, match=r"needs the cell spec"):
+        verilog_text(p, {})
+    # char data whose arcs are not the function's is refused
+    bad = _iso_char(build)
+    bad["arcs"][1]["timing_sense"] = "negative_unate"
+    with pytest.raises(PinchError, match=r"negative_unate in the char data, positive_unate"):
+        write_liberty(tmp_path / "y.lib", lib_name, [("and_iso", 10.0, bad, spec)])
+
+
+def test_views_need_the_cell_spec(build, tmp_path):
+    from pinch_shift import PinchError
+    cdl = build / CELL / f"{CELL}.cdl"
+    cdl.write_text("\n".join(ln for ln in cdl.read_text().splitlines()
+                             if not ln.startswith(("*.POWER", "*.GROUND", "*.RELATED",
+                                                   "*.FUNCTION", "*.KIND"))) + "\n")
+    with pytest.raises(PinchError, match=r"no cell spec.*\*\.POWER"):
+        write_views(build, tmp_path / "v", log=lambda *a: None)

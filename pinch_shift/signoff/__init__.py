@@ -1,5 +1,8 @@
 """Sign-off of a built cell: kit DRC, DRC of an abutment array, kit LVS, our VDDH QA rule, XOR.
 
+The QA rule applies to every power pin of the cell spec (its CDL's pragmas) other than the row
+rail (the first *.POWER pin): for lsup_xc, VDDH.
+
     from pinch_shift.signoff import check
     check("build/lsup_xc_1")      # the CLI's `pinch-shift check build/lsup_xc_1`
 
@@ -53,11 +56,29 @@ def _step_lvs(gds, top, sdir, cdl):
     return r.ok, r.summary(), {"outcome": r.outcome, "errors": r.errors}
 
 
-def _step_qa(gds, top, sdir):
+def off_rail_supplies(cdl, top: str) -> list[str]:
+    """The power pins of the cell spec that must stay off the Metal1 rails: all but the row
+    rail (the first *.POWER pin)."""
+    from ..netlist import read_spec  # noqa: PLC0415
+
+    _, _, spec = read_spec(cdl, top)
+    if spec is None:
+        raise SignoffError(f"{cdl}: no cell spec (*.POWER, *.GROUND, *.RELATED, *.FUNCTION, "
+                           "*.KIND): the QA rule needs the cell's supplies")
+    return [p for p in spec.power if p != spec.rail]
+
+
+def _step_qa(gds, top, sdir, cdl):
     from .qa import run_qa  # noqa: PLC0415
 
-    r = run_qa(gds, top, out_json=sdir / "qa" / "vddh_rail.json")
-    return r.ok, r.summary(), {"violations": r.violations}
+    if not cdl.is_file():
+        return False, f"no schematic {cdl} (the QA rule reads the cell's supplies from it)", {}
+    nets = off_rail_supplies(cdl, top)
+    if not nets:
+        return True, "QA: one supply, on the rail; nothing to keep off it", {"violations": []}
+    rs = [run_qa(gds, top, out_json=sdir / "qa" / f"{n.lower()}_rail.json", net=n) for n in nets]
+    return (all(r.ok for r in rs), "; ".join(r.summary() for r in rs),
+            {"violations": [v for r in rs for v in r.violations]})
 
 
 def _step_xor(gds, top, sdir):
@@ -87,7 +108,7 @@ def check(cell_dir, progress=print) -> dict:
         "drc": lambda: _step_drc(gds, top, sdir),
         "drc_abut": lambda: _step_abut(gds, top, sdir),
         "lvs": lambda: _step_lvs(gds, top, sdir, cdl),
-        "qa": lambda: _step_qa(gds, top, sdir),
+        "qa": lambda: _step_qa(gds, top, sdir, cdl),
         "xor": lambda: _step_xor(gds, top, sdir),
     }
     steps: dict[str, dict] = {}

@@ -323,6 +323,21 @@ def m1_spacing(gds, out, topcell=None, cdl=None, gap_um=0.12, search_um=0.6) -> 
                  [_um(db, box, dbu)])
 
 
+# ==================================================================== inner net to damage
+def inner_net(cdl, cell: str | None = None) -> str:
+    """The net the (b) and (c) faults damage, picked by the netlist's structure: the output of
+    the input stage, i.e. the first net (in device order) that is no port and is the drain of
+    a device whose gate is an input pin of the cell spec (lsup_xc: AN)."""
+    from ..netlist import parse_cdl, require_spec  # noqa: PLC0415
+
+    nl = parse_cdl(cdl, cell)
+    spec = require_spec(nl, "faults.inner_net")
+    for d in nl.devices:
+        if d.g in spec.inputs and d.d not in nl.ports:
+            return d.d
+    raise SignoffError(f"{cdl}: no inner net is driven by a device gated by an input")
+
+
 # ==================================================================== (b) LVS: lone Cont removed
 def remove_cont(gds, out, net, topcell=None, cdl=None) -> Fault:
     """Remove the only Cont joining ``net``'s metal to a gate (else to a diffusion) piece."""
@@ -511,7 +526,7 @@ def _pin_region(db, ly, master, pin):
     return {ld: r.merged() for ld, r in regs.items()}
 
 
-def detach_pin(gds, out, cell_name, pin="A", topcell=None, which=0) -> Fault:
+def detach_pin(gds, out, cell_name, pin, topcell=None, which=0) -> Fault:
     """Remove the top-level wires and vias that land on ``pin`` of one instance of
     ``cell_name`` (Metal1 to Metal4): its net is open there, so LVS of the block must fail."""
     db, ly, top = _load(gds, topcell)

@@ -1,5 +1,8 @@
 """Our QA rule: the VDDH net never touches a Metal1 rail (script: qa/vddh_rail.py).
 
+``net`` names the supply checked; ``signoff.check`` runs it for every power pin of the cell
+spec other than the row rail.
+
 The rule itself lives in a KLayout Python script so it can run in the KLayout binary
 (``klayout -b -r``) as well as with the klayout Python module (default, no binary needed).
 The row height and rail half-width are measured from the kit's sg13g2_inv_1 at run time.
@@ -28,6 +31,7 @@ class QaResult:
     violations: list[dict] = field(default_factory=list)
     info: dict = field(default_factory=dict)
     seconds: float = 0.0
+    net: str = "VDDH"
 
     @property
     def ok(self) -> bool:
@@ -35,7 +39,7 @@ class QaResult:
 
     def summary(self) -> str:
         if self.ok:
-            return f"QA clean (VDDH net {self.info.get('nets')}, {self.info.get('labels')} label(s))"
+            return f"QA clean ({self.net} net {self.info.get('nets')}, {self.info.get('labels')} label(s))"
         rules = sorted({v["rule"] for v in self.violations})
         return f"QA {len(self.violations)} violation(s): {', '.join(rules)}"
 
@@ -85,7 +89,7 @@ def run_qa(gds, topcell: str | None = None, out_json=None, net: str = "VDDH",
         mod = runpy.run_path(str(SCRIPT), run_name="pinch_shift_qa")
         report = mod["run_file"](str(gds), topcell, str(out_json) if out_json else None, net, row_h, half)
     return QaResult(gds=gds, topcell=report["cell"], violations=report["violations"], info=report["info"],
-                    seconds=time.monotonic() - t0)
+                    seconds=time.monotonic() - t0, net=net)
 
 
 def check_vddh(gds, topcell: str | None = None, **kw) -> list[dict]:

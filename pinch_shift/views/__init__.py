@@ -10,18 +10,17 @@ the committed lib/ tree, see docs/CONVENTIONS.md):
 """
 from __future__ import annotations
 
-import json
 import sys
 from pathlib import Path
 
 from pinch_shift import PinchError
-from pinch_shift.views.lef import (DEFAULT_PIN_INFO, check_lef, parse_lef, pin_info_from_cdl,
-                                   write_lef, write_site_lef)
+from pinch_shift.views.lef import (check_lef, parse_lef, pin_info_from_spec, write_lef,
+                                   write_site_lef)
 from pinch_shift.corners import order_key
 from pinch_shift.views.liberty import library_name, load_char, write_liberty
 from pinch_shift.views.verilog import check_verilog_delays, write_verilog
 
-__all__ = ["write_views", "check_views", "find_cells", "main"]
+__all__ = ["write_views", "check_views", "find_cells", "cell_spec", "main"]
 
 SITE_LEF = "pinch_shift_sites.lef"
 VERILOG = "pinch_shift.v"
@@ -33,23 +32,17 @@ def find_cells(build_dir) -> list[Path]:
                   if d.is_dir() and (d / f"{d.name}.gds").is_file())
 
 
-def _pin_info(cdir: Path) -> dict:
-    """Pin roles: cell.json "pins" (synth), else the CDL *.PININFO, else DEFAULT_PIN_INFO."""
-    cj = cdir / "cell.json"
-    if cj.is_file():
-        try:
-            pins = json.loads(cj.read_text()).get("pins")
-        except ValueError:
-            pins = None
-        if pins:
-            return pins
+def cell_spec(cdir: Path):
+    """The cell spec of build/<cell>/ from its CDL (synth writes the pragmas into it)."""
+    from pinch_shift.netlist import read_spec
     cdl = cdir / f"{cdir.name}.cdl"
-    if cdl.is_file():
-        try:
-            return pin_info_from_cdl(cdl, cdir.name)
-        except PinchError:
-            pass
-    return DEFAULT_PIN_INFO
+    if not cdl.is_file():
+        raise PinchError(f"{cdir.name}: no {cdl}: the views need the cell spec of its CDL")
+    _, _, spec = read_spec(cdl, cdir.name)
+    if spec is None:
+        raise PinchError(f"{cdl}: no cell spec (the pragmas *.POWER, *.GROUND, *.RELATED, "
+                         "*.FUNCTION, *.KIND are missing): the views need it")
+    return spec
 
 
 def write_views(build_dir, out_dir, log=print) -> dict:
@@ -67,10 +60,12 @@ def write_views(build_dir, out_dir, log=print) -> dict:
     log(f"views: site LEF {site}")
     per_lib: dict = {}
     libcells: dict = {}
+    specs: dict = {}
     for cdir in cells:
         cell = cdir.name
+        specs[cell] = spec = cell_spec(cdir)
         lef = write_lef(cdir / f"{cell}.gds", cell, out_dir / "lef" / f"{cell}.lef",
-                        pin_info=_pin_info(cdir))
+                        pin_info=pin_info_from_spec(spec))
         probs = check_lef(lef, cdir / f"{cell}.gds", cell)
         if probs:
             raise PinchError(f"{cell}: the LEF just written fails its check: {probs}")
@@ -84,10 +79,10 @@ def write_views(build_dir, out_dir, log=print) -> dict:
             d = load_char(f)
             if d["cell"] != cell:
                 raise PinchError(f"{f}: char JSON names cell {d['cell']!r}, folder is {cell}")
-            per_lib.setdefault(library_name(d), []).append((cell, round(w * h, 6), d))
+            per_lib.setdefault(library_name(d), []).append((cell, round(w * h, 6), d, spec))
     for name in sorted(per_lib, key=order_key):
         cells_here = per_lib[name]
-        dup = {c for c, _, _ in cells_here if sum(1 for x in cells_here if x[0] == c) > 1}
+        dup = {c[0] for c in cells_here if sum(1 for x in cells_here if x[0] == c[0]) > 1}
         if dup:
             raise PinchError(f"library {name}: {sorted(dup)} characterised twice at one "
                              f"operating point (two char JSON files)")
@@ -97,7 +92,7 @@ def write_views(build_dir, out_dir, log=print) -> dict:
         log(f"views: Liberty {name}: {p} ({len(cells_here)} cells)")
     if res["liberty"]:
         srcs = [res["liberty"][n] for n in sorted(res["liberty"], key=order_key)]
-        v = write_verilog(srcs, out_dir / "verilog" / VERILOG)
+        v = write_verilog(srcs, out_dir / "verilog" / VERILOG, specs)
         res["verilog"] = v
         log(f"views: Verilog {v} (specify from {srcs[0].name}"
             + (" and others)" if len(srcs) > 1 else ")"))

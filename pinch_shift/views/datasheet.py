@@ -1,12 +1,12 @@
-"""Short markdown datasheet per cell: pins, area, supplies, and per library (corner) the pin
-capacitance, leakage per input state, internal energy per supply, the worst safe-operating-area
-margins and a delay table excerpt."""
+"""Short markdown datasheet per cell: pins, area, supplies, and per library (corner) each input
+pin's capacitance, leakage per input state, internal energy per supply and arc, the worst
+safe-operating-area margins and a delay table excerpt per arc."""
 from __future__ import annotations
 
 from pathlib import Path
 
 from pinch_shift.views.lef import parse_lef
-from pinch_shift.views.liberty import Group, arc_tables, fnum, parse_liberty
+from pinch_shift.views.liberty import Group, arc_tables, fnum, parse_liberty, timing_arcs
 
 
 def _soa_lines(soa: dict | None) -> list[str]:
@@ -47,36 +47,64 @@ def datasheet_text(cell: str, lef_path, libs: dict, chars: dict | None = None) -
         leak = (c.attr("cell_leakage_power") or ["?"])[0]
         states = ", ".join(f"{(g.attr('when') or ['?'])[0]}: {(g.attr('value') or ['?'])[0]}"
                            for g in c.groups if g.kind == "leakage_power")
-        cap = (c.find("pin", "A").attr("capacitance") or ["?"])[0] if c.find("pin", "A") else "?"
-        L += [f"## {corner}: VDD {vm.get('VDD', '?')} V, VDDH {vm.get('VDDH', '?')} V, {temp} C", "",
-              f"A capacitance {cap} pF, leakage {leak} nW (mean; per state {states} nW).", ""]
+        ins = [g for g in c.groups if g.kind == "pin"
+               and (g.attr("direction") or [""])[0] == "input"]
+        caps = ", ".join(f"{g.args[0]} capacitance {(g.attr('capacitance') or ['?'])[0]} pF"
+                         for g in ins)
+        supplies = ", ".join(f"{pg} {v} V" for pg, v in vm.items() if _power(c, pg))
+        L += [f"## {corner}: {supplies}, {temp} C", "",
+              f"{caps}, leakage {leak} nW (mean; per state {states} nW).", ""]
         ch = chars.get(corner, {})
-        ip = ch.get("internal_power") or []
-        if ip:
-            i1n, i2n = len(ch["index_1"]), len(ch["index_2"])
-            a, b = i1n // 2, i2n // 2
-            L += [f"Internal energy per output edge at {fnum(ch['index_1'][a])} ns, "
-                  f"{fnum(ch['index_2'][b])} pF (pJ; the load's C V^2 excluded):", "",
-                  "| supply | X rise | X fall |", "|---|---|---|"]
-            for p in ip:
+        L += _energy_lines(ch)
+        L += _soa_lines(ch.get("soa"))
+        arcs = timing_arcs(lib, cell)
+        for rel, pin in arcs:
+            L += _delay_lines(arc_tables(lib, cell, pin, rel), rel, pin, len(arcs) > 1)
+    return "\n".join(L)
+
+
+def _power(c: Group, pg: str) -> bool:
+    """Is ``pg`` a power (not ground) pg_pin of the cell?"""
+    g = c.find("pg_pin", pg)
+    return g is not None and (g.attr("pg_type") or [""])[0] == "primary_power"
+
+
+def _energy_lines(ch: dict) -> list[str]:
+    """Internal energy per supply at the middle table point, one table per arc."""
+    ip = ch.get("internal_power") or []
+    if not ip:
+        return []
+    a, b = len(ch["index_1"]) // 2, len(ch["index_2"]) // 2
+    L = [f"Internal energy per output edge at {fnum(ch['index_1'][a])} ns, "
+         f"{fnum(ch['index_2'][b])} pF (pJ; the load's C V^2 excluded):", ""]
+    arcs = list(dict.fromkeys((p["related_pin"], p["pin"]) for p in ip))
+    for rel, pin in arcs:
+        if len(arcs) > 1:
+            L += [f"{rel} -> {pin}:", ""]
+        L += [f"| supply | {pin} rise | {pin} fall |", "|---|---|---|"]
+        for p in ip:
+            if (p["related_pin"], p["pin"]) == (rel, pin):
                 L.append(f"| {p['related_pg_pin']} | {fnum(p['rise_power'][a][b])} | "
                          f"{fnum(p['fall_power'][a][b])} |")
-            L.append("")
-        L += _soa_lines(ch.get("soa"))
-        t = arc_tables(lib, cell)
-        i1, i2, _ = t["cell_rise"]
-        cols = sorted({0, len(i2) // 2, len(i2) - 1})
-        rows = sorted({0, len(i1) // 2, len(i1) - 1})
-        L += ["| A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |",
-              "|---|---|---|---|---|---|"]
-        for a in rows:
-            for b in cols:
-                L.append(f"| {fnum(i1[a])} | {fnum(i2[b])} | "
-                         + " | ".join(fnum(t[k][2][a][b]) for k in
-                                      ("cell_rise", "cell_fall", "rise_transition",
-                                       "fall_transition")) + " |")
         L.append("")
-    return "\n".join(L)
+    return L
+
+
+def _delay_lines(t: dict, rel: str, pin: str, label: bool) -> list[str]:
+    i1, i2, _ = t["cell_rise"]
+    cols = sorted({0, len(i2) // 2, len(i2) - 1})
+    rows = sorted({0, len(i1) // 2, len(i1) - 1})
+    L = [f"{rel} -> {pin}:", ""] if label else []
+    L += [f"| {rel} slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |",
+          "|---|---|---|---|---|---|"]
+    for a in rows:
+        for b in cols:
+            L.append(f"| {fnum(i1[a])} | {fnum(i2[b])} | "
+                     + " | ".join(fnum(t[k][2][a][b]) for k in
+                                  ("cell_rise", "cell_fall", "rise_transition",
+                                   "fall_transition")) + " |")
+    L.append("")
+    return L
 
 
 def write_datasheet(cell: str, lef_path, libs: dict, out_path, chars: dict | None = None) -> Path:

@@ -51,49 +51,20 @@ METALS = {
 SITE_1H = ("CoreSite", 0.48, 3.78)          # the kit's row site
 SITE_2H = ("pinchSite2H", 0.48, 7.56)       # our double-height thick-oxide site
 
-# Pin roles for the level shifters (docs/CONVENTIONS.md): name -> (DIRECTION, USE)
-DEFAULT_PIN_INFO = {
-    "A": ("INPUT", "SIGNAL"),
-    "X": ("OUTPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"),
-    "VDDH": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
-}
-
-_CDL_DIR = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+def pin_info_from_spec(spec) -> dict:
+    """{pin: (DIRECTION, USE)} of a cell spec: inputs INPUT, outputs OUTPUT, supplies INOUT;
+    power pins POWER, ground pins GROUND, the rest SIGNAL."""
+    return {p: spec.pin_use(p) for p in spec.ports}
 
 
 def pin_info_from_cdl(cdl_path, cell: str | None = None) -> dict:
-    """Pin roles from the `*.PININFO` line of a CDL subckt.
-
-    I/O/B give INPUT/OUTPUT/INOUT; an INOUT pin named VSS*/GND* is GROUND, another INOUT pin
-    whose name starts with VDD/VCC/VPWR is POWER, everything else SIGNAL.
-    """
-    text = Path(cdl_path).read_text()
-    cur = None
-    info: dict = {}
-    for line in text.splitlines():
-        m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if m:
-            cur = m.group(1)
-            continue
-        m = re.match(r"\s*\*\.PININFO\s+(.*)", line, re.I)
-        if m and (cell is None or cur == cell):
-            for item in m.group(1).split():
-                name, _, d = item.partition(":")
-                direction = _CDL_DIR.get(d.upper(), "INOUT")
-                use = "SIGNAL"
-                if direction == "INOUT":
-                    if re.match(r"(VSS|GND|VGND)", name, re.I):
-                        use = "GROUND"
-                    elif re.match(r"(VDD|VCC|VPWR)", name, re.I):
-                        use = "POWER"
-                info[name] = (direction, use)
-            if info:
-                return info
-    if not info:
-        raise PinchError(f"{cdl_path}: no *.PININFO line" + (f" for {cell}" if cell else ""))
-    return info
+    """Pin roles from the cell spec of a CDL (its header pragmas)."""
+    from pinch_shift.netlist import read_spec
+    name, _, spec = read_spec(Path(cdl_path), cell)
+    if spec is None:
+        raise PinchError(f"{cdl_path}: subckt {name} has no cell spec (the pragmas *.POWER, "
+                         "*.GROUND, *.RELATED, *.FUNCTION, *.KIND are missing): no pin roles")
+    return pin_info_from_spec(spec)
 
 
 # ----------------------------------------------------------------------------- GDS reading
@@ -270,7 +241,7 @@ def _site_for(height_um: float) -> str:
 
 def _norm_pin_info(pin_info) -> dict:
     out = {}
-    for name, v in (pin_info or DEFAULT_PIN_INFO).items():
+    for name, v in pin_info.items():
         if isinstance(v, dict):
             d, u = v.get("direction", "INOUT"), v.get("use", "SIGNAL")
         else:
@@ -301,6 +272,12 @@ def lef_header() -> str:
 
 def macro_text(gds_path, cell: str, site: str | None = None, pin_info=None) -> str:
     g = read_cell_geometry(gds_path, cell)
+    if pin_info is None:
+        cdl = Path(gds_path).with_name(f"{cell}.cdl")
+        if not cdl.is_file():
+            raise PinchError(f"{cell}: no pin roles: give pin_info or put {cdl.name} (with its "
+                             f"cell spec) beside {gds_path}")
+        pin_info = pin_info_from_cdl(cdl, cell)
     info = _norm_pin_info(pin_info)
     if g.unlabelled:
         raise PinchError(f"{gds_path}: pin shapes without a label on {sorted(g.unlabelled)}")
@@ -354,7 +331,8 @@ def write_lef(gds_path, cell: str, out_path, site: str | None = None, pin_info=N
     """Write a LEF 5.8 file holding one MACRO for `cell` derived from `gds_path`.
 
     site: SITE name; None picks CoreSite (3.78 um) or pinchSite2H (7.56 um) from the height.
-    pin_info: {pin: (DIRECTION, USE)} or {pin: {"direction":..,"use":..}}; None = DEFAULT_PIN_INFO.
+    pin_info: {pin: (DIRECTION, USE)} or {pin: {"direction":..,"use":..}}; None = the cell spec
+    of <cell>.cdl beside the GDS (build/<cell>/ holds both).
     """
     text = lef_header() + macro_text(gds_path, cell, site, pin_info) + "\nEND LIBRARY\n"
     out = Path(out_path)

@@ -1,6 +1,7 @@
 """Liberty (NLDM) libraries of the level shifters, one library per simulated operating point.
 
-Input: `build/<cell>/char/<corner>.json` (schema in docs/CONVENTIONS.md).  A library holds the
+Input: `build/<cell>/char/<corner>.json` (schema in docs/CONVENTIONS.md) and the cell spec of
+`build/<cell>/<cell>.cdl` (pin directions, supplies, functions, kind).  A library holds the
 cells characterised at one (process corner, VDD, VDDH, temperature) and is named by it, as the
 kit names its own (`sg13g2_io_slow_1p08V_3p0V_125C.lib`): `pinch_shift_slow_1p08V_3p0V_125C`.
 
@@ -9,12 +10,19 @@ Choices (documented here, checked by tests/test_views.py):
     pulling resistance 1kohm; internal energy therefore in pJ (pF x V^2).
   * nom_voltage / operating_conditions voltage = VDDL, the row rail the cell shares with
     sg13g2_stdcell (VDD); VDDH is given by voltage_map and the pg_pin VDDH.  Every voltage
-    and the temperature are the ones the tables were simulated at.
-  * input_voltage_range / output_voltage_range: exactly the simulated VDDL / VDDH (a range
-    must not cover a voltage no corner simulated; each library is one operating point).
+    and the temperature are the ones the tables were simulated at: VDDL on the inputs' power
+    pin, VDDH on the outputs' (a one-supply cell has VDDL == VDDH), any other power pin at the
+    corner's value of its nominal.
+  * input_voltage_range / output_voltage_range (level shifters): exactly the simulated VDDL /
+    VDDH (a range must not cover a voltage no corner simulated; each library is one
+    operating point).
   * nom_process 1 for every corner (as the kit libraries do).
-  * pg_pins: VDD primary_power (std_cell_main_rail, the row rail), VDDH primary_power,
-    VSS primary_ground.
+  * pg_pins from *.POWER and *.GROUND: each power pin primary_power (the first, the row rail,
+    std_cell_main_rail), each ground pin primary_ground; related_power_pin and
+    input/output_signal_level from *.RELATED; function from *.FUNCTION.
+  * kind: level_shifter -> is_level_shifter, level_shifter_type LH/HL, level_shifter_data_pin
+    on the inputs; isolation -> is_isolation_cell, isolation_cell_enable_pin on the enable,
+    isolation_cell_data_pin on the other inputs; plain -> neither.
   * leakage: cell_leakage_power is the mean over the input states; one leakage_power group per
     state with its `when`.
   * internal_power: one group per supply pin (related_pg_pin VDD and VDDH), rise_power and
@@ -30,6 +38,7 @@ import re
 from pathlib import Path
 
 from pinch_shift import PinchError
+from pinch_shift.logic import to_text
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -110,15 +119,63 @@ def _table(ind: str, name: str, tmpl: str, i1, i2, vals) -> list[str]:
     return L
 
 
+def pin_voltages(spec, ch: dict) -> dict:
+    """{power or ground pin: V} a char dict was simulated at (the inputs' power pin at its
+    VDDL, the outputs' at its VDDH, any other power pin at the corner's value of its nominal,
+    ground 0)."""
+    from pinch_shift.char import bench_supplies, corner_from_json
+    from pinch_shift.corners import CORNERS
+    c = ch["corner"]
+    table = CORNERS.get(c["name"]) or corner_from_json(c)     # a third supply's corner value
+    sup = bench_supplies(spec, table, float(c["vddl"]), float(c["vddh"]))
+    return {**sup, **{g: 0.0 for g in spec.ground}}
+
+
+def _need_spec(name: str, spec):
+    if spec is None:
+        raise PinchError(f"{name}: the Liberty writer needs the cell spec (the pragmas *.POWER, "
+                         "*.GROUND, *.RELATED, *.FUNCTION, *.KIND of its CDL), and it has none")
+    return spec
+
+
+def _check_char(name: str, spec, ch: dict):
+    """The char dict's pins and arcs are the spec's."""
+    arcs = {(a["related_pin"], a["pin"]): a for a in ch["arcs"]}
+    if set(arcs) != set(spec.arcs()):
+        raise PinchError(f"{name}: char arcs {sorted(arcs)} are not the arcs of the cell spec "
+                         f"{sorted(spec.arcs())}")
+    for (i, o), a in arcs.items():
+        if a.get("timing_sense", "positive_unate") != spec.sense(i, o):
+            raise PinchError(f"{name}: arc {i} -> {o} is {a.get('timing_sense')} in the char "
+                             f"data, {spec.sense(i, o)} by its *.FUNCTION")
+    extra = set(ch["pins"]) - set(spec.inputs)
+    if extra:
+        raise PinchError(f"{name}: char pins {sorted(extra)} are no inputs of the cell spec")
+
+
 def liberty_text(lib: str, cells: list) -> str:
-    """Text of library ``lib``; cells = [(cell name, area um^2, char dict)], all simulated at
-    one operating point (the one the name states)."""
+    """Text of library ``lib``; cells = [(cell name, area um^2, char dict, CellSpec)], all
+    simulated at one operating point (the one the name states)."""
     if not cells:
         raise PinchError(f"no characterised cell for library {lib}")
     cells = sorted(cells, key=lambda c: c[0])
+    for c in cells:
+        if len(c) < 4:
+            raise PinchError(f"{c[0]}: the Liberty writer needs the cell spec beside the char "
+                             "data: (name, area, char, spec)")
+        _check_char(c[0], _need_spec(c[0], c[3]), c[2])
     c0 = cells[0][2]["corner"]
     vddl, vddh, temp = float(c0["vddl"]), float(c0["vddh"]), float(c0["temp"])
-    for name, _, ch in cells:
+    vmap: dict = {}
+    for name, _, ch, spec in cells:
+        for pin, v in pin_voltages(spec, ch).items():
+            if vmap.setdefault(pin, v) != v:
+                raise PinchError(f"library {lib}: {name} puts {pin} at {v:g} V, another cell "
+                                 f"at {vmap[pin]:g} V: one voltage_map per library")
+    grounds = {g for *_, spec in cells for g in spec.ground}
+    vmap = {**{p: v for p, v in vmap.items() if p not in grounds},
+            **{p: v for p, v in vmap.items() if p in grounds}}
+    for name, _, ch, _ in cells:
         cc = ch["corner"]
         if (float(cc["vddl"]), float(cc["vddh"]), float(cc["temp"])) != (vddl, vddh, temp):
             raise PinchError(f"library {lib}: {name} was characterised at VDDL {cc['vddl']} "
@@ -150,18 +207,16 @@ def liberty_text(lib: str, cells: list) -> str:
          "  default_leakage_power_density : 0;",
          "  nom_process : 1;",
          f"  nom_temperature : {fnum(temp)};",
-         f"  nom_voltage : {fnum(vddl)};",
-         f"  voltage_map (VDD, {fnum(vddl)});",
-         f"  voltage_map (VDDH, {fnum(vddh)});",
-         "  voltage_map (VSS, 0);",
-         f"  operating_conditions ({lib}) {{",
+         f"  nom_voltage : {fnum(vddl)};"]
+    L += [f"  voltage_map ({p}, {fnum(v)});" for p, v in vmap.items()]
+    L += [f"  operating_conditions ({lib}) {{",
          "    process : 1;",
          f"    temperature : {fnum(temp)};",
          f"    voltage : {fnum(vddl)};",
          "  }",
          f"  default_operating_conditions : {lib};"]
     first = {}
-    for _, _, ch in cells:
+    for _, _, ch, _ in cells:
         first.setdefault((len(ch["index_1"]), len(ch["index_2"])), ch)
     for (n1, n2), ch in sorted(first.items()):
         for kind, group, v1 in (("delay", "lu_table_template", "input_net_transition"),
@@ -172,67 +227,83 @@ def liberty_text(lib: str, cells: list) -> str:
                   f'    index_1 ("{", ".join(fnum(x) for x in ch["index_1"])}");',
                   f'    index_2 ("{", ".join(fnum(x) for x in ch["index_2"])}");',
                   "  }"]
-    for name, area, ch in cells:
-        L += _cell_lines(name, area, ch)
+    for name, area, ch, spec in cells:
+        L += _cell_lines(name, area, ch, spec)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
-def _cell_lines(name: str, area: float, ch: dict) -> list[str]:
-    cc = ch["corner"]
-    vddl, vddh = float(cc["vddl"]), float(cc["vddh"])
+def _kind_lines(spec) -> list[str]:
+    if spec.kind == "level_shifter":
+        return ["    is_level_shifter : true;",
+                f"    level_shifter_type : {spec.kind_args[0]};"]
+    if spec.kind == "isolation":
+        return ["    is_isolation_cell : true;"]
+    return []
+
+
+def _pin_kind_lines(spec, pin: str) -> list[str]:
+    if spec.kind == "level_shifter":
+        return ["      level_shifter_data_pin : true;"]
+    if spec.kind == "isolation":
+        what = "enable" if pin == spec.enable else "data"
+        return [f"      isolation_cell_{what}_pin : true;"]
+    return []
+
+
+def _cell_lines(name: str, area: float, ch: dict, spec) -> list[str]:
+    volts = pin_voltages(spec, ch)
     i1, i2 = ch["index_1"], ch["index_2"]
     tmpl = _tmpl_name(len(i1), len(i2))
     etmpl = _tmpl_name(len(i1), len(i2), "energy")
+    shifter = spec.kind == "level_shifter"
     L = [f"  cell ({name}) {{",
          f"    area : {fnum(area)};",
-         "    is_level_shifter : true;",
-         "    level_shifter_type : LH;",
+         *_kind_lines(spec),
          f"    cell_leakage_power : {fnum(ch['leakage_power'])};"]
     for st in ch["leakage"]:
         L += ["    leakage_power () {",
               f'      when : "{st["when"]}";',
               f"      value : {fnum(st['value'])};",
               "    }"]
-    L += ["    pg_pin (VDD) {",
-          "      pg_type : primary_power;",
-          "      voltage_name : VDD;",
-          "      std_cell_main_rail : true;",
-          "    }",
-          "    pg_pin (VDDH) {",
-          "      pg_type : primary_power;",
-          "      voltage_name : VDDH;",
-          "    }",
-          "    pg_pin (VSS) {",
-          "      pg_type : primary_ground;",
-          "      voltage_name : VSS;",
-          "    }"]
-    outs = sorted({a["pin"] for a in ch["arcs"]})
-    ins = sorted(set(ch["pins"]) | {a["related_pin"] for a in ch["arcs"]})
-    for pin in ins:
+    for pg in spec.power:
+        L += [f"    pg_pin ({pg}) {{",
+              "      pg_type : primary_power;",
+              f"      voltage_name : {pg};"]
+        if pg == spec.rail:
+            L.append("      std_cell_main_rail : true;")
+        L.append("    }")
+    for pg in spec.ground:
+        L += [f"    pg_pin ({pg}) {{",
+              "      pg_type : primary_ground;",
+              f"      voltage_name : {pg};",
+              "    }"]
+    for pin in sorted(spec.inputs):
         cap = float(ch["pins"].get(pin, {}).get("capacitance", 0.0))
+        pwr = spec.related[pin]
         L += [f"    pin ({pin}) {{",
               "      direction : input;",
               f"      capacitance : {fnum(cap)};",
               f"      max_transition : {fnum(max(i1))};",
-              "      related_power_pin : VDD;",
-              "      related_ground_pin : VSS;",
-              "      input_signal_level : VDD;",
-              f"      input_voltage_range ({fnum(vddl)}, {fnum(vddl)});",
-              "      level_shifter_data_pin : true;",
-              "    }"]
-    for pin in outs:
+              f"      related_power_pin : {pwr};",
+              f"      related_ground_pin : {spec.related_ground};",
+              f"      input_signal_level : {pwr};"]
+        if shifter:
+            L.append(f"      input_voltage_range ({fnum(volts[pwr])}, {fnum(volts[pwr])});")
+        L += _pin_kind_lines(spec, pin)
+        L.append("    }")
+    for pin in sorted(spec.outputs):
         arcs = sorted((a for a in ch["arcs"] if a["pin"] == pin), key=lambda a: a["related_pin"])
-        func = arcs[0]["related_pin"] if arcs[0].get("timing_sense") == "positive_unate" \
-            else f"!{arcs[0]['related_pin']}"
+        pwr = spec.related[pin]
         L += [f"    pin ({pin}) {{",
               "      direction : output;",
-              f'      function : "{func}";',
+              f'      function : "{to_text(spec.functions[pin])}";',
               f"      max_capacitance : {fnum(max(i2))};",
-              "      related_power_pin : VDDH;",
-              "      related_ground_pin : VSS;",
-              "      output_signal_level : VDDH;",
-              f"      output_voltage_range ({fnum(vddh)}, {fnum(vddh)});"]
+              f"      related_power_pin : {pwr};",
+              f"      related_ground_pin : {spec.related_ground};",
+              f"      output_signal_level : {pwr};"]
+        if shifter:
+            L.append(f"      output_voltage_range ({fnum(volts[pwr])}, {fnum(volts[pwr])});")
         for a in arcs:
             L += ["      timing () {",
                   f'        related_pin : "{a["related_pin"]}";',
@@ -376,11 +447,26 @@ def numbers(vals: list[str]) -> list[float]:
     return out
 
 
-def arc_tables(lib: Group, cell: str, pin: str = "X", related: str = "A") -> dict:
-    """{table kind: (index_1, index_2, rows)} of one timing arc of `cell`."""
+def timing_arcs(lib: Group, cell: str) -> list[tuple[str, str]]:
+    """(related pin, output pin) of every timing arc of ``cell``, in file order."""
     c = lib.find("cell", cell)
     if c is None:
         raise PinchError(f"Liberty has no cell {cell}")
+    return [((t.attr("related_pin") or [""])[0], p.args[0])
+            for p in c.groups if p.kind == "pin" for t in p.groups if t.kind == "timing"]
+
+
+def arc_tables(lib: Group, cell: str, pin: str | None = None, related: str | None = None) -> dict:
+    """{table kind: (index_1, index_2, rows)} of one timing arc of `cell` (None: the cell's
+    first arc)."""
+    c = lib.find("cell", cell)
+    if c is None:
+        raise PinchError(f"Liberty has no cell {cell}")
+    if pin is None or related is None:
+        arcs = timing_arcs(lib, cell)
+        if not arcs:
+            raise PinchError(f"Liberty cell {cell} has no timing arc")
+        related, pin = arcs[0]
     p = c.find("pin", pin)
     if p is None:
         raise PinchError(f"Liberty cell {cell} has no pin {pin}")

@@ -1,4 +1,9 @@
-"""Behavioural Verilog of the level shifters, with specify delays taken from the Liberty file.
+"""Behavioural Verilog of the cells, with specify delays taken from the Liberty file.
+
+Module ports and logic come from the cell spec (the CDL pragmas): inputs then outputs in port
+order, the supplies under `ifdef USE_POWER_PINS; an output whose *.FUNCTION is one input is a
+`buf` (or, inverted, a `not`) primitive, any other function an `assign`.  One specify path per
+Liberty timing arc, and the arcs must be the spec's.
 
 Delay choice: each (A => X) path gets (rise, fall) = the typ library's cell_rise / cell_fall at
 the middle table point, index_1[n1 // 2] (input transition) and index_2[n2 // 2] (load), no
@@ -11,14 +16,15 @@ import re
 from pathlib import Path
 
 from pinch_shift import PinchError
+from pinch_shift.logic import Expr
 from pinch_shift.views.liberty import Group, arc_tables, parse_liberty
 
 TOL_NS = 0.0005
-POWER_PINS = ("VDD", "VDDH", "VSS")
 
 
-def middle_delays(lib: Group, cell: str, pin: str = "X", related: str = "A"):
-    """(rise, fall, index_1 value, index_2 value) at the middle table point of one arc."""
+def middle_delays(lib: Group, cell: str, pin: str | None = None, related: str | None = None):
+    """(rise, fall, index_1 value, index_2 value) at the middle table point of one arc (None:
+    the cell's first)."""
     t = arc_tables(lib, cell, pin, related)
     out = []
     for kind in ("cell_rise", "cell_fall"):
@@ -38,46 +44,67 @@ def _arcs(lib: Group, cell: str):
             continue
         for t in p.groups:
             if t.kind == "timing":
-                res.append(((t.attr("related_pin") or ["A"])[0], p.args[0],
+                res.append(((t.attr("related_pin") or [""])[0], p.args[0],
                             (t.attr("timing_sense") or ["positive_unate"])[0]))
     return sorted(res)
 
 
-def module_text(lib: Group, cell: str) -> str:
+def verilog_expr(e: Expr, top: bool = True) -> str:
+    """Verilog of a function (Verilog ranks & above ^, Liberty the other way: every operation
+    below the top is bracketed)."""
+    if e.op == "var":
+        return e.name
+    if e.op == "const":
+        return f"1'b{e.value}"
+    if e.op == "!":
+        return "~" + verilog_expr(e.args[0], top=False)
+    inner = f" {e.op} ".join(verilog_expr(a, top=False) for a in e.args)
+    return inner if top else f"({inner})"
+
+
+def _logic_line(out: str, e: Expr) -> str:
+    if e.op == "var":
+        return f"    buf ({out}, {e.name});"
+    if e.op == "!" and e.args[0].op == "var":
+        return f"    not ({out}, {e.args[0].name});"
+    return f"    assign {out} = {verilog_expr(e)};"
+
+
+def module_text(lib: Group, cell: str, spec) -> str:
     c = lib.find("cell", cell)
     if c is None:
         raise PinchError(f"Liberty {lib.args} has no cell {cell}")
+    if spec is None:
+        raise PinchError(f"{cell}: the Verilog writer needs the cell spec (the pragmas *.POWER, "
+                         "*.GROUND, *.RELATED, *.FUNCTION, *.KIND of its CDL), and it has none")
     arcs = _arcs(lib, cell)
-    ins = sorted(p.args[0] for p in c.groups
-                 if p.kind == "pin" and (p.attr("direction") or [""])[0] == "input")
-    outs = sorted({a[1] for a in arcs})
-    if len(ins) != 1 or len(outs) != 1:
-        raise PinchError(f"{cell}: Verilog writer handles one input and one output, "
-                         f"found {ins} -> {outs}")
-    a, x = ins[0], outs[0]
-    sense = arcs[0][2]
-    r, f, s, l = middle_delays(lib, cell, x, a)
-    prim = "buf" if sense == "positive_unate" else "not"
+    if sorted((r, p) for r, p, _ in arcs) != sorted(spec.arcs()):
+        raise PinchError(f"{cell}: Liberty arcs {[(r, p) for r, p, _ in arcs]} are not the "
+                         f"arcs of the cell spec {spec.arcs()}")
+    signals = [f"    input  {p}" for p in spec.inputs] + [f"    output {p}" for p in spec.outputs]
+    supplies = [p for p in spec.ports if p in spec.power or p in spec.ground]
+    rel, pin, _ = arcs[0]
+    _, _, s, l = middle_delays(lib, cell, pin, rel)
     L = ["`celldefine",
          f"module {cell} (",
-         f"    input  {a},",
-         f"    output {x}",
+         *[x + ("," if k < len(signals) - 1 else "") for k, x in enumerate(signals)],
          "`ifdef USE_POWER_PINS",
          "    ,",
-         "    inout  VDD,",
-         "    inout  VDDH,",
-         "    inout  VSS",
+         *[f"    inout  {p}" + ("," if k < len(supplies) - 1 else "")
+           for k, p in enumerate(supplies)],
          "`endif",
          ");",
-         f"    {prim} ({x}, {a});",
+         *[_logic_line(o, spec.functions[o]) for o in spec.outputs],
          "    // delays: typ Liberty cell_rise/cell_fall at input transition "
          f"{s:g} ns, load {l:g} pF",
-         "    specify",
-         f"        ({a} => {x}) = ({r:.3f}, {f:.3f});",
-         "    endspecify",
-         "endmodule",
-         "`endcelldefine",
-         ""]
+         "    specify"]
+    for rel, pin, _ in arcs:
+        r, f, _, _ = middle_delays(lib, cell, pin, rel)
+        L.append(f"        ({rel} => {pin}) = ({r:.3f}, {f:.3f});")
+    L += ["    endspecify",
+          "endmodule",
+          "`endcelldefine",
+          ""]
     return "\n".join(L)
 
 
@@ -97,8 +124,9 @@ def _cell_sources(libs) -> dict:
     return out
 
 
-def verilog_text(lib_paths) -> str:
-    """Verilog of every cell in lib_paths (one path or a list; the first holding a cell wins)."""
+def verilog_text(lib_paths, specs: dict) -> str:
+    """Verilog of every cell in lib_paths (one path or a list; the first holding a cell wins);
+    specs: {cell: CellSpec}."""
     src = _cell_sources(_libs(lib_paths))
     names = sorted({p.name for p, _ in src.values()})
     head = ["// pinch-shift level shifters: behavioural models.",
@@ -106,14 +134,16 @@ def verilog_text(lib_paths) -> str:
             "// cell_rise/cell_fall at the middle table point.",
             "`timescale 1ns/1ps",
             ""]
-    return "\n".join(head) + "\n".join(module_text(src[c][1], c) for c in sorted(src))
+    return "\n".join(head) + "\n".join(module_text(src[c][1], c, specs.get(c))
+                                         for c in sorted(src))
 
 
-def write_verilog(lib_paths, out_path) -> Path:
-    """Write one Verilog file with a module per cell of the (typ) Liberty file(s) lib_paths."""
+def write_verilog(lib_paths, out_path, specs: dict) -> Path:
+    """Write one Verilog file with a module per cell of the (typ) Liberty file(s) lib_paths;
+    specs: {cell: CellSpec} (the cells' CDL pragmas)."""
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(verilog_text(lib_paths))
+    out.write_text(verilog_text(lib_paths, specs))
     return out
 
 

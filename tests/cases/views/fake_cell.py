@@ -3,9 +3,15 @@
 lsup_xc_1 frame per docs/CONVENTIONS.md: 2.88 x 7.56 um prBoundary, Metal1 rails 0.44 wide
 (VSS at y=0 and y=7.56, VDD at y=3.78), A and X pins on Metal1 (X L-shaped), VDDH on Metal3,
 plus inner Metal1/Metal2/Metal3 wiring that must land in OBS.  GDS is never committed, so the
-tests draw it at run time.
+tests draw it at run time.  Beside the GDS goes the cell's CDL (fake_build's, renamed), as in a
+build/<cell>/ folder: the LEF takes its pin roles from that CDL's cell spec.
 """
+import re
+from pathlib import Path
+
 import klayout.db as kdb
+
+SPEC_CDL = Path(__file__).parent / "fake_build" / "lsup_xc_1" / "lsup_xc_1.cdl"
 
 W, H = 2880, 7560           # dbu (1 nm)
 LAYERS = {"M1": (8, 0), "M1P": (8, 2), "M1L": (8, 25), "M2": (10, 0), "M3": (30, 0),
@@ -49,4 +55,7 @@ def draw(path, cell="lsup_xc_1", label_top_vss=True):
     c.shapes(li["M3"]).insert(kdb.Box(200, 6000, 800, 6300))
     c.shapes(li["ACT"]).insert(kdb.Box(400, 700, 2400, 1300))
     ly.write(str(path))
+    cdl = Path(path).with_name(f"{cell}.cdl")
+    if not cdl.exists():
+        cdl.write_text(re.sub(r"\blsup_xc_1\b", cell, SPEC_CDL.read_text()))
     return path

@@ -2,13 +2,48 @@
 
 ## Cells and pins
 - Source netlists: `cells/<name>.cdl`, kit CDL style, hand-written, the LVS schematic.
-  `*.PININFO` gives pin directions; `*.DRIVE MN3 MP3` lists devices whose W scales with drive.
+- The cell spec lives in comment pragmas inside the `.SUBCKT` (read by `pinch_shift/netlist.py`
+  into `Netlist.spec`, a `CellSpec`); every later stage (synth, extract, char, views, check)
+  reads pins, supplies, functions and kind from it, never from fixed names:
+
+      .SUBCKT lsup_xc A X VDD VDDH VSS
+      *.PININFO A:I X:O VDD:B VDDH:B VSS:B
+      *.POWER VDD:1.2 VDDH:3.3
+      *.GROUND VSS
+      *.RELATED A:VDD X:VDDH
+      *.FUNCTION X=A
+      *.KIND level_shifter LH
+      *.DRIVE MN3 MP3
+
+  - `*.PININFO`: the direction of every port, `I` input, `O` output, `B` supply.
+  - `*.POWER`: the power pins, each with its nominal supply in volts, the value that picks the
+    corner's column (1.2 -> the corner's VDD, 3.3 -> its VDDH, `pinch_shift/corners.py`
+    `supply`). The first is the row's Metal1 rail (Liberty `std_cell_main_rail`); the others
+    get their own pins off the rails (the QA rule checks each). A level shifter's VDD carries
+    the low VDDL in operation (applied as stated, e.g. 0.3 V); its nominal is 1.2.
+  - `*.GROUND`: the ground pin(s); the first is every signal pin's related ground.
+  - `*.RELATED`: the power pin each signal pin belongs to (its `related_power_pin`; the rail
+    it swings to in every bench).
+  - `*.FUNCTION OUT=EXPR`: one line per output, a Liberty-style Boolean expression over input
+    pins: `!`, `&`, `^`, `|`, parentheses, `0`, `1`, with Liberty's precedence (`!`, then
+    `^`, then `&`, then `|`), e.g. `X=A&EN`, `X=!(A|B)` (`pinch_shift/logic.py`).
+  - `*.KIND`: `level_shifter LH` (inputs and outputs on different power pins, LH up, HL down),
+    `isolation <EN>` (EN an input; with EN=0 every output is a constant), or `plain`.
+  - `*.DRIVE`: devices whose W scales with drive.
+  A netlist with none of POWER, GROUND, RELATED, FUNCTION, KIND still parses (no spec); what
+  needs the spec stops with an error naming the missing pragmas. Pragmas that disagree with the
+  ports or each other (a pin that is no port, a port missing from PININFO, a signal pin without
+  RELATED, RELATED naming no power pin, a FUNCTION for a non-output or missing for an output, a
+  function variable that is no input, a syntax error, a level shifter with inputs and outputs
+  on one power pin, an isolation enable that is no input or does not clamp, an unknown KIND, a
+  pragma given twice) are rejected with the file, line, pragma and pin.
 - A synthesised cell is `<name>_<drive>` (e.g. `lsup_xc_1`), written to `build/<cell>/`:
-  `<cell>.gds`, `<cell>.cdl` (source scaled to the drive, subckt renamed; never from layout),
-  `<cell>.lef`, `cell.json` (width, height, site, pins, devices).
-- Pins: `A` input (VDD domain), `X` output (VDDH domain, X follows A), `VDD` Metal1 rail carrying
-  the row's low supply VDDL, `VSS` Metal1 rails, `VDDH` its own Metal3 pin, never on a Metal1 rail.
-  Subckt port order: `A X VDD VDDH VSS`.
+  `<cell>.gds`, `<cell>.cdl` (source scaled to the drive, subckt renamed, pragmas kept; never
+  from layout), `<cell>.lef`, `cell.json` (width, height, site, pins, devices).
+- lsup_xc's pins: `A` input (VDD domain), `X` output (VDDH domain, X follows A), `VDD` Metal1
+  rail carrying the row's low supply VDDL, `VSS` Metal1 rails, `VDDH` its own Metal3 pin, never
+  on a Metal1 rail. Subckt port order: `A X VDD VDDH VSS`. Synthesis builds this frame only
+  (power VDD VDDH, ground VSS) until the floorplan follows the spec (issue 7).
 - Thick-oxide cells are double height (2 x 3.78 um): VSS rails at y=0 and y=7.56, VDD rail at
   y=3.78, width a multiple of 0.48 um, own SITE `pinchSite2H` (0.48 BY 7.56).
 - Edges (pinch_shift/edges.py, checked at synthesis): a shape that is not meant to merge with
@@ -54,19 +89,25 @@ VDDH).  A run that fails SOA does not convert.
      "corner": {"name", "process" (typ/slow/fast), "lib" (model section), "temp", "vddl",
                 "vddh"},                    # what was simulated
      "index_1": [input transition ns], "index_2": [load pF],
-     "pins": {"A": {"capacitance": pF}},
-     "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
-               "cell_rise": [[ns]], "cell_fall": [[ns]], "rise_transition": [[ns]],
-               "fall_transition": [[ns]]}],
-     "internal_power": [{"related_pin": "A", "pin": "X", "related_pg_pin": "VDD"|"VDDH",
+     "pins": {<input>: {"capacitance": pF}},            # every input
+     "arcs": [{"related_pin": <input>, "pin": <output>, "timing_sense": "positive_unate"|
+               "negative_unate"|"non_unate", "cell_rise": [[ns]], "cell_fall": [[ns]],
+               "rise_transition": [[ns]], "fall_transition": [[ns]]}],
+     "internal_power": [{"related_pin": <input>, "pin": <output>, "related_pg_pin": <power pin>,
                          "rise_power": [[pJ]], "fall_power": [[pJ]]}],
-     "leakage": [{"when": "!A"|"A", "value": nW, "VDD": nW, "VDDH": nW}],
+     "leakage": [{"when": "!A"|"A"|"A&!EN"..., "value": nW, <power pin>: nW ...}],
      "leakage_power": nW (mean of the states), "energy_per_transition": pJ,
      "soa": {"ok", "device", "quantity", "peak", "limit", "margin", "thin": {...},
              "thick": {...}, "thick_peak": {...}},
      "netlist": "extracted"|"schematic"}
-Transitions are 20-80 %; delays 50 % A to 50 % X (A on VDDL, X on VDDH). Internal energy is
-what each supply delivers per X edge less the load's C VDDH^2 on the VDDH rise.
+One arc per (input, output) whose output depends on the input (from `*.FUNCTION`), the other
+inputs at the first sensitizing values, `timing_sense` from the function's unateness; one
+leakage entry per input state (Gray order; `when` built from the spec); internal power per arc
+and power pin. Transitions are 20-80 %, rise and fall named by the output's edge; delays 50 %
+input to 50 % output, each on its own supply (for lsup_xc A on VDDL, X on VDDH). Internal
+energy is what each supply delivers per output edge less the load's C V^2 from the output's
+supply on its rise. `vddl` is the supply of the inputs' power pin and `vddh` that of the
+outputs'; a one-supply cell has vddl == vddh.
 `char/summary.json` adds per corner: conversion at each VDDL, min VDDL (bisection bracket and
 resolution), the worst SOA device and margin.
 
