@@ -39,8 +39,9 @@ met are in `SHORTFALLS.md`, the one list of them.
 
 ## How a cell is built
 
-`netlist` (CDL in the kit's style) -> `rules` -> `fold` -> `order` -> `place` -> `draw` ->
-`route` -> files, in `pinch_shift/`:
+`netlist` (CDL in the kit's style, with the cell spec in its header pragmas: pin directions,
+supplies, functions, kind; docs/CONVENTIONS.md) -> `rules` -> `fold` -> `order` -> `place` ->
+`draw` -> `route` -> files, in `pinch_shift/`:
 
 - **rules**: every value comes from c4m-pdk-ihpsg13g2 (PDKMaster `tech.primitives`) and is
   compared with the kit deck's `sg13g2_tech_default.json`; a mismatch or a missing rule stops
