@@ -5,7 +5,10 @@ and a latch that only works from a chosen start state would pass unseen (the fir
 of the conversion bench, A low, is the power-up check).
 
 Benches (every run: ngspice batch, one thread, kit ``.spiceinit`` beside the deck,
-``PDK=ihp-sg13g2``, gear integration, reltol 1e-4, a fixed maximum time step given as a
+``PDK=ihp-sg13g2``, gear integration, reltol 1e-4, chgtol 1e-16 C and gmin 1e-15 S (the
+default 1e-14 C is more than a sub-fF node holds at 0.3 V, so the step control ignored the
+small nodes until ngspice gave up on them; a 1e-12 S gmin is itself a pA leak on nodes that
+carry fA and put lsup_lecc's DC start in a half-switched state at ss -40 C), a fixed maximum time step given as a
 fraction of the bench length, so a run is bounded by a step count, never by seconds).  Every
 bench also records the peak terminal voltages of each MOSFET and fails on a safe-operating-area
 violation (pinch_shift.soa): a cell that switches only by overstressing a device does not
@@ -81,7 +84,9 @@ PRE = 0.2                # first (settling) segment of the timing bench, x half 
 SWING = 0.10             # X must be within 10 % of its rail
 TOL_REL, TOL_ABS = 0.05, 2e-3   # resim tolerance: 5 % or 2 ps (ns units)
 BISECT = (0.1, 1.2, 12)  # min-VDDL search interval (V) and step count
-BISECT_ROUND = 1e-6      # V: bisection midpoints are rounded to this (stable history, reports)
+BISECT_ROUND = 1e-6
+RETRIES = 3              # re-runs of a transient ngspice aborted, each with steps x RETRY_SCALE
+RETRY_SCALE = 0.7      # V: bisection midpoints are rounded to this (stable history, reports)
 
 
 class CharError(PinchError):
@@ -290,32 +295,78 @@ class Runner:
             self.free.put(d)
         self.env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         self.count = 0
+        self.retries = 0
         self._lock = threading.Lock()
 
     def run(self, deck: str, columns: list) -> dict:
+        """Run a bench; a transient that ngspice aborts ("Timestep too small") is run again
+        with its steps scaled by RETRY_SCALE, at most RETRIES times, and never read short."""
         d = self.free.get()
         try:
-            with self._lock:
-                self.count += 1
-            (d / "deck.sp").write_text(deck)
-            out = d / "out.txt"
-            if out.exists():
-                out.unlink()
-            r = subprocess.run([self.exe, "-b", "deck.sp"], cwd=d, env=self.env,
-                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            log = r.stdout + r.stderr
-            (d / "log.txt").write_text(log)
-            if r.returncode != 0 or not out.is_file():
-                bad = [ln for ln in log.splitlines() if re.search(r"error|fail", ln, re.I)]
-                raise CharError(f"ngspice failed in {d} (rc {r.returncode}): "
-                                + "; ".join(bad[-6:] or log.splitlines()[-6:]))
-            return _read_wrdata(out, columns)
+            for attempt in range(RETRIES + 1):
+                with self._lock:
+                    self.count += 1
+                    self.retries += bool(attempt)
+                text = deck if not attempt else _scaled_steps(deck, RETRY_SCALE ** attempt)
+                data, why = self._once(d, text, columns)
+                if data is not None:
+                    return data
+            raise CharError(f"ngspice aborted the transient in {d} {RETRIES + 1} times "
+                            f"(steps scaled down to x{RETRY_SCALE ** RETRIES:.2f}): {why}")
         finally:
             self.free.put(d)
+
+    def _once(self, d: Path, deck: str, columns: list):
+        (d / "deck.sp").write_text(deck)
+        out = d / "out.txt"
+        if out.exists():
+            out.unlink()
+        r = subprocess.run([self.exe, "-b", "deck.sp"], cwd=d, env=self.env,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        log = r.stdout + r.stderr
+        (d / "log.txt").write_text(log)
+        if r.returncode != 0 or not out.is_file():
+            bad = [ln for ln in log.splitlines() if re.search(r"error|fail", ln, re.I)]
+            raise CharError(f"ngspice failed in {d} (rc {r.returncode}): "
+                            + "; ".join(bad[-6:] or log.splitlines()[-6:]))
+        # ngspice exits 0 and keeps the rows up to the abort: the run is incomplete
+        why = _aborted(log)
+        if why:
+            return None, why
+        data = _read_wrdata(out, columns)
+        tstop = _tstop(deck)
+        if tstop is not None and data["time"][-1] < tstop * (1 - 1e-9):
+            return None, f"data end at {data['time'][-1]:.4e} s of {tstop:.4e} s"
+        return data, ""
 
     def map(self, fn, items):
         with ThreadPoolExecutor(max_workers=self.workers) as ex:
             return list(ex.map(fn, items))
+
+
+_TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def _aborted(log: str) -> str:
+    """The reason ngspice gave for stopping a transient early, or ''."""
+    m = re.search(r"(Timestep too small[^\n]*)", log)
+    if m or "simulation(s) aborted" in log:
+        return m.group(1).strip() if m else "transient aborted"
+    return ""
+
+
+def _tstop(deck: str):
+    m = _TRAN.search(deck)
+    return float(m.group(2)) if m else None
+
+
+def _scaled_steps(deck: str, k: float) -> str:
+    """The deck with its transient step and maximum step scaled by ``k``: another step
+    sequence through the same circuit (the abort is numerical, a point the step control
+    could not pass, not a property of the cell)."""
+    def sub(m):
+        return f"tran {float(m.group(1)) * k:.6e} {m.group(2)} {m.group(3)} {float(m.group(4)) * k:.6e}"
+    return _TRAN.sub(sub, deck, count=1)
 
 
 def _read_wrdata(path: Path, columns: list) -> dict:
@@ -403,9 +454,11 @@ def _columns(spec: CellSpec) -> list:
     return cols
 
 
-def _load_lines(spec: CellSpec, loads: dict, load: str) -> list:
+def _load_lines(spec: CellSpec, loads: dict, load: str, sup: dict | None = None) -> list:
     """Each output's load: a capacitor (``load`` "cap"), or a minimum inverter on the output's
-    supply (``load`` "inverter"), thick oxide when that supply passes the thin-oxide limit."""
+    supply (``load`` "inverter"), thick oxide when that supply passes the thin-oxide limit.
+    The inverter has a source of its own at that voltage, so the cell's supply currents hold
+    what the cell spends (the load's gate charge included), not the load's own crowbar."""
     if load not in ("cap", "inverter"):
         raise CharError(f"load must be 'cap' or 'inverter', not {load!r}")
     L = []
@@ -416,7 +469,11 @@ def _load_lines(spec: CellSpec, loads: dict, load: str) -> list:
             continue
         pwr = spec.related[out]
         kind, w, l = _min_inverter(spec.power[pwr])
-        o, v = f"xl_{out.lower()}", node(spec, pwr)
+        o, v = f"xl_{out.lower()}", f"vld_{out.lower()}"
+        volts = (sup or {}).get(pwr)
+        if volts is None:
+            raise CharError(f"inverter load on {out}: no supply given for {pwr}")
+        L.append(f"VLD_{out.lower()} {v} 0 {volts:.6g}")
         L.append(f"XLN_{out.lower()} {o} {n} 0 0 sg13_{kind}_nmos w={w:.3f}u l={l:.3f}u ng=1 m=1")
         L.append(f"XLP_{out.lower()} {o} {n} {v} {v} sg13_{kind}_pmos w={w:.3f}u l={l:.3f}u "
                  "ng=1 m=1")
@@ -449,7 +506,7 @@ def _deck(dut: Dut, corner, sup: dict, pwl: dict, loads: dict, tstop, tmax,
     cols = _columns(spec)
     src = [f"VP_{q.lower()} {node(spec, q)} 0 {sup[q]:.6g}" for q in spec.power]
     src += [f"VI_{q.lower()} {node(spec, q)} 0 PWL({_pwl(pwl[q])})" for q in spec.inputs]
-    src += _load_lines(spec, loads, load)
+    src += _load_lines(spec, loads, load, sup)
     save = " ".join(v[2:-1] + ("#branch" if v.startswith("i(") else "") for v, _ in cols)
     deck = f"""* pinch-shift bench {dut.name} {c.name}
 .lib cornerMOSlv.lib {c.section}
@@ -457,7 +514,7 @@ def _deck(dut: Dut, corner, sup: dict, pwl: dict, loads: dict, tstop, tmax,
 {dut.text}
 {dut.instance()}
 {chr(10).join(src)}
-{extra}.options method=gear reltol=1e-4
+{extra}.options method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15
 .temp {c.temp:g}
 .control
 set num_threads=1
@@ -653,8 +710,15 @@ def converts(netlist, corner="typ", vddl=1.2, vddh=3.3, half_period=CONVERT_HALF
     if not sr.ok:
         ok = False
         reasons.append("SOA: " + "; ".join(sr.violations[:3]))
+    # what each supply delivers in each half period (pJ), and each output's excursion over the
+    # whole run (a clamp must hold, not only end, low)
+    power = _supply_power(d, sup)
+    energy = [{q: _integral(T, power[q], ends[k - 1] if k else 0.0, t) * 1e12 for q in power}
+              for k, t in enumerate(ends)]
+    extremes = {o: (min(d[f"v:{o}"]), max(d[f"v:{o}"])) for o in spec.outputs}
     det = {"corner": _corner(corner).name, "vddl": vddl, "vddh": vddh, "supplies": sup,
            "ok": ok, "checks": checks, "delay_ns": delays, "delays": arcs,
+           "energy_pj": energy, "extremes": extremes,
            "reason": "; ".join(reasons), "half_period_us": H * 1e6, "soa": sr.as_dict()}
     return ok, det
 

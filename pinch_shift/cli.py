@@ -35,12 +35,20 @@ def cmd_check(a):
 
 
 def cmd_char(a):
-    from .char import run_char
     from .corners import expand
-    cell_dir = Path(a.cell_dir)
-    if not (cell_dir / f"{cell_dir.name}.gds").is_file() and a.netlist == "extracted":
-        raise PinchError(f"{cell_dir}: no {cell_dir.name}.gds (run pinch-shift synth first)")
-    run_char(cell_dir, expand(a.corner), a.vddl, a.vddh, netlist=a.netlist)
+    target = Path(a.cell_dir)
+    if target.suffix.lower() == ".cdl":
+        # a schematic: prove the circuit from its CDL alone (pinch_shift.study)
+        from .study import study
+        if not target.is_file():
+            raise PinchError(f"{target}: no such netlist")
+        study(target, expand(a.corner), a.vddl or (0.4, 0.3),
+              out_dir=Path(a.out or "build/study"))
+        return 0
+    from .char import run_char
+    if not (target / f"{target.name}.gds").is_file() and a.netlist == "extracted":
+        raise PinchError(f"{target}: no {target.name}.gds (run pinch-shift synth first)")
+    run_char(target, expand(a.corner), a.vddl or [1.2, 0.4, 0.3], a.vddh, netlist=a.netlist)
     return 0
 
 
@@ -68,18 +76,22 @@ def main(argv=None) -> int:
     s = sub.add_parser("check", help="kit DRC, abutment DRC, kit LVS, QA rule, XOR")
     s.add_argument("cell_dir")
     s.set_defaults(fn=cmd_check)
-    s = sub.add_parser("char", help="extract and characterise with ngspice")
-    s.add_argument("cell_dir")
+    s = sub.add_parser("char", help="extract and characterise with ngspice (a build/<cell> "
+                                    "folder), or prove a schematic (a .cdl file)")
+    s.add_argument("cell_dir", help="build/<cell> folder, or cells/<name>.cdl for the "
+                                    "schematic-level study (reports into --out)")
     s.add_argument("--corner", type=lambda t: t.split(","), default=["typ", "slow", "fast"],
                    help="typ, slow (125 C and -40 C), fast, all, or corner names "
                         "(typ, slow_125, slow_m40, fast_m40); default typ,slow,fast")
-    s.add_argument("--vddl", type=_floats, default=[1.2, 0.4, 0.3],
-                   help="input supplies to check conversion at, applied as stated")
+    s.add_argument("--vddl", type=_floats, default=None,
+                   help="input supplies to check conversion at, applied as stated "
+                        "(default 1.2,0.4,0.3 for a cell, 0.4,0.3 for a schematic)")
     s.add_argument("--vddh", type=float, default=None,
                    help="nominal output supply (3.3 or 1.2 V; default the nominal the cell's "
                         "*.POWER gives its outputs' power pin); each corner runs at its own "
                         "value of it (slow 3.0 V, fast 3.6 V for 3.3 V)")
     s.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
+    s.add_argument("--out", help="report folder of a schematic study (default build/study)")
     s.set_defaults(fn=cmd_char)
     s = sub.add_parser("views", help="LEF, Liberty, Verilog with specify, datasheet")
     s.add_argument("build_dir")

@@ -23,3 +23,19 @@ def rebuilt(tmp_path_factory):
                        progress=lambda *_: None)
     write_views(b, b / "views", log=lambda *_: None)
     return b, cell, summary
+
+
+STUDIED = ("lsup_lecc", "lsup_lecc_lv", "iso_and")
+
+
+@pytest.fixture(scope="session")
+def studied(tmp_path_factory):
+    """The schematic-level study of the new cells, now, from their CDLs (pinch_shift.study):
+    {cell: result as written to <out>/<cell>.json}, and the report folder."""
+    need_kit("ngspice")
+    import json
+    from pinch_shift.study import study
+    out = tmp_path_factory.mktemp("study")
+    for c in STUDIED:
+        study(ROOT / "cells" / f"{c}.cdl", out_dir=out, progress=lambda *_: None)
+    return {c: json.loads((out / f"{c}.json").read_text()) for c in STUDIED}, out
