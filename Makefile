@@ -3,19 +3,22 @@
 #   make test     set up, then run the test suite (what CI runs)
 #   make block    place and route a block that uses the cells, kit DRC and LVS on it
 #   make lib      copy the regenerated LEF, Liberty, Verilog and datasheets into lib/
+#   make reports  copy the regenerated schematic studies into reports/
 
 VENV    ?= .venv
 PY      := $(VENV)/bin/python
 PS      := $(VENV)/bin/pinch-shift
 BUILD   ?= build
 CELLS   ?= lsup_xc
+# circuits proven at schematic level (pinch_shift/study.py); layout comes with issue 7
+STUDY   ?= lsup_lecc lsup_lecc_lv iso_and
 DRIVES  ?= 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools synth check char views area lib test block clean
+.PHONY: all setup tools synth check char views area lib study reports test block clean
 
-all: setup synth check char views area
+all: setup synth check char views area study
 
 # System tools come from the machine's packages; the Python side from PyPI.
 tools:
@@ -54,6 +57,15 @@ lib: views
 	@for d in lef liberty verilog; do cp $(BUILD)/views/$$d/* lib/$$d/; done
 	cp $(BUILD)/views/datasheet/*.md lib/datasheet/
 	@git status --short lib
+
+# schematic-level proof of each circuit from its CDL: conversion, min VDDL, Eq. 7, tau_p ...
+study: setup
+	@for c in $(STUDY); do $(PS) char cells/$$c.cdl --corner all --out $(BUILD)/study || exit 1; done
+
+# After a change that moves a study: refresh the committed reports (CI compares them).
+reports: study
+	cp $(BUILD)/study/*.json $(BUILD)/study/*.md $(BUILD)/study/*.svg reports/
+	@git status --short reports
 
 area: synth
 	$(PS) area --compare sg13g2_stdcell --build-dir $(BUILD)

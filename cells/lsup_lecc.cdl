@@ -24,8 +24,10 @@
 * Why the mirrors are 2:1 (MP1 0.30, MP2 0.15 um): MN3/MN6, as wide as
 * MN1/MN4, then always win against the mirrored current while the input
 * inverter is still switching (at 1:1 the LLECC re-fires and the latch
-* fights itself at ss -40 C); the smallest MP1 that keeps that margin is
-* the smallest tau_p = C_P1/g_mp1 (reports/lsup_lecc.md, MP1/MP3 sweep).
+* fights itself at ss -40 C).  In sub-threshold g_mp1 follows the current,
+* not W, so tau_p = C_P1/g_mp1 grows with MP1 above the flat bottom where
+* MP1's own gate stops being small beside MN2's drain and MP2's gate; 0.30
+* um sits on that bottom (reports/lsup_lecc.md, MP1/MP3 sweep).
 * Why MN1/MN3/MN4/MN6 are 1.0 um and the input inverter 1.0/2.0 um: the
 * pre-amplifier's current sets the delay (Eq. 7); at 0.3 V, ss, -40 C the
 * current of narrower devices does not convert within 50 us.

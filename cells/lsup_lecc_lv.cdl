@@ -12,8 +12,11 @@
 * inverter MNX/MPX.
 * Why no cascodes and no bias: no node swings past VDDH = 1.2-1.32 V, inside
 * the 1.6 V of the thin-oxide model card.
-* Sizes follow lsup_lecc (mirrors 2:1 so MN3/MN6 win while the input
-* inverter switches; pre-amplifier 1.0 um for current at 0.3 V).
+* Sizes follow lsup_lecc (pre-amplifier 1.0 um for current at 0.3 V) but
+* for the mirrors: MP1 = MP2 = MP3 = MP4 = 0.15 um, the kit's minimum.  With
+* thin-oxide diodes tau_p = C_P1/g_mp1 grows with MP1 from the minimum up,
+* and the 1:1 mirror still loses to MN3/MN6 while the input inverter
+* switches, at every corner (reports/lsup_lecc_lv.md, MP1/MP3 sweep).
 * X follows A.  *.DRIVE lists the devices whose width scales with drive.
 ************************************************************************
 
@@ -27,12 +30,12 @@
 *.DRIVE MNX MPX
 MPA INB A VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n ng=1
 MNA INB A VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MP1 P1 P1 VDDH VDDH sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP1 P1 P1 VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MP2 VR P1 VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN2 P1 QB H3 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN1 H3 A VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
 MN3 VR INB VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MP3 P3 P3 VDDH VDDH sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP3 P3 P3 VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MP4 VF P3 VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN5 P3 Q L3 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN4 L3 INB VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1

@@ -143,12 +143,15 @@ def swap_gate_nets(nl: Netlist, a: str, b: str) -> Netlist:
     return replace(nl, devices=tuple(replace(d, g=sw.get(d.g, d.g)) for d in nl.devices))
 
 
-def cut_gate(nl: Netlist, device: str, net: str) -> Netlist:
-    """The netlist with ``device``'s gate taken off ``net`` onto a net of its own."""
+def cut_gate(nl: Netlist, device: str, net: str, to: str | None = None) -> Netlist:
+    """The netlist with ``device``'s gate taken off ``net``: onto ``to``, or a net of its own.
+    A gate left floating has no DC solution in SPICE (ngspice picks whatever its gmin
+    stepping leaves), so the study puts a cut gate on the ground pin: the poly discharged to
+    the substrate it sits over."""
     d = nl.device(device)
     if d.g != net:
         raise StudyError(f"{nl.name}: {device}'s gate is on {d.g}, not {net}")
-    cut = f"{device}_G_CUT"
+    cut = to or f"{device}_G_CUT"
     return replace(nl, devices=tuple(replace(x, g=cut) if x.name == device else x
                                      for x in nl.devices))
 
@@ -438,7 +441,7 @@ def study_lecc(nl: Netlist, runner, progress) -> dict:
     a, b = LECC["latch_inputs"]
     dev, net = LECC["feedback"]
     faults = {"vr_vf_swapped": swap_gate_nets(nl, a, b),
-              "mn2_gate_cut": cut_gate(nl, dev, net)}
+              "mn2_gate_cut": cut_gate(nl, dev, net, to=spec.related_ground)}
     tc = _corner("typ")
 
     def fault(item):
@@ -491,6 +494,7 @@ def study(cdl, corners=tuple(CORNERS), vddls=(0.4, 0.3), out_dir=None, progress=
     spec = require_spec(nl, "the study")
     cs = [_corner(c) for c in corners]
     runner = runner or char.default_runner()
+    runs0, retries0 = runner.count, runner.retries
     progress(f"{nl.name}: schematic {cdl}, {len(nl.devices)} devices, kind {spec.kind}, "
              f"corners {', '.join(c.name for c in cs)}, {runner.workers} ngspice workers")
     res = {"cell": nl.name, "source": _shown(cdl), "netlist": "schematic", "load": "inverter",
@@ -502,10 +506,10 @@ def study(cdl, corners=tuple(CORNERS), vddls=(0.4, 0.3), out_dir=None, progress=
         res.update(study_isolation(nl, cs, runner, progress))
     else:
         raise StudyError(f"{nl.name}: no study for kind {spec.kind}")
-    res["runs"] = runner.count
-    res["retries"] = runner.retries
+    res["runs"] = runner.count - runs0
+    res["retries"] = runner.retries - retries0
     res["seconds"] = round(time.monotonic() - t0, 1)
-    progress(f"{nl.name}: done, {runner.count} ngspice runs ({runner.retries} re-run after an "
+    progress(f"{nl.name}: done, {res['runs']} ngspice runs ({res['retries']} re-run after an "
              f"abort), {res['seconds']} s")
     if out_dir is not None:
         from .views.report import write_report

@@ -162,3 +162,38 @@ def test_device_counts_match_the_cdls(studied):
     res, _ = studied
     for cell, r in res.items():
         assert r["devices"] == len(parse_cdl(ROOT / "cells" / f"{cell}.cdl").devices)
+
+
+def test_thick_oxide_peaks_past_vddh_are_a_shortfall_row(studied):
+    """As for lsup_xc (xc-soa-peak): thick oxide is judged on settled voltages, and a cell
+    whose instantaneous thick-oxide peak passes VDDH carries a row with the peak per corner."""
+    res, _ = studied
+    rows = _rows()
+    for cell in ("lsup_lecc",):
+        over = {}
+        for name, c in res[cell]["corners"].items():
+            peaks = [x["thick_peak"] for byf in c["conversion"].values() for x in byf.values()
+                     if x["ok"] and x["thick_peak"] is not None]
+            if peaks and max(peaks) > c["vddh"]:
+                over[name] = max(peaks)
+        rid = f"{cell.replace('_', '-')}-soa-peak"
+        if not over:
+            assert rid not in rows, f"stale row {rid}"
+            continue
+        assert rid in rows, f"{cell}: thick-oxide peaks {over} past VDDH, no row {rid}"
+        for name, pk in over.items():
+            assert f"{name} {pk:.2f} V" in rows[rid], (rid, name, pk)
+
+
+def test_every_cell_without_a_signed_off_layout_is_a_shortfall_row():
+    """A circuit in cells/ with no committed LEF and Liberty is not released: it stands in
+    SHORTFALLS.md until issue 7 lays it out and the checks pass."""
+    rows = _rows()
+    libs = "".join(p.read_text() for p in (ROOT / "lib" / "liberty").glob("*.lib"))
+    for cdl in sorted((ROOT / "cells").glob("*.cdl")):
+        cell = cdl.stem
+        laid = (ROOT / "lib" / "lef" / f"{cell}_1.lef").is_file() and f"cell ({cell}_1)" in libs
+        rid = f"{cell.replace('_', '-')}-layout"
+        assert laid or rid in rows, f"{cell} has no LEF/Liberty and no SHORTFALLS row {rid}"
+        if laid:
+            assert rid not in rows, f"stale row {rid}"

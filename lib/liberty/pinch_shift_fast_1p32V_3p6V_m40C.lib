@@ -53,7 +53,7 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     cell_leakage_power : 0.0318867;
     leakage_power () {
       when : "!A";
-      value : 0.0417276;
+      value : 0.0417277;
     }
     leakage_power () {
       when : "A";
@@ -74,7 +74,7 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0140955;
+      capacitance : 0.014097;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.207076, 0.229976, 0.279062, 0.376269, 0.648321", \
-            "0.225283, 0.248152, 0.297169, 0.394353, 0.666432", \
-            "0.27066, 0.293413, 0.342189, 0.439204, 0.711317", \
-            "0.415073, 0.43741, 0.485209, 0.581078, 0.852368", \
-            "0.76316, 0.786032, 0.833238, 0.925802, 1.19263" \
+            "0.207464, 0.230369, 0.279455, 0.376658, 0.648721", \
+            "0.225369, 0.248233, 0.297255, 0.394445, 0.666524", \
+            "0.270672, 0.293427, 0.342201, 0.439216, 0.711329", \
+            "0.415089, 0.437416, 0.485207, 0.581074, 0.852365", \
+            "0.763152, 0.786038, 0.833225, 0.925783, 1.19262" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0666546, 0.0855998, 0.133633, 0.259844, 0.641771", \
-            "0.0665022, 0.0854924, 0.133476, 0.259807, 0.641772", \
-            "0.0660587, 0.0850272, 0.133222, 0.259727, 0.641778", \
-            "0.0650559, 0.0841584, 0.132799, 0.259684, 0.641791", \
-            "0.074885, 0.0924583, 0.137459, 0.260756, 0.641823" \
+            "0.0666393, 0.0856064, 0.133607, 0.259853, 0.641767", \
+            "0.0665228, 0.0854462, 0.133532, 0.259817, 0.641775", \
+            "0.0659986, 0.08506, 0.133213, 0.259726, 0.641781", \
+            "0.0651034, 0.084116, 0.13273, 0.259675, 0.641784", \
+            "0.074901, 0.0923833, 0.137447, 0.260745, 0.641826" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.467817, 0.492806, 0.546491, 0.645452, 0.893236", \
-            "0.476463, 0.501324, 0.55488, 0.653745, 0.901489", \
-            "0.506734, 0.53156, 0.58503, 0.683785, 0.93146", \
-            "0.580054, 0.604864, 0.658291, 0.756964, 1.00455", \
-            "0.690584, 0.715524, 0.769179, 0.868213, 1.11585" \
+            "0.46788, 0.492878, 0.54657, 0.645512, 0.893309", \
+            "0.476465, 0.501322, 0.554881, 0.653753, 0.901491", \
+            "0.506745, 0.531569, 0.585033, 0.683795, 0.931471", \
+            "0.580041, 0.604866, 0.658293, 0.756965, 1.00455", \
+            "0.690575, 0.71552, 0.769174, 0.868214, 1.11585" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0719899, 0.0916744, 0.138409, 0.241195, 0.548564", \
-            "0.0719606, 0.0916608, 0.138414, 0.241231, 0.548573", \
-            "0.0720282, 0.0917108, 0.138472, 0.241257, 0.548582", \
-            "0.07203, 0.0917424, 0.138489, 0.241305, 0.548588", \
-            "0.0729054, 0.0925826, 0.139502, 0.242283, 0.548879" \
+            "0.0719305, 0.0916386, 0.138425, 0.241207, 0.548558", \
+            "0.0719698, 0.0916541, 0.138444, 0.241228, 0.54857", \
+            "0.0720208, 0.0917084, 0.138447, 0.241252, 0.548579", \
+            "0.0720066, 0.0917341, 0.138512, 0.241292, 0.548587", \
+            "0.0729067, 0.0925804, 0.139515, 0.242284, 0.548888" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000502157, 0.000504442, 0.000506921, 0.000508481, 0.000509382", \
-            "0.00036471, 0.000365019, 0.000365783, 0.000366703, 0.00036747", \
-            "0.000377999, 0.000377809, 0.000377535, 0.000377474, 0.000377672", \
-            "0.00108069, 0.00108058, 0.00108032, 0.00107997, 0.00107966", \
-            "0.00379209, 0.00379265, 0.003793, 0.00379285, 0.00379254" \
+            "0.000512059, 0.00051365, 0.000515396, 0.00051668, 0.000517443", \
+            "0.000364883, 0.000364596, 0.000365246, 0.000366177, 0.000367009", \
+            "0.000376818, 0.000376595, 0.000376289, 0.000376204, 0.000376321", \
+            "0.00108071, 0.0010806, 0.00108027, 0.00107986, 0.00107957", \
+            "0.00379147, 0.00379274, 0.00379265, 0.00379242, 0.00379205" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0254512, 0.0254568, 0.0254626, 0.0254662, 0.0254683", \
-            "0.0253595, 0.0253605, 0.0253626, 0.0253648, 0.0253664", \
-            "0.0255166, 0.0255166, 0.0255168, 0.0255172, 0.0255178", \
-            "0.0264591, 0.0264591, 0.026459, 0.0264589, 0.0264589", \
-            "0.0294514, 0.0294517, 0.0294508, 0.0294509, 0.0294508" \
+            "0.0255022, 0.0255076, 0.0255122, 0.0255153, 0.0255197", \
+            "0.0253605, 0.0253593, 0.0253614, 0.0253636, 0.025365", \
+            "0.0255184, 0.0255183, 0.0255182, 0.0255189, 0.0255187", \
+            "0.0264595, 0.0264587, 0.0264583, 0.0264581, 0.0264585", \
+            "0.0294525, 0.0294518, 0.0294507, 0.0294509, 0.0294507" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.229998, 0.227057, 0.224642, 0.2238, 0.223966", \
-            "0.229307, 0.226357, 0.223917, 0.223066, 0.223257", \
-            "0.231861, 0.228935, 0.226395, 0.225378, 0.225599", \
-            "0.258987, 0.256014, 0.252794, 0.250426, 0.249628", \
-            "0.343567, 0.339459, 0.333754, 0.327348, 0.321224" \
+            "0.230013, 0.227069, 0.224661, 0.223818, 0.223992", \
+            "0.229379, 0.226424, 0.223983, 0.223134, 0.223327", \
+            "0.231874, 0.228947, 0.226407, 0.225389, 0.225609", \
+            "0.258988, 0.256015, 0.252791, 0.250422, 0.249625", \
+            "0.34356, 0.339439, 0.33374, 0.327333, 0.321211" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.267102, 0.262602, 0.257246, 0.253477, 0.250409", \
-            "0.260555, 0.255954, 0.250489, 0.24661, 0.24349", \
-            "0.256069, 0.251437, 0.245895, 0.241903, 0.238712", \
-            "0.257484, 0.252844, 0.247263, 0.24317, 0.239883", \
-            "0.263986, 0.25925, 0.25345, 0.249114, 0.245628" \
+            "0.266861, 0.262361, 0.257017, 0.253226, 0.250168", \
+            "0.26056, 0.25595, 0.250485, 0.246608, 0.243486", \
+            "0.256075, 0.251443, 0.245901, 0.241909, 0.238715", \
+            "0.257486, 0.252843, 0.247263, 0.243169, 0.239882", \
+            "0.263988, 0.259248, 0.253447, 0.249112, 0.245626" \
           );
         }
       }

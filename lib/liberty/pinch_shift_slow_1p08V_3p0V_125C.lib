@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0133735;
+      capacitance : 0.0133694;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.11968, 1.19211, 1.3335, 1.56473, 2.16848", \
-            "1.13909, 1.21155, 1.35298, 1.58425, 2.18805", \
-            "1.17827, 1.25054, 1.39181, 1.6231, 2.22723", \
-            "1.30197, 1.37385, 1.5147, 1.74591, 2.3507", \
-            "1.67326, 1.74481, 1.88526, 2.1163, 2.72129" \
+            "1.12073, 1.19313, 1.33458, 1.56583, 2.16957", \
+            "1.13905, 1.21153, 1.35305, 1.58433, 2.18811", \
+            "1.17825, 1.25053, 1.39177, 1.62307, 2.22719", \
+            "1.30197, 1.37384, 1.51469, 1.7459, 2.35069", \
+            "1.67326, 1.7448, 1.88526, 2.1163, 2.72129" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.275404, 0.320079, 0.420431, 0.659133, 1.50123", \
-            "0.275233, 0.319953, 0.42032, 0.659065, 1.50123", \
-            "0.27414, 0.318858, 0.4194, 0.65855, 1.5012", \
-            "0.27101, 0.315986, 0.416907, 0.657217, 1.50114", \
-            "0.268056, 0.313138, 0.414499, 0.656027, 1.50111" \
+            "0.275425, 0.3201, 0.420433, 0.659141, 1.50123", \
+            "0.275241, 0.319948, 0.420318, 0.659062, 1.50123", \
+            "0.274153, 0.318838, 0.419346, 0.658568, 1.50121", \
+            "0.27106, 0.315953, 0.416913, 0.657204, 1.50115", \
+            "0.268, 0.313099, 0.414462, 0.65606, 1.50111" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.72648, 1.78143, 1.89628, 2.09958, 2.57873", \
-            "1.72679, 1.78184, 1.89688, 2.10031, 2.57952", \
-            "1.74228, 1.79703, 1.9119, 2.11527, 2.59444", \
-            "1.82316, 1.8777, 1.9922, 2.19528, 2.67424", \
-            "2.02591, 2.08042, 2.19482, 2.39771, 2.8764" \
+            "1.72696, 1.78198, 1.89678, 2.1001, 2.57933", \
+            "1.72655, 1.78157, 1.89662, 2.10008, 2.57927", \
+            "1.74223, 1.79702, 1.91187, 2.11524, 2.59442", \
+            "1.82316, 1.87769, 1.99219, 2.19528, 2.67424", \
+            "2.02591, 2.08043, 2.19482, 2.39771, 2.87641" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.161171, 0.203727, 0.300808, 0.502227, 1.08309", \
-            "0.161165, 0.203734, 0.300775, 0.502264, 1.08309", \
-            "0.161293, 0.203813, 0.300843, 0.502279, 1.08311", \
-            "0.161313, 0.203873, 0.300861, 0.502318, 1.08313", \
-            "0.161305, 0.203959, 0.300953, 0.502379, 1.08316" \
+            "0.161247, 0.20371, 0.300772, 0.502227, 1.08308", \
+            "0.161249, 0.203716, 0.30082, 0.502245, 1.08308", \
+            "0.161233, 0.203794, 0.300836, 0.502288, 1.08311", \
+            "0.161354, 0.203864, 0.300876, 0.50233, 1.08313", \
+            "0.161344, 0.20399, 0.300991, 0.502392, 1.08316" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.00053123, 0.000532946, 0.00053438, 0.00053513, 0.000535522", \
-            "0.000462339, 0.000463344, 0.000464564, 0.00046541, 0.000465929", \
-            "0.000370725, 0.000370952, 0.000371443, 0.00037202, 0.00037251", \
-            "0.000308646, 0.000308618, 0.000308567, 0.000308591, 0.000308745", \
-            "0.00045436, 0.000454341, 0.000454296, 0.00045423, 0.000454169" \
+            "0.000541213, 0.00054294, 0.000543988, 0.000544528, 0.000544821", \
+            "0.000462653, 0.000465011, 0.000466103, 0.000466989, 0.000467549", \
+            "0.000370543, 0.000370754, 0.000371239, 0.000371817, 0.000372307", \
+            "0.000308712, 0.000308696, 0.000308628, 0.000308651, 0.000308805", \
+            "0.000454173, 0.000454158, 0.000454115, 0.00045405, 0.000453989" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0164289, 0.0164318, 0.0164343, 0.0164357, 0.0164364", \
-            "0.016349, 0.0163519, 0.0163551, 0.0163571, 0.0163582", \
-            "0.016268, 0.016269, 0.0162707, 0.0162722, 0.0162733", \
-            "0.0162496, 0.0162497, 0.0162499, 0.0162503, 0.0162508", \
-            "0.0164314, 0.0164314, 0.0164314, 0.0164314, 0.0164315" \
+            "0.0164642, 0.0164695, 0.0164701, 0.0164716, 0.0164741", \
+            "0.016349, 0.0163512, 0.0163557, 0.0163571, 0.0163594", \
+            "0.0162658, 0.0162668, 0.0162693, 0.016271, 0.0162721", \
+            "0.0162498, 0.0162498, 0.01625, 0.0162505, 0.016251", \
+            "0.0164316, 0.0164316, 0.0164316, 0.0164317, 0.0164318" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.234724, 0.230176, 0.223791, 0.216904, 0.210177", \
-            "0.234098, 0.229548, 0.223178, 0.216311, 0.209605", \
-            "0.231904, 0.227356, 0.221023, 0.214234, 0.207641", \
-            "0.228323, 0.223815, 0.217578, 0.210951, 0.204597", \
-            "0.233458, 0.229003, 0.222868, 0.216339, 0.210017" \
+            "0.234717, 0.23015, 0.223778, 0.216895, 0.210169", \
+            "0.234064, 0.229514, 0.223156, 0.21629, 0.209584", \
+            "0.2319, 0.227353, 0.221016, 0.214226, 0.207633", \
+            "0.228322, 0.223815, 0.217577, 0.21095, 0.204596", \
+            "0.233457, 0.229002, 0.222867, 0.216338, 0.210016" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.226523, 0.223941, 0.220753, 0.218612, 0.217303", \
-            "0.223676, 0.221108, 0.217948, 0.21582, 0.21451", \
-            "0.219535, 0.216926, 0.213736, 0.21159, 0.210256", \
-            "0.21417, 0.211521, 0.208272, 0.206066, 0.204674", \
-            "0.211894, 0.209239, 0.205971, 0.20372, 0.202253" \
+            "0.226432, 0.223866, 0.220672, 0.218539, 0.217237", \
+            "0.223636, 0.221067, 0.217905, 0.215781, 0.21447", \
+            "0.219527, 0.216919, 0.213732, 0.211586, 0.210253", \
+            "0.214169, 0.211521, 0.208271, 0.206065, 0.204673", \
+            "0.211895, 0.20924, 0.205971, 0.20372, 0.202253" \
           );
         }
       }

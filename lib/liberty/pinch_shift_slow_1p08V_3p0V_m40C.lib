@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.000678492;
+    cell_leakage_power : 0.000678486;
     leakage_power () {
       when : "!A";
       value : 0.00127946;
     }
     leakage_power () {
       when : "A";
-      value : 7.75283e-05;
+      value : 7.7515e-05;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0131646;
+      capacitance : 0.0131609;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.08175, 1.13206, 1.23136, 1.3953, 1.84003", \
-            "1.10159, 1.15176, 1.25102, 1.41505, 1.85991", \
-            "1.14262, 1.19261, 1.29165, 1.45567, 1.90084", \
-            "1.27884, 1.32863, 1.42745, 1.59148, 2.03716", \
-            "1.68235, 1.73203, 1.83075, 1.99488, 2.4408" \
+            "1.08197, 1.13214, 1.23157, 1.39562, 1.84038", \
+            "1.10131, 1.15147, 1.25088, 1.41499, 1.85983", \
+            "1.1429, 1.19296, 1.29174, 1.45575, 1.90091", \
+            "1.27882, 1.32862, 1.42743, 1.59147, 2.03715", \
+            "1.68235, 1.73203, 1.83074, 1.99486, 2.44079" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.177224, 0.209568, 0.286409, 0.473177, 1.1076", \
-            "0.177243, 0.209538, 0.286305, 0.473119, 1.1076", \
-            "0.176881, 0.209245, 0.286059, 0.472956, 1.1076", \
-            "0.176213, 0.208624, 0.285564, 0.47265, 1.1076", \
-            "0.175734, 0.208154, 0.285151, 0.472432, 1.1076" \
+            "0.177253, 0.209559, 0.286349, 0.473159, 1.1076", \
+            "0.177207, 0.209478, 0.286332, 0.473108, 1.1076", \
+            "0.176905, 0.209158, 0.286093, 0.472976, 1.1076", \
+            "0.176183, 0.208562, 0.285511, 0.472659, 1.1076", \
+            "0.175744, 0.208091, 0.285207, 0.472436, 1.1076" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.52737, 1.56758, 1.65228, 1.80327, 2.16873", \
-            "1.5313, 1.57158, 1.65642, 1.80753, 2.17304", \
-            "1.55416, 1.59411, 1.67874, 1.82978, 2.19524", \
-            "1.6584, 1.69815, 1.78246, 1.93326, 2.29854", \
-            "1.92918, 1.9689, 2.05317, 2.20388, 2.56898" \
+            "1.52933, 1.56972, 1.65441, 1.80538, 2.17085", \
+            "1.53104, 1.57147, 1.65623, 1.8074, 2.17285", \
+            "1.5541, 1.59407, 1.67871, 1.82975, 2.1952", \
+            "1.65838, 1.6981, 1.78244, 1.93324, 2.29851", \
+            "1.92917, 1.96889, 2.05317, 2.20387, 2.56897" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.108443, 0.138925, 0.208647, 0.354825, 0.78425", \
-            "0.108363, 0.138946, 0.20864, 0.354845, 0.784255", \
-            "0.108372, 0.138939, 0.208689, 0.354853, 0.784257", \
-            "0.108422, 0.139019, 0.208694, 0.354854, 0.784271", \
-            "0.108636, 0.139094, 0.208792, 0.3549, 0.784284" \
+            "0.108406, 0.138928, 0.208657, 0.354817, 0.784255", \
+            "0.10839, 0.138941, 0.208624, 0.354842, 0.784265", \
+            "0.108463, 0.138903, 0.208635, 0.354856, 0.784261", \
+            "0.108574, 0.138996, 0.208754, 0.35488, 0.784269", \
+            "0.108618, 0.13915, 0.20877, 0.354913, 0.784299" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000529172, 0.000530482, 0.000531673, 0.000532315, 0.000532651", \
-            "0.000476081, 0.000476663, 0.000477447, 0.000478043, 0.000478429", \
-            "0.000391485, 0.000391625, 0.00039189, 0.000392231, 0.000392562", \
-            "0.000280706, 0.000280713, 0.000280712, 0.000280724, 0.000280799", \
-            "0.000198248, 0.000198257, 0.000198265, 0.000198268, 0.000198264" \
+            "0.000541184, 0.000542936, 0.000543452, 0.000543908, 0.000543138", \
+            "0.000479111, 0.000479371, 0.000480804, 0.000481273, 0.000481717", \
+            "0.000391122, 0.000391066, 0.000391347, 0.000391736, 0.000392082", \
+            "0.000280775, 0.000280964, 0.000280723, 0.000280732, 0.000280804", \
+            "0.000198236, 0.000198245, 0.000198255, 0.000198265, 0.000198261" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0161692, 0.0161717, 0.016174, 0.0161751, 0.0161758", \
-            "0.0161102, 0.0161125, 0.0161151, 0.0161167, 0.0161177", \
-            "0.0160342, 0.0160349, 0.0160361, 0.0160374, 0.0160383", \
-            "0.0159598, 0.01596, 0.0159602, 0.0159606, 0.015961", \
-            "0.0159107, 0.0159108, 0.0159108, 0.0159109, 0.0159111" \
+            "0.0162252, 0.0162286, 0.0162302, 0.0162308, 0.0162323", \
+            "0.0161197, 0.0161213, 0.0161215, 0.0161249, 0.0161258", \
+            "0.0160327, 0.0160331, 0.0160352, 0.0160363, 0.0160371", \
+            "0.0159594, 0.0159595, 0.015959, 0.0159594, 0.0159599", \
+            "0.0159112, 0.0159116, 0.0159108, 0.0159109, 0.0159111" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.274836, 0.271249, 0.266061, 0.259188, 0.250441", \
-            "0.273554, 0.269935, 0.264744, 0.257901, 0.249204", \
-            "0.270143, 0.266489, 0.261264, 0.254458, 0.245905", \
-            "0.265901, 0.262239, 0.257016, 0.250293, 0.241979", \
-            "0.273358, 0.269704, 0.264502, 0.257848, 0.249605" \
+            "0.274556, 0.270929, 0.265769, 0.258929, 0.250195", \
+            "0.273421, 0.269787, 0.26462, 0.25779, 0.249095", \
+            "0.270209, 0.266573, 0.261289, 0.254478, 0.245922", \
+            "0.2659, 0.262239, 0.257015, 0.250291, 0.241978", \
+            "0.273356, 0.269702, 0.264499, 0.257845, 0.249602" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.260109, 0.258038, 0.255836, 0.254526, 0.254056", \
-            "0.256632, 0.254567, 0.252393, 0.251104, 0.250636", \
-            "0.251646, 0.24952, 0.247304, 0.245996, 0.245505", \
-            "0.245914, 0.24374, 0.241456, 0.240093, 0.239548", \
-            "0.243912, 0.241733, 0.239434, 0.238044, 0.237443" \
+            "0.260254, 0.258209, 0.256006, 0.254692, 0.254227", \
+            "0.256548, 0.254501, 0.252318, 0.251036, 0.250551", \
+            "0.251645, 0.249514, 0.247302, 0.245994, 0.245501", \
+            "0.245918, 0.24374, 0.241453, 0.240089, 0.239544", \
+            "0.243919, 0.241736, 0.239434, 0.238043, 0.237442" \
           );
         }
       }

@@ -74,7 +74,7 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0136749;
+      capacitance : 0.0136709;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.42547, 0.464986, 0.545515, 0.687945, 1.0807", \
-            "0.444607, 0.484047, 0.564502, 0.706925, 1.09973", \
-            "0.488869, 0.52811, 0.608277, 0.750579, 1.14353", \
-            "0.633629, 0.672585, 0.752293, 0.894215, 1.28714", \
-            "1.0252, 1.06355, 1.14211, 1.28278, 1.67434" \
+            "0.426167, 0.465674, 0.546231, 0.688665, 1.0814", \
+            "0.444718, 0.484158, 0.564657, 0.707095, 1.09989", \
+            "0.4889, 0.528131, 0.608295, 0.750597, 1.14355", \
+            "0.633631, 0.67259, 0.752289, 0.89421, 1.28714", \
+            "1.0252, 1.06355, 1.14211, 1.28279, 1.67434" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.127891, 0.156774, 0.222812, 0.392103, 0.944588", \
-            "0.127558, 0.156441, 0.222568, 0.392012, 0.944592", \
-            "0.126516, 0.15542, 0.221647, 0.391638, 0.944593", \
-            "0.124935, 0.153875, 0.220399, 0.391183, 0.944601", \
-            "0.121973, 0.151081, 0.218353, 0.390664, 0.944614" \
+            "0.127862, 0.156744, 0.222824, 0.392105, 0.944595", \
+            "0.127584, 0.15651, 0.222556, 0.392023, 0.944597", \
+            "0.126555, 0.155413, 0.221666, 0.391633, 0.9446", \
+            "0.124908, 0.153866, 0.220385, 0.391166, 0.944602", \
+            "0.121965, 0.151055, 0.218342, 0.390676, 0.944614" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.8137, 0.849054, 0.923971, 1.059, 1.38668", \
-            "0.820077, 0.855336, 0.930198, 1.06521, 1.39288", \
-            "0.848204, 0.883319, 0.958003, 1.09287, 1.42047", \
-            "0.938244, 0.973315, 1.04792, 1.18264, 1.51012", \
-            "1.10471, 1.13976, 1.21433, 1.34894, 1.67628" \
+            "0.813902, 0.849272, 0.924135, 1.05923, 1.38687", \
+            "0.820032, 0.855281, 0.930176, 1.06518, 1.39284", \
+            "0.848209, 0.8833, 0.957985, 1.09285, 1.42045", \
+            "0.938244, 0.973314, 1.04792, 1.18264, 1.51012", \
+            "1.10469, 1.13977, 1.21432, 1.34894, 1.67628" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.100566, 0.12807, 0.192134, 0.328835, 0.730536", \
-            "0.100578, 0.128071, 0.192165, 0.328856, 0.730555", \
-            "0.100599, 0.128131, 0.192181, 0.328888, 0.730557", \
-            "0.100655, 0.128135, 0.192253, 0.328938, 0.730583", \
-            "0.100851, 0.128233, 0.192331, 0.329015, 0.730597" \
+            "0.100617, 0.128084, 0.192155, 0.328829, 0.730539", \
+            "0.100587, 0.128077, 0.192175, 0.328865, 0.730549", \
+            "0.10068, 0.12813, 0.192177, 0.328896, 0.730566", \
+            "0.100699, 0.12813, 0.19224, 0.328911, 0.730582", \
+            "0.100816, 0.128233, 0.192384, 0.32902, 0.730606" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.00053788, 0.000540026, 0.000542045, 0.000543187, 0.00054381", \
-            "0.000430033, 0.000430773, 0.000431919, 0.000432895, 0.00043357", \
-            "0.000322824, 0.000322851, 0.000323004, 0.000323363, 0.000323804", \
-            "0.000379156, 0.000379119, 0.000379026, 0.000378923, 0.000378912", \
-            "0.00100002, 0.001, 0.000999945, 0.000999853, 0.000999739" \
+            "0.000550609, 0.000551887, 0.00055318, 0.000554879, 0.000555537", \
+            "0.000430273, 0.000431341, 0.000433176, 0.000433855, 0.000434452", \
+            "0.000323404, 0.000323361, 0.000323478, 0.000323817, 0.000324245", \
+            "0.000379183, 0.000379172, 0.000379048, 0.000378945, 0.000378933", \
+            "0.00100003, 0.00100001, 0.000999947, 0.000999855, 0.000999741" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0205699, 0.0205746, 0.020579, 0.0205815, 0.0205829", \
-            "0.0204546, 0.020457, 0.0204603, 0.0204629, 0.0204644", \
-            "0.0204012, 0.0204015, 0.0204022, 0.0204033, 0.0204043", \
-            "0.0205608, 0.0205608, 0.0205609, 0.020561, 0.0205613", \
-            "0.0212952, 0.0212952, 0.0212951, 0.0212951, 0.0212951" \
+            "0.0206159, 0.0206227, 0.0206236, 0.0206275, 0.0206289", \
+            "0.0204521, 0.0204548, 0.0204594, 0.0204615, 0.0204617", \
+            "0.0203989, 0.0203992, 0.0203999, 0.0204009, 0.0204019", \
+            "0.020561, 0.0205603, 0.0205609, 0.0205611, 0.0205613", \
+            "0.0212957, 0.0212952, 0.0212951, 0.0212951, 0.0212951" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.224852, 0.220979, 0.216586, 0.21321, 0.211117", \
-            "0.223671, 0.219792, 0.215414, 0.212068, 0.21001", \
-            "0.22151, 0.217665, 0.213336, 0.21004, 0.20807", \
-            "0.226085, 0.222317, 0.218037, 0.214627, 0.212618", \
-            "0.257894, 0.25426, 0.249917, 0.245865, 0.242803" \
+            "0.224846, 0.220953, 0.216583, 0.213215, 0.211111", \
+            "0.223698, 0.219816, 0.215449, 0.212101, 0.210041", \
+            "0.221521, 0.217675, 0.213345, 0.210049, 0.208079", \
+            "0.226084, 0.222317, 0.218036, 0.214626, 0.212618", \
+            "0.257893, 0.25426, 0.249916, 0.245864, 0.242802" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.238623, 0.235392, 0.231665, 0.229271, 0.227531", \
-            "0.234082, 0.230814, 0.227064, 0.224641, 0.222879", \
-            "0.229256, 0.225929, 0.222102, 0.219601, 0.217789", \
-            "0.226053, 0.22271, 0.218841, 0.216258, 0.214367", \
-            "0.228967, 0.225614, 0.221708, 0.219042, 0.217056" \
+            "0.238435, 0.235224, 0.231479, 0.229103, 0.227349", \
+            "0.23406, 0.230793, 0.227053, 0.224628, 0.222857", \
+            "0.229252, 0.225924, 0.222097, 0.219596, 0.217783", \
+            "0.226053, 0.222709, 0.218841, 0.216259, 0.214367", \
+            "0.22897, 0.225615, 0.221708, 0.219042, 0.217057" \
           );
         }
       }

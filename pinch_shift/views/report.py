@@ -9,8 +9,8 @@ from pathlib import Path
 
 from ..study import PAPER
 
-COLOURS = {"typ": "#1f77b4", "slow_125": "#d62728", "slow_m40": "#9467bd",
-           "fast_m40": "#2ca02c"}
+COLOURS = {"typ": "steelblue", "slow_125": "firebrick", "slow_m40": "purple",
+           "fast_m40": "forestgreen"}
 
 
 def _f(x, fmt="{:.4g}", none="-"):
@@ -51,6 +51,22 @@ def compare_reports(committed, regenerated, rel: float = REL, path: str = "") ->
         out.append(f"{path}: {a:.6g} committed, {b:.6g} regenerated "
                    f"({(b - a) / a * 100 if a else math.inf:+.2f} %)")
     return out
+
+
+def _fmax(c: dict, v: str) -> str:
+    """f max of one VDDL; ">= top" when the top of the search range still converts."""
+    f, hist = c["fmax_hz"][v], c["fmax_history"][v]
+    if f is not None and len(hist) == 2 and all(ok for _, ok in hist):
+        return ">= " + _khz(f) + " (search top)"
+    return _khz(f)
+
+
+def _vmin(c: dict) -> str:
+    """min VDDL; "<= bottom" when the bottom of the search range already converts."""
+    v, hist = c["min_vddl"], c["min_vddl_history"]
+    if v is not None and len(hist) == 2 and all(ok for _, ok in hist):
+        return f"<= {v:.4f} V (search bottom)"
+    return _f(v, "{:.4f} V") + f" (+-{c['min_vddl_resolution'] * 1e3:.2f} mV)"
 
 
 def write_report(res: dict, out_dir: Path) -> list[Path]:
@@ -106,8 +122,8 @@ def _ls(res, svg_name):
           + " | min VDDL (10 kHz) | thin-oxide margin |",
           "|---|" + "---|" * (len(next(iter(cs.values()))["fmax_hz"]) + 2)]
     for name, c in cs.items():
-        L.append(f"| {name} | " + " | ".join(_khz(f) for f in c["fmax_hz"].values())
-                 + f" | {_f(c['min_vddl'], '{:.4f} V')} (+-{c['min_vddl_resolution'] * 1e3:.2f} mV)"
+        L.append(f"| {name} | " + " | ".join(_fmax(c, v) for v in c["fmax_hz"])
+                 + f" | {_vmin(c)}"
                  f" | {_f(c['thin_margin_worst'], '{:+.3f} V')} |")
     t = res.get("typ_figures")
     if t:
@@ -152,14 +168,16 @@ def _ls(res, svg_name):
             L += ["", f"![delay against VDDL with the Eq. 7 fit]({svg_name})"]
     lecc = res.get("lecc")
     if lecc:
-        L += ["", "## tau_p = C_P / g_m of the mirrors (typ, 0.4 V, error state held)", "",
+        t0 = next(iter(lecc["tau_p"].values()))
+        L += ["", f"## tau_p = C_P / g_m of the mirrors ({t0['corner']}, {t0['vddl']:g} V, error "
+                  "state held)", "",
               "| mirror | diode | W | node | C_P | g_m | tau_p |", "|---|---|---|---|---|---|---|"]
         for m, t in lecc["tau_p"].items():
             L.append(f"| {m} | {t['diode']} | {t['w_um']:.2f} um | {t['node']} | "
                      f"{t['c_f'] * 1e15:.3f} fF | {t['gm_s'] * 1e9:.3f} nS | "
                      f"{t['tau_s'] * 1e9:.3f} ns |")
         s = lecc["sweep"]
-        L += ["", f"### MP1 = MP3 width sweep (tau_p at typ; conversion at {s['corner']}, "
+        L += ["", f"### MP1 = MP3 width sweep (tau_p as above; conversion at {s['corner']}, "
                   f"{s['vddl']} V, {s['freq_hz'] / 1e3:g} kHz)", "",
               "| W | tau_p | C_P | g_m | converts | rise | fall |", "|---|---|---|---|---|---|---|"]
         for r in s["rows"]:
@@ -167,6 +185,10 @@ def _ls(res, svg_name):
                      f"{r['tau_ns']:.3f} ns | {r['c_ff']:.3f} fF | {r['gm_ns']:.3f} nS | "
                      f"{'yes' if r['converts'] else 'NO'} | {_f(r['rise_ns'], '{:.4g} ns')} | "
                      f"{_f(r['fall_ns'], '{:.4g} ns')} |")
+        L += ["", f"The chosen width's tau_p, {s['chosen_tau_ns']:.3f} ns, is "
+                  + ("within" if s["chosen_near_smallest"] else "NOT within")
+                  + f" {s['near'] * 100:g} % of the smallest that converts, "
+                  f"{s['smallest_tau_ns']:.3f} ns."]
         L += ["", "## Schematic faults (typ, 0.4 V, 10 kHz)", "",
               "| fault | converts | |", "|---|---|---|"]
         for n, f in lecc["faults"].items():
@@ -220,18 +242,18 @@ def eq7_svg(res: dict, w: int = 640, h: int = 420) -> str:
          '(circles rise, squares fall)</text>']
     for k in range(d0, d1 + 1):
         y = Y(10 ** k)
-        S.append(f'<line x1="{ml}" y1="{y:.1f}" x2="{w - mr}" y2="{y:.1f}" stroke="#ddd"/>')
+        S.append(f'<line x1="{ml}" y1="{y:.1f}" x2="{w - mr}" y2="{y:.1f}" style="stroke:lightgray"/>')
         S.append(f'<text x="{ml - 6}" y="{y + 4:.1f}" text-anchor="end">1e{k} ns</text>')
     v = math.ceil(x0 * 20) / 20
     while v <= x1 + 1e-9:
         x = X(v)
-        S.append(f'<line x1="{x:.1f}" y1="{mt}" x2="{x:.1f}" y2="{h - mb}" stroke="#eee"/>')
+        S.append(f'<line x1="{x:.1f}" y1="{mt}" x2="{x:.1f}" y2="{h - mb}" style="stroke:gainsboro"/>')
         S.append(f'<text x="{x:.1f}" y="{h - mb + 16}" text-anchor="middle">{v:.2f}</text>')
         v += 0.05
     S.append(f'<text x="{(ml + w - mr) / 2:.0f}" y="{h - 12}" text-anchor="middle">VDDL (V)'
              '</text>')
     S.append(f'<rect x="{ml}" y="{mt}" width="{w - ml - mr}" height="{h - mt - mb}" '
-             'fill="none" stroke="black"/>')
+             'style="fill:none;stroke:black"/>')
     ly = mt + 10
     for name, c in res["corners"].items():
         e = c.get("eq7")
@@ -240,20 +262,20 @@ def eq7_svg(res: dict, w: int = 640, h: int = 420) -> str:
         col = COLOURS.get(name, "black")
         for p in e["points"]:
             if p[1]:
-                S.append(f'<circle cx="{X(p[0]):.1f}" cy="{Y(p[1]):.1f}" r="3.5" fill="none" '
-                         f'stroke="{col}"/>')
+                S.append(f'<circle cx="{X(p[0]):.1f}" cy="{Y(p[1]):.1f}" r="3.5" '
+                         f'style="fill:none;stroke:{col}"/>')
             if p[2]:
                 S.append(f'<rect x="{X(p[0]) - 3:.1f}" y="{Y(p[2]) - 3:.1f}" width="6" '
-                         f'height="6" fill="none" stroke="{col}"/>')
+                         f'height="6" style="fill:none;stroke:{col}"/>')
         vs = [p[0] for p in e["points"]]
-        for edge, dash in (("rise", ""), ("fall", ' stroke-dasharray="5,3"')):
+        for edge, dash in (("rise", ""), ("fall", ";stroke-dasharray:5,3")):
             f = e.get(edge) or {}
             if "a" not in f:
                 continue
             a, s = f["a"], f["slope_per_v"]
             xa, xb = min(vs), max(vs)
             S.append(f'<line x1="{X(xa):.1f}" y1="{Y(math.exp(a + s * xa)):.1f}" '
-                     f'x2="{X(xb):.1f}" y2="{Y(math.exp(a + s * xb)):.1f}" stroke="{col}"{dash}/>')
+                     f'x2="{X(xb):.1f}" y2="{Y(math.exp(a + s * xb)):.1f}" style="stroke:{col}{dash}"/>')
         S.append(f'<text x="{w - mr + 8}" y="{ly}" fill="{col}">{name}</text>')
         S.append(f'<text x="{w - mr + 8}" y="{ly + 14}" fill="{col}">eta {e["rise"].get("eta", 0):.2f}'
                  f' / {e["fall"].get("eta", 0):.2f}</text>')

@@ -27,12 +27,18 @@ The commands behind `make`:
     pinch-shift char build/lsup_xc_1 --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3
     pinch-shift views build/          # LEF, Verilog with specify, Liberty, datasheet
     pinch-shift area --compare sg13g2_stdcell
+    pinch-shift char cells/lsup_lecc.cdl --corner all --out build/study   # schematic proof
+
+`make reports` copies regenerated schematic studies into `reports/` (CI compares them too).
 
 ## Cells
 
 | cell | what | size |
 |---|---|---|
 | `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 |
+| `lsup_lecc` | LECC up-shifter (the paper's Fig. 2) into 3.3 V: thin-oxide MN1/MN3/MN4/MN6 under thick-oxide cascodes biased by an in-cell diode stack (29 devices); schematic proven, `reports/lsup_lecc.md` | layout: issue 7 |
+| `lsup_lecc_lv` | the same LECC all thin oxide, into 1.2 V (20 devices); `reports/lsup_lecc_lv.md` | layout: issue 7 |
+| `iso_and` | isolation clamp X = A & EN on VDD (6 devices); `reports/iso_and.md` | layout: issue 7 |
 
 Conventions (pins, layers, corners, file layout) are in `docs/CONVENTIONS.md`. Figures not yet
 met are in `SHORTFALLS.md`, the one list of them.
@@ -102,6 +108,18 @@ Verilog with a specify block taken from the Liberty file, and a datasheet with t
 margins. The committed LEF and Liberty in `lib/` are regenerated and compared in CI, and
 `tests/test_independent.py` re-simulates one point of every Liberty entry type at every corner
 with a bench of its own.
+
+Schematic proof (`pinch_shift/study.py`, `pinch-shift char <cell>.cdl`): a new circuit is proven
+from its CDL alone before it has a layout, on char's function-check bench with each output
+loaded by a minimum inverter on its own supply: conversion of 0.4 V and 0.3 V at every corner
+at 10 kHz and 100 kHz, the highest converting frequency and the minimum VDDL (both bisected by
+count), the Eq. 7 trend of delay against VDDL (eta and R^2 per corner and edge, plotted),
+delay, energy per transition and static power at 0.4 V -> 3.3 V typ 100 kHz beside the
+paper's figures, tau_p = C_P1/g_mp1 of both mirrors from the simulator's operating point and
+an AC admittance, a sweep of the MP1/MP3 width, two schematic faults (VR/VF swapped, MN2's
+gate cut from QB) that must stop conversion, and an isolation cell's truth table and clamp.
+ngspice aborts ("Timestep too small") on these high-impedance sub-threshold nodes are re-run
+with smaller steps, a bounded number of times, and never read as a short waveform.
 
 ## Tests
 

@@ -111,6 +111,22 @@ outputs'; a one-supply cell has vddl == vddh.
 `char/summary.json` adds per corner: conversion at each VDDL, min VDDL (bisection bracket and
 resolution), the worst SOA device and margin.
 
+## Schematic studies (pinch_shift/study.py)
+`pinch-shift char cells/<cell>.cdl --out DIR` proves a circuit from its CDL alone and writes
+`DIR/<cell>.json` (every figure), `DIR/<cell>.md` (the schematic datasheet) and
+`DIR/<cell>_eq7.svg`; `reports/` holds the committed copies (`make reports`), and CI compares a
+fresh study with them (1 % on numbers, equal otherwise) and re-simulates the figures with a bench
+of its own (tests/indep_study.py).  Bench: char's function check, every output loaded by a
+minimum inverter on its own supply source (thick oxide above 1.6 V), the VDDL applied as stated,
+VDDH and temperature from the corner.  Fields per corner: `conversion[VDDL][freq]` (ok, last
+rise/fall delay, thin-oxide margin, thick-oxide instantaneous peak), `fmax_hz[VDDL]` and its
+bisection history (10 steps of log10 f in 10 kHz..100 MHz), `min_vddl` at 10 kHz (10 steps in
+0.02..0.62 V), `eq7` (points from the minimum VDDL to 0.5 V, fit per edge: a, slope, eta, R^2),
+`thin_margin_worst`; `typ_figures` (0.4 V -> 3.3 V, typ, 100 kHz: delays, energy per supply and
+edge, static power per input state from a 200 us hold); `lecc` (tau_p per mirror at typ 0.3 V,
+the MP1/MP3 sweep, the two faults); for isolation cells `corners[c]` holds the truth-table rows
+and the clamp's output range.
+
 ## Committed views
 `lib/lef/<cell>.lef`, `lib/liberty/pinch_shift_<process>_<VDD>V_<VDDH>V_<T>C.lib`,
 `lib/verilog/pinch_shift.v`, `lib/datasheet/<cell>.md`.
