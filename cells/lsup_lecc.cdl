@@ -16,11 +16,16 @@
 * their model card.  Each thin drain sits under a thick nMOS whose gate is
 * VB, so it stays below VB - Vt(hv), about 0.8-1.0 V at every corner.
 * Why VB comes from MPB1-MPB4: four diode-connected thick pMOS in series
-* (W/L 0.15/4 um) from VDDH to VSS, tapped one diode above VSS: about
-* 1.16-1.33 V over the corners with tens of pA, no thin device in the path,
-* and no supply but VDDH; MNB, a thick nMOS gate capacitor, holds VB against
-* the Cgd kicks of the cascodes, since the stack's current is far too small
-* to.  The stack's own leakage is the cell's static floor (see the report).
+* (W/L 0.15/4 um) from VDDH to VSS, tapped one diode above VSS: VB 1.16-
+* 1.33 V over the corners (DC), no thin device in the path and no supply but
+* VDDH.  It draws 0.1 nA at typ (0.24 nA at 125 C and at ff -40 C, 0.2 pA
+* at ss -40 C): 0.33 nW of the cell's 0.77 nW static power at typ, the price
+* of a bias that stays put; shorter or deeper stacks drew less but their DC
+* point at ss -40 C fell to 0.3-0.7 V, where the cascodes starve.  MNB, a
+* thick nMOS gate capacitor, holds VB against the Cgd kicks of the cascodes,
+* which the stack's current is far too small to undo within a period.
+* Layout note: L 4 um does not fit across a 3.78 um row; the floorplan must
+* give MPB1-4 a region of their own (issue 7).
 * Why the mirrors are 2:1 (MP1 0.30, MP2 0.15 um): MN3/MN6, as wide as
 * MN1/MN4, then always win against the mirrored current while the input
 * inverter is still switching (at 1:1 the LLECC re-fires and the latch

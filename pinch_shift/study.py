@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import json
 import math
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -335,7 +334,7 @@ quit
 
 # --------------------------------------------------------------------------- plans
 
-def _par(runner, fn, items):
+def _par(fn, items):
     with ThreadPoolExecutor(max_workers=max(1, len(items))) as ex:
         return list(ex.map(fn, items))
 
@@ -353,7 +352,7 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
         def conv(job):
             v, f = job
             return (v, f), conversion(dut, c, v, vh, f, runner)
-        for (v, f), x in _par(runner, conv, [(v, f) for v in vddls for f in FREQS]):
+        for (v, f), x in _par(conv, [(v, f) for v in vddls for f in FREQS]):
             x.pop("det")
             x.pop("energy_pj")
             r["conversion"].setdefault(f"{v:g}", {})[f"{f:g}"] = x
@@ -378,7 +377,7 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
 
             def pt(v):
                 return v, conversion(dut, c, v, vh, MINV_FREQ, runner)
-            pts = [(v, x["rise_ns"], x["fall_ns"]) for v, x in _par(runner, pt, grid)
+            pts = [(v, x["rise_ns"], x["fall_ns"]) for v, x in _par(pt, grid)
                    if x["ok"]]
             eq = {"points": pts}
             for k, edge in ((1, "rise"), (2, "fall")):
@@ -396,7 +395,7 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
         r["thin_margin_worst"] = min(margins) if margins else None
         return c.name, r
 
-    res["corners"] = dict(_par(runner, per_corner, corners))
+    res["corners"] = dict(_par(per_corner, corners))
     if TYP_POINT[0] in [c.name for c in corners]:
         res["typ_figures"] = typ_figures(dut, runner)
         t = res["typ_figures"]
@@ -429,7 +428,7 @@ def study_lecc(nl: Netlist, runner, progress) -> dict:
                 "gm_ns": t["gm_s"] * 1e9, "converts": x["ok"], "rise_ns": x["rise_ns"],
                 "fall_ns": x["fall_ns"], "chosen": abs(w - chosen) < 1e-9}
     ws = sorted(set(SWEEP_W) | {chosen})
-    rows = _par(runner, one, ws)
+    rows = _par(one, ws)
     ok, tc_, best = near_smallest(rows)
     res["sweep"] = {"corner": c.name, "vddl": sv, "freq_hz": sf, "rows": rows,
                     "tau_point": list(TAU_POINT), "chosen_near_smallest": ok,
@@ -448,7 +447,7 @@ def study_lecc(nl: Netlist, runner, progress) -> dict:
         name, fnl = item
         x = conversion(dut_of(fnl), tc, 0.4, tc.supply(out_nom), MINV_FREQ, runner)
         return name, {"converts": x["ok"], "reason": x["reason"]}
-    res["faults"] = dict(_par(runner, fault, list(faults.items())))
+    res["faults"] = dict(_par(fault, list(faults.items())))
     for name, f in res["faults"].items():
         progress(f"  fault {name}: {'still converts (NOT caught)' if f['converts'] else 'does not convert (caught)'}")
     return res
@@ -478,7 +477,7 @@ def study_isolation(nl: Netlist, corners, runner, progress) -> dict:
         return c.name, {"supplies": sup, "truth_table_ok": bool(ok), "rows": rows,
                         "reason": det["reason"], "clamp_ok": bool(ok2 and held),
                         "clamp_extremes": det2["extremes"], "clamp_reason": det2["reason"]}
-    res["corners"] = dict(_par(runner, per_corner, corners))
+    res["corners"] = dict(_par(per_corner, corners))
     for name, r in res["corners"].items():
         progress(f"  {name}: truth table {'ok' if r['truth_table_ok'] else 'FAILS'}, clamp "
                  f"{'holds' if r['clamp_ok'] else 'FAILS'}")

@@ -120,9 +120,8 @@ def test_extract_kit_cell(kit, tmp_path):
         extract.extract(gds, "sg13g2_inv_1", tmp_path)      # ports come from the cell's CDL
 
 
-def test_benches_start_from_power_up(kit, monkeypatch):
-    """No bench sets a start state (.nodeset / .ic): each starts from the DC operating point,
-    as at power-up, and the conversion bench's first half period (A low) judges that state."""
+def _spy_decks(kit, monkeypatch) -> list:
+    """Every deck the runner is given from now on, in order."""
     decks = []
     real = kit.run
 
@@ -130,6 +129,13 @@ def test_benches_start_from_power_up(kit, monkeypatch):
         decks.append(deck)
         return real(deck, columns)
     monkeypatch.setattr(kit, "run", spy)
+    return decks
+
+
+def test_benches_start_from_power_up(kit, monkeypatch):
+    """No bench sets a start state (.nodeset / .ic): each starts from the DC operating point,
+    as at power-up, and the conversion bench's first half period (A low) judges that state."""
+    decks = _spy_decks(kit, monkeypatch)
     ok, det = char.converts(CDL, "typ", 1.2, 3.3, runner=kit)
     assert ok and det["checks"][0]["A"] == 0 and det["checks"][0]["ok"]
     char.timing_point(CDL, "typ", 1.2, 3.3, 0.06, 0.004, half=20e-9, runner=kit)
@@ -203,21 +209,18 @@ def test_two_input_function_check(kit):
 
 
 def test_inverter_load_follows_the_output_supply(kit, monkeypatch):
-    decks = []
-    real = kit.run
-
-    def spy(deck, columns):
-        decks.append(deck)
-        return real(deck, columns)
-    monkeypatch.setattr(kit, "run", spy)
+    decks = _spy_decks(kit, monkeypatch)
     for net, v in ((CDL, 3.3), (AND, 1.2)):
         ok, det = char.converts(net, "typ", 1.2, v, runner=kit, load="inverter")
         assert ok, det["reason"]
     hv, lv = decks
     assert re.search(r"^XLN_x xl_x x 0 0 sg13_hv_nmos w=0\.300u l=0\.450u", hv, re.M), hv[-900:]
-    assert re.search(r"^XLP_x xl_x x vddh vddh sg13_hv_pmos", hv, re.M)
+    # the load has a source of its own at the output's supply: the cell's currents are its own
+    assert re.search(r"^XLP_x xl_x x vld_x vld_x sg13_hv_pmos", hv, re.M)
+    assert re.search(r"^VLD_x vld_x 0 3\.3$", hv, re.M)
     assert re.search(r"^XLN_x xl_x x 0 0 sg13_lv_nmos w=0\.150u l=0\.130u", lv, re.M)
-    assert re.search(r"^XLP_x xl_x x vdd vdd sg13_lv_pmos", lv, re.M)
+    assert re.search(r"^XLP_x xl_x x vld_x vld_x sg13_lv_pmos", lv, re.M)
+    assert re.search(r"^VLD_x vld_x 0 1\.2$", lv, re.M)
     assert not re.search(r"^CL_", hv + lv, re.M)
 
 
