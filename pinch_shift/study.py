@@ -10,8 +10,9 @@ corner (pinch_shift.corners).
 For a level shifter (``*.KIND level_shifter``):
   * conversion at each (corner, VDDL, frequency) of ``FREQS``, with delays and thin-oxide
     SOA margin; the highest converting frequency per (corner, VDDL), bisected on log10 f by
-    count (``FMAX``);
-  * the minimum VDDL that converts at ``MINV_FREQ``, bisected by count (``MINV``);
+    count (``FMAX``), then made safe (``confirm``): the points 5 %, 10 % ... below it convert;
+  * the minimum VDDL that converts at ``MINV_FREQ``, bisected by count (``MINV``), then made
+    safe: the points 1, 2 ... 5 mV above it convert;
   * Eq. 7 of Matsuzuka et al.: delay against VDDL from the minimum up to ``EQ7_TOP`` at each
     corner, ln(t) = a - VDDL / (eta kT/q) fitted per edge (``fit_eq7``), eta and R^2;
   * at ``TYP_POINT`` (typ, 0.4 V, 100 kHz): delays, energy per transition from each supply,
@@ -53,7 +54,11 @@ STEPS = 2000                     # max steps per half period of the conversion b
 SWEEP_W = (0.15, 0.20, 0.30, 0.45, 0.60)   # um, MP1 = MP3 widths of the tau_p sweep
 SWEEP_POINT = ("slow_m40", 0.3, MINV_FREQ)
 SWEEP_NEAR = 0.05                # the chosen MP1/MP3 is "near" the smallest tau_p within 5 %
-TAU_FREQ = 1.0                   # Hz: C_P1 = Im(Y)/w in the quasi-static limit
+TAU_FREQ = 1e6                   # Hz: C_P1 = Im(Y)/w between the slow poles (VB's bias,
+                                 # stiff only to pA, adds 0.05 fF below ~10 kHz) and the
+                                 # node's own (1/(2 pi tau_p), ~150 MHz)
+FMAX_CONFIRM = (1.05, 5, 3)      # fmax: 5 probes 5 % apart below it must convert (3 rounds)
+MINV_CONFIRM = (0.001, 5, 3)     # min VDDL: 5 probes 1 mV apart above it must convert
 
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
@@ -129,6 +134,36 @@ def log_bisect(pred, f_lo: float, f_hi: float, iterations: int):
     x, hist = char.bisect(lambda x: pred(10 ** -x), -math.log10(f_hi), -math.log10(f_lo),
                           iterations)
     return (None if x is None else 10 ** -x), [(10 ** -v, ok) for v, ok in hist]
+
+
+def confirm(pred, x, safer, n: int, rounds: int):
+    """Make a bisected limit ``x`` safe against a mixed band: the ``n`` points ``safer(x)``,
+    ``safer(safer(x))``, ... must all pass; past a failing one, the limit moves to the next
+    point that passes beyond it and is probed again, at most ``rounds`` times.  Near these
+    limits the delay is about the half period and the outcome flips with the step count or
+    with the state the last period left (seen: fmax at ss -40 C 0.3 V mixed over 10 %).
+    Returns (safe limit or None, [(x, ok)])."""
+    hist = []
+    for _ in range(rounds):
+        pts, p = [], x
+        for _ in range(n):
+            p = safer(p)
+            pts.append(p)
+        res = [(q, bool(pred(q))) for q in pts]
+        hist += res
+        fails = [i for i, (_, ok) in enumerate(res) if not ok]
+        if not fails:
+            return x, hist
+        nxt = [q for i, (q, ok) in enumerate(res) if ok and i > max(fails)]
+        if nxt:
+            x = nxt[0]
+            continue
+        x = safer(res[-1][0])
+        ok = bool(pred(x))
+        hist.append((x, ok))
+        if not ok:
+            return None, hist
+    return None, hist
 
 
 def swap_gate_nets(nl: Netlist, a: str, b: str) -> Netlist:
@@ -223,14 +258,27 @@ def _last(xs):
 
 
 def fmax(dut, corner, vddl, vddh, runner):
+    """(safe f max or None, bisection history, confirmation history)."""
     def pred(f):
         return conversion(dut, corner, vddl, vddh, f, runner)["ok"]
-    return log_bisect(pred, FMAX[0], FMAX[1], FMAX[2])
+    f, hist = log_bisect(pred, FMAX[0], FMAX[1], FMAX[2])
+    if f is None:
+        return None, hist, []
+    r, n, rounds = FMAX_CONFIRM
+    safe, conf = confirm(pred, f, lambda x: x / r, n, rounds)
+    return safe, hist, conf
 
 
 def min_vddl(dut, corner, vddh, runner):
-    return char.bisect(lambda v: conversion(dut, corner, v, vddh, MINV_FREQ, runner)["ok"],
-                       MINV[0], MINV[1], MINV[2])
+    """(safe min VDDL or None, bisection history, confirmation history)."""
+    def pred(v):
+        return conversion(dut, corner, v, vddh, MINV_FREQ, runner)["ok"]
+    v, hist = char.bisect(pred, MINV[0], MINV[1], MINV[2])
+    if v is None:
+        return None, hist, []
+    step, n, rounds = MINV_CONFIRM
+    safe, conf = confirm(pred, v, lambda x: round(x + step, 6), n, rounds)
+    return safe, hist, conf
 
 
 def typ_figures(dut, runner, corner=TYP_POINT[0], vddl=TYP_POINT[1], freq=TYP_POINT[2],
@@ -359,15 +407,18 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
             progress(f"  {c.name}: VDDL {v:g} V at {f / 1e3:g} kHz: "
                      + ("converts, rise %.1f ns, fall %.1f ns" % (x["rise_ns"], x["fall_ns"])
                         if x["ok"] else "FAILS (%s)" % x["reason"].split("; ")[0]))
+        r["fmax_confirm"] = {}
         for v in vddls:
-            fm, hist = fmax(dut, c, v, vh, runner)
+            fm, hist, conf = fmax(dut, c, v, vh, runner)
             r["fmax_hz"][f"{v:g}"] = fm
             r["fmax_history"][f"{v:g}"] = hist
+            r["fmax_confirm"][f"{v:g}"] = conf
             progress(f"  {c.name}: VDDL {v:g} V: highest converting frequency "
                      + (f"{fm / 1e3:.4g} kHz" if fm else "none"))
-        vmin, hist = min_vddl(dut, c, vh, runner)
+        vmin, hist, conf = min_vddl(dut, c, vh, runner)
         r["min_vddl"] = vmin
         r["min_vddl_history"] = hist
+        r["min_vddl_confirm"] = conf
         r["min_vddl_resolution"] = (MINV[1] - MINV[0]) / 2 ** MINV[2]
         r["min_vddl_bracket_ok"] = char.bracket_ok(hist, r["min_vddl_resolution"])
         progress(f"  {c.name}: min VDDL at {MINV_FREQ / 1e3:g} kHz: "

@@ -438,8 +438,18 @@ REL = 0.05              # figures agree within 5 % ...
 ETA_REL = 0.03          # ... Eq. 7's eta within 3 %, its R^2 within 0.01
 R2_ABS = 0.01
 GM_REL = 0.15           # the model's gm of the diode against the node's whole G
-FMAX_OVER = 1.03        # fmax must fail at 3 % above (the study's bisection step is 0.9 %)
-MINV_BELOW = 2          # min VDDL must fail at 2 resolutions below
+# The limits are the safe end of a mixed band (the study confirms 5 points inside each):
+# near them the delay is about the half period and the outcome flips with the step count or
+# the state the last period left.  Seen with this bench: lsup_lecc fast_m40 converts at
+# 0.148-0.150 V, fails at 0.144-0.147 V, and 0.1483 / 0.1489 V flip with the step count (a
+# 4 mV band); slow_m40 0.3 V falls in 7.6-11.6 us as the frequency moves 38-44 kHz (about
+# 20 % in f).  The bench must fail beyond the band, which still catches a limit doubled,
+# halved, or moved by two bands.
+# Inside the band neither bench's outcome is held to the other's.
+FMAX_OVER = 1.3         # fmax must fail at 30 % above ...
+FMAX_UNDER = 1.1        # ... and convert at 10 % below
+MINV_BAND_V = 0.006     # min VDDL must fail at 6 mV below ...
+MINV_ABOVE_V = 0.003    # ... and convert at 3 mV above
 MINV_FREQ = 10e3        # min VDDL, Eq. 7 and the faults: the paper's 10 kHz
 TYP = ("typ", 0.4, 100e3)
 FAULT_POINT = ("typ", 0.4, MINV_FREQ)
@@ -493,9 +503,9 @@ def plan(reports: dict) -> dict:
         for corner, c in rep["corners"].items():
             m = c.get("min_vddl")
             if m is not None:
-                conv(cell, corner, m, MINV_FREQ)
+                conv(cell, corner, m + MINV_ABOVE_V, MINV_FREQ)
                 if not at_bottom(c):
-                    conv(cell, corner, m - MINV_BELOW * c["min_vddl_resolution"], MINV_FREQ)
+                    conv(cell, corner, m - MINV_BAND_V, MINV_FREQ)
     rep = reports["lsup_lecc"]
     cell = "lsup_lecc"
     for corner, c in rep["corners"].items():
@@ -504,7 +514,7 @@ def plan(reports: dict) -> dict:
                 conv(cell, corner, v, f)
         for v, fm in c["fmax_hz"].items():
             if fm is not None:
-                conv(cell, corner, v, fm)
+                conv(cell, corner, v, fm / FMAX_UNDER)
                 if fm * FMAX_OVER <= fmax_top(c, v):
                     conv(cell, corner, v, fm * FMAX_OVER)
         for p in c.get("eq7", {}).get("points", []):
@@ -640,10 +650,10 @@ def compare_conversion(rep: dict, sims: dict, cell: str = "lsup_lecc") -> list[s
 
 
 def compare_min_vddl(rep: dict, sims: dict, cell: str) -> list[str]:
-    """The minimum VDDL at 10 kHz: the report claims conversion from it up, and none at or
-    below it less MINV_BELOW resolutions (unless it is the bottom of the study's range, which
-    claims nothing below); every 10 kHz run of the bench at that corner is held to the claim,
-    and the claim must have been tried at both of those points."""
+    """The minimum VDDL at 10 kHz: the report claims conversion from MINV_ABOVE_V above it up,
+    and none at or below it less MINV_BAND_V (unless it is the bottom of the study's range,
+    which claims nothing below); every 10 kHz run of the bench at that corner outside the band
+    is held to the claim, which must have been tried at both ends of the band."""
     bad = []
     for corner, c in rep["corners"].items():
         m, res = c["min_vddl"], c["min_vddl_resolution"]
@@ -652,17 +662,18 @@ def compare_min_vddl(rep: dict, sims: dict, cell: str) -> list[str]:
             bad += [f"{cell} {corner} min VDDL: report none converts, bench converts at {v} V"
                     for v, _, ok in obs if ok]
             continue
-        low = m - MINV_BELOW * res
+        low = m - MINV_BAND_V
         bottom = at_bottom(c)
         for v, _, ok in obs:
             if ok and v <= low + EPS_V and not bottom:
                 bad.append(f"{cell} {corner} min VDDL: report {m:.6g} V (+-{res:.2g}), bench "
                            f"converts at {v:.6g} V")
-            if not ok and v >= m - EPS_V:
+            if not ok and v >= m + MINV_ABOVE_V - EPS_V:
                 bad.append(f"{cell} {corner} min VDDL: report {m:.6g} V, bench does not "
                            f"convert at {v:.6g} V")
         tried = {vkey(v) for v, _, _ in obs}
-        for p in (m,) if bottom else (m, low):
+        high = m + MINV_ABOVE_V
+        for p in (high,) if bottom else (high, low):
             if vkey(p) not in tried:
                 bad.append(f"{cell} {corner} min VDDL {m:.6g} V: the bench has no run at "
                            f"{p:.6g} V")
@@ -671,9 +682,9 @@ def compare_min_vddl(rep: dict, sims: dict, cell: str) -> list[str]:
 
 def compare_fmax(rep: dict, sims: dict, cell: str = "lsup_lecc") -> list[str]:
     """The highest converting frequency per (corner, VDDL): the report claims conversion up
-    to it and none from FMAX_OVER x it up; every run of the bench at that corner and VDDL is
-    held to the claim, which must have been tried at both points (the upper one when it lies
-    inside the study's range)."""
+    to it / FMAX_UNDER and none from FMAX_OVER x it up; every run of the bench at that corner
+    and VDDL outside the band is held to the claim, which must have been tried at both ends
+    (the upper one when it lies inside the study's range)."""
     bad = []
     for corner, c in rep["corners"].items():
         for v, fm in c["fmax_hz"].items():
@@ -686,10 +697,11 @@ def compare_fmax(rep: dict, sims: dict, cell: str = "lsup_lecc") -> list[str]:
             for _, f, ok in obs:
                 if ok and f >= fm * FMAX_OVER * (1 - 1e-9):
                     bad.append(f"{where}: report {fm:.6g} Hz, bench converts at {f:.6g} Hz")
-                if not ok and f <= fm * (1 + 1e-9):
+                if not ok and f <= fm / FMAX_UNDER * (1 + 1e-9):
                     bad.append(f"{where}: report {fm:.6g} Hz, bench does not convert at "
                                f"{f:.6g} Hz")
-            need = [fm] + ([fm * FMAX_OVER] if fm * FMAX_OVER <= fmax_top(c, v) else [])
+            need = [fm / FMAX_UNDER] + ([fm * FMAX_OVER] if fm * FMAX_OVER <= fmax_top(c, v)
+                                        else [])
             for f in need:
                 if not any(abs(g - f) <= 1e-9 * f for _, g, _ in obs):
                     bad.append(f"{where} {fm:.6g} Hz: the bench has no run at {f:.6g} Hz")

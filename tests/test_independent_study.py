@@ -2,8 +2,9 @@
 bench of our own (tests/indep_study.py, nothing of pinch_shift.char or pinch_shift.study).
 
 lsup_lecc: conversion pass/fail and delays at every (corner, VDDL, frequency) of the report,
-the minimum VDDL (converts at it, not two resolutions below), the highest converting frequency
-(converts at it, not 3 % above), the typ figures (delays, energy per edge per supply, static
+the minimum VDDL (converts at it, not 6 mV below), the highest converting frequency
+(converts at it, not 30 % above; both limits are the safe end of a mixed band, see
+indep_study.FMAX_OVER), the typ figures (delays, energy per edge per supply, static
 power per input state from DC operating points), Eq. 7 (the bench's own delays at the report's
 points and its own fit: eta within 3 %, R^2 within 0.01), tau_p of both mirrors and of the
 sweep's chosen and smallest MP1 = MP3 (C, G, gm from a current step and DC points), and the two
@@ -234,7 +235,7 @@ def test_a_static_power_doubled_is_caught(study, state):
 
 @pytest.mark.parametrize("cell", ["lsup_lecc", "lsup_lecc_lv"])
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_a_min_vddl_moved_by_ten_resolutions_is_caught(study, cell, sign):
+def test_a_min_vddl_moved_by_two_bands_is_caught(study, cell, sign):
     reports, sims = study
     rep = reports[cell]
     shown = 0
@@ -245,7 +246,7 @@ def test_a_min_vddl_moved_by_ten_resolutions_is_caught(study, cell, sign):
 
         def move(r):
             c = r["corners"][corner]
-            c["min_vddl"] += sign * 10 * c["min_vddl_resolution"]
+            c["min_vddl"] += sign * 2 * ist.MINV_BAND_V
         problems = new_problems(ist.compare_min_vddl, rep, _damaged(rep, move), sims, cell)
         word = "bench converts at" if sign > 0 else "bench does not convert at"
         assert any(p.startswith(f"{cell} {corner} min VDDL") and word in p for p in problems), \
@@ -262,6 +263,8 @@ def test_fmax_doubled_or_halved_is_caught(study, factor):
         for v, fm in c["fmax_hz"].items():
             if fm is None or ist.compare_fmax(_only(rep, corner, v), sims):
                 continue            # a claim the bench does not confirm cannot show a catch
+            if factor > 1 and fm * ist.FMAX_OVER > ist.fmax_top(c, v):
+                continue            # the study's search ends below the band: no failure claimed
 
             def move(r):
                 r["corners"][corner]["fmax_hz"][v] *= factor

@@ -197,3 +197,25 @@ def test_every_cell_without_a_signed_off_layout_is_a_shortfall_row():
         assert laid or rid in rows, f"{cell} has no LEF/Liberty and no SHORTFALLS row {rid}"
         if laid:
             assert rid not in rows, f"stale row {rid}"
+
+
+def test_limits_are_confirmed_on_their_safe_side(studied):
+    """A bisected limit stands only if the points just inside it convert too (study.confirm):
+    the 5 points 5 % below f max and 1 mV apart above min VDDL."""
+    res, _ = studied
+    r, n, _ = S.FMAX_CONFIRM
+    step, m, _ = S.MINV_CONFIRM
+    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+        for name, c in res[cell]["corners"].items():
+            for v, fm in c["fmax_hz"].items():
+                if fm is None:
+                    continue
+                near = [(q, ok) for q, ok in c["fmax_confirm"][v]
+                        if fm / r ** n * (1 - 1e-9) <= q < fm * (1 - 1e-12)]
+                assert len({round(q, 3) for q, _ in near}) >= n, (cell, name, v, near)
+                assert all(ok for _, ok in near), (cell, name, v, near)
+            vm = c["min_vddl"]
+            near = [(q, ok) for q, ok in c["min_vddl_confirm"]
+                    if vm + 1e-9 < q <= vm + m * step + 1e-9]
+            assert len({round(q, 6) for q, _ in near}) >= m and all(ok for _, ok in near), \
+                (cell, name, near)

@@ -106,3 +106,21 @@ def test_runner_reads_an_aborted_transient_as_aborted():
     assert char._tstop(deck) == 5e-6
     s = char._scaled_steps(deck, 0.7)
     assert "tran 1.750000e-09 5.0e-06 0 1.750000e-09" in s and char._tstop(s) == 5e-6
+
+
+def test_confirm_moves_a_limit_past_a_mixed_band():
+    down = lambda x: round(x - 1, 6)                      # noqa: E731 (safer: one lower)
+    # a clean limit: the five points below pass, the limit stands
+    assert S.confirm(lambda x: x <= 50, 50, down, 5, 3)[0] == 50
+    # a fail 3 below the bisected limit: the limit moves to the first pass beyond it
+    x, hist = S.confirm(lambda x: x <= 50 and x != 47, 50, down, 5, 3)
+    assert x == 46 and (47, False) in hist and all(ok for q, ok in hist if q < 47)
+    # the last probe fails: one step further must pass, then it is probed again
+    x, hist = S.confirm(lambda x: x <= 50 and x != 45, 50, down, 5, 3)
+    assert x == 44
+    # a band wider than the rounds allow: no safe limit
+    assert S.confirm(lambda x: x <= 50 and x % 2 == 0 and x > 48, 50, down, 5, 3)[0] is None
+    # more rounds than needed are not spent
+    calls = []
+    S.confirm(lambda x: calls.append(x) or True, 50, down, 5, 3)
+    assert len(calls) == 5

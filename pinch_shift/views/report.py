@@ -118,6 +118,9 @@ def _ls(res, svg_name):
                          f"{'yes' if x['ok'] else 'NO'} | {_f(x['rise_ns'])} | "
                          f"{_f(x['fall_ns'])} | {_f(x['thin_margin'], '{:+.3f} V')} |")
     L += ["", "## Highest converting frequency, minimum VDDL, worst thin-oxide margin", "",
+          "Bisected by count, then confirmed on the safe side: the five points 5 % apart "
+          "below f max and 1 mV apart above the minimum VDDL convert too (near these limits "
+          "the outcome is mixed: the delay is about the half period).", "",
           "| corner | " + " | ".join(f"f max at {v} V" for v in next(iter(cs.values()))["fmax_hz"])
           + " | min VDDL (10 kHz) | thin-oxide margin |",
           "|---|" + "---|" * (len(next(iter(cs.values()))["fmax_hz"]) + 2)]
