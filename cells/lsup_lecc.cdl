@@ -27,15 +27,16 @@
 * Layout note: L 4 um does not fit across a 3.78 um row; the floorplan must
 * give MPB1-4 a region of their own (issue 7).
 * Why the mirrors are 2:1 (MP1 0.30, MP2 0.15 um): MN3/MN6, as wide as
-* MN1/MN4, then always win against the mirrored current while the input
-* inverter is still switching (at 1:1 the LLECC re-fires and the latch
-* fights itself at ss -40 C).  In sub-threshold g_mp1 follows the current,
-* not W, so tau_p = C_P1/g_mp1 grows with MP1 above the flat bottom where
-* MP1's own gate stops being small beside MN2's drain and MP2's gate; 0.30
-* um sits on that bottom (reports/lsup_lecc.md, MP1/MP3 sweep).
+* MN1/MN4, then beat the mirrored current twice over while the input
+* inverter is still switching (an early sizing with a 1:1 mirror and
+* MN3/MN6 a third of MN1/MN4 let the LLECC re-fire and the latch fight
+* itself at ss -40 C).  tau_p = C_P1/g_mp1 is flat around this size: the
+* MP1/MP3 sweep puts 0.30 um within 3 % of its smallest (reports/
+* lsup_lecc.md).
 * Why MN1/MN3/MN4/MN6 are 1.0 um and the input inverter 1.0/2.0 um: the
-* pre-amplifier's current sets the delay (Eq. 7); at 0.3 V, ss, -40 C the
-* current of narrower devices does not convert within 50 us.
+* pre-amplifier's current sets the delay (Eq. 7); at 0.3 V, ss, -40 C an
+* early 0.3 um sizing took up to 42 us of the 10 kHz half period (50 us),
+* 1.0 um takes 6-11 us.
 * X follows A.  *.DRIVE lists the devices whose width scales with drive.
 ************************************************************************
 
