@@ -64,7 +64,9 @@ study: setup
 
 # After a change that moves a study: refresh the committed reports (CI compares them).
 reports: study
-	cp $(BUILD)/study/*.json $(BUILD)/study/*.md $(BUILD)/study/*.svg reports/
+	rm -f reports/*.json reports/*.md reports/*.svg
+	cp $(BUILD)/study/*.json $(BUILD)/study/*.md reports/
+	cp $(BUILD)/study/*.svg reports/ 2>/dev/null || true
 	@git status --short reports
 
 area: synth

@@ -42,12 +42,13 @@ from .corners import CORNERS, corner as _corner
 from .netlist import Netlist, parse_cdl, require_spec
 
 FREQS = (10e3, 100e3)            # Hz: the paper's measurement frequency and ten times it
-FMAX = (1e4, 1e8, 10)            # Hz range and bisection count on log10 f (0.9 % steps)
-MINV = (0.02, 0.62, 10)          # V range and bisection count of the minimum VDDL (0.59 mV)
+FMAX = (1e4, 1e8, 8)             # Hz range and bisection count on log10 f (3.7 % steps)
+MINV = (0.02, 0.62, 8)           # V range and bisection count of the minimum VDDL (2.3 mV):
+                                 # near the limit the outcome is mixed over ~4 mV anyway
 MINV_FREQ = 10e3
 EQ7_TOP = 0.5                    # V: Eq. 7 points from the minimum VDDL up to here
 EQ7_STEP = 0.025                 # V grid of those points
-EQ7_MAX_POINTS = 8
+EQ7_MAX_POINTS = 6
 TYP_POINT = ("typ", 0.4, 100e3)
 HOLD = 200e-6                    # s per input state in the static-power hold
 STEPS = 2000                     # max steps per half period of the conversion bench
@@ -83,6 +84,13 @@ LECC = {
     "latch_inputs": ("VR", "VF"),
     "feedback": ("MN2", "QB"),
 }
+
+
+# What each cell is asked to show (issue 6); a cell not named here gets every part its kind
+# has.  The all-thin LECC is asked for its minimum VDDL only: its other figures come with its
+# layout (issue 7), and the full set would double the study's share of CI.
+PARTS = ("conversion", "fmax", "min_vddl", "eq7", "typ", "lecc")
+PLANS = {"lsup_lecc_lv": ("min_vddl",)}
 
 
 class StudyError(PinchError):
@@ -387,15 +395,32 @@ def _par(fn, items):
         return list(ex.map(fn, items))
 
 
-def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
+def study_level_shifter(nl: Netlist, corners, vddls, runner, progress,
+                        parts=PARTS) -> dict:
     dut = dut_of(nl)
     spec = dut.spec
     out_nom = spec.power[spec.output_supply]
-    res = {"corners": {}}
+    res = {"corners": {}, "parts": list(parts)}
 
     def per_corner(c):
         vh = c.supply(out_nom)
-        r = {"vddh": vh, "conversion": {}, "fmax_hz": {}, "fmax_history": {}}
+        r = {"vddh": vh}
+        if "conversion" in parts:
+            convert_table(c, vh, r)
+        if "fmax" in parts:
+            fmax_table(c, vh, r)
+        if "min_vddl" in parts:
+            min_vddl_figure(c, vh, r)
+        if "eq7" in parts and r.get("min_vddl") is not None and r["min_vddl"] <= EQ7_TOP:
+            r["eq7"] = eq7_figure(c, vh, r["min_vddl"])
+        if "conversion" in parts:
+            margins = [x["thin_margin"] for vv in r["conversion"].values()
+                       for x in vv.values() if x["ok"] and x["thin_margin"] is not None]
+            r["thin_margin_worst"] = min(margins) if margins else None
+        return c.name, r
+
+    def convert_table(c, vh, r):
+        r["conversion"] = {}
 
         def conv(job):
             v, f = job
@@ -407,7 +432,9 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
             progress(f"  {c.name}: VDDL {v:g} V at {f / 1e3:g} kHz: "
                      + ("converts, rise %.1f ns, fall %.1f ns" % (x["rise_ns"], x["fall_ns"])
                         if x["ok"] else "FAILS (%s)" % x["reason"].split("; ")[0]))
-        r["fmax_confirm"] = {}
+
+    def fmax_table(c, vh, r):
+        r["fmax_hz"], r["fmax_history"], r["fmax_confirm"] = {}, {}, {}
         for v in vddls:
             fm, hist, conf = fmax(dut, c, v, vh, runner)
             r["fmax_hz"][f"{v:g}"] = fm
@@ -415,6 +442,8 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
             r["fmax_confirm"][f"{v:g}"] = conf
             progress(f"  {c.name}: VDDL {v:g} V: highest converting frequency "
                      + (f"{fm / 1e3:.4g} kHz" if fm else "none"))
+
+    def min_vddl_figure(c, vh, r):
         vmin, hist, conf = min_vddl(dut, c, vh, runner)
         r["min_vddl"] = vmin
         r["min_vddl_history"] = hist
@@ -423,38 +452,33 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress) -> dict:
         r["min_vddl_bracket_ok"] = char.bracket_ok(hist, r["min_vddl_resolution"])
         progress(f"  {c.name}: min VDDL at {MINV_FREQ / 1e3:g} kHz: "
                  + (f"{vmin:.4f} V" if vmin is not None else "none"))
-        if vmin is not None and vmin <= EQ7_TOP:
-            grid = eq7_grid(vmin)
 
-            def pt(v):
-                return v, conversion(dut, c, v, vh, MINV_FREQ, runner)
-            pts = [(v, x["rise_ns"], x["fall_ns"]) for v, x in _par(pt, grid)
-                   if x["ok"]]
-            eq = {"points": pts}
-            for k, edge in ((1, "rise"), (2, "fall")):
-                try:
-                    eq[edge] = fit_eq7([(p[0], p[k]) for p in pts], c.temp)
-                except StudyError as e:
-                    eq[edge] = {"error": str(e)}
-            r["eq7"] = eq
-            progress(f"  {c.name}: Eq. 7 over {len(pts)} points: eta rise "
-                     f"{eq['rise'].get('eta', float('nan')):.3g} (R2 "
-                     f"{eq['rise'].get('r2', float('nan')):.4f}), fall "
-                     f"{eq['fall'].get('eta', float('nan')):.3g}")
-        margins = [x["thin_margin"] for vv in r["conversion"].values() for x in vv.values()
-                   if x["ok"] and x["thin_margin"] is not None]
-        r["thin_margin_worst"] = min(margins) if margins else None
-        return c.name, r
+    def eq7_figure(c, vh, vmin):
+        def pt(v):
+            return v, conversion(dut, c, v, vh, MINV_FREQ, runner)
+        pts = [(v, x["rise_ns"], x["fall_ns"]) for v, x in _par(pt, eq7_grid(vmin))
+               if x["ok"]]
+        eq = {"points": pts}
+        for k, edge in ((1, "rise"), (2, "fall")):
+            try:
+                eq[edge] = fit_eq7([(p[0], p[k]) for p in pts], c.temp)
+            except StudyError as e:
+                eq[edge] = {"error": str(e)}
+        progress(f"  {c.name}: Eq. 7 over {len(pts)} points: eta rise "
+                 f"{eq['rise'].get('eta', float('nan')):.3g} (R2 "
+                 f"{eq['rise'].get('r2', float('nan')):.4f}), fall "
+                 f"{eq['fall'].get('eta', float('nan')):.3g}")
+        return eq
 
     res["corners"] = dict(_par(per_corner, corners))
-    if TYP_POINT[0] in [c.name for c in corners]:
+    if "typ" in parts and TYP_POINT[0] in [c.name for c in corners]:
         res["typ_figures"] = typ_figures(dut, runner)
         t = res["typ_figures"]
         progress(f"  typ {TYP_POINT[1]} V -> {t['vddh']} V at {TYP_POINT[2] / 1e3:g} kHz: rise "
                  f"{t['rise_ns']:.2f} ns, fall {t['fall_ns']:.2f} ns, "
                  f"{t['energy_per_transition_pj']:.4g} pJ/transition, static "
                  f"{t['static_mean_nw']:.4g} nW")
-    if has_lecc(nl):
+    if "lecc" in parts and has_lecc(nl):
         res["lecc"] = study_lecc(nl, runner, progress)
     return res
 
@@ -551,7 +575,8 @@ def study(cdl, corners=tuple(CORNERS), vddls=(0.4, 0.3), out_dir=None, progress=
            "kind": spec.kind, "devices": len(nl.devices),
            "device_counts": _counts(nl)}
     if spec.kind == "level_shifter":
-        res.update(study_level_shifter(nl, cs, list(vddls), runner, progress))
+        res.update(study_level_shifter(nl, cs, list(vddls), runner, progress,
+                                       PLANS.get(nl.name, PARTS)))
     elif spec.kind == "isolation":
         res.update(study_isolation(nl, cs, runner, progress))
     else:

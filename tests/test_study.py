@@ -26,6 +26,11 @@ def _rows():
             if (m := re.match(r"\|\s*([\w.-]+)\s*\|", line))}
 
 
+def _with(res, part):
+    """The studied level shifters whose plan holds ``part`` (study.PLANS)."""
+    return [c for c, r in res.items() if part in r.get("parts", ())]
+
+
 def row_id(cell, corner, vddl, freq):
     return f"{cell.replace('_', '-')}-{freq / 1e3:g}k-{corner}-{vddl:g}".replace(".", "p")
 
@@ -33,6 +38,7 @@ def row_id(cell, corner, vddl, freq):
 def test_lecc_converts_at_10khz_at_every_corner(studied):
     res, _ = studied
     r = res["lsup_lecc"]
+    assert tuple(r["parts"]) == S.PARTS
     for name in CORNERS:
         for v in ("0.4", "0.3"):
             x = r["corners"][name]["conversion"][v]["10000"]
@@ -43,7 +49,7 @@ def test_lecc_converts_at_10khz_at_every_corner(studied):
 def test_every_100khz_miss_is_a_shortfall_row_with_its_figure(studied):
     res, _ = studied
     rows = _rows()
-    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+    for cell in _with(res, "conversion"):
         for name, c in res[cell]["corners"].items():
             for v, byf in c["conversion"].items():
                 rid = row_id(cell, name, float(v), 100e3)
@@ -57,7 +63,7 @@ def test_every_100khz_miss_is_a_shortfall_row_with_its_figure(studied):
 
 def test_highest_frequency_is_bracketed(studied):
     res, _ = studied
-    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+    for cell in _with(res, "fmax"):
         for name, c in res[cell]["corners"].items():
             for v, fm in c["fmax_hz"].items():
                 hist = c["fmax_history"][v]
@@ -73,7 +79,8 @@ def test_highest_frequency_is_bracketed(studied):
 
 def test_min_vddl_is_bisected_by_count(studied):
     res, _ = studied
-    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+    assert {"lsup_lecc", "lsup_lecc_lv"} <= set(_with(res, "min_vddl"))
+    for cell in _with(res, "min_vddl"):
         for name, c in res[cell]["corners"].items():
             assert c["min_vddl"] is not None, (cell, name)
             assert c["min_vddl_bracket_ok"], (cell, name, c["min_vddl_history"])
@@ -102,7 +109,7 @@ def test_typ_figures(studied):
 
 def test_eq7_fit_at_every_corner(studied):
     res, _ = studied
-    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+    for cell in _with(res, "eq7"):
         for name, c in res[cell]["corners"].items():
             e = c["eq7"]
             assert len(e["points"]) >= 3, (cell, name)
@@ -205,7 +212,7 @@ def test_limits_are_confirmed_on_their_safe_side(studied):
     res, _ = studied
     r, n, _ = S.FMAX_CONFIRM
     step, m, _ = S.MINV_CONFIRM
-    for cell in ("lsup_lecc", "lsup_lecc_lv"):
+    for cell in _with(res, "fmax"):
         for name, c in res[cell]["corners"].items():
             for v, fm in c["fmax_hz"].items():
                 if fm is None:
@@ -214,6 +221,8 @@ def test_limits_are_confirmed_on_their_safe_side(studied):
                         if fm / r ** n * (1 - 1e-9) <= q < fm * (1 - 1e-12)]
                 assert len({round(q, 3) for q, _ in near}) >= n, (cell, name, v, near)
                 assert all(ok for _, ok in near), (cell, name, v, near)
+    for cell in _with(res, "min_vddl"):
+        for name, c in res[cell]["corners"].items():
             vm = c["min_vddl"]
             near = [(q, ok) for q, ok in c["min_vddl_confirm"]
                     if vm + 1e-9 < q <= vm + m * step + 1e-9]

@@ -7,10 +7,24 @@ import json
 import math
 from pathlib import Path
 
+from ..corners import CORNERS
 from ..study import PAPER
+
+ORDER = list(CORNERS)
 
 COLOURS = {"typ": "steelblue", "slow_125": "firebrick", "slow_m40": "purple",
            "fast_m40": "forestgreen"}
+
+
+def _corners(cs: dict):
+    """(name, data) in the corner table's order, whatever order the JSON kept."""
+    return [(k, cs[k]) for k in sorted(cs, key=lambda k: (ORDER.index(k) if k in ORDER
+                                                            else len(ORDER), k))]
+
+
+def _vddls(d: dict) -> list:
+    """VDDL keys highest first."""
+    return sorted(d, key=lambda v: -float(v))
 
 
 def _f(x, fmt="{:.4g}", none="-"):
@@ -73,12 +87,18 @@ def write_report(res: dict, out_dir: Path) -> list[Path]:
     out_dir.mkdir(parents=True, exist_ok=True)
     cell = res["cell"]
     paths = [out_dir / f"{cell}.json", out_dir / f"{cell}.md"]
-    paths[0].write_text(json.dumps(res, indent=1, sort_keys=True, default=_jsonable) + "\n")
-    svg = None
+    text = json.dumps(res, indent=1, sort_keys=True, default=_jsonable) + "\n"
+    paths[0].write_text(text)
+    # the report is a function of the JSON as stored (tuples as lists, keys sorted), so that
+    # CI can rebuild it from the committed JSON alone
+    res = json.loads(text)
+    svg = out_dir / f"{cell}_eq7.svg"
     if any("eq7" in c for c in res.get("corners", {}).values()):
-        svg = out_dir / f"{cell}_eq7.svg"
         svg.write_text(eq7_svg(res))
         paths.append(svg)
+    else:
+        svg.unlink(missing_ok=True)     # a plot of an earlier study would outlive its data
+        svg = None
     paths[1].write_text(markdown(res, svg.name if svg else None))
     return paths
 
@@ -106,28 +126,38 @@ def markdown(res: dict, svg_name: str | None) -> str:
 
 def _ls(res, svg_name):
     cs = res["corners"]
-    L = ["## Conversion", "",
-         "X within 10 % of its rails at the end of every half period, SOA clean. "
-         "Delays 50 % A to 50 % X (ns), the last rise and fall of the bench.", "",
-         "| corner | VDDH | VDDL | frequency | converts | rise ns | fall ns | thin-oxide SOA margin |",
-         "|---|---|---|---|---|---|---|---|"]
-    for name, c in cs.items():
-        for v, byf in c["conversion"].items():
-            for f, x in byf.items():
-                L.append(f"| {name} | {c['vddh']:g} V | {v} V | {_khz(float(f))} | "
-                         f"{'yes' if x['ok'] else 'NO'} | {_f(x['rise_ns'])} | "
-                         f"{_f(x['fall_ns'])} | {_f(x['thin_margin'], '{:+.3f} V')} |")
-    L += ["", "## Highest converting frequency, minimum VDDL, worst thin-oxide margin", "",
+    first = next(iter(cs.values()))
+    L = []
+    if "conversion" in first:
+        L += ["## Conversion", "",
+              "X within 10 % of its rails at the end of every half period, SOA clean. "
+              "Delays 50 % A to 50 % X (ns), the last rise and fall of the bench.", "",
+              "| corner | VDDH | VDDL | frequency | converts | rise ns | fall ns | "
+              "thin-oxide SOA margin |",
+              "|---|---|---|---|---|---|---|---|"]
+        for name, c in _corners(cs):
+            for v in _vddls(c["conversion"]):
+                byf = c["conversion"][v]
+                for f in sorted(byf, key=float):
+                    x = byf[f]
+                    L.append(f"| {name} | {c['vddh']:g} V | {v} V | {_khz(float(f))} | "
+                             f"{'yes' if x['ok'] else 'NO'} | {_f(x['rise_ns'])} | "
+                             f"{_f(x['fall_ns'])} | {_f(x['thin_margin'], '{:+.3f} V')} |")
+        L.append("")
+    cols = [(f"f max at {v} V", lambda c, v=v: _fmax(c, v))
+            for v in _vddls(first.get("fmax_hz", {}))]
+    if "min_vddl" in first:
+        cols.append(("min VDDL (10 kHz)", _vmin))
+    if "thin_margin_worst" in first:
+        cols.append(("thin-oxide margin", lambda c: _f(c["thin_margin_worst"], "{:+.3f} V")))
+    L += ["## " + ", ".join(h for h, _ in cols), "",
           "Bisected by count, then confirmed on the safe side: the five points 5 % apart "
           "below f max and 1 mV apart above the minimum VDDL convert too (near these limits "
           "the outcome is mixed: the delay is about the half period).", "",
-          "| corner | " + " | ".join(f"f max at {v} V" for v in next(iter(cs.values()))["fmax_hz"])
-          + " | min VDDL (10 kHz) | thin-oxide margin |",
-          "|---|" + "---|" * (len(next(iter(cs.values()))["fmax_hz"]) + 2)]
-    for name, c in cs.items():
-        L.append(f"| {name} | " + " | ".join(_fmax(c, v) for v in c["fmax_hz"])
-                 + f" | {_vmin(c)}"
-                 f" | {_f(c['thin_margin_worst'], '{:+.3f} V')} |")
+          "| corner | VDDH | " + " | ".join(h for h, _ in cols) + " |",
+          "|---|---|" + "---|" * len(cols)]
+    for name, c in _corners(cs):
+        L.append(f"| {name} | {c['vddh']:g} V | " + " | ".join(fn(c) for _, fn in cols) + " |")
     t = res.get("typ_figures")
     if t:
         p, m = PAPER["sim_1p8"], PAPER["meas_3p3"]
@@ -159,7 +189,7 @@ def _ls(res, svg_name):
               "the minimum VDDL up to 0.5 V.", "",
               "| corner | points | eta rise | R^2 rise | eta fall | R^2 fall |",
               "|---|---|---|---|---|---|"]
-        for name, c in cs.items():
+        for name, c in _corners(cs):
             e = c.get("eq7")
             if not e:
                 L.append(f"| {name} | 0 | - | - | - | - |")
@@ -202,7 +232,7 @@ def _ls(res, svg_name):
 
 def _iso(res):
     L = ["## Truth table and clamp at every corner", ""]
-    for name, c in res["corners"].items():
+    for name, c in _corners(res["corners"]):
         L.append(f"### {name} ({', '.join(f'{k} {v:g} V' for k, v in c['supplies'].items())})")
         L.append("")
         rows = c["rows"]
@@ -223,7 +253,7 @@ def _iso(res):
 def eq7_svg(res: dict, w: int = 640, h: int = 420) -> str:
     """Delay (log) against VDDL per corner: measured points (circles rise, squares fall) and
     the fitted Eq. 7 lines."""
-    pts = [(name, p) for name, c in res["corners"].items() if c.get("eq7")
+    pts = [(name, p) for name, c in _corners(res["corners"]) if c.get("eq7")
            for p in c["eq7"]["points"]]
     xs = [p[0] for _, p in pts]
     ys = [t for _, p in pts for t in p[1:] if t]
@@ -258,7 +288,7 @@ def eq7_svg(res: dict, w: int = 640, h: int = 420) -> str:
     S.append(f'<rect x="{ml}" y="{mt}" width="{w - ml - mr}" height="{h - mt - mb}" '
              'style="fill:none;stroke:black"/>')
     ly = mt + 10
-    for name, c in res["corners"].items():
+    for name, c in _corners(res["corners"]):
         e = c.get("eq7")
         if not e:
             continue

@@ -120,14 +120,15 @@ of its own (tests/indep_study.py).  Bench: char's function check, every output l
 minimum inverter on its own supply source (thick oxide above 1.6 V), the VDDL applied as stated,
 VDDH and temperature from the corner.  Fields per corner: `conversion[VDDL][freq]` (ok, last
 rise/fall delay, thin-oxide margin, thick-oxide instantaneous peak), `fmax_hz[VDDL]` with its
-bisection history (10 steps of log10 f in 10 kHz..100 MHz) and `fmax_confirm` (the five points
-5 % apart below it, which must convert), `min_vddl` at 10 kHz (10 steps in 0.02..0.62 V, then
+bisection history (8 steps of log10 f in 10 kHz..100 MHz) and `fmax_confirm` (the five points
+5 % apart below it, which must convert), `min_vddl` at 10 kHz (8 steps in 0.02..0.62 V, then
 `min_vddl_confirm`: five points 1 mV apart above it), both limits the safe end of a band where
-the outcome is mixed (the delay is about the half period there), `eq7` (points from the minimum VDDL to 0.5 V, fit per edge: a, slope, eta, R^2),
+the outcome is mixed (the delay is about the half period there), `eq7` (up to 6 points from the minimum VDDL to 0.5 V, fit per edge: a, slope, eta, R^2),
 `thin_margin_worst`; `typ_figures` (0.4 V -> 3.3 V, typ, 100 kHz: delays, energy per supply and
 edge, static power per input state from a 200 us hold); `lecc` (tau_p per mirror at typ 0.3 V,
 the MP1/MP3 sweep, the two faults); for isolation cells `corners[c]` holds the truth-table rows
-and the clamp's output range.
+and the clamp's output range.  `parts` lists what a cell's study holds (study.PLANS: the
+all-thin lsup_lecc_lv is asked for its minimum VDDL only until it has a layout).
 
 ## Committed views
 `lib/lef/<cell>.lef`, `lib/liberty/pinch_shift_<process>_<VDD>V_<VDDH>V_<T>C.lib`,

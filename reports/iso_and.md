@@ -4,15 +4,15 @@ Source `cells/iso_and.cdl`, 6 devices (3 sg13_lv_nmos, 3 sg13_lv_pmos). Kit mode
 
 ## Truth table and clamp at every corner
 
-### fast_m40 (VDD 1.32 V)
+### typ (VDD 1.2 V)
 
 | A | EN | X | ok |
 |---|---|---|---|
 | 0 | 0 | 0 | yes |
 | 1 | 0 | 0 | yes |
-| 1 | 1 | 1.32 | yes |
+| 1 | 1 | 1.2 | yes |
 | 0 | 1 | 0 | yes |
-| 1 | 1 | 1.32 | yes |
+| 1 | 1 | 1.2 | yes |
 | 1 | 0 | 0 | yes |
 | 0 | 0 | 0 | yes |
 
@@ -46,15 +46,15 @@ Clamp (enable low, data toggling): held, output range X -0.0000..0.0000 V
 
 Clamp (enable low, data toggling): held, output range X -0.0000..0.0000 V
 
-### typ (VDD 1.2 V)
+### fast_m40 (VDD 1.32 V)
 
 | A | EN | X | ok |
 |---|---|---|---|
 | 0 | 0 | 0 | yes |
 | 1 | 0 | 0 | yes |
-| 1 | 1 | 1.2 | yes |
+| 1 | 1 | 1.32 | yes |
 | 0 | 1 | 0 | yes |
-| 1 | 1 | 1.2 | yes |
+| 1 | 1 | 1.32 | yes |
 | 1 | 0 | 0 | yes |
 | 0 | 0 | 0 | yes |
 

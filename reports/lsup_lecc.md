@@ -1,6 +1,6 @@
 # lsup_lecc (schematic)
 
-Source `cells/lsup_lecc.cdl`, 29 devices (10 sg13_hv_nmos, 13 sg13_hv_pmos, 5 sg13_lv_nmos, 1 sg13_lv_pmos). Kit models, ngspice, one thread a run; each output loaded by a minimum inverter on its own supply. Written by `pinch-shift char cells/lsup_lecc.cdl` (274 runs).
+Source `cells/lsup_lecc.cdl`, 29 devices (10 sg13_hv_nmos, 13 sg13_hv_pmos, 5 sg13_lv_nmos, 1 sg13_lv_pmos). Kit models, ngspice, one thread a run; each output loaded by a minimum inverter on its own supply. Written by `pinch-shift char cells/lsup_lecc.cdl` (242 runs).
 
 ## Conversion
 
@@ -25,16 +25,16 @@ X within 10 % of its rails at the end of every half period, SOA clean. Delays 50
 | fast_m40 | 3.6 V | 0.3 V | 10 kHz | yes | 64.08 | 155.2 | +0.620 V |
 | fast_m40 | 3.6 V | 0.3 V | 100 kHz | yes | 46.61 | 120 | +0.595 V |
 
-## Highest converting frequency, minimum VDDL, worst thin-oxide margin
+## f max at 0.4 V, f max at 0.3 V, min VDDL (10 kHz), thin-oxide margin
 
 Bisected by count, then confirmed on the safe side: the five points 5 % apart below f max and 1 mV apart above the minimum VDDL convert too (near these limits the outcome is mixed: the delay is about the half period).
 
-| corner | f max at 0.4 V | f max at 0.3 V | min VDDL (10 kHz) | thin-oxide margin |
-|---|---|---|---|---|
-| typ | 4.87e+04 kHz | 9058 kHz | 0.0856 V (+-0.59 mV) | +0.666 V |
-| slow_125 | 4.491e+04 kHz | 1.055e+04 kHz | 0.0282 V (+-0.59 mV) | +0.747 V |
-| slow_m40 | 1843 kHz | 45.32 kHz | 0.2585 V (+-0.59 mV) | +0.713 V |
-| fast_m40 | 8.594e+04 kHz | 3051 kHz | 0.1483 V (+-0.59 mV) | +0.580 V |
+| corner | VDDH | f max at 0.4 V | f max at 0.3 V | min VDDL (10 kHz) | thin-oxide margin |
+|---|---|---|---|---|---|
+| typ | 3.3 V | 4.87e+04 kHz | 8977 kHz | 0.0856 V (+-2.34 mV) | +0.666 V |
+| slow_125 | 3 V | 4.371e+04 kHz | 1.037e+04 kHz | 0.0294 V (+-2.34 mV) | +0.747 V |
+| slow_m40 | 3 V | 1843 kHz | 45.32 kHz | 0.2591 V (+-2.34 mV) | +0.713 V |
+| fast_m40 | 3.6 V | 8.441e+04 kHz | 3051 kHz | 0.1489 V (+-2.34 mV) | +0.580 V |
 
 ## 0.4 V -> 3.3 V, typ, 100 kHz
 
@@ -44,8 +44,8 @@ Beside the paper's figures as context, not as a pass mark (0.18 um CMOS).
 |---|---|---|---|
 | delay rise / fall | 10.85 / 14.40 ns | 21.4 ns | - |
 | energy per transition | 0.2912 pJ (rise 0.3034, fall 0.2791) | 0.24 pJ | 7.19 pJ |
-| energy, X rise, per supply | VDD -6.625e-05 pJ, VDDH 0.3034 pJ | - | - |
-| energy, X fall, per supply | VDD 0.001548 pJ, VDDH 0.2776 pJ | - | - |
+| energy, X rise, per supply | VDDH 0.3034 pJ, VDD -6.625e-05 pJ | - | - |
+| energy, X fall, per supply | VDDH 0.2776 pJ, VDD 0.001548 pJ | - | - |
 | static power (hold 200 us per state) | !A: 0.769 nW, A: 0.7709 nW | 0.15 nW | 1.5 nW |
 | minimum VDDL | 0.086 V (typ, 10 kHz) | - | 0.16 V |
 | area | (layout: issue 7) | 95.6 um^2 | 95.6 um^2 |
@@ -56,10 +56,10 @@ ln(t) = a - VDDL / (eta kT/q), least squares per corner and edge, 10 kHz, from t
 
 | corner | points | eta rise | R^2 rise | eta fall | R^2 fall |
 |---|---|---|---|---|---|
-| typ | 8 | 2.739 | 0.9147 | 2.631 | 0.9560 |
-| slow_125 | 8 | 2.393 | 0.9440 | 2.104 | 0.9481 |
-| slow_m40 | 8 | 1.859 | 0.9775 | 1.746 | 0.9921 |
-| fast_m40 | 8 | 4.225 | 0.9222 | 2.120 | 0.9073 |
+| typ | 6 | 2.751 | 0.9319 | 2.645 | 0.9650 |
+| slow_125 | 6 | 2.416 | 0.9436 | 2.079 | 0.9462 |
+| slow_m40 | 6 | 1.871 | 0.9769 | 1.755 | 0.9914 |
+| fast_m40 | 6 | 4.405 | 0.9261 | 2.131 | 0.8936 |
 
 ![delay against VDDL with the Eq. 7 fit](lsup_lecc_eq7.svg)
 
@@ -86,5 +86,5 @@ The chosen width's tau_p, 1.029 ns, is within 5 % of the smallest that converts,
 
 | fault | converts | |
 |---|---|---|
-| vr_vf_swapped | no (caught) | X=3.300 V at t=50.00 us with A=0 (want <= 0.33) |
 | mn2_gate_cut | no (caught) | X=0.000 V at t=100.05 us with A=1 (want >= 2.97) |
+| vr_vf_swapped | no (caught) | X=3.300 V at t=50.00 us with A=0 (want <= 0.33) |
