@@ -266,14 +266,20 @@ def run_deck(deck: str, folder: Path) -> dict:
                        text=True, stdin=subprocess.DEVNULL)
     log = r.stdout + r.stderr
     (folder / "log.txt").write_text(log)
+    vals = meas_values(log)
+    if r.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (rc {r.returncode}): {log[-800:]}")
+    return vals
+
+
+def meas_values(log: str) -> dict:
+    """{name: value} of every `name = number` line ngspice printed (.meas results, print)."""
     vals = {}
     for name, v in re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.M):
         try:
             vals[name.lower()] = float(v)
         except ValueError:
             pass
-    if r.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (rc {r.returncode}): {log[-800:]}")
     return vals
 
 

@@ -20,12 +20,12 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from indep_bench import meas_values
 from pinch_shift.corners import CORNERS
 from pinch_shift.netlist import Netlist
 
@@ -142,12 +142,7 @@ def run(make_deck, folder: Path, need=()) -> Run:
             break
     else:
         raise BenchError(f"ngspice aborted the transient in {folder} {RETRIES + 1} times")
-    vals = {}
-    for name, v in re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.M):
-        try:
-            vals[name.lower()] = float(v)
-        except ValueError:
-            pass
+    vals = meas_values(log)
     miss = [n for n in need if n not in vals]
     if miss:
         raise BenchError(f"{folder}: ngspice gave no {miss} (see log.txt)")
