@@ -32,7 +32,9 @@ def _f(x, fmt="{:.4g}", none="-"):
 
 
 def _khz(f):
-    return "-" if f is None else f"{f / 1e3:.4g} kHz"
+    if f is None:
+        return "-"
+    return f"{f / 1e6:.4g} MHz" if f >= 1e6 else f"{f / 1e3:.4g} kHz"
 
 
 REL, ABS = 0.01, 1e-12   # committed against regenerated: 1 % (or a 1e-12 floor for zeros)

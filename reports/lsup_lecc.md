@@ -31,10 +31,10 @@ Bisected by count, then confirmed on the safe side: the five points 5 % apart be
 
 | corner | VDDH | f max at 0.4 V | f max at 0.3 V | min VDDL (10 kHz) | thin-oxide margin |
 |---|---|---|---|---|---|
-| typ | 3.3 V | 4.87e+04 kHz | 8977 kHz | 0.0856 V (+-2.34 mV) | +0.666 V |
-| slow_125 | 3 V | 4.371e+04 kHz | 1.037e+04 kHz | 0.0294 V (+-2.34 mV) | +0.747 V |
-| slow_m40 | 3 V | 1843 kHz | 45.32 kHz | 0.2591 V (+-2.34 mV) | +0.713 V |
-| fast_m40 | 3.6 V | 8.441e+04 kHz | 3051 kHz | 0.1489 V (+-2.34 mV) | +0.580 V |
+| typ | 3.3 V | 48.7 MHz | 8.977 MHz | 0.0856 V (+-2.34 mV) | +0.666 V |
+| slow_125 | 3 V | 43.71 MHz | 10.37 MHz | 0.0294 V (+-2.34 mV) | +0.747 V |
+| slow_m40 | 3 V | 1.843 MHz | 45.32 kHz | 0.2591 V (+-2.34 mV) | +0.713 V |
+| fast_m40 | 3.6 V | 84.41 MHz | 3.051 MHz | 0.1489 V (+-2.34 mV) | +0.580 V |
 
 ## 0.4 V -> 3.3 V, typ, 100 kHz
 
