@@ -85,6 +85,7 @@ SWING = 0.10             # X must be within 10 % of its rail
 TOL_REL, TOL_ABS = 0.05, 2e-3   # resim tolerance: 5 % or 2 ps (ns units)
 BISECT = (0.1, 1.2, 12)  # min-VDDL search interval (V) and step count
 BISECT_ROUND = 1e-6
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15"   # why: module doc
 RETRIES = 3              # re-runs of a transient ngspice aborted, each with steps x RETRY_SCALE
 RETRY_SCALE = 0.7      # V: bisection midpoints are rounded to this (stable history, reports)
 
@@ -514,7 +515,7 @@ def _deck(dut: Dut, corner, sup: dict, pwl: dict, loads: dict, tstop, tmax,
 {dut.text}
 {dut.instance()}
 {chr(10).join(src)}
-{extra}.options method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15
+{extra}{OPTIONS}
 .temp {c.temp:g}
 .control
 set num_threads=1

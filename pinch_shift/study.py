@@ -29,7 +29,6 @@ the Eq. 7 plot ``<cell>_eq7.svg``); ``reports/`` holds the committed copies and 
 """
 from __future__ import annotations
 
-import json
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -39,7 +38,7 @@ from pathlib import Path
 from . import PinchError
 from . import char
 from .corners import CORNERS, corner as _corner
-from .netlist import Netlist, parse_cdl, require_spec
+from .netlist import Netlist, parse_cdl, require_spec, write_cdl
 
 FREQS = (10e3, 100e3)            # Hz: the paper's measurement frequency and ten times it
 FMAX = (1e4, 1e8, 8)             # Hz range and bisection count on log10 f (3.7 % steps)
@@ -229,19 +228,9 @@ def has_lecc(nl: Netlist) -> bool:
 
 # --------------------------------------------------------------------------- netlist text
 
-def spice_text(nl: Netlist) -> str:
-    """ngspice subckt text of a parsed CDL (the kit models are subcircuits: X cards)."""
-    lines = [f".subckt {nl.name} {' '.join(nl.ports)}"]
-    for d in nl.devices:
-        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:.4f}u l={d.l:.4f}u "
-                     f"ng={d.ng} m={d.m}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def dut_of(nl: Netlist) -> char.Dut:
     spec = require_spec(nl, "the study")
-    return char.load_dut(spice_text(nl), nl.name, spec=spec)
+    return char.load_dut(write_cdl(nl), nl.name, spec=spec)
 
 
 # --------------------------------------------------------------------------- benches
@@ -281,7 +270,8 @@ def min_vddl(dut, corner, vddh, runner):
     """(safe min VDDL or None, bisection history, confirmation history)."""
     def pred(v):
         return conversion(dut, corner, v, vddh, MINV_FREQ, runner)["ok"]
-    v, hist = char.bisect(pred, MINV[0], MINV[1], MINV[2])
+    v, hist = char.min_vddl(dut, corner, vddh, MINV[0], MINV[1], MINV[2], runner=runner,
+                            half_period=0.5 / MINV_FREQ, load="inverter", steps=STEPS)
     if v is None:
         return None, hist, []
     step, n, rounds = MINV_CONFIRM
@@ -333,14 +323,14 @@ def tau_p(nl: Netlist, mirror: str, corner=TAU_POINT[0], vddl=TAU_POINT[1], vddh
     c = _corner(corner)
     vh = vddh if vddh is not None else c.supply(spec.power[spec.output_supply])
     runner = runner or char.default_runner()
-    volts = {"VDD": vddl, "VDDH": vh}
+    sup = char.bench_supplies(spec, c, vddl, vh)
     dev = nl.device(m["diode"])
     node = {p: p.lower() for p in nl.ports}
     node.update({g: "0" for g in spec.ground})
-    forced = []
+    forced = [f"VP_{q} {node[q]} 0 {v:.6g}" for q, v in sup.items()]
     for net, val in m["state"].items():
         if net in spec.inputs:
-            forced.append(f"VF_{net} {node[net]} 0 {val * volts[spec.related[net]]:.6g}")
+            forced.append(f"VF_{net} {node[net]} 0 {val * char.rail_of(spec, sup, net):.6g}")
         else:
             forced.append(f"VF_{net} xdut_{net.lower()} 0 {val * vh:.6g}")
     # flat netlist so that internal nets can be forced and the AC source reach the node
@@ -355,12 +345,9 @@ def tau_p(nl: Netlist, mirror: str, corner=TAU_POINT[0], vddl=TAU_POINT[1], vddh
 .lib cornerMOSlv.lib {c.section}
 .lib cornerMOShv.lib {c.section}
 {chr(10).join(flat)}
-VP_vdd vdd 0 {vddl:.6g}
-VP_vddh vddh 0 {vh:.6g}
 {chr(10).join(forced)}
-CLX x 0 1e-15
 IAC 0 {p} DC 0 AC 1
-.options gmin=1e-15
+{char.OPTIONS}
 .temp {c.temp:g}
 .control
 set num_threads=1
@@ -607,6 +594,3 @@ def _counts(nl: Netlist) -> dict:
         out[d.model] = out.get(d.model, 0) + 1
     return dict(sorted(out.items()))
 
-
-def load(path) -> dict:
-    return json.loads(Path(path).read_text())

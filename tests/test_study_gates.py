@@ -124,3 +124,22 @@ def test_confirm_moves_a_limit_past_a_mixed_band():
     calls = []
     S.confirm(lambda x: calls.append(x) or True, 50, down, 5, 3)
     assert len(calls) == 5
+
+
+def test_no_bench_writes_a_start_state():
+    """Every bench, ours and the independent ones, starts from its DC operating point as at
+    power-up: no deck text sets .nodeset, .ic or uic (a latch that works only from a chosen
+    start state would pass unseen).  test_char checks the decks char sends; this checks the
+    source of every bench writer, the study's tau_p bench and tests/indep_*.py included."""
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    files = list((root / "pinch_shift").rglob("*.py")) + list((root / "tests").glob("indep_*.py"))
+    pat = re.compile(r"^\s*\.(nodeset|ic)\b|\buic\b", re.I | re.M)
+    hits = []
+    for f in files:
+        for m in pat.finditer(f.read_text()):
+            line = f.read_text()[:m.start()].count("\n") + 1
+            hits.append(f"{f.relative_to(root)}:{line}")
+    assert not hits, hits
+    assert pat.search(".nodeset v(q)=0\n") and pat.search("tran 1n 1u uic")   # it can fail
