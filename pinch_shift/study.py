@@ -38,7 +38,7 @@ from pathlib import Path
 from . import PinchError
 from . import char
 from .corners import CORNERS, corner as _corner
-from .netlist import Netlist, parse_cdl, require_spec, write_cdl
+from .netlist import Netlist, parse_cdl, require_spec
 
 FREQS = (10e3, 100e3)            # Hz: the paper's measurement frequency and ten times it
 FMAX = (1e4, 1e8, 8)             # Hz range and bisection count on log10 f (3.7 % steps)
@@ -228,9 +228,23 @@ def has_lecc(nl: Netlist) -> bool:
 
 # --------------------------------------------------------------------------- netlist text
 
+def spice_text(nl: Netlist) -> str:
+    """ngspice subckt text of a parsed CDL (the kit models are subcircuits: X cards).
+    Not netlist.write_cdl: near the limits ngspice's outcome follows the deck's very text
+    (another parameter order or number format is another step sequence; the MP1 = 0.15 um
+    sweep row's delays moved 25-36 % and Eq. 7 points 1-2 % when this text changed), and the
+    committed reports were simulated from this one."""
+    lines = [f".subckt {nl.name} {' '.join(nl.ports)}"]
+    for d in nl.devices:
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:.4f}u l={d.l:.4f}u "
+                     f"ng={d.ng} m={d.m}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def dut_of(nl: Netlist) -> char.Dut:
     spec = require_spec(nl, "the study")
-    return char.load_dut(write_cdl(nl), nl.name, spec=spec)
+    return char.load_dut(spice_text(nl), nl.name, spec=spec)
 
 
 # --------------------------------------------------------------------------- benches

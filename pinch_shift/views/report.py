@@ -220,6 +220,9 @@ def _ls(res, svg_name):
                      f"{r['tau_ns']:.3f} ns | {r['c_ff']:.3f} fF | {r['gm_ns']:.3f} nS | "
                      f"{'yes' if r['converts'] else 'NO'} | {_f(r['rise_ns'], '{:.4g} ns')} | "
                      f"{_f(r['fall_ns'], '{:.4g} ns')} |")
+        L += ["", "The delays of this table sit in the mixed band near the corner's limit: they "
+                  "moved by up to a third when only the deck's text changed (a parameter order), "
+                  "while tau_p and whether each size converts did not."]
         L += ["", f"The chosen width's tau_p, {s['chosen_tau_ns']:.3f} ns, is "
                   + ("within" if s["chosen_near_smallest"] else "NOT within")
                   + f" {s['near'] * 100:g} % of the smallest that converts, "

@@ -80,6 +80,8 @@ ln(t) = a - VDDL / (eta kT/q), least squares per corner and edge, 10 kHz, from t
 | 0.45 um | 1.105 ns | 1.121 fF | 1014.574 nS | yes | 6878 ns | 1.21e+04 ns |
 | 0.60 um | 1.200 ns | 1.286 fF | 1071.514 nS | yes | 1.268e+04 ns | 1.806e+04 ns |
 
+The delays of this table sit in the mixed band near the corner's limit: they moved by up to a third when only the deck's text changed (a parameter order), while tau_p and whether each size converts did not.
+
 The chosen width's tau_p, 1.029 ns, is within 5 % of the smallest that converts, 1.006 ns.
 
 ## Schematic faults (typ, 0.4 V, 10 kHz)
