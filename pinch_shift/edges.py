@@ -18,9 +18,8 @@ cost the hv pMOS column 0.5 um at each end and no placement fits in 7.56 um then
 """
 from __future__ import annotations
 
-from .draw import Box, Canvas
+from .geom import Box, Canvas, nm
 from .frame import Frame
-from .place import nm
 from .rules import Rules
 
 EDGES = ("left", "right", "bottom", "top")

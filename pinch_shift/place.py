@@ -1,572 +1,617 @@
-"""Place fingers into the columns of a double-height thick-oxide cell.
+"""place: one OR-Tools CP-SAT model puts every device's block into a region of the floorplan.
 
-Floorplan (left to right), every distance a rule value:
-  LV   thin-oxide column; its pMOS sit in the row's VDD NWell band, which merges with the left
-       neighbour's, its nMOS below/above it as in a kit cell.
-  GAP1 thick-oxide nMOS column in the PWell between the VDD NWell and the VDDH NWell (NW.b1).
-  HVP  thick-oxide pMOS column in the cell's own VDDH NWell, with the NWell tap.
-  GAP2 thick-oxide nMOS column between the VDDH NWell and the right neighbour's NWell (NW.b1).
-Gates run horizontally (channel width along x) so a column can be as narrow as one finger, and
-fingers of a column share source/drain regions along an Euler chain.
-
-OR-Tools CP-SAT chooses finger counts and columns to make the cell as narrow as possible; an
-exact packer checks each column's height (rails crossing the column keep contact rows off them)
-and feeds infeasible columns back as cuts.
+The model holds the whole contract of docs/FLOORPLAN.md: the fold and region of each device
+(one literal per option), its variant (which net its first SD carries), its position along the
+region and the stretch of its SDs in a column, the pad line of each row, the pad line and depth
+of each column, and the strip bounds across the cell.  Packing is inside the model: the blocks
+of a region are optional intervals under AddNoOverlap, with a pairwise order and, where the
+facing nets and sizes allow, an exact abutment that shares their SD.  Phase 1 minimises the
+sites; phase 2 keeps that width and minimises the estimated wiring, rewarding nMOS and pMOS
+gates of one net that line up in a cmos strip.  Both phases are deterministic (one worker,
+fixed seed) and bounded by CP-SAT's deterministic work count, never by seconds.
 """
 from __future__ import annotations
 
-import itertools
 import math
 from dataclasses import dataclass, field
 
-from . import PinchError
-from .fold import Finger, finger_counts, fold, device_w_nm
-from .frame import Frame
+from .floorplan import Floorplan
+from .fold import FoldOption, contact_depth, tap_depth
+from .geom import nm
 from .netlist import Netlist
-from .order import Chain, chains
+from .order import Block, block, pad_range, series_nets, share, unc_len
 from .rules import Rules
 
-
-def nm(um: float) -> int:
-    return int(round(um * 1000))
+SEED = 1
+# CP-SAT's deterministic time: its own count of work done, the same on every machine and load
+# (not seconds).  Phase 1 must prove the width optimal (the width proof checks it); phase 2 only
+# ranks placements of that width.
+PHASE1_WORK = 120.0
+PHASE2_WORK = 4.0
+ALIGN_WEIGHT = 4000          # nm of wiring one line-up of an n and a p gate is worth
+RAIL_WEIGHT = 1              # per nm a rail-net SD sits from its rail
+CHANNEL_WEIGHT = 1           # per nm of channel between facing rows (room for wires)
+STRETCH_MAX = 2500           # an SD never needs to grow by more than the rail band
 
 
 @dataclass(frozen=True)
-class Zone:
-    name: str
-    cls: str            # lvn, lvp, hvn, hvp
-    y0: int             # active may start here
-    y1: int             # active must end here
-    g0: int             # gates may start here
-    g1: int             # gates must end here
-    row_bands: tuple    # (lo, hi): no contact-row centre strictly inside
-    pad_bands: tuple    # (lo, hi): no gate-pad centre strictly inside
+class Placed:
+    device: str
+    region: str
+    nf: int
+    variant: int
+    u: int                   # block start along the region's axis
+    block: Block
+    stretch: tuple = ()      # extra length of each internal SD (columns)
+    contacts: tuple = ()     # u of each internal SD's contact row (columns; rows: centred)
 
-
-@dataclass
-class PlacedChain:
-    chain: Chain
-    zone: str
-    column: str
-    x: int                      # active left
-    w: int                      # finger width
-    sds: list                   # [(y0, y1, yc or None, net)]
-    gates: list                 # [(y0, y1, finger)]
+    def gate_u(self, k: int) -> tuple[int, int]:
+        g0, g1 = self.block.gates[k]
+        d = sum(self.stretch[:k])
+        return self.u + g0 + d, self.u + g1 + d
 
     @property
-    def y0(self):
-        return self.sds[0][0]
+    def length(self) -> int:
+        return self.block.length + sum(self.stretch)
 
     @property
-    def y1(self):
-        return self.sds[-1][1]
+    def end(self) -> int:
+        return self.u + self.length
 
 
-@dataclass
-class PlacedTap:
-    net: str
-    x0: int
-    x1: int
-    y0: int
-    y1: int
-    kind: str                   # ntap / ptap
-
-
-@dataclass
+@dataclass(frozen=True)
 class Placement:
+    """The abstract placement: which block in which region where; draw makes the geometry."""
     name: str
-    W: int
-    H: int
+    floorplan: Floorplan
     sites: int
-    columns: dict               # name -> (x_active_left, width)
-    chains: list
-    taps: list
-    nwells: list                # [(x0, y0, x1, y1, net)]
-    tgo: tuple | None
-    lv_right: int               # right end of thin-oxide features (ntap, pSD)
-    choice: dict                # device -> (nf, column)
-    heights: dict = field(default_factory=dict)
-
-
-# ---------------------------------------------------------------------------------------------
-# geometry of one chain along y
-
-def chain_dims(r: Rules):
-    end_sd = nm(r.cnt_act_enc + r.cnt_w + r.cnt_gate_s)
-    in_sd = nm(2 * r.cnt_gate_s + r.cnt_w)
-    cnt_off_end = nm(r.cnt_act_enc + r.cnt_w / 2)        # contact centre from the active end
-    return end_sd, in_sd, cnt_off_end
-
-
-def contacted(chain: Chain, i: int, outside: set) -> bool:
-    """SD region i needs a contact unless it only joins its two neighbouring fingers."""
-    if i == 0 or i == len(chain.nets) - 1:
-        return True
-    return chain.nets[i] in outside
-
-
-def _in(v, bands):
-    return any(lo < v < hi for lo, hi in bands)
-
-
-def _lift(v, bands):
-    for lo, hi in bands:
-        if lo < v < hi:
-            return hi
-    return v
-
-
-def pack_chain(chain: Chain, y_start: int, zone: Zone, r: Rules, outside: set):
-    """Lay one chain bottom-up from y_start; stretch source/drain regions so that no contact
-    row or gate pad lands on a rail.  Returns (sds, gates) or None if it leaves the zone."""
-    end_sd, in_sd, off = chain_dims(r)
-    half_cnt = nm(r.cnt_w / 2)
-    gate_gap = nm(r.cnt_gate_s) + half_cnt
-    sp_gate = nm(r.hv_gate_s if chain.fingers[0].hv else r.poly_s)
-    y = max(y_start, zone.y0)
-    # first contact row
-    yc = _lift(y + off, zone.row_bands)
-    y = yc - off
-    # first gate must respect g0
-    first_g = max(yc + gate_gap, zone.g0)
-    first_g = _lift_gate(first_g, chain.fingers[0].l_nm, zone)
-    sds = [(y, first_g, yc, chain.nets[0])]
-    gates = []
-    g = first_g
-    for i, f in enumerate(chain.fingers):
-        gates.append((g, g + f.l_nm, f))
-        top = g + f.l_nm
-        k = i + 1
-        if k == len(chain.fingers):
-            yc = _lift(top + gate_gap, zone.row_bands)
-            y_end = yc + off
-            sds.append((top, y_end, yc, chain.nets[k]))
-            break
-        nxt = chain.fingers[k]
-        if contacted(chain, k, outside):
-            yc = _lift(top + gate_gap, zone.row_bands)
-            g_next = yc + gate_gap
-        else:
-            yc = None
-            g_next = top + sp_gate
-        g_next = _lift_gate(g_next, nxt.l_nm, zone)
-        sds.append((top, g_next, yc, chain.nets[k]))
-        g = g_next
-    if sds[-1][1] > zone.y1 or gates[-1][1] > zone.g1:
-        return None
-    return sds, gates
-
-
-def _lift_gate(g, l, zone):
-    c = g + l // 2
-    for lo, hi in zone.pad_bands:
-        if lo < c < hi:
-            return hi - l // 2
-    return g
-
-
-def pack_column(items, zone: Zone, r: Rules, outside: set, tap_h: int | None = None,
-                limit: int = 5040, rails: dict | None = None):
-    """Exact packing of chains (and an optional tap) in one zone: every order and orientation,
-    lowest top wins.  Returns (top, [("chain", chain, sds, gates) | ("tap", y0, y1)]) or None."""
-    act_s = nm(r.act_s)
-    rails = rails or {}
-    things = list(items) + (["TAP"] if tap_h else [])
-    best = None
-    tried = 0
-    for perm in itertools.permutations(range(len(things))):
-        chain_idx = [i for i in perm if things[i] != "TAP"]
-        for flips in itertools.product((False, True), repeat=len(chain_idx)):
-            tried += 1
-            if tried > limit:
-                break
-            flip = dict(zip(chain_idx, flips))
-            y = zone.y0
-            placed = []
-            ok = True
-            for i in perm:
-                t = things[i]
-                if t == "TAP":
-                    y0 = _lift_tap(y, tap_h, zone, r)
-                    placed.append(("tap", y0, y0 + tap_h))
-                    y = y0 + tap_h + act_s
-                    continue
-                ch = t.flipped() if flip[i] else t
-                res = pack_chain(ch, y, zone, r, outside)
-                if res is None:
-                    ok = False
-                    break
-                sds, gates = res
-                placed.append(("chain", ch, sds, gates))
-                y = sds[-1][1] + act_s
-            if not ok:
-                continue
-            top = y - act_s
-            if top > zone.y1:
-                continue
-            # Height is free (the column is as tall as the cell); prefer supply contacts next to
-            # their rails so the router has less to carry, then the lower stack.
-            key = (_rail_cost(placed, rails), top)
-            if best is None or key < best[0]:
-                best = (key, placed)
-    return None if best is None else (best[0][1], best[1])
-
-
-def _trapped(chain: Chain, outside: set) -> bool:
-    """A contacted source/drain between two gates of a thin-oxide column has no way out: the
-    column sits at the cell edge and its gate pads close the other side."""
-    return any(contacted(chain, i, outside) for i in range(1, len(chain.nets) - 1))
-
-
-def _rail_cost(placed, rails):
-    cost = 0
-    for it in placed:
-        if it[0] != "chain":
-            continue
-        for (_, _, yc, net) in it[2]:
-            if yc is not None and net in rails:
-                cost += min(abs(yc - y) for y in rails[net])
-    return cost
-
-
-def _lift_tap(y, h, zone, r):
-    c = y + h // 2
-    for lo, hi in zone.row_bands:
-        if lo < c < hi:
-            return hi - h // 2
-    return max(y, zone.y0)
-
-
-# ---------------------------------------------------------------------------------------------
-# floorplan
-
-@dataclass(frozen=True)
-class Plan:
     W: int
-    terms: tuple        # raw widths before rounding to sites (each linear in the widths)
-    xs: dict            # column -> active left x
-    widths: dict        # column -> allowed max width (None: free)
-    nw_vdd: tuple
-    nw_vddh: tuple
-    lv_right: int
-    tgo: tuple
+    X: tuple                 # strip bounds X_0 .. X_S
+    P: dict                  # region -> pad line
+    ext: dict                # used column region -> depth
+    blocks: tuple            # Placed
+    shares: tuple            # (left device, right device, SD length, contact u or None)
+    taps: tuple              # (region, u) per well strip
+    aligned: tuple           # (n device, p device) whose first gates line up
+    stats: dict = field(default_factory=dict)
+
+    @property
+    def H(self) -> int:
+        return self.floorplan.H
+
+    def of(self, device: str) -> Placed:
+        for b in self.blocks:
+            if b.device == device:
+                return b
+        raise KeyError(device)
 
 
-def pad_ext(r: Rules) -> int:
-    """How far a gate-contact pad reaches right of its active."""
-    return nm(-r.cnt_act_enc + r.m1_cnt_enc + r.m1_s + r.cnt_w + r.cnt_poly_enc)
+class _Model:
+    """The CP-SAT model of one floorplan at one solve."""
 
-
-def zones(r: Rules, fr: Frame):
-    H = nm(2 * fr.row_h)
-    rail = nm(fr.row_h)
-    tap_top = nm(fr.tap_act[1])
-    psd_tap = nm(fr.tap_psd[1])
-    nw0 = nm(fr.nwell[0])
-    band0, band1 = nm(fr.psd_band[0]), nm(fr.psd_band[1])
-    half_rail = nm(fr.rail_w / 2)
-    row_b = ((rail - half_rail - nm(r.m1_wide_s) - nm(r.m1_w / 2),
-              rail + half_rail + nm(r.m1_wide_s) + nm(r.m1_w / 2)),)
-    pad_half = nm(r.cnt_w / 2 + r.m1_cnt_enc)
-    pad_b = ((rail - half_rail - nm(r.m1_wide_s) - pad_half,
-              rail + half_rail + nm(r.m1_wide_s) + pad_half),)
-
-    def mirror(z: Zone, name):
-        return Zone(name, z.cls, H - z.y1, H - z.y0, H - z.g1, H - z.g0, z.row_bands, z.pad_bands)
-
-    lvn = Zone("lvn0", "lvn", max(tap_top + nm(r.act_s), psd_tap + nm(r.psd_sep_act)),
-               min(nw0 - nm(r.nw_sep_lv), band0 - nm(r.psd_sep_act)),
-               psd_tap + nm(r.nsd_gate_lv), band0 - nm(r.nsd_gate_lv), row_b, pad_b)
-    lvp = Zone("lvp0", "lvp", max(nw0 + nm(r.nw_enc_lv), band0 + nm(r.psd_enc_act)),
-               band1 - nm(r.psd_enc_act), band0 + nm(r.psd_gate_lv), band1 - nm(r.psd_gate_lv),
-               row_b, pad_b)
-    # ThickGateOx clears the rail taps (TGO.b) and keeps half of TGO.e from the top and bottom
-    # edges, so a copy stacked or mirrored across a VSS rail is TGO.e-clean too
-    tgo_y0 = max(tap_top + nm(r.tgo_act_s), nm(r.tgo_s / 2))
-    hvn = Zone("hvn", "hvn", max(tgo_y0 + nm(r.tgo_enc_act), psd_tap + nm(r.psd_sep_act)),
-               H - max(tgo_y0 + nm(r.tgo_enc_act), psd_tap + nm(r.psd_sep_act)),
-               max(tgo_y0 + nm(r.tgo_gate_enc), psd_tap + nm(r.nsd_gate_hv)),
-               H - max(tgo_y0 + nm(r.tgo_gate_enc), psd_tap + nm(r.nsd_gate_hv)), row_b, pad_b)
-    nwh0 = tap_top + nm(r.nw_f)
-    hvp = Zone("hvp", "hvp", max(nwh0 + nm(r.nw_enc_hv), tgo_y0 + nm(r.tgo_enc_act)),
-               H - max(nwh0 + nm(r.nw_enc_hv), tgo_y0 + nm(r.tgo_enc_act)),
-               nwh0 + nm(r.nw_enc_hv), H - nwh0 - nm(r.nw_enc_hv), row_b, pad_b)
-    return {"lvn0": lvn, "lvp0": lvp, "lvn1": mirror(lvn, "lvn1"), "lvp1": mirror(lvp, "lvp1"),
-            "GAP1": hvn, "GAP2": hvn, "HVP": hvp}, (tgo_y0, H - tgo_y0), (nwh0, H - nwh0)
-
-
-def plan(r: Rules, fr: Frame, w_lv: int, w_p: int, w_n2: int) -> Plan:
-    site = nm(fr.site_w)
-    pe = pad_ext(r)
-    xl = max(nm(r.poly_ext + r.poly_s / 2), nm(r.psd_gate_lv) - nm(fr.psd_over), nm(r.act_s / 2))
-    xl = math.ceil(xl / 10) * 10
-    lv_act_r = xl + w_lv
-    ntap_r = lv_act_r
-    nw_r = max(lv_act_r + nm(r.nw_enc_lv), ntap_r + nm(r.nw_e))
-    lv_right = max(lv_act_r + nm(r.psd_gate_lv), ntap_r)
-    nwh_l = nw_r + nm(r.nw_b1)
-    g1_x = nw_r + nm(r.nw_sep_hv)
-    g1_w = nwh_l - nm(r.nw_sep_hv) - g1_x
-    p_x = nwh_l + nm(r.nw_enc_hv)
-    nwh_r = p_x + w_p + nm(r.nw_enc_hv)
-    g2_x = nwh_r + nm(r.nw_sep_hv)
-    over = nm(fr.nwell_over)
-    terms = (nwh_r + nm(r.nw_b1) + over,                      # PWell to the neighbour's NWell
-             max(g2_x + w_n2 + nm(r.nw_sep_hv) + over,        # GAP2 nMOS to that NWell
-                 g2_x + w_n2 + pe + nm(r.poly_s / 2),         # GAP2 gate pads inside the cell
-                 g2_x + w_n2 + nm(r.tgo_gate_enc + r.tgo_s / 2)))  # TGO half TGO.e off the edge
-    W = math.ceil(max(terms) / site) * site
-    tgo_l = g1_x - nm(r.tgo_gate_enc)
-    if tgo_l < max(lv_act_r, ntap_r) + nm(r.tgo_act_s):
-        raise PinchError("floorplan: ThickGateOx would come too close to thin-oxide Activ")
-    tgo_r = g2_x + max(w_n2, 0) + nm(r.tgo_gate_enc)
-    return Plan(W, terms, {"LV": xl, "GAP1": g1_x, "HVP": p_x, "GAP2": g2_x},
-                {"LV": None, "GAP1": g1_w, "HVP": None, "GAP2": None},
-                (-over, nw_r), (nwh_l, nwh_r), lv_right, (tgo_l, tgo_r))
-
-
-# ---------------------------------------------------------------------------------------------
-# choice of folds and columns
-
-CLASS_COLUMNS = {"lvn": ["lvn0", "lvn1"], "lvp": ["lvp0", "lvp1"], "hvn": ["GAP1", "GAP2"],
-                 "hvp": ["HVP"]}
-ZONE_COLUMN = {"lvn0": "LV", "lvn1": "LV", "lvp0": "LV", "lvp1": "LV", "GAP1": "GAP1",
-               "GAP2": "GAP2", "HVP": "HVP"}
-
-
-def dev_class(d):
-    return ("hv" if d.hv else "lv") + d.kind
-
-
-def options(nl: Netlist, r: Rules, fr: Frame):
-    """Every (device -> [(nf, zone)]) option, with the GAP1 width limit applied."""
-    p0 = plan(r, fr, nm(r.hv_w), nm(r.hv_w), 0)
-    g1w = p0.widths["GAP1"]
-    out = {}
-    for d in nl.devices:
-        cls = dev_class(d)
-        min_w = nm(r.hv_w) if d.hv else nm(r.act_w)
-        opts = []
-        for z in CLASS_COLUMNS[cls]:
-            max_w = g1w if z == "GAP1" else nm(2.0)
-            for nf in finger_counts(d, min_w, max_w):
-                opts.append((nf, z))
-        if not opts:
-            raise PinchError(f"{d.name}: no legal folding of W={d.total_w} um")
-        out[d.name] = opts
-    return out
-
-
-def outside_nets(nl: Netlist) -> set:
-    """Nets a source/drain region must be contacted for: anything but a pure series node."""
-    count = {}
-    for d in nl.devices:
-        for n in (d.d, d.s):
-            count[n] = count.get(n, 0) + d.m
-    out = set(nl.ports)
-    for d in nl.devices:
-        out.add(d.g)
-    out |= {n for n, c in count.items() if c > 2}
-    return out
-
-
-def evaluate(nl: Netlist, r: Rules, fr: Frame, choice: dict, outside: set, zs: dict):
-    """Exact width and packing of one choice {device: (nf, zone)}; None if it does not fit."""
-    by_zone: dict[str, list[Finger]] = {}
-    for d in nl.devices:
-        nf, z = choice[d.name]
-        by_zone.setdefault(z, []).extend(fold(d, nf))
-    wmax = {z: max(f.w_nm for f in fs) for z, fs in by_zone.items()}
-    w_lv = max([wmax.get(z, 0) for z in ("lvn0", "lvn1", "lvp0", "lvp1")] + [nm(r.act_w)])
-    w_p = max(wmax.get("HVP", 0), nm(r.hv_w))
-    w_n2 = wmax.get("GAP2", 0)
-    try:
-        p = plan(r, fr, w_lv, w_p, w_n2)
-    except PinchError:
-        return None
-    if wmax.get("GAP1", 0) > p.widths["GAP1"]:
-        return None
-    packs = {}
-    for z in sorted(set(by_zone) | {"HVP"}):
-        fs = by_zone.get(z, [])
-        groups: dict = {}
-        for f in fs:
-            groups.setdefault((f.w_nm, f.l_nm, f.model), []).append(f)
-        cs = [c for k in sorted(groups) for c in chains(groups[k])]
-        tap_h = nm(r.cnt_w + 2 * r.cnt_act_enc) if z == "HVP" else None
-        if z.startswith("lv") and any(_trapped(c, outside) for c in cs):
-            return None
-        H = nm(2 * fr.row_h)
-        res = pack_column(cs, zs[z], r, outside, tap_h,
-                          rails={"VSS": (0, H), "VDD": (H // 2,)})
-        if res is None:
-            return None
-        packs[z] = res
-    # zones sharing a column must not overlap: lower/upper LV zones are apart by construction
-    return p, packs
-
-
-def place(nl: Netlist, r: Rules, fr: Frame, progress=None, max_rounds: int = 200) -> Placement:
-    from ortools.sat.python import cp_model
-
-    outside = outside_nets(nl)
-    zs, tgo_y, nwh_y = zones(r, fr)
-    opts = options(nl, r, fr)
-    classes = {dev_class(d) for d in nl.devices}
-    if not {"hvp", "hvn"} <= classes:
-        raise PinchError("this floorplan needs thick-oxide nMOS and pMOS (an up-shifter)")
-    H = nm(2 * fr.row_h)
-    cuts = []
-    for rnd in range(max_rounds):
-        m = cp_model.CpModel()
-        x = {}
+    def __init__(self, nl: Netlist, fp: Floorplan, folds: dict, r: Rules, site: int):
+        from ortools.sat.python import cp_model
+        self.cp = cp_model
+        self.nl, self.fp, self.folds, self.r = nl, fp, folds, r
+        self.m = m = cp_model.CpModel()
+        self.site = site
+        self.devs = {d.name: d for d in nl.devices}
+        self.series = series_nets(nl)
+        self.regions = {g.name: g for g in fp.regions}
+        self.act_s = nm(r.act_s)
+        self.cw, self.ce = nm(r.cnt_w), nm(r.cnt_act_enc)
+        self.depth = contact_depth(r)          # a tap block's length along u
+        self.tdepth = tap_depth(r)             # ... and its Activ depth (Act.d)
+        H = fp.H
+        total = sum(s.min_width for s in fp.strips) + 4000
         for d in nl.devices:
-            for o in opts[d.name]:
-                x[d.name, o] = m.NewBoolVar(f"{d.name}_{o[0]}_{o[1]}")
-            m.AddExactlyOne(x[d.name, o] for o in opts[d.name])
-        devs = {d.name: d for d in nl.devices}
+            total += max(self._blk(d.name, o, 0).length + o.ext + fp.col_pitch_poly
+                         for o in folds[d.name])
+        smax = math.ceil(total / site) + 4
+        self.BIG = BIG = smax * site + 10_000 + H
+        self.sites = m.new_int_var(1, smax, "sites")
+        self.W = self.sites * site
+        S = len(fp.strips)
+        self.X = [self.g5(-10_000, BIG, f"X{k}") for k in range(S + 1)]
+        m.add(self.X[0] == fp.left)
+        m.add(self.X[S] == self.W + fp.right)
+        for k, s in enumerate(fp.strips):
+            m.add(self.X[k + 1] - self.X[k] >= s.min_width)
+        self.P = {g.name: self.g5(0, BIG, f"P_{g.name}") for g in fp.regions}
+        for g in fp.regions:
+            if g.axis == "row":
+                m.add(self.P[g.name] >= g.near_lo)
+                m.add(self.P[g.name] <= min(g.near_hi, BIG))
+        self.Ext = {g.name: self.g5(0, 10_000, f"E_{g.name}") for g in fp.regions
+                    if g.axis == "col"}
+        self.used = {g.name: m.new_bool_var(f"used_{g.name}") for g in fp.regions
+                     if g.axis == "col"}
+        self._devices()
+        self._taps()
+        self._columns()
+        self._pairs()
+        self._ends()
+        self._cores()
+        for a, b, dist in fp.channels:
+            m.add(self.P[b] - self.P[a] >= dist)
 
-        def fw(dn, o):
-            return device_w_nm(devs[dn]) // o[0]
-        big = nm(4.0)
-        w_lv = m.NewIntVar(0, big, "w_lv")
-        w_p = m.NewIntVar(nm(r.hv_w), big, "w_p")
-        w_n2 = m.NewIntVar(0, big, "w_n2")
-        for (dn, o), v in x.items():
-            if o[1].startswith("lv"):
-                m.Add(w_lv >= fw(dn, o)).OnlyEnforceIf(v)
-            elif o[1] == "HVP":
-                m.Add(w_p >= fw(dn, o)).OnlyEnforceIf(v)
-            elif o[1] == "GAP2":
-                m.Add(w_n2 >= fw(dn, o)).OnlyEnforceIf(v)
-        # Height estimate per zone (the exact packer decides; this only steers).
-        end_sd, in_sd, _ = chain_dims(r)
-        for zn, z in zs.items():
-            terms = [v * (o[0] * (devs[dn].l and int(round(devs[dn].l * 1000)) + in_sd))
-                     for (dn, o), v in x.items() if o[1] == zn]
-            if terms:
-                m.Add(sum(terms) <= (z.y1 - z.y0) + in_sd)
-        for cut in cuts:
-            m.AddBoolOr([x[k].Not() for k in cut])
-        sites = m.NewIntVar(0, 200, "sites")
-        site = nm(fr.site_w)
-        # plan() is linear in each width: term a grows with w_lv + w_p, term b also with w_n2.
-        ka, kb = plan(r, fr, 0, 0, 0).terms
-        m.Add(sites * site >= ka + w_lv + w_p)
-        m.Add(sites * site >= kb + w_lv + w_p + w_n2)
-        nfin = sum(v * o[0] for (dn, o), v in x.items())
-        m.Minimize(sites * 1000 + nfin)
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = 1
-        solver.parameters.max_deterministic_time = 20.0
-        st = solver.Solve(m)
-        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise PinchError(f"{nl.name}: no placement fits the double-height frame")
-        choice = {dn: o for (dn, o), v in x.items() if solver.Value(v)}
-        res = evaluate(nl, r, fr, choice, outside, zs)
-        if res is None:
-            # cut this whole combination of zone loads that failed
-            bad = _failing_keys(nl, r, fr, choice, outside, zs)
-            cuts.append(bad)
-            if progress:
-                progress(f"  place: round {rnd + 1}: {len(bad)}-device column does not fit, cut")
-            continue
-        p, packs = res
-        if progress:
-            progress(f"  place: CP-SAT round {rnd + 1}: width {p.W / 1000:.2f} um "
-                     f"({p.W // site} sites)")
-        return _build(nl, r, fr, p, packs, choice, zs, tgo_y, nwh_y)
-    raise PinchError(f"{nl.name}: placement did not converge in {max_rounds} rounds")
+    # ------------------------------------------------------------------ helpers
+    def g5(self, lo: int, hi: int, name: str = ""):
+        """A position on the kit's 5 nm grid: 5 x an integer variable."""
+        return 5 * self.m.new_int_var(-(-lo // 5), hi // 5, name)
 
+    def _blk(self, dn: str, o: FoldOption, v: int) -> Block:
+        return block(self.devs[dn], o, v, self.r)
 
-def _failing_keys(nl, r, fr, choice, outside, zs):
-    """The option keys of the first zone whose exact packing fails (a no-good cut)."""
-    by_zone: dict[str, list] = {}
-    for d in nl.devices:
-        nf, z = choice[d.name]
-        by_zone.setdefault(z, []).append(d.name)
-    for z in sorted(set(by_zone) | {"HVP"}):
-        sub = {dn: choice[dn] for dn in by_zone.get(z, [])}
-        trial = dict(choice)
-        ok = _zone_ok(nl, r, fr, sub, z, outside, zs)
-        if not ok:
-            return [(dn, sub[dn]) for dn in sorted(sub)]
-    return [(dn, choice[dn]) for dn in sorted(choice)]
+    def _vlit(self, dn: str, v: int):
+        return self.var[dn] if v else self.var[dn].Not()
 
+    def _avoid(self, lo, hi, band, enforce):
+        """A centre that may lie anywhere in [lo, hi] stays out of the open band: lo <= band[0]
+        or hi >= band[1] (the centre then goes to that side)."""
+        m = self.m
+        below, above = m.new_bool_var(""), m.new_bool_var("")
+        m.add(lo <= band[0]).only_enforce_if(below)
+        m.add(hi >= band[1]).only_enforce_if(above)
+        m.add_bool_or([below, above]).only_enforce_if(enforce)
 
-def _zone_ok(nl, r, fr, sub, z, outside, zs):
-    fs = [f for d in nl.devices if d.name in sub for f in fold(d, sub[d.name][0])]
-    groups: dict = {}
-    for f in fs:
-        groups.setdefault((f.w_nm, f.l_nm, f.model), []).append(f)
-    cs = [c for k in sorted(groups) for c in chains(groups[k])]
-    tap_h = nm(r.cnt_w + 2 * r.cnt_act_enc) if z == "HVP" else None
-    if z.startswith("lv") and any(_trapped(c, outside) for c in cs):
-        return False
-    if z == "GAP1":
-        p0 = plan(r, fr, 0, 0, 0)
-        if any(f.w_nm > p0.widths["GAP1"] for f in fs):
-            return False
-    return pack_column(cs, zs[z], r, outside, tap_h) is not None
+    def _both(self, a, b):
+        x = self.m.new_bool_var("")
+        self.m.add_bool_and([a, b]).only_enforce_if(x)
+        self.m.add_bool_or([a.Not(), b.Not()]).only_enforce_if(x.Not())
+        return x
 
+    # ------------------------------------------------------------------ devices
+    def _devices(self):
+        m, fp = self.m, self.fp
+        self.lit, self.var, self.u, self.inreg = {}, {}, {}, {}
+        self.t, self.ic = {}, {}
+        self.len = {}
+        for d in self.nl.devices:
+            dn, opts = d.name, self.folds[d.name]
+            lits = self.lit[dn] = [m.new_bool_var(f"o_{dn}_{i}") for i in range(len(opts))]
+            m.add_exactly_one(lits)
+            self.var[dn] = m.new_bool_var(f"v_{dn}")
+            u = self.u[dn] = self.g5(-10_000, self.BIG, f"u_{dn}")
+            for gname in sorted({o.region for o in opts}):
+                b = m.new_bool_var(f"in_{dn}_{gname}")
+                m.add(b == sum(l for l, o in zip(lits, opts) if o.region == gname))
+                self.inreg[dn, gname] = b
+            col_opts = [(l, o) for l, o in zip(lits, opts) if self.regions[o.region].axis == "col"]
+            nmax = max((o.nf for _, o in col_opts), default=1)
+            t = self.t[dn] = [self.g5(0, STRETCH_MAX, f"t_{dn}_{j}") for j in range(nmax - 1)]
+            for j, tj in enumerate(t):
+                # only a column block's internal SDs stretch
+                for l, o in zip(lits, opts):
+                    if self.regions[o.region].axis == "row" or o.nf - 1 <= j:
+                        m.add(tj == 0).only_enforce_if(l)
+            self.len[dn] = (sum(l * self._blk(dn, o, 0).length for l, o in zip(lits, opts))
+                            + sum(t))
+            self.ic[dn] = [self.g5(-10_000, self.BIG, f"ic_{dn}_{j}") for j in range(nmax - 1)]
+            for l, o in zip(lits, opts):
+                self._option(dn, o, l)
 
-def _build(nl, r, fr, p: Plan, packs, choice, zs, tgo_y, nwh_y) -> Placement:
-    H = nm(2 * fr.row_h)
-    placed, taps = [], []
-    heights = {}
-    for z, (top, items) in sorted(packs.items()):
-        col = ZONE_COLUMN[z]
-        x = p.xs[col]
-        heights[z] = top
-        for it in items:
-            if it[0] == "tap":
-                w = max((c.fingers[0].w_nm for kind, c, *_ in
-                         [i for i in items if i[0] == "chain"]), default=nm(r.hv_w))
-                taps.append(PlacedTap("VDDH", x, x + w, it[1], it[2], "ntap"))
+    def _gate(self, dn: str, b0: Block, k: int):
+        """Start of gate k (u) with the stretches before it."""
+        return self.u[dn] + b0.gates[k][0] + sum(self.t[dn][:k])
+
+    def _option(self, dn: str, o: FoldOption, lit):
+        m, fp, g = self.m, self.fp, self.regions[o.region]
+        s = fp.strips[g.strip]
+        u = self.u[dn]
+        b0 = self._blk(dn, o, 0)
+        P = self.P[g.name]
+        if g.axis == "row":
+            if g.pad > 0:
+                m.add(P - o.ext >= g.far_act).only_enforce_if(lit)
+                m.add(P - o.W >= g.far_gate).only_enforce_if(lit)
             else:
-                _, ch, sds, gates = it
-                placed.append(PlacedChain(ch, z, col, x, ch.fingers[0].w_nm, sds, gates))
-    tgo = (p.tgo[0], tgo_y[0], p.tgo[1], tgo_y[1])
-    nwells = [(p.nw_vdd[0], nm(fr.nwell[0]), p.nw_vdd[1], H - nm(fr.nwell[0]), "VDD"),
-              (p.nw_vddh[0], nwh_y[0], p.nw_vddh[1], nwh_y[1], "VDDH")]
-    return Placement(nl.name, p.W, H, p.W // nm(fr.site_w), p.xs, placed, taps, nwells, tgo,
-                     p.lv_right, choice, heights)
+                m.add(P + o.ext <= g.far_act).only_enforce_if(lit)
+                m.add(P + o.W <= g.far_gate).only_enforce_if(lit)
+            mg = s.margin[g.kind]
+            m.add(u >= self.X[g.strip] + mg).only_enforce_if(lit)
+            m.add(u + b0.length <= self.X[g.strip + 1] - mg).only_enforce_if(lit)
+            edge = fp.edge_p if (g.kind == "p" and s.kind == "cmos") else fp.edge_act
+            m.add(u >= edge).only_enforce_if(lit)
+            m.add(u + b0.length <= self.W - edge).only_enforce_if(lit)
+            return
+        end = u + self.len[dn]
+        m.add(self.Ext[g.name] >= o.ext).only_enforce_if(lit)
+        m.add(u >= g.act_lo).only_enforce_if(lit)
+        m.add(end <= g.act_hi).only_enforce_if(lit)
+        m.add(self._gate(dn, b0, 0) >= g.gate_lo).only_enforce_if(lit)
+        m.add(self._gate(dn, b0, o.nf - 1) + o.L <= g.gate_hi).only_enforce_if(lit)
+        mg = s.margin[g.kind]
+        m.add(P - o.ext >= self.X[g.strip] + mg).only_enforce_if(lit)
+        m.add(P <= self.X[g.strip + 1] - mg).only_enforce_if(lit)
+        cg = (b0.c - self.cw) // 2
+        for j in range(o.nf - 1):
+            ic = self.ic[dn][j]
+            lo = self._gate(dn, b0, j) + o.L + cg + self.cw // 2
+            hi = self._gate(dn, b0, j + 1) - cg - self.cw // 2
+            m.add(ic >= lo).only_enforce_if(lit)
+            m.add(ic <= hi).only_enforce_if(lit)
+            if fp.cnt_band:
+                self._avoid(ic, ic, fp.cnt_band, [lit])
+        if fp.pad_band:
+            for k in range(o.nf):
+                p0, p1 = pad_range(b0, k, self.r)
+                g0 = self._gate(dn, b0, k) - b0.gates[k][0]
+                self._avoid(g0 + p0, g0 + p1, fp.pad_band, [lit])
+
+    # ------------------------------------------------------------------ taps
+    def _taps(self):
+        m, fp = self.m, self.fp
+        self.tap = {}
+        depth = self.depth
+        for k, s in enumerate(fp.strips):
+            if s.kind != "well":
+                continue
+            holders = [g for g in fp.regions if g.strip == k and g.holds_tap]
+            lits = {g.name: m.new_bool_var(f"tap_{g.name}") for g in holders}
+            m.add_exactly_one(lits.values())
+            ut = self.g5(-10_000, self.BIG, f"ut{k}")
+            self.tap[k] = (ut, lits)
+            for g in holders:
+                lit, P = lits[g.name], self.P[g.name]
+                if g.axis == "col":
+                    m.add(self.Ext[g.name] >= self.tdepth).only_enforce_if(lit)
+                    m.add(ut >= g.act_lo).only_enforce_if(lit)
+                    m.add(ut + depth <= g.act_hi).only_enforce_if(lit)
+                    m.add(P - self.tdepth >= self.X[k] + s.margin["tap"]).only_enforce_if(lit)
+                    m.add(P <= self.X[k + 1] - s.margin["tap"]).only_enforce_if(lit)
+                    if fp.cnt_band:
+                        self._avoid(ut + depth // 2, ut + depth // 2, fp.cnt_band, [lit])
+                else:
+                    m.add(P - self.tdepth >= g.tap_far).only_enforce_if(lit)
+                    m.add(ut >= self.X[k] + s.margin["tap"]).only_enforce_if(lit)
+                    m.add(ut + depth <= self.X[k + 1] - s.margin["tap"]).only_enforce_if(lit)
+                    m.add(ut >= fp.edge_act).only_enforce_if(lit)
+                    m.add(ut + depth <= self.W - fp.edge_act).only_enforce_if(lit)
+                # a tap shares with nothing; at a row's end when the row has one pSD box
+                first = m.new_bool_var(f"tapfirst_{g.name}") if g.tap_at_end else None
+                for dn in self.folds:
+                    if (dn, g.name) not in self.inreg:
+                        continue
+                    both = self._both(lit, self.inreg[dn, g.name])
+                    before = first if first is not None else m.new_bool_var("")
+                    u, L = self.u[dn], self.len[dn]
+                    m.add(ut + depth + self.act_s <= u).only_enforce_if([both, before])
+                    m.add(u + L + self.act_s <= ut).only_enforce_if([both, before.Not()])
+
+    # ------------------------------------------------------------------ columns
+    def _columns(self):
+        m, fp = self.m, self.fp
+        for k, s in enumerate(fp.strips):
+            cols = sorted((g for g in fp.regions if g.strip == k and g.axis == "col"),
+                          key=lambda g: g.column)
+            for j, g in enumerate(cols):
+                content = [self.inreg[dn, g.name] for dn in self.folds
+                           if (dn, g.name) in self.inreg]
+                if k in self.tap and g.name in self.tap[k][1]:
+                    content.append(self.tap[k][1][g.name])
+                used, P, E = self.used[g.name], self.P[g.name], self.Ext[g.name]
+                if content:
+                    m.add_max_equality(used, content)
+                else:
+                    m.add(used == 0)
+                m.add(E == 0).only_enforce_if(used.Not())
+                if not j:
+                    continue
+                prev = cols[j - 1]
+                m.add_implication(used, self.used[prev.name])
+                m.add(P - E >= self.P[prev.name] + fp.col_pitch_m1).only_enforce_if(used)
+                for dn, opts in self.folds.items():
+                    for l, o in zip(self.lit[dn], opts):
+                        if o.region == g.name:
+                            m.add(P >= self.P[prev.name] + fp.col_pitch_poly + o.W
+                                  ).only_enforce_if(l)
+
+    # ------------------------------------------------------------------ pairs and sharing
+    def _pairs(self):
+        m = self.m
+        names = [d.name for d in self.nl.devices]
+        self.sh, self.shu, self.sd, self.sc = {}, {}, {}, {}
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                common = sorted({o.region for o in self.folds[a]} & {o.region for o in self.folds[b]})
+                if not common:
+                    continue
+                same = m.new_bool_var(f"same_{a}_{b}")
+                m.add(same == sum(self._both(self.inreg[a, g], self.inreg[b, g]) for g in common))
+                before = m.new_bool_var(f"bef_{a}_{b}")
+                sab, sba = m.new_bool_var(f"sh_{a}_{b}"), m.new_bool_var(f"sh_{b}_{a}")
+                m.add_implication(sab, same)
+                m.add_implication(sba, same)
+                m.add_implication(sab, before)
+                m.add_implication(sba, before.Not())
+                ua, ub = self.u[a], self.u[b]
+                m.add(ub >= ua + self.len[a] + self.act_s).only_enforce_if(
+                    [same, before, sab.Not()])
+                m.add(ua >= ub + self.len[b] + self.act_s).only_enforce_if(
+                    [same, before.Not(), sba.Not()])
+                self.sh[a, b], self.sh[b, a] = sab, sba
+                self._share(a, b, sab)
+                self._share(b, a, sba)
+        for a in names:
+            right = [s for (x, _), s in self.sh.items() if x == a]
+            left = [s for (_, y), s in self.sh.items() if y == a]
+            if right:
+                m.add_at_most_one(right)
+            if left:
+                m.add_at_most_one(left)
+
+    def _share(self, a: str, b: str, s):
+        """s: a's right SD is b's left SD.  Only where nets, model, L and W allow; b then sits
+        where the shared SD (its least length, or stretched in a column) puts it."""
+        m, r = self.m, self.r
+        unc = self.shu[a, b] = m.new_bool_var(f"shu_{a}_{b}")
+        m.add_implication(unc, s)
+        sd = self.sd[a, b] = self.g5(0, 10_000, f"sd_{a}_{b}")
+        sc = self.sc[a, b] = self.g5(-10_000, self.BIG, f"sc_{a}_{b}")
+        for ia, oa in zip(self.lit[a], self.folds[a]):
+            for ib, ob in zip(self.lit[b], self.folds[b]):
+                if oa.region != ob.region:
+                    continue
+                g = self.regions[oa.region]
+                for va in (0, 1):
+                    for vb in (0, 1):
+                        ba, bb = self._blk(a, oa, va), self._blk(b, ob, vb)
+                        lits = [s, ia, ib, self._vlit(a, va), self._vlit(b, vb)]
+                        least = share(ba, bb, g.axis, self.series, r)
+                        if least is None:
+                            m.add_bool_or([x.Not() for x in lits])
+                            continue
+                        contacted = least == ba.c and not (
+                            ba.right in self.series and ba.nf == 1 and bb.nf == 1)
+                        m.add_bool_or([x.Not() for x in lits] + [unc if not contacted else unc.Not()])
+                        m.add(sd >= least).only_enforce_if(lits)
+                        if g.axis == "row":
+                            m.add(sd == least).only_enforce_if(lits)
+                        else:
+                            m.add(sd <= least + STRETCH_MAX).only_enforce_if(lits)
+                        a_end = self.u[a] + self.len[a] - ba.e
+                        m.add(self.u[b] + bb.e == a_end + sd).only_enforce_if(lits)
+                        if contacted and g.axis == "col":
+                            cg = (ba.c - self.cw) // 2
+                            m.add(sc >= a_end + cg + self.cw // 2).only_enforce_if(lits)
+                            m.add(sc <= a_end + sd - cg - self.cw // 2).only_enforce_if(lits)
+                            if self.fp.cnt_band:
+                                self._avoid(sc, sc, self.fp.cnt_band, lits)
+
+    def _ends(self):
+        """Rail band (columns): the contact row of each end SD that is not shared."""
+        if not self.fp.cnt_band:
+            return
+        m = self.m
+        half = self.ce + self.cw // 2
+        for dn, opts in self.folds.items():
+            left = [s for (_, y), s in self.sh.items() if y == dn]
+            right = [s for (x, _), s in self.sh.items() if x == dn]
+            u = self.u[dn]
+            for l, o in zip(self.lit[dn], opts):
+                if self.regions[o.region].axis != "col":
+                    continue
+                for shared, c in ((left, u + half), (right, u + self.len[dn] - half)):
+                    self._avoid(c, c, self.fp.cnt_band, [l] + [x.Not() for x in shared])
+
+    # ------------------------------------------------------------------ redundant packing
+    def _cores(self):
+        """AddNoOverlap per region on each block's core (its gates and half the shortest SD it
+        can share on either side): shared and separate blocks both keep their cores apart."""
+        m = self.m
+        per_region: dict = {}
+        for dn, opts in self.folds.items():
+            for l, o in zip(self.lit[dn], opts):
+                b0 = self._blk(dn, o, 0)
+                axis = self.regions[o.region].axis
+                h = min(b0.c, unc_len(b0, b0, axis, self.r)) // 2
+                start = self.u[dn] + b0.e - h
+                end = m.new_int_var(-10_000, 2 * self.BIG, "")
+                m.add(end == self.u[dn] + self.len[dn] - b0.e + h)
+                size = m.new_int_var(0, self.BIG, "")
+                m.add(size == end - start)
+                iv = m.new_optional_interval_var(start, size, end, l, "")
+                per_region.setdefault(o.region, []).append(iv)
+        for k, (ut, lits) in self.tap.items():
+            for gname, l in lits.items():
+                iv = m.new_optional_interval_var(ut, self.depth, ut + self.depth, l, "")
+                per_region.setdefault(gname, []).append(iv)
+        for ivs in per_region.values():
+            if len(ivs) > 1:
+                m.add_no_overlap(ivs)
+
+    # ------------------------------------------------------------------ objectives
+    def _wiring(self):
+        """Half-perimeter over nets of the blocks touching them (block centres), less a reward
+        for each nMOS and pMOS first gate of one net lined up across a cmos channel."""
+        m, fp = self.m, self.fp
+        BIG = self.BIG
+        xs, ys = {}, {}
+        for dn, opts in self.folds.items():
+            x, y = m.new_int_var(-BIG, BIG, f"x_{dn}"), m.new_int_var(-BIG, BIG, f"y_{dn}")
+            for l, o in zip(self.lit[dn], opts):
+                g = self.regions[o.region]
+                half = self._blk(dn, o, 0).length // 2
+                if g.axis == "row":
+                    m.add(x == self.u[dn] + half).only_enforce_if(l)
+                    m.add(y == self.P[g.name]).only_enforce_if(l)
+                else:
+                    m.add(x == self.P[g.name]).only_enforce_if(l)
+                    m.add(y == self.u[dn] + half).only_enforce_if(l)
+            xs[dn], ys[dn] = x, y
+        nets: dict = {}
+        for d in self.nl.devices:
+            for n in {d.d, d.g, d.s}:
+                nets.setdefault(n, set()).add(d.name)
+        spec = self.nl.spec
+        skip = set(spec.ground) | set(spec.power) if spec is not None else set()
+        terms = []
+        for n, ds in sorted(nets.items()):
+            if len(ds) < 2 or n in skip:
+                continue
+            for coord in (xs, ys):
+                lo, hi = m.new_int_var(-BIG, BIG, ""), m.new_int_var(-BIG, BIG, "")
+                m.add_min_equality(lo, [coord[d] for d in sorted(ds)])
+                m.add_max_equality(hi, [coord[d] for d in sorted(ds)])
+                terms.append(hi - lo)
+        self.align = []
+        for a, b, _ in fp.channels:
+            for dn, opts in self.folds.items():
+                for en, eopts in self.folds.items():
+                    dd, de = self.devs[dn], self.devs[en]
+                    if dd.kind != "n" or de.kind != "p" or dd.g != de.g:
+                        continue
+                    pairs = [(ia, oa, ie, oe) for ia, oa in zip(self.lit[dn], opts)
+                             for ie, oe in zip(self.lit[en], eopts)
+                             if {oa.region, oe.region} == {a, b}]
+                    if not pairs:
+                        continue
+                    al = m.new_bool_var(f"al_{dn}_{en}")
+                    self.align.append((dn, en, al))
+                    okays = []
+                    for ia, oa, ie, oe in pairs:
+                        ba, be = self._blk(dn, oa, 0), self._blk(en, oe, 0)
+                        ok = self._both(ia, ie)
+                        m.add(self.u[dn] + sum(ba.gates[0]) // 2 ==
+                              self.u[en] + sum(be.gates[0]) // 2).only_enforce_if([al, ok])
+                        okays.append(ok)
+                    m.add_bool_or(okays).only_enforce_if(al)
+        # a block whose SD is on a rail's net, far from that rail, needs a long drop to it
+        rail_cost = []
+        ys = {"ground": [0, fp.H] if fp.rows == 2 else [0],
+              "rail": [fp.H // 2] if fp.rows == 2 else [fp.H]}
+        for dn, opts in self.folds.items():
+            d = self.devs[dn]
+            which = ("ground" if spec is not None and {d.s, d.d} & set(spec.ground) else
+                     "rail" if spec is not None and spec.rail in (d.s, d.d) else None)
+            if which is None:
+                continue
+            for l, o in zip(self.lit[dn], opts):
+                g = self.regions[o.region]
+                if g.axis != "row":
+                    continue
+                y = g.near_hi if g.pad > 0 else g.near_lo
+                y = min(max(y, 0), fp.H)
+                rail_cost.append(l * min(abs(y - ry) for ry in ys[which]))
+        chans = [self.P[b] - self.P[a] for a, b, _ in fp.channels]
+        return (sum(terms) + RAIL_WEIGHT * sum(rail_cost) - CHANNEL_WEIGHT * sum(chans)
+                - ALIGN_WEIGHT * sum(al for _, _, al in self.align))
+
+    # ------------------------------------------------------------------ solving
+    def _solver(self, work: float):
+        s = self.cp.CpSolver()
+        s.parameters.num_workers = 1
+        s.parameters.random_seed = SEED
+        s.parameters.max_deterministic_time = work
+        return s
+
+    def _run(self, work: float):
+        """Solve from the last solution as a hint; keep the new one as the next hint."""
+        m = self.m
+        if getattr(self, "_last", None) is not None:
+            m.clear_hints()
+            proto = m.proto
+            proto.solution_hint.vars.extend(range(len(self._last)))
+            proto.solution_hint.values.extend(self._last)
+        s = self._solver(work)
+        st = s.solve(m)
+        if st in (self.cp.OPTIMAL, self.cp.FEASIBLE):
+            self._last = list(s.response_proto.solution)
+            return s, s.status_name(st)
+        return None, s.status_name(st)
+
+    def solve_width(self):
+        """Phase 1: the fewest sites."""
+        self.m.minimize(self.sites)
+        s, st = self._run(PHASE1_WORK)
+        return (int(s.value(self.sites)) if s else None), st
+
+    def fix_width(self, sites: int):
+        """Phase 2 from here on: this width, the wiring estimate as the objective."""
+        self.m.add(self.sites == sites)
+        self.m.minimize(self._wiring())
+        self.fixed = sites
+
+    def solve_layout(self, cut: dict | None = None) -> tuple:
+        """Phase 2 (after fix_width); ``cut`` excludes a structure found unroutable (cut_of)."""
+        m = self.m
+        if cut is not None:
+            lits = []
+            for dn, (region, nf, v) in cut["devices"].items():
+                (i,) = [i for i, o in enumerate(self.folds[dn]) if (o.region, o.nf) == (region, nf)]
+                lits += [self.lit[dn][i], self._vlit(dn, v)]
+            for pair, on in cut["shares"].items():
+                lits.append(self.sh[pair] if on else self.sh[pair].Not())
+            m.add_bool_or([l.Not() for l in lits])
+        return self._run(PHASE2_WORK)
+
+    def extract(self, s, sites: int, status: str) -> Placement:
+        fp = self.fp
+        placed = []
+        for d in self.nl.devices:
+            dn = d.name
+            (i,) = [i for i, l in enumerate(self.lit[dn]) if s.value(l)]
+            o = self.folds[dn][i]
+            v = int(s.value(self.var[dn]))
+            col = self.regions[o.region].axis == "col"
+            st = tuple(int(s.value(t)) for t in self.t[dn][:o.nf - 1]) if col else (0,) * (o.nf - 1)
+            ic = tuple(int(s.value(c)) for c in self.ic[dn][:o.nf - 1]) if col else ()
+            placed.append(Placed(dn, o.region, o.nf, v, int(s.value(self.u[dn])),
+                                 self._blk(dn, o, v), st, ic))
+        by = {p.device: p for p in placed}
+        shares = []
+        for (a, b), lit in sorted(self.sh.items()):
+            if s.value(lit):
+                contacted = not s.value(self.shu[a, b])
+                col = self.regions[by[a].region].axis == "col"
+                cu = int(s.value(self.sc[a, b])) if (contacted and col) else (
+                    None if not contacted else
+                    by[a].end - by[a].block.e + int(s.value(self.sd[a, b])) // 2)
+                shares.append((a, b, int(s.value(self.sd[a, b])), cu))
+        taps = []
+        for k, (ut, lits) in sorted(self.tap.items()):
+            (g,) = [g for g, l in lits.items() if s.value(l)]
+            taps.append((g, int(s.value(ut))))
+        aligned = tuple((a, b) for a, b, al in getattr(self, "align", []) if s.value(al))
+        used = {g for g, u in self.used.items() if s.value(u)}
+        return Placement(
+            name=self.nl.name, floorplan=fp, sites=sites, W=sites * self.site,
+            X=tuple(int(s.value(x)) for x in self.X),
+            P={g.name: int(s.value(self.P[g.name])) for g in fp.regions},
+            ext={g: int(s.value(e)) for g, e in self.Ext.items() if g in used},
+            blocks=tuple(placed), shares=tuple(shares), taps=tuple(taps), aligned=aligned,
+            stats={"status": status, "conflicts": int(s.num_conflicts),
+                   "branches": int(s.num_branches)})
+
+    def cut_of(self, s) -> dict:
+        """This placement's structure (options, variants, sharing), to exclude it next time."""
+        devices = {}
+        for dn, lits in self.lit.items():
+            (i,) = [i for i, l in enumerate(lits) if s.value(l)]
+            o = self.folds[dn][i]
+            devices[dn] = (o.region, o.nf, int(s.value(self.var[dn])))
+        return {"devices": devices, "shares": {k: bool(s.value(v)) for k, v in self.sh.items()}}
 
 
-def all_choices(nl: Netlist, r: Rules, fr: Frame):
-    """Every fold/column combination, enumerated by CP-SAT (the exhaustive width proof)."""
-    from ortools.sat.python import cp_model
-    opts = options(nl, r, fr)
-    m = cp_model.CpModel()
-    x = {}
-    for d in nl.devices:
-        for o in opts[d.name]:
-            x[d.name, o] = m.NewBoolVar(f"{d.name}_{o[0]}_{o[1]}")
-        m.AddExactlyOne(x[d.name, o] for o in opts[d.name])
-    solver = cp_model.CpSolver()
-    solver.parameters.enumerate_all_solutions = True
-    solver.parameters.num_workers = 1
-    found = []
+class Placer:
+    """Phase 1 then phase 2 on one model: the narrowest width, then at that width (or a wider
+    one) placements in order of estimated wiring, each excluding the ones routing refused."""
 
-    class Cb(cp_model.CpSolverSolutionCallback):
-        def on_solution_callback(self):
-            found.append({dn: o for (dn, o), v in x.items() if self.Value(v)})
-    solver.Solve(m, Cb())
-    return found
+    def __init__(self, nl: Netlist, fp: Floorplan, folds: dict, r: Rules, site: int):
+        self.args = (nl, fp, folds, r, site)
+        self.model = _Model(*self.args)
+        self.sites, self.status = self.model.solve_width()
 
-
-def min_width_exhaustive(nl: Netlist, r: Rules, fr: Frame):
-    """(narrowest legal width in nm, number of placements tried, number legal)."""
-    outside = outside_nets(nl)
-    zs, _, _ = zones(r, fr)
-    best, n, legal = None, 0, 0
-    for ch in all_choices(nl, r, fr):
-        n += 1
-        res = evaluate(nl, r, fr, ch, outside, zs)
-        if res is None:
-            continue
-        legal += 1
-        if best is None or res[0].W < best:
-            best = res[0].W
-    return best, n, legal
+    def placement(self, sites: int, cut: dict | None = None) -> tuple:
+        """(Placement or None, status, cut of it) at ``sites``; a new width restarts phase 2."""
+        if getattr(self.model, "fixed", None) not in (None, sites):
+            last = self.model._last
+            self.model = _Model(*self.args)
+            self.model._last = last
+        if getattr(self.model, "fixed", None) is None:
+            self.model.fix_width(sites)
+        s, status = self.model.solve_layout(cut)
+        if s is None:
+            return None, status, None
+        return self.model.extract(s, sites, status), status, self.model.cut_of(s)

@@ -1,60 +1,104 @@
-"""Route a drawn cell on Metal1 and Metal2; VDDH drops to its Metal3 pin through Via2.
+"""route: connect each net's Metal1 terminals on Metal1 and Metal2; each supply that is not a
+rail drops through Via2 to its own Metal3 stripe.
 
-A grid maze router on the 0.48 um site grid: at that pitch two via pads of different nets may
-not sit side by side on Metal2 (0.19 < Mn.b), everything else is legal by construction, and every
-node and segment is still checked against the fixed shapes with the rule values (spacing, notch
-and the wide-line M1.e spacing to the rails).  Terminals join the grid through short straight
-or box-shaped Metal1 bridges, which are checked in the same way.
+A grid router on the half-site grid plus a line through every terminal's centre.  What the cell
+already holds (terminals, rails, pads) is a hard obstacle, checked with the rule values
+(spacing, notch and the wide-line M1.e spacing to the rails); the other nets' wires are not:
+nets negotiate (PathFinder): every net is routed at the price of the shapes of other nets it
+comes too near, that price rises with each round in which a place is fought over, and the
+rounds end when no two nets break a spacing (bounded by a count).  Terminals join the grid
+through short straight Metal1 bridges or a Via1 on the terminal itself.  Before that, a terminal
+of a rail's net that can reach its rail with a straight Metal1 strap gets one (as kit cells do).
+The stage is a function: a drawn Canvas in, a Routes value out (finish applies it).
 """
 from __future__ import annotations
 
 import heapq
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import PinchError
-from .draw import Box, Canvas
-from .place import nm
+from .geom import Box, Canvas, nm
 from .rules import Rules
 
 M1, M2 = 0, 1
+M1_E_RUN = 1000             # M1.e's parallel run (the deck's M1_e_cr, 1.0 um)
 LAYER = {M1: "Metal1", M2: "Metal2"}
+_LAYER_NAME = {M1: "Metal1", M2: "Metal2", "Via1": "Via1"}
 
 
-@dataclass
-class Grid:
-    xs: list
-    ys: list
+class RouteError(PinchError):
+    """No routing: names the net that failed (synth feeds it back to placement)."""
+
+    def __init__(self, msg: str, net: str | None = None):
+        super().__init__(msg)
+        self.net = net
+
+
+@dataclass(frozen=True)
+class Routes:
+    """What the router adds: per net its Metal1/Metal2 boxes and Via1 cuts (layer names), and
+    for each stripe supply the points where Via2 drops onto its Metal3 stripe."""
+    wires: dict                 # net -> ((layer, Box), ...)
+    drops: dict                 # net -> ((x, y), ...)
+    stripes: dict               # net -> y of its Metal3 stripe
+    order: tuple = ()
+    straps: dict = field(default_factory=dict)   # net -> Metal1 straps to its rail
 
 
 class Router:
-    def __init__(self, cv: Canvas, r: Rules, pitch: int = 480, vddh_y: int | None = None,
+    ROUNDS = 30                 # negotiation rounds at most
+    PRES0, PRES_GROW = 0.6, 1.6 # price of a conflict now, and its growth per round
+    HIST = 1.0                  # price added per round to a place fought over
+    STALL = 6                   # rounds without fewer fights before giving up
+    STEP = {M1: {True: 1.4, False: 1.8}, M2: {True: 1.2, False: 1.0}}   # per pitch: [layer][horizontal]
+    VIA = 1.5
+    PIN = 0.0                   # price of Metal2 over another net's terminal
+    BUCKET = 1000
+
+    def __init__(self, cv: Canvas, r: Rules, pitch: int = 480, stripes: dict | None = None,
                  progress=None):
         self.cv, self.r = cv, r
         self.P = pitch
         self.progress = progress
-        # Tracks: the site half-grid, plus a line through every terminal's centre so that
-        # narrow device pads are met head-on; uniform lines too close to those are dropped.
+        # Tracks: a regular grid at half the wider of the two metals' line pitch, so that wires
+        # two steps apart are legal neighbours on either layer (no capacity lost to lines
+        # nearer than a pitch); terminals reach it through bridges.
+        step = pitch
         tx = {(b.x0 + b.x1) // 10 * 5 for ts in cv.terminals.values() for b in ts if b.w < cv.W}
         ty = {(b.y0 + b.y1) // 10 * 5 for ts in cv.terminals.values() for b in ts if b.w < cv.W}
-        self.xs = _lines(range(pitch // 2, cv.W - pitch // 4, pitch), tx, pitch // 2)
-        self.ys = _lines(range(pitch // 2, cv.H - pitch // 4, pitch), ty, pitch // 2)
+        # ... plus a line through each narrow terminal's centre (met head-on), regular lines
+        # within half a step of one dropped, and terminal lines that close merged
+        y0 = step // 2 // 5 * 5                 # every line on the kit's 5 nm grid
+        self.xs = _lines(range(step, cv.W - step // 2, step), _thin(tx, step // 2), step // 2)
+        self.ys = _lines(range(y0, cv.H - step // 4, step), _thin(ty, step // 2), step // 2)
         self.wire = {M1: nm(r.m1_w), M2: nm(r.m2_w)}
         self.pad = nm(r.v1_w + 2 * r.v1_enc2)          # 0.29: via pad, square
-        self.space = {M1: nm(r.m1_s), M2: nm(r.m2_s)}
+        self.space = {M1: nm(r.m1_s), M2: nm(r.m2_s), "Via1": nm(r.v1_s)}
         self.wide_s = nm(r.m1_wide_s)
-        self.vddh_y = vddh_y
-        self.routed = {}                                # net -> list of (layer, Box)
-        self.vias = {}                                  # (i, j) -> net  (Via1)
-        self.drops = []                                 # (i, j) of VDDH Via2 drops
+        self.stripes = dict(stripes or {})
         self.v1_s = nm(r.v1_s)
-        self.reindex()
+        self.v1_w = nm(r.v1_w)
+        self.routed = {}            # net -> [(layer, Box, key)]
+        self.drops = {}             # net -> [(i, j)] of Via2 drops
+        self.hist = {}              # key -> price of a place fought over
+        self.fixed = self._index((L, b, n, None) for L in (M1, M2)
+                                 for b, n in cv.of(LAYER[L]))
+        self.rindex = self._index(())
+        self.terms = self._index((M1, b, n, None) for n, ts in cv.terminals.items()
+                                 for b in ts if b.w < cv.W)
+        self._access = {}
 
     # -- geometry --------------------------------------------------------------------------
     def node_box(self, L, i, j, pad=False):
         x, y = self.xs[i], self.ys[j]
         h = (self.pad if pad else self.wire[L]) // 2
         return Box(x - h, y - h, x + h, y + h)
+
+    def cut_box(self, i, j) -> Box:
+        """The Via1 cut at grid node (i, j), as drawn (V1.a square)."""
+        x, y, v = self.xs[i], self.ys[j], self.v1_w
+        return Box(x - v // 2, y - v // 2, x - v // 2 + v, y - v // 2 + v)
 
     def seg_box(self, L, a, b):
         (i0, j0), (i1, j1) = a, b
@@ -63,106 +107,157 @@ class Router:
         y0, y1 = sorted((self.ys[j0], self.ys[j1]))
         return Box(x0 - h, y0 - h, x1 + h, y1 + h)
 
-    def shapes(self, L):
-        """All shapes on a routing layer: fixed ones and routed ones."""
-        out = list(self.cv.of(LAYER[L]))
-        for net, items in self.routed.items():
-            out.extend((b, net) for (l, b) in items if l == L)
-        return out
+    def via_shapes(self, i, j):
+        return [(M1, self.node_box(M1, i, j, pad=True)), (M2, self.node_box(M2, i, j, pad=True)),
+                ("Via1", self.cut_box(i, j))]
 
-    BUCKET = 1000
+    # -- spatial indexes: the fixed shapes of the canvas, and the routed wires -------------
+    def _index(self, items):
+        idx = {M1: {}, M2: {}, "Via1": {}}
+        for L, b, n, key in items:
+            self._put(idx, L, b, n, key)
+        return idx
 
-    def reindex(self):
-        self.index = {M1: {}, M2: {}, "Via1": {}}
-        for L in (M1, M2):
-            for b, n in self.cv.of(LAYER[L]):
-                self._insert(L, b, n)
-
-    def _insert(self, L, b, n):
+    def _put(self, idx, L, b, n, key):
         B = self.BUCKET
-        idx = self.index[L]
         for bx in range((b.x0 - 300) // B, (b.x1 + 300) // B + 1):
             for by in range((b.y0 - 300) // B, (b.y1 + 300) // B + 1):
-                idx.setdefault((bx, by), []).append((b, n))
+                idx[L].setdefault((bx, by), []).append((b, n, key))
 
-    def near(self, L, box):
+    def _near(self, idx, L, box):
         B = self.BUCKET
-        idx = self.index[L]
         seen = set()
         for bx in range(box.x0 // B, box.x1 // B + 1):
             for by in range(box.y0 // B, box.y1 // B + 1):
-                for item in idx.get((bx, by), ()):
+                for item in idx[L].get((bx, by), ()):
                     if id(item) not in seen:
                         seen.add(id(item))
                         yield item
 
-    def legal(self, L, box: Box, net: str, cache=None) -> bool:
-        sp = self.space[L]
-        for b, n in (cache if cache is not None else self.near(L, box)):
-            d = box.dist(b)
-            need = sp
-            if L == M1 and (min(b.w, b.h) > 300 and max(b.w, b.h) > 1000):
-                need = self.wide_s      # M1.e beside the rails: wires add up to long runs
-            if d >= need:
-                continue
-            if n == net:
-                continue        # same-net gaps are closed afterwards (close_notches)
-            return False
-        k = self.edge_keep(L)
+    def _need(self, L, a: Box, b: Box, short: Box | None = None) -> int:
+        """The spacing a shape a needs from b.  M1.e (wide Metal1, a parallel run over
+        M1_e_run) applies beside the rails: routed wires add up to long runs, so they always
+        keep it; a terminal's own way out (``short``: the terminal with it) keeps it only where
+        that run is long."""
+        if L == M1 and ((min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) or
+                        (min(a.w, a.h) > 300 and max(a.w, a.h) > 1000)):
+            if short is not None:
+                u = short.bbox(a)
+                run = (min(u.x1, b.x1) - max(u.x0, b.x0) if b.w >= b.h else
+                       min(u.y1, b.y1) - max(u.y0, b.y0))
+                if run <= M1_E_RUN:
+                    return self.space[L]
+            return self.wide_s
+        return self.space[L]
+
+    def edge_ok(self, L, box: Box) -> bool:
+        k = self.space[L] // 2
         if box.x0 - k < 0 or box.x1 + k > self.cv.W:
             return False
         # A copy stacked or mirrored across a VSS rail brings its own Metal2 to the top and
         # bottom edges; Metal1 may reach them, as the rails do (other nets keep off the rails).
         return L == M1 or (box.y0 - k >= 0 and box.y1 + k <= self.cv.H)
 
-    def edge_keep(self, L):
-        return self.space[L] // 2
+    def legal(self, L, box: Box, net: str, short: Box | None = None) -> bool:
+        """Clear of every fixed shape of another net, and of the cell edges."""
+        for b, n, _ in self._near(self.fixed, L, box):
+            if n != net and box.dist(b) < self._need(L, box, b, short):
+                return False
+        return self.edge_ok(L, box)
+
+    def clear(self, L, box: Box, net: str) -> bool:
+        """legal, and clear of every routed wire of another net."""
+        if not self.legal(L, box, net):
+            return False
+        return not any(n != net and box.dist(b) < self._need(L, box, b)
+                       for b, n, _ in self._near(self.rindex, L, box))
 
     def cut_ok(self, cut: Box) -> bool:
         """A Via1 cut keeps half of V1.b from every cell edge (no neighbour's cut can come
-        nearer) and V1.b from the cuts already placed."""
+        nearer)."""
         k = self.v1_s // 2
-        if min(cut.x0, cut.y0, self.cv.W - cut.x1, self.cv.H - cut.y1) < k:
-            return False
-        return all(cut.dist(o) >= self.v1_s or o == cut for o, _ in self.near("Via1", cut))
+        return min(cut.x0, cut.y0, self.cv.W - cut.x1, self.cv.H - cut.y1) >= k
 
-    # -- search ----------------------------------------------------------------------------
-    def route_all(self, nets: list[str], max_orders: int = 60, seed: int = 1):
-        import random
-        rng = random.Random(seed)
+    def fights(self, L, box: Box, net: str) -> set:
+        """Other nets whose routed wires ``box`` would come too near."""
+        out = set()
+        for b, n, _ in self._near(self.rindex, L, box):
+            if n != net and n not in out and box.dist(b) < self._need(L, box, b):
+                out.add(n)
+        return out
+
+    # -- negotiation -----------------------------------------------------------------------
+    def route_all(self, nets: list[str]) -> Routes:
+        """Route every net; reroute the nets in a fight, each round dearer, until none is."""
         order = list(nets)
-        tried = set()
-        for attempt in range(max_orders):
-            key = tuple(order)
-            while key in tried:
-                rng.shuffle(order)
-                key = tuple(order)
-            tried.add(key)
-            self.routed, self.vias, self.drops = {}, {}, []
-            self.reindex()
-            failed = None
-            for net in order:
-                if not self.route_net(net):
-                    failed = net
-                    break
-            if failed is None and not self.close_notches():
-                failed = "(notch fill)"
-            if failed is None:
-                if self.progress:
-                    self.progress(f"  route: all {len(order)} nets routed "
-                                  f"(order {attempt + 1}: {' '.join(order)})")
-                return self.routed
-            if self.progress:
-                self.progress(f"  route: {failed} failed in order {attempt + 1}, moving it first")
-            if failed in order:
-                order.remove(failed)
-                order.insert(0, failed)
+        pres = self.PRES0
+        todo = list(order)
+        best, since = None, 0
+        for rnd in range(self.ROUNDS):
+            for net in todo:
+                self._rip(net)
+                if not self.route_net(net, pres):
+                    raise RouteError(f"{self.cv.name}: net {net} has no way between its "
+                                     f"terminals past the cell's fixed shapes", net)
+            keys, nets_in = self.conflicts()
+            if not keys:
+                if self.close_notches():
+                    if self.progress:
+                        self.progress(f"  route: all {len(order)} nets routed in {rnd + 1} "
+                                      f"round{'s' if rnd else ''}")
+                    return Routes(
+                        wires={n: tuple((_LAYER_NAME.get(L, L), b) for L, b, _ in v)
+                               for n, v in sorted(self.routed.items())},
+                        drops={n: tuple((self.xs[i], self.ys[j]) for i, j in v)
+                               for n, v in sorted(self.drops.items())},
+                        stripes=dict(self.stripes), order=tuple(order))
+                keys, nets_in = {self.notch_fail[4]}, {self.notch_fail[1]}
+            for k in keys:
+                self.hist[k] = self.hist.get(k, 0.0) + self.HIST
+            pres *= self.PRES_GROW
+            todo = [n for n in order if n in nets_in]
+            # a negotiation that has stopped getting better will not end: say so early
+            if best is None or len(keys) < best:
+                best, since = len(keys), 0
             else:
-                order = order[1:] + order[:1]
-        raise PinchError(f"{self.cv.name}: router could not route net {failed} "
-                         f"after {len(tried)} net orders")
+                since += 1
+                if since >= self.STALL:
+                    break
+        worst = sorted(nets_in)[0] if nets_in else None
+        raise RouteError(f"{self.cv.name}: nets {' '.join(sorted(nets_in))} still too near "
+                         f"after {rnd + 1} rounds of negotiation ({len(keys)} places fought "
+                         f"over; the fewest was {best})", worst)
 
-    def access(self, net, term: Box, cache1):
+    def _rip(self, net):
+        if net not in self.routed:
+            return
+        del self.routed[net]
+        self.drops.pop(net, None)
+        self.rindex = self._index((L, b, n, k) for n, items in self.routed.items()
+                                  for L, b, k in items)
+
+    def _add(self, net, items):
+        self.routed.setdefault(net, []).extend(items)
+        for L, b, k in items:
+            self._put(self.rindex, L, b, net, k)
+
+    def conflicts(self) -> tuple[set, set]:
+        """(keys of the places two nets fight over, the nets in those fights); a Via1 cut nearer
+        than V1.b to another cut, of any net, is a fight too."""
+        keys, nets = set(), set()
+        for net, items in self.routed.items():
+            for L, b, k in items:
+                for o, n, ok in self._near(self.rindex, L, b):
+                    if L == "Via1":
+                        if o == b or b.dist(o) >= self.v1_s:
+                            continue
+                    elif n == net or b.dist(o) >= self._need(L, b, o):
+                        continue
+                    keys.update((k, ok))
+                    nets.update((net, n))
+        return keys, nets
+
+    def access(self, net, term: Box):
         """Ways from a Metal1 terminal onto the grid: [(node, [(layer, box)...], cost)].
 
         Either a straight Metal1 bridge to a Metal1 node, or a Via1 on the terminal itself
@@ -186,7 +281,7 @@ class Router:
                 if not (abs(x - px) <= h or abs(y - py) <= h):
                     continue        # diagonal bridges make odd shapes; straight ones only
                 br = nb.bbox(near)
-                if not self.legal(M1, br, net, cache1):
+                if not self.legal(M1, br, net, term):
                     continue
                 cost = (abs(x - px) + abs(y - py)) / self.P
                 out.append(((M1, i, j), [(M1, br)], cost))
@@ -205,7 +300,9 @@ class Router:
             lo, hi = term.x0 + v // 2 + e1, term.x1 - v // 2 - e1
             if hi < lo:
                 lo = hi = (term.x0 + term.x1) // 10 * 5
-            ys_ = [(term.y0 + term.y1) // 10 * 5]
+            # across a terminal thinner than the via's Metal1 pad: centred, or flush with
+            # either side (the pad then sticks out on the other, where there may be room)
+            ys_ = _across(term.y0, term.y1, v + 2 * e1)
             xs_ = sorted({min(max(x, lo), hi) for x in self.xs if lo - self.P <= x <= hi + self.P}
                          | {(lo + hi) // 2 // 5 * 5})
             pts = [(x, y) for x in xs_ for y in ys_]
@@ -213,7 +310,7 @@ class Router:
             lo, hi = term.y0 + v // 2 + e1, term.y1 - v // 2 - e1
             if hi < lo:
                 lo = hi = (term.y0 + term.y1) // 10 * 5
-            xs_ = [(term.x0 + term.x1) // 10 * 5]
+            xs_ = _across(term.x0, term.x1, v + 2 * e1)
             ys_ = sorted({min(max(y, lo), hi) for y in self.ys if lo - self.P <= y <= hi + self.P}
                          | {(lo + hi) // 2 // 5 * 5})
             pts = [(x, y) for x in xs_ for y in ys_]
@@ -228,10 +325,10 @@ class Router:
                 if term.w * term.h < 200_000:
                     c1 = c1.bbox(term)      # no slivers where a small pad and the cut pad meet
                     for c in _area_variants(c1, nm(self.r.m1_area)):
-                        if self.legal(M1, c, net):
+                        if self.legal(M1, c, net, term):
                             p1 = c
                             break
-                elif self.legal(M1, c1, net):
+                elif self.legal(M1, c1, net, term):
                     p1 = c1
                 if p1 is not None:
                     break
@@ -262,76 +359,104 @@ class Router:
                     out.append(((M2, i, j), [(M1, p1), ("Via1", cut), (M2, p2)], cost))
         return out
 
-    def route_net(self, net) -> bool:
-        terms = list(self.cv.terminals.get(net, []))
-        cache1 = None
-        groups = []
-        for t in terms:
-            acc = self.access(net, t, cache1)
-            groups.append(acc)
-        m3_group = None
-        if net == "VDDH" and self.vddh_y is not None:
-            j = min(range(len(self.ys)), key=lambda k: abs(self.ys[k] - self.vddh_y))
-            m3_group = len(groups)
-            groups.append([((M2, i, j), "M3", 0.0) for i in range(len(self.xs))
-                           if self.legal(M2, self.node_box(M2, i, j, pad=True), net)])
-        self.groups_dbg = groups
-        # terminals that touch each other already (e.g. the rail and a tap) count as one
-        groups = [g for g in groups]
+    def route_net(self, net, pres: float) -> bool:
+        """Grow the net's tree terminal by terminal; False if some terminal has no way at all
+        (past fixed shapes): no price makes it routable."""
+        if net not in self._access:
+            terms = _merged_terminals(self.cv.terminals.get(net, []))
+            groups = []
+            for gi, ts in enumerate(terms):
+                acc = []
+                for t in ts:
+                    acc += self.access(net, t)
+                groups.append([(n, br, cost, ("b", net, gi, k))
+                               for k, (n, br, cost) in enumerate(acc)])
+            if net in self.stripes:
+                y = self.stripes[net]
+                j = min(range(len(self.ys)), key=lambda k: abs(self.ys[k] - y))
+                groups.append([((M2, i, j), [(M2, self.node_box(M2, i, j, pad=True))], 0.0,
+                                ("d", net, i, j)) for i in range(len(self.xs))
+                               if self.legal(M2, self.node_box(M2, i, j, pad=True), net)])
+            self._access[net] = groups
+        groups = self._access[net]
         if any(not g for g in groups):
-            bad = [t for t, g in zip(terms, groups) if not g]
-            if bad:
-                return False
+            self.last_fail = (net, "a terminal has no way onto the grid")
+            return False
         if len(groups) < 2:
             return True
-        # grow a tree from the first terminal
-        tree_nodes = {}
-        items = []
-        first = groups[0]
+        self._price = {}
+        self._pres = pres
+        tree = {}
+        items: list = []
         done = [False] * len(groups)
         done[0] = True
-        sources = {n: (cost, br) for n, br, cost in first}
-        if m3_group == 0:
-            raise PinchError("VDDH has no Metal1 terminal")
-        # rails and other large terminals: already-merged terminals of the same net
+        entry = {n: (cost, br, key) for n, br, cost, key in groups[0]}
         while not all(done):
             targets = {}
             for gi, g in enumerate(groups):
-                if done[gi]:
-                    continue
-                for n, br, cost in g:
-                    targets.setdefault(n, []).append((gi, br, cost))
-            res = self.search(net, sources, targets, tree_nodes)
+                if not done[gi]:
+                    for n, br, cost, key in g:
+                        targets.setdefault(n, []).append((gi, br, cost, key))
+            sources = dict(entry)
+            sources.update({n: (0.0, None, None) for n in tree})
+            res = self.search(net, sources, targets)
             if res is None:
-                self.last_fail = (net, [terms[i] if i < len(terms) else "M3"
-                                        for i, d in enumerate(done) if not d])
+                self.last_fail = (net, "no path")
                 return False
-            path, gi, br_end = res
-            # commit the start bridge if the path starts at a terminal node
+            path, (gi, br_end, _, kend) = res
             start = path[0]
-            sb = sources.get(start, (0, None))[1]
-            if start not in tree_nodes and sb is not None:
-                if sb == "M3":
-                    self.drops.append((start[1], start[2]))
-                    self.commit_bridge(net, items,
-                                       [(M2, self.node_box(M2, start[1], start[2], pad=True))])
-                else:
-                    self.commit_bridge(net, items, sb)
-            if br_end == "M3":
-                i, j = path[-1][1], path[-1][2]
-                self.drops.append((i, j))
-                self.commit_bridge(net, items, [(M2, self.node_box(M2, i, j, pad=True))])
-            elif br_end is not None:
-                self.commit_bridge(net, items, br_end)
-            self.commit_path(net, path, items, tree_nodes)
+            if start not in tree:
+                _, sb, kstart = sources[start]
+                if sb is not None:
+                    items += [(L, b, kstart) for L, b in sb]
+                    if kstart[0] == "d":
+                        self.drops.setdefault(net, []).append((kstart[2], kstart[3]))
+            items += [(L, b, kend) for L, b in br_end]
+            if kend[0] == "d":
+                self.drops.setdefault(net, []).append((kend[2], kend[3]))
+            items += self._path_items(path)
             done[gi] = True
             for n in path:
-                tree_nodes[n] = True
-            sources = {n: (0.0, None) for n in tree_nodes}
-            # stash so later searches see this net's own metal
-            self.routed[net] = list(items)
-        self.routed[net] = items
+                tree[n] = True
+            # later terminals may join the tree, or any way onto a terminal already joined
+            # (a rail has a way in at every track: each terminal drops to it)
+            for n, br, cost, key in groups[gi]:
+                entry.setdefault(n, (cost, br, key))
+        self._add(net, _dedupe(items))
         return True
+
+    def _path_items(self, path):
+        out = []
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0]:
+                ka, kb = sorted(((a[1], a[2]), (b[1], b[2])))
+                out.append((a[0], self.seg_box(a[0], ka, kb), ("s", a[0], ka, kb)))
+            else:
+                out += [(L, bx, ("v", a[1], a[2])) for L, bx in self.via_shapes(a[1], a[2])]
+        for n in path:
+            out.append((n[0], self.node_box(n[0], n[1], n[2]), ("n",) + n))
+        return out
+
+    def price(self, key, shapes, net) -> float:
+        """What using a place costs on top of its length: the nets it would fight, at this
+        round's price, plus its history."""
+        p = self._price.get(key)
+        if p is None:
+            fought = set()
+            for L, b in shapes:
+                if L == "Via1":
+                    fought |= {n for o, n, _ in self._near(self.rindex, "Via1", b)
+                               if o != b and b.dist(o) < self.v1_s}
+                else:
+                    fought |= self.fights(L, b, net)
+            p = self._pres * len(fought) + self.hist.get(key, 0.0)
+            # Metal2 over another net's terminal takes that terminal's way up: keep off it
+            for L, b in shapes:
+                if L == M2:
+                    p += self.PIN * len({n for t, n, _ in self._near(self.terms, M1, b)
+                                         if n != net and t.dist(b) < self.space[M2]})
+            self._price[key] = p
+        return p
 
     def neighbours(self, node):
         L, i, j = node
@@ -340,104 +465,99 @@ class Router:
             if 0 <= a < len(self.xs) and 0 <= b < len(self.ys):
                 horiz = dj == 0
                 # Metal2 carries the distance; Metal1 is kept free for getting at terminals.
-                if L == M1:
-                    c = 1.5 if horiz else 3.0
-                else:
-                    c = 4.0 if horiz else 1.0
+                c = self.STEP[L][horiz]
                 d = abs(self.xs[a] - self.xs[i]) + abs(self.ys[b] - self.ys[j])
                 yield (L, a, b), c * d / self.P, ("seg", L, (i, j), (a, b))
-        yield (1 - L, i, j), 2.0, ("via", i, j)
+        yield (1 - L, i, j), self.VIA, ("via", i, j)
 
-    def search(self, net, sources, targets, tree_nodes):
-        caches = {M1: None, M2: None}
+    def search(self, net, sources, targets):
+        """A* from any source to any target over legal nodes, segments and vias, each at its
+        length plus its price (route_net's tree nodes are free sources)."""
         ok_node, ok_seg, ok_via = {}, {}, {}
 
-        def node_ok(n):
+        def node_cost(n):
             if n not in ok_node:
                 L, i, j = n
-                ok_node[n] = self.legal(L, self.node_box(L, i, j), net, caches[L])
+                box = self.node_box(L, i, j)
+                ok_node[n] = (self.price(("n",) + n, [(L, box)], net)
+                              if self.legal(L, box, net) else None)
             return ok_node[n]
 
-        def seg_ok(L, a, b):
-            k = (L, min(a, b), max(a, b))
+        def seg_cost(L, a, b):
+            ka, kb = sorted((a, b))
+            k = (L, ka, kb)
             if k not in ok_seg:
-                ok_seg[k] = self.legal(L, self.seg_box(L, a, b), net, caches[L])
+                box = self.seg_box(L, ka, kb)
+                ok_seg[k] = (self.price(("s",) + k, [(L, box)], net)
+                             if self.legal(L, box, net) else None)
             return ok_seg[k]
 
-        def via_ok(i, j):
+        def via_cost(i, j):
             if (i, j) not in ok_via:
-                v = self.node_box(M1, i, j, pad=False)
-                cut = Box(v.x0 + 5, v.y0 + 5, v.x1 - 5, v.y1 - 5)
-                good = (self.cut_ok(cut)
-                        and self.legal(M1, self.node_box(M1, i, j, pad=True), net)
-                        and self.legal(M2, self.node_box(M2, i, j, pad=True), net))
-                ok_via[(i, j)] = good
+                shapes = self.via_shapes(i, j)
+                good = (self.cut_ok(shapes[2][1]) and self.legal(M1, shapes[0][1], net)
+                        and self.legal(M2, shapes[1][1], net))
+                ok_via[(i, j)] = self.price(("v", i, j), shapes, net) if good else None
             return ok_via[(i, j)]
 
         tx = [self.xs[n[1]] for n in targets]
         ty = [self.ys[n[2]] for n in targets]
 
         def h(n):
+            if n[0] == "sink":
+                return 0.0
             x, y = self.xs[n[1]], self.ys[n[2]]
             return min(abs(x - a) + abs(y - b) for a, b in zip(tx, ty)) / self.P
 
         dist, prev, heap = {}, {}, []
         cnt = itertools.count()
-        for n, (c, br) in sorted(sources.items()):
-            if not node_ok(n) and n not in tree_nodes:
-                continue
+        for n, (c, br, key) in sorted(sources.items(), key=lambda kv: kv[0]):
+            if br is not None:
+                if node_cost(n) is None:
+                    continue
+                c = c + self.price(key, br, net) + node_cost(n)
             dist[n] = c
             heapq.heappush(heap, (c + h(n), next(cnt), n))
+        done_t = set()
         while heap:
             f, _, n = heapq.heappop(heap)
-            d = dist[n]
-            if f - h(n) > d + 1e-9:
-                continue
-            if n in targets:
-                best = min(targets[n], key=lambda t: t[2])
-                path = [n]
+            if n[0] == "sink":
+                # a target reached with its bridge's price paid: the cheapest way in
+                node, t = n[1], n[2]
+                path = [node]
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
                 path.reverse()
-                return path, best[0], best[1]
+                return path, t
+            d = dist[n]
+            if f - h(n) > d + 1e-9:
+                continue
+            if n in targets and n not in done_t:
+                done_t.add(n)
+                for t in targets[n]:
+                    heapq.heappush(heap, (d + t[2] + self.price(t[3], t[1], net), next(cnt),
+                                          ("sink", n, t)))
             for m, c, step in self.neighbours(n):
-                if not node_ok(m):
+                cn = node_cost(m)
+                if cn is None:
                     continue
                 if step[0] == "seg":
-                    if not seg_ok(step[1], step[2], step[3]):
-                        continue
+                    cs = seg_cost(step[1], step[2], step[3])
                 else:
-                    if not via_ok(step[1], step[2]):
-                        continue
-                nd = d + c
+                    cs = via_cost(step[1], step[2])
+                if cs is None:
+                    continue
+                nd = d + c + cn + cs
                 if nd < dist.get(m, 1e18):
                     dist[m] = nd
                     prev[m] = n
                     heapq.heappush(heap, (nd + h(m), next(cnt), m))
         return None
 
-    def commit_path(self, net, path, items, tree_nodes):
-        new = []
-        for a, b in zip(path, path[1:]):
-            if a[0] == b[0]:
-                new.append((a[0], self.seg_box(a[0], (a[1], a[2]), (b[1], b[2]))))
-            else:
-                i, j = a[1], a[2]
-                self.vias[(i, j)] = net
-                new.append((M1, self.node_box(M1, i, j, pad=True)))
-                new.append((M2, self.node_box(M2, i, j, pad=True)))
-                v = self.node_box(M1, i, j, pad=False)
-                cut = Box(v.x0 + 5, v.y0 + 5, v.x1 - 5, v.y1 - 5)
-                new.append(("Via1", cut))
-        for n in path:
-            new.append((n[0], self.node_box(n[0], n[1], n[2])))
-        items.extend(new)
-        for L, b in new:
-            self._insert(L, b, net)
-
     def close_notches(self, rounds: int = 6) -> bool:
         """Fill same-net gaps and notches below the spacing rule (the search ignores them).
-        Each fill must keep its distance to other nets, else the routing order is rejected."""
+        Each fill must keep its distance to other nets; when one cannot, the net's wires there
+        are fought over (notch_fail names the net and place)."""
         import klayout.db as kdb
         for _ in range(rounds):
             added = 0
@@ -447,7 +567,7 @@ class Router:
                 for b, n in self.cv.of(LAYER[L]):
                     per_net.setdefault(n, []).append(b)
                 for n, items in self.routed.items():
-                    per_net.setdefault(n, []).extend(b for l, b in items if l == L)
+                    per_net.setdefault(n, []).extend(b for l, b, _ in items if l == L)
                 for net, boxes in sorted(per_net.items(), key=lambda kv: str(kv[0])):
                     if net is None or not boxes:
                         continue
@@ -458,23 +578,32 @@ class Router:
                         if not wide.is_empty():
                             errs += [e for e in reg.separation_check(wide, self.wide_s).each()
                                      if e.distance() > 0]
-                    for ep in errs:
-                        fill = _gap_fill(ep)
-                        if not self.legal(L, fill, net):
-                            self.notch_fail = (L, net, fill, ep)
+                    fills = [_gap_fill(ep) for ep in errs]
+                    # a neck narrower than the layer's minimum width (two pads meeting at an
+                    # offset) is widened across itself
+                    w = self.wire[L]
+                    for ep in reg.width_check(w).each():
+                        bb = ep.bbox()
+                        if bb.width() < w:
+                            d = (w - bb.width() + 1) // 2
+                            bb = bb.enlarged(d, 0)
+                        if bb.height() < w:
+                            d = (w - bb.height() + 1) // 2
+                            bb = bb.enlarged(0, d)
+                        fills.append(Box(bb.left // 5 * 5, bb.bottom // 5 * 5,
+                                         -(-bb.right // 5) * 5, -(-bb.top // 5) * 5))
+                    for fill in fills:
+                        if not self.clear(L, fill, net):
+                            near = [k for b, n, k in self._near(self.rindex, L, fill)
+                                    if n == net and b.dist(fill) < sp]
+                            self.notch_fail = (L, net, fill, None,
+                                               near[0] if near else ("n", L, 0, 0))
                             return False
-                        self.routed.setdefault(net, []).append((L, fill))
-                        self._insert(L, fill, net)
+                        self._add(net, [(L, fill, ("f", L, fill))])
                         added += 1
             if not added:
                 return True
         return False
-
-    def commit_bridge(self, net, items, shapes):
-        for L, b in shapes:
-            items.append((L, b))
-            self._insert(L, b, net)
-
 
 def _area_variants(b: Box, area_nm2_um: int):
     """b grown to the minimum area along its long side: centred, then to either end."""
@@ -520,6 +649,15 @@ def _gap_fill_raw(ep) -> Box:
     return Box(bb.left, bb.bottom, bb.right, bb.top)
 
 
+def _thin(vals, keep: int) -> list:
+    """Sorted values with any closer than ``keep`` to the previous one kept out."""
+    out = []
+    for v in sorted(vals):
+        if not out or v - out[-1] >= keep:
+            out.append(v)
+    return out
+
+
 def _lines(uniform, extra, keep):
     extra = sorted(extra)
     out = set(extra)
@@ -529,24 +667,174 @@ def _lines(uniform, extra, keep):
     return sorted(out)
 
 
-def _merge_ok(a: Box, b: Box, sp: int) -> bool:
-    """Two same-net boxes that touch merge into one polygon; reject a touch at a single corner
-    (a zero-width waist) but accept any overlap along an edge."""
-    ix = min(a.x1, b.x1) - max(a.x0, b.x0)
-    iy = min(a.y1, b.y1) - max(a.y0, b.y0)
-    return (ix > 0 and iy >= 0) or (iy > 0 and ix >= 0)
+def _across(a: int, b: int, pad: int) -> list:
+    """Cut centres across a terminal [a, b] for a via pad ``pad`` wide: the middle, and when
+    the terminal is thinner than the pad, the two positions flush with its sides."""
+    c = (a + b) // 10 * 5
+    if b - a >= pad:
+        return [c]
+    lo = (a + pad // 2) // 5 * 5
+    hi = -(-(b - pad // 2) // 5) * 5
+    return sorted({c, lo, hi}, key=lambda x: (abs(x - c), x))
 
 
-def apply(cv: Canvas, routed: dict, r: Rules, vddh_box: Box | None, xs, ys):
-    """Write routed metal into the canvas, with Via1/Via2 cuts and the VDDH drop."""
-    v = nm(r.v1_w)
-    for net, items in sorted(routed.items()):
-        for layer, b in items:
-            if layer == "Via1":
-                cx, cy = (b.x0 + b.x1) // 2, (b.y0 + b.y1) // 2
-                cv.add("Via1", Box(cx - v // 2, cy - v // 2, cx + v // 2 + v % 2,
-                                   cy + v // 2 + v % 2), net)
-            elif layer == M1:
-                cv.add("Metal1", b, net)
-            else:
-                cv.add("Metal2", b, net)
+def _dedupe(items: list) -> list:
+    seen, out = set(), []
+    for L, b, k in items:
+        if (L, b) not in seen:
+            seen.add((L, b))
+            out.append((L, b, k))
+    return out
+
+
+def _merged_terminals(boxes: list) -> list:
+    """Terminals that touch (a rail and its strap, a tap under a rail) are one terminal."""
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, a in enumerate(boxes):
+        for j in range(i):
+            if a.touches(boxes[j]) and (min(a.x1, boxes[j].x1) > max(a.x0, boxes[j].x0) or
+                                        min(a.y1, boxes[j].y1) > max(a.y0, boxes[j].y0)):
+                parent[find(i)] = find(j)
+    out: dict = {}
+    for i, b in enumerate(boxes):
+        out.setdefault(find(i), []).append(b)
+    return [out[k] for k in sorted(out)]
+
+
+def rail_straps(cv: Canvas, r: Rules) -> dict:
+    """Straight Metal1 straps, M1.a wide, from terminals of a rail's net to that rail, where one
+    fits with M1.b (M1.e beside wide metal) to everything else: {net: [Box]}."""
+    rails = {}
+    for net, ts in cv.terminals.items():
+        for t in ts:
+            if t.x0 <= 0 and t.x1 >= cv.W:
+                rails.setdefault(net, []).append(t)
+    others = [(b, n) for b, n in cv.of("Metal1")]
+    sp, wide, w = nm(r.m1_s), nm(r.m1_wide_s), nm(r.m1_w)
+    out: dict = {}
+
+    def clear(s, net):
+        for b, n in others + [(x, m) for m, xs in out.items() for x in xs]:
+            if n == net:
+                continue
+            need = wide if (min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) else sp
+            if s.dist(b) < need:
+                return False
+        return True
+    for net, rs in sorted(rails.items()):
+        for t in sorted(cv.terminals[net], key=lambda b: (b.x0, b.y0)):
+            if any(t.touches(rb) for rb in rs) or (t.x0 <= 0 and t.x1 >= cv.W):
+                continue
+            # a strap M1.a wide at the terminal's middle, else at either end
+            c = (t.x0 + t.x1) // 2 // 5 * 5
+            xs = [c] if t.w <= w else [c, t.x0 + w // 2, t.x1 - w // 2]
+            best = None
+            for x in xs:
+                x0 = max(t.x0, x - w // 2)
+                x1 = x0 + min(w, t.w) if t.w < w else x0 + w
+                for rb in rs:
+                    if rb.y1 <= t.y0:
+                        s = Box(x0, rb.y1 - 1, x1, t.y0 + 1)
+                    elif rb.y0 >= t.y1:
+                        s = Box(x0, t.y1 - 1, x1, rb.y0 + 1)
+                    else:
+                        continue
+                    if clear(s, net) and (best is None or s.h < best.h):
+                        best = s
+                if best is not None:
+                    break
+            if best is not None:
+                out.setdefault(net, []).append(best)
+    return out
+
+
+def choose_stripes(cv: Canvas, nets: list, rails_y: list, keep: int) -> dict:
+    """A Metal3 stripe y for each supply that is not a rail: the median of its terminals,
+    moved to keep ``keep`` from every rail (the block's power grid straps over it)."""
+    out = {}
+    for net in nets:
+        ts = cv.terminals.get(net, [])
+        if not ts:
+            continue
+        ys = sorted((t.y0 + t.y1) // 2 for t in ts)
+        y = ys[len(ys) // 2]
+        lo_hi = sorted(rails_y)
+        bands = [(a + keep, b - keep) for a, b in zip(lo_hi, lo_hi[1:]) if b - a >= 2 * keep]
+        if not bands:
+            raise RouteError(f"{cv.name}: no room for a {net} stripe {keep / 1000:g} um off the "
+                             f"rails", net)
+        y = min((min(max(y, a), b) for a, b in bands), key=lambda c: abs(c - y))
+        out[net] = y // 5 * 5
+    return out
+
+
+def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
+    """A net whose Metal1 is one small island (a gate pad that is a pin) grows to the minimum
+    area before routing, where the router can still keep clear of it: {net: [Box]}."""
+    from .finish import _growths
+    out = {}
+    sp, wide = nm(r.m1_s), nm(r.m1_wide_s)
+    amin = int(round(r.m1_area * 1e6))
+    for net in nets:
+        groups = _merged_terminals(cv.terminals.get(net, []))
+        if len(groups) != 1:
+            continue
+        (g,) = groups
+        bb = g[0]
+        for b in g[1:]:
+            bb = bb.bbox(b)
+        if bb.w * bb.h >= amin:
+            continue
+        for nb in _growths(bb, amin - bb.w * bb.h):
+            if nb.x0 < sp // 2 or nb.x1 > cv.W - sp // 2 or nb.y0 < 0 or nb.y1 > cv.H:
+                continue
+            ok = True
+            for b, n in cv.of("Metal1"):
+                if n == net:
+                    continue
+                need = wide if (min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) else sp
+                if nb.dist(b) < need:
+                    ok = False
+                    break
+            if ok:
+                out[net] = [nb]
+                break
+    return out
+
+
+def route(cv: Canvas, r: Rules, pitch: int, stripes: dict, progress=None,
+          pins: tuple = ()) -> Routes:
+    """Route every net of ``cv`` (rails first by strap, then the maze, supplies with stripes to
+    their stripes); RouteError names the net that could not be routed.  ``pins``: signal pins,
+    whose lone gate pads grow to the minimum area first."""
+    straps = rail_straps(cv, r)
+    work = cv.copy()
+    for net, bs in straps.items():
+        for b in bs:
+            work.terminal(net, b)
+    grown = pin_pads(work, r, list(pins))
+    for net, bs in grown.items():
+        for b in bs:
+            work.terminal(net, b)
+    for net, bs in grown.items():
+        straps.setdefault(net, [])
+        straps[net] = list(straps[net]) + bs
+    rt = Router(work, r, pitch=pitch, stripes=stripes, progress=progress)
+    nets = sorted(work.terminals, key=lambda n: (len(_merged_terminals(work.terminals[n])) < 2,
+                                                 -len(work.terminals[n]), n))
+    res = rt.route_all(nets)
+    wires = {n: tuple(v) for n, v in res.wires.items()}
+    for net, bs in straps.items():
+        wires[net] = tuple(("Metal1", b) for b in bs) + tuple(
+            (_LAYER_NAME.get(l, l), b) for l, b in wires.get(net, ()))
+    for net in list(wires):
+        if net not in straps:
+            wires[net] = tuple((_LAYER_NAME.get(l, l), b) for l, b in wires[net])
+    return Routes(wires=wires, drops=res.drops, stripes=res.stripes, order=res.order,
+                  straps={n: tuple(v) for n, v in straps.items()})

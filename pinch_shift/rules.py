@@ -52,6 +52,7 @@ class Rules:
     grid: float
     act_w: float          # Act.a
     act_s: float          # Act.b
+    act_area: float       # Act.d
     poly_w: float         # Gat.a
     poly_s: float         # Gat.b
     hv_gate_s: float      # Gat.b1
@@ -138,7 +139,7 @@ def _c4m_values():
     tgo = P["ThickGateOx"]
     return {
         "grid": tech.grid,
-        "act_w": act.min_width, "act_s": act.min_space,
+        "act_w": act.min_width, "act_s": act.min_space, "act_area": act.min_area,
         "poly_w": poly.min_width, "poly_s": poly.min_space,
         "hv_gate_s": hvg.min_gate_space,
         "lv_l": lvg.min_width, "hv_l": hvg.min_l, "hv_w": hvg.min_w,
@@ -181,7 +182,7 @@ def _c4m_values():
 
 # Each generator field and the deck key that signs it off.
 DECK_KEYS = {
-    "grid": "grid", "act_w": "Act_a", "act_s": "Act_b", "poly_w": "Gat_a", "poly_s": "Gat_b",
+    "grid": "grid", "act_w": "Act_a", "act_s": "Act_b", "act_area": "Act_d", "poly_w": "Gat_a", "poly_s": "Gat_b",
     "hv_gate_s": "Gat_b1", "lv_l": "Gat_a1", "hv_l": "Gat_a3", "poly_ext": "Gat_c",
     "sd_ext": "Act_c", "poly_act_s": "Gat_d", "cnt_w": "Cnt_a", "cnt_s": "Cnt_b",
     "cnt_act_enc": "Cnt_c", "cnt_poly_enc": "Cnt_d", "cnt_poly_act_s": "Cnt_e",

@@ -1,4 +1,6 @@
 """Session fixtures shared by the test files."""
+import json
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -7,22 +9,69 @@ from kit import need_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Every cell of the library, as `make synth` builds it: (CDL, drive).
+LIBRARY = (("iso_and", 1), ("lsup_xc", 1), ("lsup_xc", 2), ("lsup_xc", 4),
+           ("lsup_lecc_lv", 1))
+# Cells the engine cannot build yet; each is a SHORTFALLS.md row (tests/test_cells.py).
+REFUSED = (("lsup_lecc", 1),)
+
+
+def _synth_one(args):
+    """One cell in a worker process: (name, folder or None, message, CPU seconds)."""
+    import time
+    from pinch_shift import PinchError
+    from pinch_shift.synth import synth
+    cdl, drive, out = args
+    t0 = time.process_time()
+    log = []
+    try:
+        (d,) = synth(ROOT / "cells" / f"{cdl}.cdl", [drive], out, progress=log.append)
+        return f"{cdl}_{drive}", str(d), "\n".join(log), time.process_time() - t0
+    except PinchError as e:
+        return f"{cdl}_{drive}", None, str(e), time.process_time() - t0
+
 
 @pytest.fixture(scope="session")
-def rebuilt(tmp_path_factory):
-    """lsup_xc_1 rebuilt from source now: synth, Magic extraction, ngspice at every corner,
-    views.  Returns (build dir, cell dir, char summary)."""
+def library(tmp_path_factory):
+    """Every cell synthesised once from its CDL in this session, the workers sharing the
+    cores: {cell: {"dir": Path or None, "log": str, "cpu_s": float, "info": cell.json}}."""
+    need_kit()
+    from pinch_shift import cores
+    out = tmp_path_factory.mktemp("library")
+    jobs = [(c, d, out) for c, d in LIBRARY + REFUSED]
+    with ProcessPoolExecutor(max_workers=max(1, min(cores(), len(jobs)))) as ex:
+        done = list(ex.map(_synth_one, jobs))
+    lib = {}
+    for name, d, msg, cpu in done:
+        info = json.loads((Path(d) / "cell.json").read_text()) if d else None
+        lib[name] = {"dir": Path(d) if d else None, "log": msg, "cpu_s": cpu, "info": info}
+    return lib
+
+
+@pytest.fixture(scope="session")
+def xc1(library, tmp_path_factory):
+    """lsup_xc_1 from the session library, copied so a test may write beside it."""
+    import shutil
+    d = library["lsup_xc_1"]["dir"]
+    assert d is not None, library["lsup_xc_1"]["log"]
+    dst = tmp_path_factory.mktemp("xc1") / d.name
+    shutil.copytree(d, dst)
+    return dst
+
+
+@pytest.fixture(scope="session")
+def rebuilt(xc1):
+    """lsup_xc_1 rebuilt from source now: synth (the session library), Magic extraction,
+    ngspice at every corner, views.  Returns (build dir, cell dir, char summary)."""
     need_kit("magic", "ngspice")
     from pinch_shift.char import run_char
     from pinch_shift.corners import CORNERS
-    from pinch_shift.synth import synth
     from pinch_shift.views import write_views
-    b = tmp_path_factory.mktemp("build")
-    (cell,) = synth(ROOT / "cells/lsup_xc.cdl", [1], b, progress=lambda *_: None)
-    summary = run_char(cell, tuple(CORNERS), (1.2, 0.4, 0.3), 3.3, netlist="extracted",
+    b = xc1.parent
+    summary = run_char(xc1, tuple(CORNERS), (1.2, 0.4, 0.3), 3.3, netlist="extracted",
                        progress=lambda *_: None)
     write_views(b, b / "views", log=lambda *_: None)
-    return b, cell, summary
+    return b, xc1, summary
 
 
 STUDIED = ("lsup_lecc", "lsup_lecc_lv", "iso_and")
@@ -33,7 +82,6 @@ def studied(tmp_path_factory):
     """The schematic-level study of the new cells, now, from their CDLs (pinch_shift.study):
     {cell: result as written to <out>/<cell>.json}, and the report folder."""
     need_kit("ngspice")
-    import json
     from pinch_shift.study import study
     out = tmp_path_factory.mktemp("study")
     for c in STUDIED:

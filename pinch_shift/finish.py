@@ -1,0 +1,159 @@
+"""finish: routes applied, supply stripes, minimum areas, pins and labels, edge keep-outs.
+
+A function from the drawn canvas and the router's Routes to the finished canvas (a copy): the
+stripe of each supply that is not a rail is a full-width Metal3 pin with Via2 where the router
+dropped onto it; Metal1/Metal2 islands below the minimum area grow along a free side; rails are
+Metal1 pins; every signal pin is all of its net's Metal1 (and the Metal2 on it).
+"""
+from __future__ import annotations
+
+from . import PinchError
+from .edges import edge_problems
+from .frame import Frame
+from .geom import Box, Canvas, nm
+from .netlist import CellSpec
+from .route import Routes
+from .rules import Rules
+
+STRIPE_KEEP_UM = 1.0        # a stripe keeps this from the rails (the block's power grid)
+
+
+def rails_y(H: int, rows: int) -> list:
+    return [0, H] if rows == 1 else [0, H // 2, H]
+
+
+def stripe_height(r: Rules) -> int:
+    """0.48 um: a strap's Via3 lands on it with room (and never less than a Via2 pad)."""
+    return max(nm(0.48), nm(r.v1_w + 2 * r.vn_enc2))
+
+
+def apply(cv: Canvas, routes: Routes, r: Rules):
+    v = nm(r.v1_w)
+    for net, items in sorted(routes.wires.items()):
+        for layer, b in items:
+            if layer == "Via1":
+                cx, cy = (b.x0 + b.x1) // 2, (b.y0 + b.y1) // 2
+                cv.add("Via1", Box(cx - v // 2, cy - v // 2, cx + v // 2 + v % 2,
+                                   cy + v // 2 + v % 2), net)
+            else:
+                cv.add(layer, b, net)
+
+
+def stripes(cv: Canvas, routes: Routes, r: Rules, rows: int):
+    h = stripe_height(r) // 2
+    v = nm(r.v1_w)
+    for net, y in sorted(routes.stripes.items()):
+        if min(abs(y - ry) for ry in rails_y(cv.H, rows)) < nm(STRIPE_KEEP_UM):
+            raise PinchError(f"{cv.name}: {net} stripe at y={y / 1000} um is within "
+                             f"{STRIPE_KEEP_UM} um of a rail")
+        drops = routes.drops.get(net, ())
+        if not drops:
+            raise PinchError(f"{cv.name}: {net} never reached its Metal3 stripe")
+        stripe = Box(0, y - h, cv.W, y + h)
+        cv.add("Metal3", stripe, net, merge=True)      # runs on through R0/MY copies
+        cv.add("Metal3.pin", stripe, net)
+        cv.labels.append(("Metal3.text", net, cv.W // 2, y))
+        kept: list = []
+        for x, yy in sorted(set(drops)):
+            # two drops whose Metal2 pads touch are one: a second Via2 there would break Vn.b
+            if any(abs(x - a) < nm(r.vn_s) + v and abs(yy - b) < nm(r.vn_s) + v
+                   for a, b in kept):
+                continue
+            kept.append((x, yy))
+            cv.add("Via2", Box(x - v // 2, yy - v // 2, x + v // 2, yy + v // 2), net)
+
+
+def _clear(cv: Canvas, layer: str, box: Box, net: str, r: Rules) -> bool:
+    sp = {"Metal1": nm(r.m1_s), "Metal2": nm(r.m2_s)}[layer]
+    wide = nm(r.m1_wide_s)
+    for b, n in cv.of(layer):
+        if n == net:
+            continue
+        need = sp
+        if layer == "Metal1" and min(b.w, b.h) > 300 and max(b.w, b.h) > 1000:
+            need = wide
+        if box.dist(b) < need:
+            return False
+    k = sp // 2
+    if box.x0 - k < 0 or box.x1 + k > cv.W:
+        return False
+    return layer == "Metal1" or (box.y0 - k >= 0 and box.y1 + k <= cv.H)
+
+
+def min_areas(cv: Canvas, r: Rules):
+    """Grow metal islands below the minimum area (a via stack, a lone pad) along a free side."""
+    import klayout.db as kdb
+    for layer, amin in (("Metal1", r.m1_area), ("Metal2", r.m2_area)):
+        by_net: dict = {}
+        for b, n in cv.of(layer):
+            by_net.setdefault(n, []).append(b)
+        for net, boxes in sorted(by_net.items(), key=lambda kv: str(kv[0])):
+            reg = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in boxes]).merged()
+            for poly in reg.each():
+                if poly.area() * 1e-6 >= amin - 1e-9:
+                    continue
+                bb = poly.bbox()
+                grown = None
+                for nb in _growths(Box(bb.left, bb.bottom, bb.right, bb.top),
+                                   int(amin * 1e6 - poly.area()) + 1):
+                    if _clear(cv, layer, nb, net, r) and 0 <= nb.y0 and nb.y1 <= cv.H:
+                        grown = nb
+                        break
+                if grown is None:
+                    raise PinchError(f"{cv.name}: cannot grow a {layer} island of {net} to "
+                                     f"{amin} um2")
+                cv.add(layer, grown, net)
+
+
+def _growths(bb: Box, need: int):
+    """Boxes that, added to an island with bounding box bb, give it ``need`` nm2 more: along
+    each axis centred, then to either end, the shorter additions first."""
+    out = []
+    for span, vertical in ((bb.w, True), (bb.h, False)):
+        ext = -(-need // span)
+        ext = -(-ext // 10) * 10
+        if vertical:
+            cands = [Box(bb.x0, bb.y0 - ext // 2, bb.x1, bb.y1 + ext // 2),
+                     Box(bb.x0, bb.y1, bb.x1, bb.y1 + ext), Box(bb.x0, bb.y0 - ext, bb.x1, bb.y0)]
+        else:
+            cands = [Box(bb.x0 - ext // 2, bb.y0, bb.x1 + ext // 2, bb.y1),
+                     Box(bb.x1, bb.y0, bb.x1 + ext, bb.y1), Box(bb.x0 - ext, bb.y0, bb.x0, bb.y1)]
+        out += [(ext, k, c) for k, c in enumerate(cands)]
+    return [c for _, _, c in sorted(out, key=lambda t: (t[0], t[1]))]
+
+
+def pins(cv: Canvas, fr: Frame, spec: CellSpec, rows: int):
+    """Rails are Metal1 pins; each signal pin is its net's Metal1 and the Metal2 on it."""
+    rail_h = nm(fr.rail_w / 2)
+    H, W = cv.H, cv.W
+    nets = [(0, spec.ground[0]), (H, spec.ground[0] if rows == 2 else spec.rail)]
+    if rows == 2:
+        nets.append((H // 2, spec.rail))
+    for y, net in nets:
+        cv.add("Metal1.pin", Box(0, y - rail_h, W, y + rail_h), net)
+        cv.labels.append(("Metal1.text", net, W // 2, y))
+    for net in spec.inputs + spec.outputs:
+        boxes = [b for b, n in cv.of("Metal1") if n == net]
+        if not boxes:
+            raise PinchError(f"{cv.name}: pin {net} has no Metal1")
+        for b in boxes:
+            cv.add("Metal1.pin", b, net)
+        # the pin's own Metal2 belongs to the pin too: the block router may land there, and as
+        # an obstruction it can hide every Via1 spot of a small Metal1 pin
+        for b in [b for b, n in cv.of("Metal2") if n == net]:
+            cv.add("Metal2.pin", b, net)
+        big = max(boxes, key=lambda b: (b.w * b.h, b.x0, b.y0))
+        cv.labels.append(("Metal1.text", net, (big.x0 + big.x1) // 2, (big.y0 + big.y1) // 2))
+
+
+def finish(cv: Canvas, routes: Routes, spec: CellSpec, r: Rules, fr: Frame, rows: int) -> Canvas:
+    out = cv.copy()
+    apply(out, routes, r)
+    stripes(out, routes, r, rows)
+    min_areas(out, r)
+    pins(out, fr, spec, rows)
+    bad = edge_problems(out, r, fr)
+    if bad:
+        raise PinchError(f"{out.name}: shapes too near the cell edges to abut itself or the kit "
+                         f"cells:\n  " + "\n  ".join(bad))
+    return out
