@@ -9,10 +9,14 @@ VENV    ?= .venv
 PY      := $(VENV)/bin/python
 PS      := $(VENV)/bin/pinch-shift
 BUILD   ?= build
-CELLS   ?= lsup_xc
-# circuits proven at schematic level (pinch_shift/study.py); layout comes with issue 7
+# the library: CDL:drives (docs/FLOORPLAN.md); the cells the engine cannot build yet are listed
+# in SHORTFALLS.md and tried apart (TRY), so that their reason is printed and the rest goes on
+CELLS   ?= iso_and:1 lsup_xc:1,2,4
+TRY     ?= lsup_lecc_lv:1 lsup_lecc:1
+# characterised cells (Liberty): the others are SHORTFALLS.md rows until they are
+CHAR    ?= lsup_xc_1
+# circuits proven at schematic level (pinch_shift/study.py)
 STUDY   ?= lsup_lecc lsup_lecc_lv iso_and
-DRIVES  ?= 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -39,14 +43,17 @@ $(VENV)/.done: pyproject.toml
 setup: tools $(VENV)/.done
 
 synth: setup
-	@for c in $(CELLS); do $(PS) synth cells/$$c.cdl --drive $(DRIVES) --out $(BUILD)/ || exit 1; done
+	@for c in $(CELLS); do $(PS) synth cells/$${c%%:*}.cdl --drive $${c##*:} --out $(BUILD)/ \
+	  || exit 1; done
+	@for c in $(TRY); do $(PS) synth cells/$${c%%:*}.cdl --drive $${c##*:} --out $(BUILD)/ \
+	  || echo "($${c%%:*} drive $${c##*:}: not built, see SHORTFALLS.md)"; done
 
 check: synth
 	@for d in $(BUILD)/*/cell.json; do $(PS) check $$(dirname $$d) || exit 1; done
 
 char: synth
-	@for d in $(BUILD)/*/cell.json; do \
-	  $(PS) char $$(dirname $$d) --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3 || exit 1; done
+	@for c in $(CHAR); do \
+	  $(PS) char $(BUILD)/$$c --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3 || exit 1; done
 
 views: char
 	$(PS) views $(BUILD)/

@@ -66,6 +66,7 @@ from . import PinchError, cores, soa
 from .corners import Corner, corner as _corner
 from . import logic
 from .netlist import CellSpec, joined_lines, read_spec
+from .kit import spiceinit
 from .rules import pdk_root
 
 REPO = Path(__file__).resolve().parents[1]
@@ -150,14 +151,12 @@ def bracket_ok(hist, resolution: float) -> bool:
 # --------------------------------------------------------------------------- kit / tools
 
 def kit_dir() -> Path:
+    """The kit root, once the ngspice set-up every bench copies (.spiceinit) is known to be there."""
     try:
-        kit = pdk_root()
+        spiceinit()
+        return pdk_root()
     except PinchError as e:
         raise CharError(str(e)) from None
-    init = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise CharError(f"nokit: {init} not found")
-    return kit
 
 
 def ngspice_exe() -> str:

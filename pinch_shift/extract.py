@@ -27,7 +27,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import PinchError
+from . import PinchError, kit
 from .netlist import joined_lines, read_spec
 from .rules import pdk_root
 
@@ -36,18 +36,20 @@ class ExtractError(PinchError):
     """Magic failed, the kit is missing, or the result is not usable."""
 
 
-def kit_root() -> Path:
+def _in_kit(where) -> Path:
+    """``where()`` (a kit lookup), its nokit PinchError as an ExtractError."""
     try:
-        return pdk_root()
+        return where()
     except PinchError as e:
         raise ExtractError(str(e)) from None
 
 
+def kit_root() -> Path:
+    return _in_kit(pdk_root)
+
+
 def magicrc() -> Path:
-    rc = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not rc.is_file():
-        raise ExtractError(f"nokit: Magic rc file {rc} missing")
-    return rc
+    return _in_kit(kit.magicrc)
 
 
 def _magic_exe() -> str:

@@ -11,10 +11,8 @@ from functools import lru_cache
 
 import klayout.db as kdb
 
-from . import PinchError
-from .rules import pdk_root
-
-L_ACTIV, L_PSD, L_NWELL, L_M1, L_BOUND = (1, 0), (14, 0), (31, 0), (8, 0), (189, 4)
+from . import PinchError, kit
+from .layers import ld
 
 
 @dataclass(frozen=True)
@@ -37,10 +35,7 @@ def _um(v):
 
 @lru_cache(maxsize=1)
 def measure(probe: str = "sg13g2_inv_1") -> Frame:
-    lib = pdk_root() / "libs.ref/sg13g2_stdcell"
-    gds, lef = lib / "gds/sg13g2_stdcell.gds", lib / "lef/sg13g2_stdcell.lef"
-    if not gds.is_file() or not lef.is_file():
-        raise PinchError(f"nokit: sg13g2_stdcell views missing under {lib}")
+    gds, lef = kit.stdcell_gds(), kit.stdcell_lef()
     m = re.search(r"^SITE\s+CoreSite\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S | re.M)
     if not m:
         raise PinchError(f"{lef}: no SITE CoreSite")
@@ -51,25 +46,25 @@ def measure(probe: str = "sg13g2_inv_1") -> Frame:
     if cell is None:
         raise PinchError(f"nokit: {probe} not in {gds}")
 
-    def boxes(ld):
-        li = ly.find_layer(*ld)
+    def boxes(name):
+        li = ly.find_layer(*ld(name))
         if li is None:
             return []
         return [s.bbox() for s in cell.shapes(li).each()]
 
-    bound = boxes(L_BOUND)[0]
+    bound = boxes("prBoundary")[0]
     w = bound.width()
     # The rail is what Metal1 holds along the cell's left edge (straps into the cell excluded).
-    m1 = kdb.Region(cell.begin_shapes_rec(ly.find_layer(*L_M1))).merged()
+    m1 = kdb.Region(cell.begin_shapes_rec(ly.find_layer(*ld("Metal1")))).merged()
     edge = m1 & kdb.Region(kdb.Box(bound.left, bound.bottom - 1000, bound.left + 10, bound.top + 1000))
     rail = min((p.bbox() for p in edge.each()), key=lambda b: abs(b.center().y))
-    taps = [b for b in boxes(L_ACTIV) if b.width() >= w]
+    taps = [b for b in boxes("Activ") if b.width() >= w]
     tap = min(taps, key=lambda b: abs(b.center().y))
     ntap = max(taps, key=lambda b: b.center().y)
-    psd = boxes(L_PSD)
+    psd = boxes("pSD")
     psd_tap = min(psd, key=lambda b: abs(b.center().y))
     psd_band = max(psd, key=lambda b: b.center().y)
-    nw = boxes(L_NWELL)[0]
+    nw = boxes("NWell")[0]
     return Frame(
         site_w=site_w, row_h=row_h, rail_w=_um(rail.height()),
         tap_act=(_um(tap.bottom), _um(tap.top)), tap_psd=(_um(psd_tap.bottom), _um(psd_tap.top)),

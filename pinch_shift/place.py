@@ -27,7 +27,7 @@ SEED = 1
 # (not seconds).  Phase 1 must prove the width optimal (the width proof checks it); phase 2 only
 # ranks placements of that width.
 PHASE1_WORK = 120.0
-PHASE2_WORK = 4.0
+PHASE2_WORK = 1.0
 ALIGN_WEIGHT = 4000          # nm of wiring one line-up of an n and a p gate is worth
 RAIL_WEIGHT = 1              # per nm a rail-net SD sits from its rail
 CHANNEL_WEIGHT = 1           # per nm of channel between facing rows (room for wires)

@@ -33,7 +33,7 @@ from pathlib import Path
 
 from . import PinchError
 from .netlist import joined_lines
-from .rules import pdk_root
+from .kit import ngspice_models
 
 # a limit is passed when the peak exceeds it by more than the simulator resolves (the benches
 # run at reltol 1e-4): a node resting on VDDH reads 3.3000001 V, which is not an overstress
@@ -86,12 +86,9 @@ class SoaResult:
 
 def _models_dir() -> Path:
     try:
-        d = pdk_root() / "libs.tech" / "ngspice" / "models"
+        return ngspice_models()
     except PinchError as e:
         raise SoaError(str(e)) from None
-    if not d.is_dir():
-        raise SoaError(f"nokit: {d} not found")
-    return d
 
 
 def _join(text: str) -> list[str]:

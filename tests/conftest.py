@@ -87,3 +87,17 @@ def studied(tmp_path_factory):
     for c in STUDIED:
         study(ROOT / "cells" / f"{c}.cdl", out_dir=out, progress=lambda *_: None)
     return {c: json.loads((out / f"{c}.json").read_text()) for c in STUDIED}, out
+
+
+@pytest.fixture(scope="session")
+def signed(library):
+    """`pinch-shift check` (DRC, abutment DRC, LVS, QA, XOR, extracted function) on every cell
+    the library built: {cell: check() result}; the cells share the cores."""
+    need_kit("magic", "ngspice")
+    from concurrent.futures import ThreadPoolExecutor
+    from pinch_shift import cores
+    from pinch_shift.signoff import check
+    cells = {n: c["dir"] for n, c in library.items() if c["dir"] is not None}
+    with ThreadPoolExecutor(max_workers=max(1, cores() // 2)) as ex:
+        futs = {n: ex.submit(check, d, lambda *_: None) for n, d in sorted(cells.items())}
+        return {n: f.result() for n, f in futs.items()}

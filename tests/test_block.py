@@ -30,14 +30,19 @@ def _nokit_reason():
 
 
 @pytest.fixture(scope="module")
-def block():
-    """`make -C block` on the cells as synthesised now, timed with the Liberty block/spec.toml
-    names per corner (build/views, lib/liberty, or $PINCH_LIBERTY_DIR alone)."""
+def block(library):
+    """`make -C block` on the cells as synthesised now (conftest's library, copied into
+    build/), timed with the Liberty block/spec.toml names per corner (build/views,
+    lib/liberty, or $PINCH_LIBERTY_DIR alone)."""
     reason = _nokit_reason()
     if reason:
         pytest.fail(f"nokit: {reason}", pytrace=False)
-    from pinch_shift.synth import synth
-    synth(REPO / "cells/lsup_xc.cdl", [1], REPO / "build", progress=lambda *_: None)
+    src = library["lsup_xc_1"]["dir"]
+    assert src is not None, library["lsup_xc_1"]["log"]
+    dst = REPO / "build" / "lsup_xc_1"
+    if dst.exists():
+        shutil.rmtree(dst)
+    shutil.copytree(src, dst)
     r = subprocess.run(["make", "-C", str(REPO / "block")], capture_output=True,
                        text=True)
     out = r.stdout + r.stderr

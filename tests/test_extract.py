@@ -173,11 +173,13 @@ def test_report_round_trip(tmp_path):
 # --------------------------------------------------------------------------- real cell (kit)
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
+def cell(tmp_path_factory, library):
     need_kit("magic", "ngspice")
-    from pinch_shift.synth import synth
-    b = tmp_path_factory.mktemp("extract")
-    (d,) = synth(ROOT / "cells" / "lsup_xc.cdl", [1], b, progress=lambda *_: None)
+    import shutil
+    src = library[CELL]["dir"]
+    assert src is not None, library[CELL]["log"]
+    d = tmp_path_factory.mktemp("extract") / CELL
+    shutil.copytree(src, d)
     out = d / "extract"
     try:
         net = ex.extract(d / f"{CELL}.gds", CELL, out)

@@ -182,12 +182,9 @@ def test_openroad_reads_the_figures(hand, tmp_path):
 # ----------------------------------------------------------------------------- lsup_xc_1
 
 @pytest.fixture(scope="module")
-def lsup(tmp_path_factory):
+def lsup(xc1):
     need_kit()
-    from pinch_shift.synth import synth
-    b = tmp_path_factory.mktemp("build")
-    (cell,) = synth(ROOT / "cells/lsup_xc.cdl", [1], b, progress=lambda *_: None)
-    return cell
+    return xc1
 
 
 def _magic_devices(spice: Path) -> list[dict]:

@@ -17,7 +17,7 @@ import pytest
 
 from pinch_shift import cores
 from pinch_shift.signoff import NoKitError, _kit, check
-from pinch_shift.signoff import abut, drc, faults, lvs, qa, xor
+from pinch_shift.signoff import abut, drc, faults, function, lvs, qa, xor
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "signoff"
@@ -67,12 +67,11 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def cell(work) -> Cell:
-    """lsup_xc_1 synthesised now from cells/lsup_xc.cdl: the checks judge the source as it is."""
-    from pinch_shift.synth import synth  # noqa: PLC0415
-
-    out = work / "synth"
-    (built,) = synth(REPO / "cells" / "lsup_xc.cdl", [1], out, progress=lambda *a: None)
+def cell(work, library) -> Cell:
+    """lsup_xc_1 synthesised in this session from cells/lsup_xc.cdl (conftest's library): the
+    checks judge the source as it is."""
+    built = library[REAL]["dir"]
+    assert built is not None, library[REAL]["log"]
     d = work / "cut" / REAL
     d.mkdir(parents=True, exist_ok=True)
     for ext in ("gds", "cdl"):
@@ -100,16 +99,19 @@ def damaged(cell, work):
 
 
 @pytest.fixture(scope="session")
-def runs(cell, damaged, fill2, work):
-    """Every kit run of the session, started at once; values are futures."""
+def runs(cell, damaged, fill2, work, signed):
+    """Every kit run of the session, started at once; values are futures (the good cell's
+    `check` is the session's, conftest's `signed`)."""
     pool = ThreadPoolExecutor(max_workers=max(1, cores() // 2))
     shrunk = faults.shrink_psd(fill2, work / "faults" / "psd" / fill2.name)
     jobs = {
-        "check": lambda: check(cell.dir, progress=lambda *a: None),
+        "check": lambda: signed[REAL],
         "drc_m1": lambda: drc.run_drc(damaged["m1"].out, cell.name, work / "r" / "drc_m1"),
         "lvs_cont": lambda: lvs.run_lvs(damaged["cont"].out, cell.cdl, cell.name, work / "r" / "lvs_cont"),
         "lvs_cut": lambda: lvs.run_lvs(damaged["cut"].out, cell.cdl, cell.name, work / "r" / "lvs_cut"),
         "drc_psd_alone": lambda: drc.run_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "drc_psd"),
+        "function_cut": lambda: function.check_function(damaged["cut"].out, cell.cdl, cell.name,
+                                                        work / "r" / "function_cut"),
         "abut_psd": lambda: abut.run_abut_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "abut_psd"),
     }
     for key in ("tgo", "via"):
@@ -378,11 +380,22 @@ def test_abut_array_geometry(work, name):
 
 
 # ----------------------------------------------------------------------------- check()
-def test_check_summary(cell, runs):
+def test_check_summary(cell, runs, library):
     res = runs["check"].result()
     print(f"cell under test: {cell.name} from {cell.origin}")
     for k, v in res["steps"].items():
         print(f"  {k:9s} {'PASS' if v['pass'] else 'FAIL'} {v['seconds']:5.1f} s  {v['summary']}")
-    assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor"}
-    assert (cell.dir / "signoff" / "summary.json").is_file()
+    assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor", "function"}
+    assert (library[REAL]["dir"] / "signoff" / "summary.json").is_file()
     assert res["pass"], {k: v["summary"] for k, v in res["steps"].items()}
+
+
+# ----------------------------------------------------------------------------- function
+def test_function_good_and_cut(cell, runs, damaged):
+    """The extracted cell converts at typ and both slow corners; with its inner net cut (the
+    input stage no longer drives the latch) it must not."""
+    good = runs["check"].result()["steps"]["function"]
+    assert good["pass"], good
+    assert [p["corner"] for p in good["points"]] == list(function.CORNERS)
+    bad = runs["function_cut"].result()
+    assert not bad.ok, (damaged["cut"].description, bad.summary())

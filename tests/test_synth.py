@@ -1,4 +1,7 @@
-"""synth: the layout is generated, deterministic and as narrow as the floorplan allows."""
+"""synth: floorplan as data, one placement model, stages over one design, files.
+
+The cells come from conftest's session library (every cell synthesised once); the tests that
+need a stage alone build it from the netlist."""
 import json
 from pathlib import Path
 
@@ -7,114 +10,248 @@ import pytest
 from kit import need_kit
 
 ROOT = Path(__file__).resolve().parents[1]
-CDL = ROOT / "cells/lsup_xc.cdl"
+CASES = ROOT / "tests" / "cases"
 
 
-@pytest.fixture(scope="module")
-def two_runs(tmp_path_factory):
-    need_kit()
-    from pinch_shift.synth import synth
-    a = tmp_path_factory.mktemp("a")
-    b = tmp_path_factory.mktemp("b")
-    synth(CDL, [1], a, progress=lambda *_: None)
-    synth(CDL, [1], b, progress=lambda *_: None)
-    return a / "lsup_xc_1", b / "lsup_xc_1"
-
-
-def test_writes_gds_cdl_lef(two_runs):
-    d, _ = two_runs
-    for f in ("lsup_xc_1.gds", "lsup_xc_1.cdl", "lsup_xc_1.lef", "cell.json"):
-        assert (d / f).is_file(), f
-    info = json.loads((d / "cell.json").read_text())
-    assert info["height_um"] == 7.56
-    assert abs(info["width_um"] / 0.48 - info["sites"]) < 1e-9
-    assert not [p for p in d.parent.iterdir() if p.name.startswith(".")]   # no temp left
-
-
-def test_deterministic(two_runs):
-    a, b = two_runs
-    for f in ("lsup_xc_1.gds", "lsup_xc_1.cdl", "lsup_xc_1.lef", "cell.json"):
-        assert (a / f).read_bytes() == (b / f).read_bytes(), f
-
-
-def test_schematic_is_the_source_not_the_layout(two_runs):
-    from pinch_shift.netlist import parse_cdl, scale
-    d, _ = two_runs
-    got = parse_cdl(d / "lsup_xc_1.cdl")
-    want = scale(parse_cdl(CDL), 1)
-    assert got.devices == want.devices and got.ports == want.ports
-    # the cell spec travels with it (char, views and check read it from this file)
-    assert got.spec == want.spec and got.drive_devices == want.drive_devices
-
-
-def test_width_is_the_exhaustive_optimum(two_runs, capsys):
-    """Every fold/column placement, enumerated by CP-SAT and checked exactly: none is narrower."""
-    from pinch_shift.frame import measure
-    from pinch_shift.netlist import parse_cdl, scale
-    from pinch_shift.place import min_width_exhaustive
-    from pinch_shift.rules import load_rules
-    d, _ = two_runs
-    info = json.loads((d / "cell.json").read_text())
-    nl = scale(parse_cdl(CDL), 1)
-    best, tried, legal = min_width_exhaustive(nl, load_rules(), measure())
-    site = 480
-    with capsys.disabled():
-        print(f"\nlsup_xc_1 width: synth {info['sites']} sites, exhaustive optimum "
-              f"{best // site} sites ({tried} placements enumerated, {legal} legal)")
-    assert tried > 1 and legal >= 1
-    assert info["sites"] == best // site
-
-
-def test_frame_matches_the_kit_rows(two_runs):
-    """Rails and the edge wells/implants of the generated cell repeat sg13g2_stdcell's."""
-    import klayout.db as kdb
-    from pinch_shift.frame import measure
-    fr = measure()
-    d, _ = two_runs
-    ly = kdb.Layout()
-    ly.read(str(d / "lsup_xc_1.gds"))
-    top = ly.top_cell()
-    W = top.bbox_per_layer(ly.layer(189, 4)).width()
-
-    def reg(l, dt):
-        return kdb.Region(top.begin_shapes_rec(ly.layer(l, dt))).merged()
-    m1 = reg(8, 0)
-    for y in (0, 3780, 7560):           # rails full width, kit width
-        rail = m1 & kdb.Region(kdb.Box(0, y - 220, W, y + 220))
-        assert rail.area() == W * 440
-    nw = reg(31, 0) & kdb.Region(kdb.Box(-240, -1000, 0, 9000))   # left edge strip
-    assert nw.bbox() == kdb.Box(-240, 1750, 0, 5810)
-
-
-def _edge_setup():
+def _setup():
     need_kit()
     from pinch_shift.frame import measure
     from pinch_shift.rules import load_rules
     return load_rules(), measure()
 
 
+def _nl(cell, drive=1):
+    from pinch_shift.netlist import parse_cdl, scale
+    return scale(parse_cdl(ROOT / "cells" / f"{cell}.cdl"), drive)
+
+
+# ----------------------------------------------------------------------------- files
+
+@pytest.mark.parametrize("cell", ["iso_and_1", "lsup_xc_1", "lsup_xc_2", "lsup_xc_4"])
+def test_writes_gds_cdl_lef_and_cell_json(library, cell):
+    d = library[cell]["dir"]
+    assert d is not None, library[cell]["log"]
+    for f in (f"{cell}.gds", f"{cell}.cdl", f"{cell}.lef", "cell.json"):
+        assert (d / f).is_file(), f
+    info = json.loads((d / "cell.json").read_text())
+    assert info["height_um"] == round(info["rows"] * 3.78, 2)
+    assert abs(info["width_um"] / 0.48 - info["sites"]) < 1e-9
+    assert info["site"] == ("CoreSite" if info["rows"] == 1 else "pinchSite2H")
+    # the floorplan and the abstract placement travel with the cell, as plain data
+    regions = {g["name"] for g in info["floorplan"]["regions"]}
+    assert {v["region"] for v in info["devices"].values()} <= regions
+    assert not [p for p in d.parent.iterdir() if p.name.startswith(".")]   # no temp left
+
+
+def test_deterministic(library, tmp_path):
+    """Two builds from the same CDL give the same bytes (fixed seeds, counted limits)."""
+    from pinch_shift.synth import synth
+    for cdl, cell in (("iso_and", "iso_and_1"), ("lsup_xc", "lsup_xc_1")):
+        (d,) = synth(ROOT / "cells" / f"{cdl}.cdl", [1], tmp_path, progress=lambda *_: None)
+        a = library[cell]["dir"]
+        for f in (f"{cell}.gds", f"{cell}.cdl", f"{cell}.lef", "cell.json"):
+            assert (a / f).read_bytes() == (d / f).read_bytes(), (cell, f)
+
+
+def test_schematic_is_the_source_not_the_layout(library):
+    from pinch_shift.netlist import parse_cdl, scale
+    for cell, cdl, drive in (("lsup_xc_4", "lsup_xc", 4), ("iso_and_1", "iso_and", 1)):
+        got = parse_cdl(library[cell]["dir"] / f"{cell}.cdl")
+        want = scale(parse_cdl(ROOT / "cells" / f"{cdl}.cdl"), drive)
+        assert got.devices == want.devices and got.ports == want.ports
+        assert got.spec == want.spec and got.drive_devices == want.drive_devices
+
+
+def _regions(gds, layers):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    W = top.bbox_per_layer(ly.layer(189, 4)).width()
+    return W, {k: kdb.Region(top.begin_shapes_rec(ly.layer(*ld))).merged()
+               for k, ld in layers.items()}
+
+
+def test_frame_matches_the_kit_rows(library):
+    """Rails, the row's NWell, pSD band and NWell tie repeat sg13g2_stdcell's, measured."""
+    import klayout.db as kdb
+    from pinch_shift.frame import measure
+    from pinch_shift.layers import LAYERS
+    fr = measure()
+    L = {k: LAYERS[k] for k in ("Metal1", "NWell", "pSD", "Activ")}
+    # single height: iso_and holds the kit's frame from edge to edge, as a kit cell does
+    W, reg = _regions(library["iso_and_1"]["dir"] / "iso_and_1.gds", L)
+    for y in (0, 3780):
+        assert (reg["Metal1"] & kdb.Region(kdb.Box(0, y - 220, W, y + 220))).area() == W * 440
+    over = round(fr.nwell_over * 1000)
+    nw = kdb.Box(-over, round(fr.nwell[0] * 1000), W + over, round(fr.nwell[1] * 1000))
+    assert (reg["NWell"] ^ kdb.Region(nw)).is_empty()
+    po = round(fr.psd_over * 1000)
+    band = kdb.Region(kdb.Box(-po, round(fr.psd_band[0] * 1000), W + po,
+                              round(fr.psd_band[1] * 1000)))
+    assert (band - reg["pSD"]).is_empty()
+    tie = kdb.Region(kdb.Box(0, round(fr.ntap_act[0] * 1000), W, round(fr.ntap_act[1] * 1000)))
+    assert (tie - reg["Activ"]).is_empty()
+    # double height: VSS at both outer rails, VDD in the middle; the row's well on the left
+    W, reg = _regions(library["lsup_xc_1"]["dir"] / "lsup_xc_1.gds", L)
+    for y in (0, 3780, 7560):
+        assert (reg["Metal1"] & kdb.Region(kdb.Box(0, y - 220, W, y + 220))).area() == W * 440
+    left = reg["NWell"] & kdb.Region(kdb.Box(-over, -1000, 0, 9000))
+    assert left.bbox() == kdb.Box(-over, 1750, 0, 7560 - 1750)
+
+
+# ----------------------------------------------------------------------------- floorplan
+
+def test_floorplan_is_data_derived_from_the_spec():
+    """Wells come from each device's oxide and bulk net: iso_and is one cmos strip; lsup_xc
+    has the row's VDD well and a thick VDDH well between thick gaps; lsup_lecc_lv two thin
+    wells of two nets in one row; a thick pMOS in its own well refuses single height, with
+    the reason computed from the rules."""
+    from pinch_shift.floorplan import allowed_rows, candidates
+    r, fr = _setup()
+    fps = {c: candidates(_nl(c), r, fr) for c in ("iso_and", "lsup_xc", "lsup_lecc_lv")}
+    assert allowed_rows(_nl("iso_and")) == (1,) and allowed_rows(_nl("lsup_xc")) == (1, 2)
+    (rows, iso, why), = fps["iso_and"]
+    assert rows == 1 and why is None
+    assert [(s.kind, s.oxide, s.well) for s in iso.strips] == [("cmos", "thin", "VDD")]
+    (r1, none, why1), (r2, xc, _) = fps["lsup_xc"]
+    assert none is None and "NW.c1" in why1 and "VDDH" in why1
+    assert [(s.kind, s.oxide, s.well) for s in xc.strips] == [
+        ("cmos", "thin", "VDD"), ("gap", "thick", None), ("well", "thick", "VDDH"),
+        ("gap", "thick", None)]
+    (_, lv, _), = fps["lsup_lecc_lv"]
+    assert {s.well for s in lv.strips if s.kind != "gap"} == {"VDD", "VDDH"}
+    assert lv.rows == 1 and all(s.oxide == "thin" for s in lv.strips)
+    # plain data: what cell.json carries is the floorplan's own description
+    assert iso.describe()["strips"] == [{"name": "s0", "kind": "cmos", "oxide": "thin",
+                                         "well": "VDD"}]
+
+
+def test_floorplan_numbers_are_rule_values():
+    """The rail band, channel and column pitches are sums of rule values (FLOORPLAN.md)."""
+    from pinch_shift.floorplan import build, channel, pad_geometry
+    from pinch_shift.geom import nm
+    r, fr = _setup()
+    fp = build(_nl("lsup_xc"), r, fr, 2)
+    d = nm(fr.rail_w / 2) + nm(r.m1_wide_s)
+    assert fp.cnt_band == (3780 - d - nm(r.cnt_w) // 2, 3780 + d + nm(r.cnt_w) // 2)
+    assert fp.cnt_band == (3260, 4300)
+    pg = pad_geometry(r)
+    assert (pg["cnt0"], pg["poly1"]) == (160, 390)
+    assert channel(r) == 2 * 390 + nm(r.poly_s) == 960
+    assert (fp.col_pitch_m1, fp.col_pitch_poly) == (480, 750)
+    assert fp.edge_act == 105 and fp.edge_p == 110
+
+
+def test_a_device_without_a_region_is_refused(tmp_path):
+    """A thick-oxide pMOS on the row's rail has no region (no floorplan puts thick oxide in the
+    kit's VDD band): synthesis stops naming the device, before anything is drawn."""
+    from pinch_shift import PinchError
+    from pinch_shift.synth import synth
+    need_kit()
+    with pytest.raises(PinchError, match=r"MP1 \(sg13_hv_pmos\) has no region"):
+        synth(CASES / "synth" / "thick_p_on_rail.cdl", [1], tmp_path, progress=lambda *_: None)
+    with pytest.raises(PinchError, match=r"synth needs the cell spec"):
+        synth(CASES / "netlist" / "continuation.cdl", [1], tmp_path, progress=lambda *_: None)
+    assert not any(tmp_path.iterdir())
+
+
+def test_lsup_lecc_is_refused_for_its_thick_minimum_width(library):
+    """lsup_lecc's MP2/MP4/MPB are 0.15 um thick-oxide pMOS, below the model's 0.3 um: the
+    engine says so (a SHORTFALLS.md row, tests/test_cells.py)."""
+    cell = library["lsup_lecc_1"]
+    assert cell["dir"] is None
+    assert "MP2 (sg13_hv_pmos, W 0.15 um" in cell["log"] and "0.3 um" in cell["log"]
+
+
+# ----------------------------------------------------------------------------- placement
+
+def test_placement_is_the_cp_sat_optimum_and_deterministic():
+    """Phase 1 proves the width optimal; the same model twice gives the same placement."""
+    from pinch_shift.floorplan import build
+    from pinch_shift.fold import fold
+    from pinch_shift.place import Placer
+    r, fr = _setup()
+    nl = _nl("iso_and")
+    fp = build(nl, r, fr, 1)
+    folds = fold(nl, fp, r)
+    a, b = Placer(nl, fp, folds, r, 480), Placer(nl, fp, folds, r, 480)
+    assert a.status == "OPTIMAL" and a.sites == 5
+    pa, _, _ = a.placement(a.sites)
+    pb, _, _ = b.placement(b.sites)
+    assert [(x.device, x.region, x.nf, x.variant, x.u) for x in pa.blocks] == \
+           [(x.device, x.region, x.nf, x.variant, x.u) for x in pb.blocks]
+    # iso_and's n and p rows line up gate by gate (A, EN, NX), as the kit's and2 does
+    assert len(pa.aligned) == 3
+
+
+def test_routing_failure_goes_back_to_placement(monkeypatch):
+    """A placement the router refuses is excluded and the next one tried; after the counted
+    tries at one width, one more site; and then synthesis stops, saying so."""
+    from pinch_shift import PinchError
+    from pinch_shift import synth as S
+    from pinch_shift.route import RouteError
+    r, fr = _setup()
+    seen = []
+    real = S.stage_route
+
+    def flaky(d, progress=None):
+        seen.append((d.placement.sites, tuple((b.device, b.region, b.nf, b.variant, b.u)
+                                              for b in d.placement.blocks)))
+        if len(seen) <= 2:
+            raise RouteError("refused for the test", "X")
+        return real(d, progress)
+    monkeypatch.setattr(S, "stage_route", flaky)
+    d = S.build(_nl("iso_and"), r, fr, progress=lambda *_: None)
+    assert len(seen) == 3 and len(set(seen)) == 3          # three different placements
+    assert d.placement.sites == 5                          # all at the narrowest width
+
+    def never(d, progress=None):
+        seen.append(d.placement.sites)
+        raise RouteError("refused for the test", "X")
+    seen.clear()
+    monkeypatch.setattr(S, "stage_route", never)
+    with pytest.raises(PinchError, match="no routable placement up to 7 sites"):
+        S.build(_nl("iso_and"), r, fr, progress=lambda *_: None)
+    assert seen == [5] * S.ROUTE_TRIES[0] + [6] * S.ROUTE_TRIES[1] + [7] * S.ROUTE_TRIES[2]
+
+
+# ----------------------------------------------------------------------------- gates
+
+def test_m1e_applies_to_long_runs_only():
+    """M1.e (0.22 um beside wide Metal1) binds a terminal's way out only where its parallel run
+    with the rail passes M1_e_run (1.0 um); a routed wire always keeps it."""
+    from pinch_shift.geom import Box, Canvas
+    from pinch_shift.route import M1, M1_E_RUN, Router
+    r, fr = _setup()
+    rt = Router(Canvas("t", 9600, 3780), r, pitch=205)
+    rail = Box(0, -220, 9600, 220)
+    for run, want in ((M1_E_RUN, 180), (M1_E_RUN + 5, 220)):
+        term = Box(1000, 400, 1000 + run, 560)
+        assert rt._need(M1, Box(1000, 400, 1160, 600), rail, short=term) == want
+    assert rt._need(M1, Box(1000, 400, 1160, 600), rail) == 220
+
+
 def test_edge_keepouts_bite():
     """edges.edge_problems on drawn canvases: on every edge and layer a shape at its keep-out
     passes, 5 nm nearer or across the edge fails; a merging shape passes when it reaches the
     edge or stays out of the keep-out and fails when it stops short inside it."""
-    from pinch_shift.draw import Box, Canvas
     from pinch_shift.edges import EDGES, edge_problems, keeps
-    from pinch_shift.place import nm
-    r, fr = _edge_setup()
+    from pinch_shift.geom import Box, Canvas, nm
+    r, fr = _setup()
     W, H = 7200, 7560
     table = keeps(r, fr, 2)
-    for layer, v in (("Via1", r.v1_s), ("Metal2", r.m2_s), ("ThickGateOx", r.tgo_s), ("pSD", r.psd_s),
-                     ("Metal1", r.m1_s), ("Via2", r.vn_s)):
+    for layer, v in (("Via1", r.v1_s), ("Metal2", r.m2_s), ("ThickGateOx", r.tgo_s),
+                     ("pSD", r.psd_s), ("Metal1", r.m1_s), ("Via2", r.vn_s)):
         assert table[layer][1] == {e: nm(v / 2) for e in EDGES}, layer
-    # another net's well: NW.b1 from the kit's VDD well (0.24 um past the sides, 1.75 um back from
-    # a VSS rail), NW.b/2 from its own copy across a VSS rail
     assert table["NWell"][1] == {"left": 2040, "right": 2040, "bottom": 310, "top": 310}
     assert keeps(r, fr, 1)["NWell"][1]["top"] == nm(r.nw_b1 + fr.nwell[1] - fr.row_h)
 
     def at(edge, d, s=300):
-        """An s x s box d inside ``edge`` (negative: across it), halfway along it."""
-        return {"left": Box(d, H // 2, d + s, H // 2 + s), "right": Box(W - d - s, H // 2, W - d, H // 2 + s),
-                "bottom": Box(W // 2, d, W // 2 + s, d + s), "top": Box(W // 2, H - d - s, W // 2 + s, H - d)}[edge]
+        return {"left": Box(d, H // 2, d + s, H // 2 + s),
+                "right": Box(W - d - s, H // 2, W - d, H // 2 + s),
+                "bottom": Box(W // 2, d, W // 2 + s, d + s),
+                "top": Box(W // 2, H - d - s, W // 2 + s, H - d)}[edge]
 
     def problems(*shapes):
         cv = Canvas("t", W, H)
@@ -134,44 +271,24 @@ def test_edge_keepouts_bite():
             assert problems(("pSD", at(e, d), True)) == [], (e, d)
         for d in (5, k - 5):
             assert problems(("pSD", at(e, d), True)), (e, d)
-    # what is judged is what sticks out of the merging shapes: a VSS strap onto the rail passes,
-    # the same strap run past the rail and the cell edge does not
     rail = ("Metal1", Box(0, -220, W, 220), True)
     assert problems(rail, ("Metal1", Box(1000, 40, 1160, 600), False)) == []
     assert problems(rail, ("Metal1", Box(1000, -300, 1160, 600), False))
     assert "no edge keep-out rule" in problems(("Metal4", at("left", 5000), False))[0]
 
 
-def test_cell_edge_distances(capsys):
-    """lsup_xc_1 as drawn: nothing breaks a keep-out; TGO, Via1 and Metal2 distances reported."""
-    from pinch_shift.edges import edge_problems, keeps
-    from pinch_shift.netlist import parse_cdl, scale
-    from pinch_shift.synth import build
-    r, fr = _edge_setup()
-    _, cv = build(scale(parse_cdl(CDL), 1), r, fr, progress=lambda *_: None)
-    assert edge_problems(cv, r, fr) == []
-    table = keeps(r, fr, 2)
-    with capsys.disabled():
-        for layer in ("ThickGateOx", "Via1", "Metal2"):
-            d = {e: min(f(b) for b, _ in cv.of(layer)) for e, f in (
-                ("bottom", lambda b: b.y0), ("top", lambda b: cv.H - b.y1),
-                ("left", lambda b: b.x0), ("right", lambda b: cv.W - b.x1))}
-            print(f"\n{layer}: nearest to the edges (nm) {d}, keep-out {table[layer][1]['top']}", end="")
-            assert min(d.values()) >= table[layer][1]["top"]
-
-
-def test_synth_reads_the_spec_and_refuses_what_its_template_cannot_build(tmp_path):
-    """Pins come from the cell spec; a cell without one, or with supplies the floorplan template
-    does not build (issue 7), stops before anything is drawn."""
+def test_stripe_keeps_one_um_from_the_rails():
+    """A supply stripe 1.0 um from a rail passes; 5 nm nearer is refused."""
     from pinch_shift import PinchError
-    from pinch_shift.netlist import parse_cdl
-    from pinch_shift.synth import pin_uses, synth
-    cases = ROOT / "tests" / "cases" / "netlist"
-    uses = {p: (u["direction"], u["use"]) for p, u in pin_uses(parse_cdl(CDL).spec).items()}
-    assert uses == {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
-                    "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
-    with pytest.raises(PinchError, match=r"synth needs the cell spec"):
-        synth(cases / "continuation.cdl", [1], tmp_path, progress=lambda *_: None)
-    with pytest.raises(PinchError, match=r"floorplan template builds only power VDD VDDH"):
-        synth(cases / "spec_good_and.cdl", [1], tmp_path, progress=lambda *_: None)
-    assert not any(tmp_path.iterdir())
+    from pinch_shift.finish import stripes
+    from pinch_shift.geom import Canvas
+    from pinch_shift.route import Routes
+    r, fr = _setup()
+    for y, ok in ((1000, True), (995, False), (3780 - 1000, True), (3780 - 995, False)):
+        cv = Canvas("t", 4800, 3780)
+        routes = Routes(wires={}, drops={"VDDH": ((2400, y),)}, stripes={"VDDH": y})
+        if ok:
+            stripes(cv, routes, r, 1)
+        else:
+            with pytest.raises(PinchError, match="within 1.0 um of a rail"):
+                stripes(cv, routes, r, 1)

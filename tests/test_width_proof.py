@@ -54,16 +54,19 @@ def _synth(cdl, drive, out, **kw):
 # ------------------------------------------------------------------ synth against the proof
 
 @pytest.mark.parametrize("cdl,drive", CELLS, ids=[f"{c.stem}_{d}" for c, d in CELLS])
-def test_synth_is_as_narrow_as_the_proof(cdl, drive, tmp_path, capsys):
+def test_synth_is_as_narrow_as_the_proof(cdl, drive, library, capsys):
+    """synth as built this session (conftest's library) against the proof."""
     need_kit()
     t0 = time.perf_counter()
     proof = _proof(cdl, drive)
     wall = time.perf_counter() - t0
+    cell = library[f"{cdl.stem}_{drive}"]
+    assert cell["info"] is not None, cell["log"]
+    sites, rows = int(cell["info"]["sites"]), int(cell["info"]["rows"])
     with capsys.disabled():
         print(f"\n[width proof] {proof.cell}: {proof.sites} sites, {proof.rows} row(s), "
               f"examined {proof.examined}, legal {proof.legal}, {proof.seconds:.1f} s cpu "
-              f"({wall:.1f} s wall)")
-    sites, rows = _synth(cdl, drive, tmp_path)
+              f"({wall:.1f} s wall); synth {sites} sites, {rows} row(s)")
     assert wp.check_width(sites, rows, proof) == [], proof.witness
 
 

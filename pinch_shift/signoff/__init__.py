@@ -1,4 +1,5 @@
-"""Sign-off of a built cell: kit DRC, DRC of an abutment array, kit LVS, our VDDH QA rule, XOR.
+"""Sign-off of a built cell: kit DRC, DRC of an abutment array, kit LVS, our VDDH QA rule, XOR,
+and the function of its Magic-extracted netlist at the typical and both slow corners.
 
 The QA rule applies to every power pin of the cell spec (its CDL's pragmas) other than the row
 rail (the first *.POWER pin): for lsup_xc, VDDH.
@@ -22,7 +23,7 @@ from ._kit import NoKitError, SignoffError
 
 __all__ = ["check", "NoKitError", "SignoffError", "STEPS"]
 
-STEPS = ("drc", "drc_abut", "lvs", "qa", "xor")
+STEPS = ("drc", "drc_abut", "lvs", "qa", "xor", "function")
 
 
 def _workers() -> int:
@@ -89,6 +90,15 @@ def _step_xor(gds, top, sdir):
                                "windows": r.windows}
 
 
+def _step_function(gds, top, sdir, cdl):
+    from .function import check_function  # noqa: PLC0415
+
+    if not cdl.is_file():
+        return False, f"no schematic {cdl} (the function check reads the cell spec from it)", {}
+    r = check_function(gds, cdl, top, sdir / "function")
+    return r.ok, r.summary(), {"points": r.points, "netlist": r.netlist}
+
+
 def check(cell_dir, progress=print) -> dict:
     """Run every sign-off step on ``cell_dir`` (holding ``<cell>.gds`` and ``<cell>.cdl``).
 
@@ -102,7 +112,7 @@ def check(cell_dir, progress=print) -> dict:
     if not gds.is_file():
         raise SignoffError(f"{gds} not found (build the cell first)")
     sdir = cell_dir / "signoff"
-    for sub in ("drc", "abut", "lvs", "qa"):
+    for sub in ("drc", "abut", "lvs", "qa", "function"):
         (sdir / sub).mkdir(parents=True, exist_ok=True)
     jobs = {
         "drc": lambda: _step_drc(gds, top, sdir),
@@ -110,6 +120,7 @@ def check(cell_dir, progress=print) -> dict:
         "lvs": lambda: _step_lvs(gds, top, sdir, cdl),
         "qa": lambda: _step_qa(gds, top, sdir, cdl),
         "xor": lambda: _step_xor(gds, top, sdir),
+        "function": lambda: _step_function(gds, top, sdir, cdl),
     }
     steps: dict[str, dict] = {}
     nokit: NoKitError | None = None

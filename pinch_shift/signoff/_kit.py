@@ -10,7 +10,8 @@ import os
 import shutil
 from pathlib import Path
 
-from .. import PinchError
+from .. import PinchError, kit
+from ..rules import pdk_root
 
 KIT_NAME = "ihp-sg13g2"
 DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
@@ -27,39 +28,37 @@ class SignoffError(PinchError):
     """A sign-off input is missing or malformed (not a kit problem)."""
 
 
-def kit_root() -> Path:
-    """``$PDK_ROOT/ihp-sg13g2``, checked to exist (rules.pdk_root, as a NoKitError)."""
-    from ..rules import pdk_root
+def _in_kit(where):
+    """``where()`` (a pinch_shift.kit lookup), its nokit PinchError as a NoKitError."""
     try:
-        return pdk_root()
+        return where()
     except PinchError as e:
         raise NoKitError(str(e).removeprefix("nokit: ")) from None
 
 
-def _need(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise NoKitError(f"{what} not found at {path}")
-    return path
+def kit_root() -> Path:
+    """``$PDK_ROOT/ihp-sg13g2``, checked to exist (rules.pdk_root, as a NoKitError)."""
+    return _in_kit(pdk_root)
 
 
 def run_drc_script() -> Path:
-    return _need(kit_root() / "libs.tech/klayout/tech/drc/run_drc.py", "kit run_drc.py")
+    return _in_kit(kit.run_drc_script)
 
 
 def run_lvs_script() -> Path:
-    return _need(kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py", "kit run_lvs.py")
+    return _in_kit(kit.run_lvs_script)
 
 
 def stdcell_gds() -> Path:
-    return _need(kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", "sg13g2_stdcell.gds")
+    return _in_kit(kit.stdcell_gds)
 
 
 def stdcell_cdl() -> Path:
-    return _need(kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl", "sg13g2_stdcell.cdl")
+    return _in_kit(kit.stdcell_cdl)
 
 
 def io_gds() -> Path:
-    return _need(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", "sg13g2_io.gds")
+    return _in_kit(kit.io_gds)
 
 
 def python_exe() -> str:
@@ -151,8 +150,7 @@ def deck_rule(key: str) -> float:
     """A value of the kit DRC deck (sg13g2_tech_default.json), e.g. deck_rule("M1_b") -> 0.18."""
     import json  # noqa: PLC0415
 
-    path = _need(kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
-                 "DRC deck values sg13g2_tech_default.json")
+    path = _in_kit(kit.drc_deck_json)
     rules = json.loads(path.read_text()).get("drc_rules", {})
     if key not in rules:
         raise SignoffError(f"deck has no rule {key}")

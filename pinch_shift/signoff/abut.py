@@ -30,10 +30,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..layers import ld
 from ._kit import SignoffError, klayout_db, open_cell, stdcell_gds
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_fill_1")
-PRBOUNDARY = (189, 4)
 
 
 @dataclass
@@ -80,7 +80,7 @@ def check_stack(v: list[str], n: int) -> None:
 
 
 def _frame(db, ly, cell):
-    pb = ly.find_layer(*PRBOUNDARY)
+    pb = ly.find_layer(*ld("prBoundary"))
     fr = cell.bbox_per_layer(pb) if pb is not None else db.Box()
     if fr.empty():
         raise SignoffError(f"{cell.name} has no prBoundary (189/4): cannot place it in a row")

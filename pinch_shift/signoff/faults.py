@@ -26,20 +26,16 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import layers
+from ..layers import FULL_CUT_ABOVE, FULL_METALS
 from ._kit import SignoffError, deck_rule, klayout_db, open_cell
 
-METALS = [  # name, drawing, pin, text
-    ("Metal1", (8, 0), (8, 2), (8, 25)),
-    ("Metal2", (10, 0), (10, 2), (10, 25)),
-    ("Metal3", (30, 0), (30, 2), (30, 25)),
-    ("Metal4", (50, 0), (50, 2), (50, 25)),
-    ("Metal5", (67, 0), (67, 2), (67, 25)),
-    ("TopMetal1", (126, 0), (126, 2), (126, 25)),
-    ("TopMetal2", (134, 0), (134, 2), (134, 25)),
-]
-VIAS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
-        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, PRB = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (189, 4)
+# read as layers.ld(...): here ``ld`` is the usual local name of a (layer, datatype) pair
+METALS = [(m, layers.ld(m), layers.ld(f"{m}.pin"), layers.ld(f"{m}.text"))  # name, drawing, pin, text
+          for m in FULL_METALS]
+VIAS = [(FULL_CUT_ABOVE[m], layers.ld(FULL_CUT_ABOVE[m])) for m in FULL_METALS[:-1]]
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, PRB = (
+    layers.ld(n) for n in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "ThickGateOx", "prBoundary"))
 
 
 @dataclass
@@ -315,7 +311,7 @@ def m1_spacing(gds, out, topcell=None, cdl=None, gap_um=0.12, search_um=0.6) -> 
     if best is None:
         raise SignoffError(f"no pair of different-net Metal1 shapes within {search_um} um in {cell.name}")
     d, box, a, b = best
-    cell.shapes(ly.layer(8, 0)).insert(box)
+    cell.shapes(ly.layer(*layers.ld("Metal1"))).insert(box)
     o = _write(ly, cell, out)
     return Fault("m1_spacing", Path(gds), o, cell.name, a,
                  f"Metal1 of net {a} grown by {(d - gap) * dbu:.3f} um "
@@ -379,9 +375,9 @@ def cut_net(gds, out, net, topcell=None, cdl=None) -> Fault:
     db, ly, cell, tr = _open_flat(gds, topcell, cdl)
     dbu = ly.dbu
     n = tr.net(net)
-    plan = [("Metal2", (10, 0), (10, 2), [tr.vias["Via1"], tr.vias["Via2"]]),
-            ("Metal1", (8, 0), (8, 2), [tr.cont, tr.vias["Via1"]])]
-    for metal, drw, pin, anchor_layers in plan:
+    plan = [("Metal2", [tr.vias["Via1"], tr.vias["Via2"]]), ("Metal1", [tr.cont, tr.vias["Via1"]])]
+    for metal, anchor_layers in plan:
+        drw, pin = layers.ld(metal), layers.ld(f"{metal}.pin")
         metal_r = tr.shapes(n, tr.conductors[metal])
         anchors = db.Region()
         for al in anchor_layers:
@@ -423,8 +419,8 @@ def vddh_to_rail(gds, out, topcell=None, mode="strap", net="VDDH", rail="VDD", r
         moved = 0
         y = rails[0]
         x = (fr.left + fr.right) // 2
-        for _, _, _, txt in METALS:
-            for ld in (txt, (txt[0], 2), (txt[0], 0)):
+        for _, drw, pin, txt in METALS:
+            for ld in (txt, pin, drw):
                 idx = ly.find_layer(*ld)
                 if idx is None:
                     continue
@@ -432,7 +428,8 @@ def vddh_to_rail(gds, out, topcell=None, mode="strap", net="VDDH", rail="VDD", r
                     if sh.is_text() and _norm(sh.text.string) == _norm(net):
                         t = sh.text
                         sh.delete()
-                        cell.shapes(ly.layer(8, 25)).insert(db.Text(t.string, db.Trans(x, y)))
+                        cell.shapes(ly.layer(*layers.ld("Metal1.text"))).insert(
+                            db.Text(t.string, db.Trans(x, y)))
                         moved += 1
         if not moved:
             raise SignoffError(f"no {net} label in {cell.name}")
@@ -462,7 +459,7 @@ def vddh_to_rail(gds, out, topcell=None, mode="strap", net="VDDH", rail="VDD", r
     _, b, y = best
     xc = (b.left + b.right) // 2
     strap = db.Box(xc - w // 2, min(b.center().y, y), xc + w // 2, max(b.center().y, y))
-    cell.shapes(ly.layer(8, 0)).insert(strap)
+    cell.shapes(ly.layer(*layers.ld("Metal1"))).insert(strap)
     o = _write(ly, cell, out)
     return Fault("vddh_to_rail", Path(gds), o, cell.name, net,
                  f"Metal1 strap {_um(db, strap, dbu)} from {net} to the {rail} rail at y={y * dbu:.3f}",
@@ -496,7 +493,8 @@ def shrink_psd(gds, out, topcell=None, pull_um=0.1) -> Fault:
 # The routed block is hierarchical (kit cells, our cells and via cells under one top); these two
 # faults edit only the top level, where the router's wires and vias are, and need no tracer.
 # (metal drawing layer, its pin datatype, its text datatype, the via cut above it)
-_STACK = [((8, 0), 2, 25, 19), ((10, 0), 2, 25, 29), ((30, 0), 2, 25, 49), ((50, 0), 2, 25, 66)]
+_STACK = [(layers.ld(m), layers.ld(f"{m}.pin")[1], layers.ld(f"{m}.text")[1],
+           layers.ld(layers.CUT_ABOVE[m])[0]) for m in layers.METALS[:4]]
 
 
 def _pin_region(db, ly, master, pin):
@@ -572,7 +570,7 @@ def detach_pin(gds, out, cell_name, pin, topcell=None, which=0) -> Fault:
                  f"{len(removed)} top-level shapes/vias ({'; '.join(removed[:4])})")
 
 
-def crowd_wire(gds, out, topcell=None, layer=("Metal2", (10, 0), "Mn_b"), gap_um=0.10,
+def crowd_wire(gds, out, topcell=None, layer=("Metal2", layers.ld("Metal2"), "Mn_b"), gap_um=0.10,
                length_um=1.0) -> Fault:
     """Beside the longest top-level wire on ``layer``, add a stub of another (new) net at
     ``gap_um``, below the deck's spacing rule, where nothing else lies within the rule."""
@@ -665,7 +663,7 @@ def edge_via(gds, out, topcell=None, edge="top", over_um=0.02) -> Fault:
     um = lambda v: int(round(v / dbu))  # noqa: E731
     a, c1, e1 = um(deck_rule("V1_a")), um(deck_rule("Vn_c1")), um(deck_rule("V1_c1"))
     over = um(over_um)
-    rail_m1 = _polys(db, ly, cell, (8, 0)).merged() & db.Region(db.Box(fr.left, y_edge - 1, fr.right, y_edge + 1))
+    rail_m1 = _polys(db, ly, cell, layers.ld("Metal1")).merged() & db.Region(db.Box(fr.left, y_edge - 1, fr.right, y_edge + 1))
     if rail_m1.is_empty():
         raise SignoffError(f"{cell.name}: no Metal1 rail on the {edge} edge")
     y0 = y_edge - over if inward > 0 else y_edge + over - a
@@ -673,9 +671,9 @@ def edge_via(gds, out, topcell=None, edge="top", over_um=0.02) -> Fault:
     pad_h = a + 2 * c1
     area = deck_rule("Mn_d") / (dbu * dbu)
     pad_w = max(pad_h, math.ceil(area / pad_h / 10) * 10)
-    m2 = _polys(db, ly, cell, (10, 0)).merged()
-    v1 = _polys(db, ly, cell, (19, 0)).merged()
-    m1 = _polys(db, ly, cell, (8, 0)).merged()
+    m2 = _polys(db, ly, cell, layers.ld("Metal2")).merged()
+    v1 = _polys(db, ly, cell, layers.ld("Via1")).merged()
+    m1 = _polys(db, ly, cell, layers.ld("Metal1")).merged()
     s2, sv = um(deck_rule("Mn_b")), um(deck_rule("V1_b"))
     step = um(0.48)
     for x in range(fr.left + step * 2, fr.right - step * 2, step):
@@ -687,8 +685,8 @@ def edge_via(gds, out, topcell=None, edge="top", over_um=0.02) -> Fault:
             continue
         if not (db.Region(cut).sized(e1) - m1).is_empty():
             continue  # the rail must enclose the cut by V1.c1 (alone the cell stays clean)
-        cell.shapes(ly.layer(19, 0)).insert(cut)
-        cell.shapes(ly.layer(10, 0)).insert(pad)
+        cell.shapes(ly.layer(*layers.ld("Via1"))).insert(cut)
+        cell.shapes(ly.layer(*layers.ld("Metal2"))).insert(pad)
         o = _write(ly, cell, out)
         return Fault("edge_via", Path(gds), o, cell.name, "VSS",
                      f"Via1 {_um(db, cut, dbu)} with Metal2 pad on the {edge} rail, "

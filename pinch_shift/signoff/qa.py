@@ -5,7 +5,9 @@ spec other than the row rail.
 
 The rule itself lives in a KLayout Python script so it can run in the KLayout binary
 (``klayout -b -r``) as well as with the klayout Python module (default, no binary needed).
-The row height and rail half-width are measured from the kit's sg13g2_inv_1 at run time.
+The row height and rail half-width are measured from the kit's sg13g2_inv_1 at run time; they
+and the layer table (pinch_shift.layers, which the KLayout binary's Python cannot import) are
+handed to the script.
 """
 
 from __future__ import annotations
@@ -19,6 +21,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..layers import LAYERS, ld
 from ._kit import NoKitError, SignoffError, klayout_db, stdcell_gds
 
 SCRIPT = Path(__file__).with_name("qa") / "vddh_rail.py"
@@ -53,8 +56,8 @@ def kit_frame() -> tuple[float, float]:
     cell = ly.cell("sg13g2_inv_1")
     if cell is None:
         raise NoKitError("sg13g2_inv_1 missing from sg13g2_stdcell.gds")
-    frame = cell.bbox_per_layer(ly.layer(189, 4))
-    m1 = db.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
+    frame = cell.bbox_per_layer(ly.layer(*ld("prBoundary")))
+    m1 = db.Region(cell.begin_shapes_rec(ly.layer(*ld("Metal1")))).merged()
     # a 1-dbu column at the cell's left edge around y=bottom cuts only the full-width VSS rail
     col = (m1 & db.Region(db.Box(frame.left, frame.bottom - 1000, frame.left + 1, frame.bottom + 1000))).bbox()
     if col.empty():
@@ -77,7 +80,8 @@ def run_qa(gds, topcell: str | None = None, out_json=None, net: str = "VDDH",
             raise NoKitError("klayout binary not on PATH")
         out = Path(out_json) if out_json else gds.with_suffix(".qa.json")
         cmd = [exe, "-b", "-r", str(SCRIPT), "-rd", f"qa_input={gds}", "-rd", f"qa_output={out}",
-               "-rd", f"qa_net={net}", "-rd", f"qa_row_height={row_h}", "-rd", f"qa_rail_half={half}"]
+               "-rd", f"qa_net={net}", "-rd", f"qa_row_height={row_h}", "-rd", f"qa_rail_half={half}",
+               "-rd", f"qa_layers={json.dumps(LAYERS)}"]
         if topcell:
             cmd += ["-rd", f"qa_topcell={topcell}"]
         proc = subprocess.run(cmd, capture_output=True, text=True)
@@ -87,7 +91,8 @@ def run_qa(gds, topcell: str | None = None, out_json=None, net: str = "VDDH",
     else:
         klayout_db()  # nokit check
         mod = runpy.run_path(str(SCRIPT), run_name="pinch_shift_qa")
-        report = mod["run_file"](str(gds), topcell, str(out_json) if out_json else None, net, row_h, half)
+        report = mod["run_file"](str(gds), topcell, str(out_json) if out_json else None, net, row_h, half,
+                                 LAYERS)
     return QaResult(gds=gds, topcell=report["cell"], violations=report["violations"], info=report["info"],
                     seconds=time.monotonic() - t0, net=net)
 

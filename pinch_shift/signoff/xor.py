@@ -17,10 +17,10 @@ from __future__ import annotations
 import time
 from dataclasses import dataclass, field
 
+from ..layers import ld
 from ._kit import io_gds, klayout_db, open_cell, stdcell_gds
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
-PRBOUNDARY = (189, 4)
+COMPARED = ("Activ", "GatPoly", "Metal1")
 ORIENTATIONS = ("r0", "mx", "my", "r180")
 
 
@@ -52,15 +52,15 @@ class XorResult:
 def _frames(db, ly, cell):
     """(frame, bbox) of a cell; frame = prBoundary, else bbox."""
     bb = cell.bbox()
-    pb = ly.find_layer(*PRBOUNDARY)
+    pb = ly.find_layer(*ld("prBoundary"))
     fr = cell.bbox_per_layer(pb) if pb is not None else db.Box()
     return (bb if fr.empty() else fr), bb
 
 
 def _regions(db, ly, cell, scale):
     out = {}
-    for name, (l, d) in LAYERS.items():
-        idx = ly.find_layer(l, d)
+    for name in COMPARED:
+        idx = ly.find_layer(*ld(name))
         r = db.Region(cell.begin_shapes_rec(idx)) if idx is not None else db.Region()
         if scale != 1.0:
             r = r.transformed(db.ICplxTrans(scale))
@@ -121,7 +121,7 @@ def xor_against_kit(gds, topcell: str | None = None) -> XorResult:
                 moved = ofrm.transformed(t)
                 shift = db.Trans(kfrm.left - moved.left, kfrm.bottom - moved.bottom)
                 tt = shift * t
-                areas = {n: (oreg[n].transformed(tt) ^ kreg[n]).area() for n in LAYERS}
+                areas = {n: (oreg[n].transformed(tt) ^ kreg[n]).area() for n in COMPARED}
                 if all(a == 0 for a in areas.values()):
                     if (kc.name, o) not in res.equal:
                         res.equal.append((kc.name, o))
@@ -153,19 +153,19 @@ def _windows(db, ours_ly, ours, res, site_um=0.48):
             moved = kfr.transformed(t)
             tt = db.Trans(-moved.left, -moved.bottom) * t
             frame = db.Region(db.Box(0, 0, kfr.width(), kfr.height()))
-            regs = {n: (kreg[n].transformed(tt) & frame).merged() for n in LAYERS}
+            regs = {n: (kreg[n].transformed(tt) & frame).merged() for n in COMPARED}
             shapes.setdefault((kfr.width(), kfr.height()), []).append((kc.name, o, regs))
     for (w, h), cands in sorted(shapes.items()):
         for y in range(ofr.bottom, ofr.top - h + 1, h):
             for x in range(ofr.left, ofr.right - w + 1, site):
                 win = db.Region(db.Box(x, y, x + w, y + h))
                 back = db.Trans(-x, -y)
-                ours_here = {n: (oreg[n] & win).transformed(back).merged() for n in LAYERS}
+                ours_here = {n: (oreg[n] & win).transformed(back).merged() for n in COMPARED}
                 area = {n: r.area() for n, r in ours_here.items()}
                 res.windows += 1
                 for name, o, regs in cands:
-                    if any(regs[n].area() != area[n] for n in LAYERS):
+                    if any(regs[n].area() != area[n] for n in COMPARED):
                         continue   # cheap reject: an equal window has equal areas
-                    if all((regs[n] ^ ours_here[n]).is_empty() for n in LAYERS):
+                    if all((regs[n] ^ ours_here[n]).is_empty() for n in COMPARED):
                         res.inside.append((name, o, round(x * ours_ly.dbu, 3),
                                            round(y * ours_ly.dbu, 3)))

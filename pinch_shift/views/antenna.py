@@ -20,10 +20,12 @@ from decimal import ROUND_HALF_UP, Decimal
 
 import klayout.db as kdb
 
-ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+from pinch_shift.layers import CUT_ABOVE, ld
+
 # Metals as (drawing, pin): a pin shape conducts like the drawing it sits on
-STACK = {"Metal1": ((8, 0), (8, 2)), "Metal2": ((10, 0), (10, 2)), "Metal3": ((30, 0), (30, 2))}
-VIAS = {"Via1": ((19, 0), "Metal1", "Metal2"), "Via2": ((29, 0), "Metal2", "Metal3")}
+STACK = {m: (ld(m), ld(f"{m}.pin")) for m in ("Metal1", "Metal2", "Metal3")}
+# cut -> (its layer, the metal below, the metal above)
+VIAS = {CUT_ABOVE[lo]: (ld(CUT_ABOVE[lo]), lo, hi) for lo, hi in zip(STACK, list(STACK)[1:])}
 
 # The LEF figures are written to 4 decimals of um^2: a stated value within half a unit of the
 # last digit of the drawn area is the same figure.
@@ -46,12 +48,12 @@ def pin_antenna_areas(ly: kdb.Layout, cell: kdb.Cell, pins: dict) -> dict:
 
     A pin made of several unconnected pieces sums the nets of all its pieces (each once).
     """
-    activ, poly = _region(ly, cell, ACTIV), _region(ly, cell, GATPOLY)
-    derived = {"GatPoly": poly, "SD": activ - poly, "Cont": _region(ly, cell, CONT)}
+    activ, poly = _region(ly, cell, ld("Activ")), _region(ly, cell, ld("GatPoly"))
+    derived = {"GatPoly": poly, "SD": activ - poly, "Cont": _region(ly, cell, ld("Cont"))}
     for m, (drw, pin) in STACK.items():
         derived[m] = _region(ly, cell, drw) + _region(ly, cell, pin)
-    for v, (ld, _, _) in VIAS.items():
-        derived[v] = _region(ly, cell, ld)
+    for v, (cut, _, _) in VIAS.items():
+        derived[v] = _region(ly, cell, cut)
     # a flat scratch layout of the derived layers, so one extraction sees them all
     fl = kdb.Layout()
     fl.dbu = ly.dbu

@@ -121,12 +121,14 @@ def render_png(gds, out_path, size: int = 900) -> Path | None:
         import klayout.lay as lay
     except ImportError:
         return None
+    from pinch_shift import PinchError, kit
     from pinch_shift.rules import pdk_root
     v = lay.LayoutView()
     v.load_layout(str(gds))
-    lyp = pdk_root() / "libs.tech/klayout/tech/sg13g2.lyp"
-    if lyp.is_file():
-        v.load_layer_props(str(lyp))
+    try:
+        v.load_layer_props(str(kit.lyp()))
+    except PinchError:
+        pdk_root()   # no kit is an error; a kit without its .lyp only costs the colours
     v.max_hier()
     v.zoom_fit()
     out = Path(out_path)

@@ -39,15 +39,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from pinch_shift import PinchError
+from pinch_shift.layers import CUT_ABOVE, ld
 from pinch_shift.views.antenna import fmt_area, pin_antenna_areas, same_figure
 
-PR_BOUNDARY = (189, 4)
-# name -> (drawing, pin, label)
-METALS = {
-    "Metal1": ((8, 0), (8, 2), (8, 25)),
-    "Metal2": ((10, 0), (10, 2), (10, 25)),
-    "Metal3": ((30, 0), (30, 2), (30, 25)),
-}
+# the metals a cell's pins and obstructions may use: name -> (drawing, pin, label)
+METALS = {m: (ld(m), ld(f"{m}.pin"), ld(f"{m}.text")) for m in ("Metal1", "Metal2", "Metal3")}
 SITE_1H = ("CoreSite", 0.48, 3.78)          # the kit's row site
 SITE_2H = ("pinchSite2H", 0.48, 7.56)       # our double-height thick-oxide site
 
@@ -113,7 +109,7 @@ def read_cell_geometry(gds_path, cell: str) -> CellGeometry:
     c = ly.cell(cell)
     if c is None:
         raise PinchError(f"{gds_path}: no cell {cell!r}")
-    bnd = _flat_region(ly, c, PR_BOUNDARY)
+    bnd = _flat_region(ly, c, ld("prBoundary"))
     if bnd.is_empty():
         raise PinchError(f"{gds_path}: cell {cell} has no prBoundary (189/4)")
     pins: dict = {}
@@ -154,7 +150,8 @@ def read_cell_geometry(gds_path, cell: str) -> CellGeometry:
                         pin_antenna_areas(ly, c, pins))
 
 
-VIAS = {("Metal1", "Metal2"): (19, 0), ("Metal2", "Metal3"): (29, 0)}
+# (lower, upper) metal -> the cut between them
+VIAS = {(lo, hi): ld(CUT_ABOVE[lo]) for lo, hi in zip(METALS, list(METALS)[1:])}
 
 
 def _net_by_connectivity(ly, cell, metal: str, poly: kdb.Polygon) -> str | None:

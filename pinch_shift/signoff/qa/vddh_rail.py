@@ -2,8 +2,14 @@
 #
 # Run stand-alone:
 #   klayout -b -r vddh_rail.py -rd qa_input=CELL.gds [-rd qa_topcell=CELL] -rd qa_output=OUT.json
-#           [-rd qa_net=VDDH] [-rd qa_row_height=3.78] [-rd qa_rail_half=0.22]
+#           [-rd qa_net=VDDH] [-rd qa_row_height=3.78] [-rd qa_rail_half=0.22] [-rd qa_layers=JSON]
 # or from Python (pinch_shift.signoff.qa runs it with runpy and the klayout module).
+#
+# The layer numbers are not written here: they come from pinch_shift.layers, the project's one
+# table.  KLayout's own Python (klayout -b) usually cannot import the package, so the caller
+# passes the table in (qa_layers: JSON of {kit layer name: [layer, datatype]}, as
+# pinch_shift.signoff.qa does); without it the script imports pinch_shift.layers itself, which
+# the binary finds when KLAYOUT_PYTHONPATH (not PYTHONPATH) holds the project folder.
 #
 # Rule, by connectivity and geometry:
 #   The net carrying the label VDDH is traced through the SG13G2 stack
@@ -21,19 +27,22 @@ import json
 
 import pya
 
-# (name, drawing, pin, text) of the conductors; vias join consecutive entries.
-METALS = [
-    ("Metal1", (8, 0), (8, 2), (8, 25)),
-    ("Metal2", (10, 0), (10, 2), (10, 25)),
-    ("Metal3", (30, 0), (30, 2), (30, 25)),
-    ("Metal4", (50, 0), (50, 2), (50, 25)),
-    ("Metal5", (67, 0), (67, 2), (67, 25)),
-    ("TopMetal1", (126, 0), (126, 2), (126, 25)),
-    ("TopMetal2", (134, 0), (134, 2), (134, 25)),
-]
-VIAS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
-        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
-ACTIV, GATPOLY, CONT, PRBOUNDARY = (1, 0), (5, 0), (6, 0), (189, 4)
+# the conductors by kit name, bottom up; each via joins the metals either side of it
+STACK_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+STACK_VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+
+def layer_table(given=None):
+    """{kit layer name: (layer, datatype)}: ``given`` (a dict or its JSON), else pinch_shift.layers."""
+    if not given:
+        try:
+            from pinch_shift.layers import LAYERS as given
+        except ImportError:
+            raise RuntimeError("no layer table: give -rd qa_layers=JSON of pinch_shift.layers.LAYERS "
+                               "(or set KLAYOUT_PYTHONPATH to the project folder)") from None
+    if isinstance(given, str):
+        given = json.loads(given)
+    return {name: tuple(v) for name, v in given.items()}
 
 
 def _norm(s):
@@ -44,8 +53,13 @@ def _box_um(box, dbu):
     return [round(box.left * dbu, 4), round(box.bottom * dbu, 4), round(box.right * dbu, 4), round(box.top * dbu, 4)]
 
 
-def check_vddh_rail(layout, cell, net_name="VDDH", row_height=3.78, rail_half=0.22):
-    """Return (violations, info) for one cell of a pya.Layout."""
+def check_vddh_rail(layout, cell, net_name="VDDH", row_height=3.78, rail_half=0.22, layers=None):
+    """Return (violations, info) for one cell of a pya.Layout; ``layers`` as for layer_table."""
+    table = layer_table(layers)
+    # (name, drawing, pin, text) of the conductors
+    METALS = [(m, table[m], table[m + ".pin"], table[m + ".text"]) for m in STACK_METALS]
+    VIAS = [(v, table[v]) for v in STACK_VIAS]
+    ACTIV, GATPOLY, CONT, PRBOUNDARY = (table[n] for n in ("Activ", "GatPoly", "Cont", "prBoundary"))
     dbu = layout.dbu
     want = _norm(net_name)
     viol = []
@@ -181,7 +195,8 @@ def check_vddh_rail(layout, cell, net_name="VDDH", row_height=3.78, rail_half=0.
     return viol, info
 
 
-def run_file(path, topcell=None, output=None, net_name="VDDH", row_height=3.78, rail_half=0.22):
+def run_file(path, topcell=None, output=None, net_name="VDDH", row_height=3.78, rail_half=0.22,
+             layers=None):
     layout = pya.Layout()
     layout.read(path)
     if topcell:
@@ -193,7 +208,7 @@ def run_file(path, topcell=None, output=None, net_name="VDDH", row_height=3.78, 
         if len(tops) != 1:
             raise RuntimeError(f"{path} has {len(tops)} top cells; give qa_topcell")
         cell = tops[0]
-    viol, info = check_vddh_rail(layout, cell, net_name, float(row_height), float(rail_half))
+    viol, info = check_vddh_rail(layout, cell, net_name, float(row_height), float(rail_half), layers)
     report = {"cell": cell.name, "net": net_name, "violations": viol, "info": info}
     if output:
         with open(output, "w") as f:
@@ -204,7 +219,8 @@ def run_file(path, topcell=None, output=None, net_name="VDDH", row_height=3.78, 
 _g = globals()
 if _g.get("qa_input"):
     _rep = run_file(_g["qa_input"], _g.get("qa_topcell") or None, _g.get("qa_output") or None,
-                    _g.get("qa_net") or "VDDH", _g.get("qa_row_height") or 3.78, _g.get("qa_rail_half") or 0.22)
+                    _g.get("qa_net") or "VDDH", _g.get("qa_row_height") or 3.78, _g.get("qa_rail_half") or 0.22,
+                    _g.get("qa_layers") or None)
     print(f"QA {_rep['cell']}: {len(_rep['violations'])} violation(s)")
     for _v in _rep["violations"]:
         print(f"  {_v['rule']}: {_v['message']} at {_v['box']}")

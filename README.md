@@ -46,8 +46,12 @@ met are in `SHORTFALLS.md`, the one list of them.
 ## How a cell is built
 
 `netlist` (CDL in the kit's style, with the cell spec in its header pragmas: pin directions,
-supplies, functions, kind; docs/CONVENTIONS.md) -> `rules` -> `fold` -> `order` -> `place` ->
-`draw` -> `route` -> files, in `pinch_shift/`:
+supplies, functions, kind; docs/CONVENTIONS.md) -> `rules` -> `floorplan` -> `fold` -> `order`
+-> `place` -> `draw` -> `route` -> `finish` -> files, in `pinch_shift/`. Each stage is a function
+over one data model (`synth.Design`): it takes the design so far and returns it with its own part
+filled in; `synth` only composes them. What a legal placement is, is written down once in
+`docs/FLOORPLAN.md`: the placer implements it as a CP-SAT model and `tests/width_proof.py` a
+second time, by enumeration, sharing no code with it.
 
 - **rules**: every value comes from c4m-pdk-ihpsg13g2 (PDKMaster `tech.primitives`) and is
   compared with the kit deck's `sg13g2_tech_default.json`; a mismatch or a missing rule stops
@@ -55,21 +59,36 @@ supplies, functions, kind; docs/CONVENTIONS.md) -> `rules` -> `fold` -> `order` 
   the deck and named as such.
 - **frame**: row height, site, rail width, tap strips, NWell and pSD edges are measured from the
   kit's `sg13g2_stdcell` GDS and LEF on every run.
-- **fold / order**: wide devices are cut into equal fingers; networkx Euler paths order fingers
-  into shared-diffusion chains.
-- **place**: thick-oxide cells are double height (VSS rails outside, VDD in the middle, SITE
-  `pinchSite2H`). Columns left to right: the thin-oxide input stage in the row's VDD NWell band,
-  hv nMOS in the 1.8 um PWell gap (NW.b1), the hv pMOS in the cell's own VDDH NWell, hv nMOS in
-  the gap to the right neighbour's NWell. OR-Tools CP-SAT chooses finger counts and columns for
-  the narrowest cell; an exact packer checks each column (contact rows kept off the rails) and
-  feeds failures back as cuts. The test enumerates every placement with CP-SAT and checks that
-  none is narrower.
+- **floorplan**: a value built from the cell spec and each device's oxide and bulk net: strips
+  across the cell (the row's VDD well with the kit's frame, a PWell gap NW.b1 wide between wells
+  of different nets, a well for every other NWell net) holding regions (rows of vertical gates,
+  or columns of horizontal gates) with their oxide, device type and well net; single height
+  (3.78 um, the kit's CoreSite) and double height (7.56 um, own SITE, VSS on both outer rails,
+  VDD in the middle). A cell of thin oxide only is single height; a cell with thick oxide tries
+  both and keeps the narrowest (a thick pMOS in its own well does not fit one row, and the
+  engine says why from the rules).
+- **fold / order**: each device's legal finger counts per region; a device's fingers form one
+  block of shared diffusion (dog-bone contacts below 0.3 um); networkx Euler trails order the
+  blocks of a class into the fewest strips.
+- **place**: one OR-Tools CP-SAT model assigns every block to a region (fold, variant, position,
+  the stretch of a column's source/drain over the VDD rail) and sizes the strips; the blocks of a
+  region are optional intervals under AddNoOverlap with exact abutment where two may share a
+  source/drain. Phase 1 proves the fewest sites; phase 2 keeps that width and ranks placements
+  by estimated wiring, rewarding nMOS and pMOS gates of one net that line up across a channel.
+  One worker, fixed seed, CP-SAT's deterministic work count as the limit (never seconds).
 - **draw**: layout is drawn with **klayout.db**, not PDKMaster's layouter: the floorplan needs
-  horizontal gates stacked along y against the kit's rails, which PDKMaster's MOSFET layouter
-  does not produce, and c4m-flexcell's canvases do not fit the 3.78 um frame. Every dimension is
-  still a PDKMaster rule value.
-- **route**: a rule-checked maze router on Metal1/Metal2 (half-site grid plus a line through each
-  terminal); VDDH drops to its own Metal3 pin through Via2 and never touches a Metal1 rail.
+  gates stacked along both axes against the kit's rails and pads in shared channels, which
+  PDKMaster's MOSFET layouter does not produce, and c4m-flexcell's canvases do not fit the 3.78 um
+  frame. Every dimension is still a PDKMaster rule value or a measure of the kit's rows.
+- **route**: Metal1/Metal2 on a regular track grid (half the wider metal pitch) plus a line
+  through each narrow terminal; rail terminals get straight straps first; the other nets
+  negotiate (PathFinder): fixed shapes are hard, other nets' wires are priced, and the price of
+  a place fought over rises each round until no two nets break a spacing (bounded by counts).
+  A routing failure goes back to placement: the next placement at the same width, then one more
+  site, bounded.
+- **finish**: every supply that is not a rail (VDDH) gets its own full-width Metal3 stripe pin,
+  1 um off the rails, reached through Via2 and never touching a Metal1 rail; minimum areas, pins
+  and labels; the edge keep-outs are checked before any file is written.
 
 Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
 full lyrdb) on the cell and on an abutment array (kit cells on all sides, and a 4 x 4 block of the

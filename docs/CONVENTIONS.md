@@ -40,19 +40,25 @@
 - A synthesised cell is `<name>_<drive>` (e.g. `lsup_xc_1`), written to `build/<cell>/`:
   `<cell>.gds`, `<cell>.cdl` (source scaled to the drive, subckt renamed, pragmas kept; never
   from layout), `<cell>.lef`, `cell.json` (width, height, site, pins, devices).
-- lsup_xc's pins: `A` input (VDD domain), `X` output (VDDH domain, X follows A), `VDD` Metal1
-  rail carrying the row's low supply VDDL, `VSS` Metal1 rails, `VDDH` its own Metal3 pin, never
-  on a Metal1 rail. Subckt port order: `A X VDD VDDH VSS`. Synthesis builds this frame only
-  (power VDD VDDH, ground VSS) until the floorplan follows the spec (issue 7).
-- Thick-oxide cells are double height (2 x 3.78 um): VSS rails at y=0 and y=7.56, VDD rail at
-  y=3.78, width a multiple of 0.48 um, own SITE `pinchSite2H` (0.48 BY 7.56).
+- Pins: signal pins are all of their net's Metal1 (and the Metal2 on it), labelled on Metal1;
+  the row rail (the first `*.POWER` pin, VDD) and the ground (VSS) are the Metal1 rails; every
+  other power pin (VDDH) is a full-width Metal3 stripe pin kept 1 um off the rails, reached
+  from below through Via2, never touching a Metal1 rail (the QA rule checks it).
+- Heights (docs/FLOORPLAN.md): a cell of thin oxide only is one kit row (3.78 um, SITE
+  CoreSite) with the kit's frame; a cell with thick oxide may be one or two rows; two rows
+  (7.56 um, own SITE `pinchSite2H` 0.48 BY 7.56) have VSS rails at y=0 and y=7.56 and the VDD
+  rail at y=3.78. The engine builds every height the cell allows and keeps the narrowest.
+- Floorplan (docs/FLOORPLAN.md): strips across the cell (the row's VDD well `cmos`, the PWell
+  `gap`s between wells, a `well` per other NWell net), regions in them (rows of vertical gates,
+  or columns of horizontal gates); `cell.json` carries the floorplan and each device's region,
+  fingers and position.
 - Edges (pinch_shift/edges.py, checked at synthesis): a shape that is not meant to merge with
   the neighbour's (Via1, Metal2, ThickGateOx, implants, wells of another net) keeps half its
-  spacing rule from every cell edge; the kit's frame shapes run to the edge. One exception: the
-  VDDH NWell sits 0.39 um from the top and bottom edges (half of NW.b1 does not fit the height),
-  so cells stacked across a VSS rail must share one VDDH net (NW.b, 0.62 um, same net).
+  spacing rule from every cell edge; the kit's frame shapes run to the edge. A well of another
+  net than VDD keeps NW.b1 from where the kit rows' VDD wells reach.
 
 ## SG13G2 layers (GDS layer/datatype)
+One table, `pinch_shift/layers.py`, by the kit's names:
 Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0 pin 8/2 label 8/25, Via1 19/0, Metal2 10/0 pin 10/2
 label 10/25, Via2 29/0, Metal3 30/0 pin 30/2 label 30/25, NWell 31/0, pSD 14/0, ThickGateOx 44/0,
 prBoundary 189/4.
