@@ -132,6 +132,7 @@ class _Model:
         self._pairs()
         self._ends()
         self._cores()
+        self._euler_hints()
         for a, b, dist in fp.channels:
             m.add(self.P[b] - self.P[a] >= dist)
 
@@ -165,7 +166,7 @@ class _Model:
     def _devices(self):
         m, fp = self.m, self.fp
         self.lit, self.var, self.u, self.inreg = {}, {}, {}, {}
-        self.t, self.ic = {}, {}
+        self.t, self.ic, self.xr = {}, {}, {}
         self.len = {}
         for d in self.nl.devices:
             dn, opts = d.name, self.folds[d.name]
@@ -185,8 +186,14 @@ class _Model:
                 for l, o in zip(lits, opts):
                     if self.regions[o.region].axis == "row" or o.nf - 1 <= j:
                         m.add(tj == 0).only_enforce_if(l)
+            # a stretched SD this block shares with its right neighbour counts as this block's
+            # own length (xr): no other block or tap may sit inside a shared SD
+            xr = self.xr[dn] = self.g5(0, STRETCH_MAX, f"xr_{dn}")
+            for l, o in zip(lits, opts):
+                if self.regions[o.region].axis == "row":
+                    m.add(xr == 0).only_enforce_if(l)
             self.len[dn] = (sum(l * self._blk(dn, o, 0).length for l, o in zip(lits, opts))
-                            + sum(t))
+                            + sum(t) + xr)
             self.ic[dn] = [self.g5(-10_000, self.BIG, f"ic_{dn}_{j}") for j in range(nmax - 1)]
             for l, o in zip(lits, opts):
                 self._option(dn, o, l)
@@ -215,7 +222,7 @@ class _Model:
             m.add(u >= edge).only_enforce_if(lit)
             m.add(u + b0.length <= self.W - edge).only_enforce_if(lit)
             return
-        end = u + self.len[dn]
+        end = u + self.len[dn] - self.xr[dn]
         m.add(self.Ext[g.name] >= o.ext).only_enforce_if(lit)
         m.add(u >= g.act_lo).only_enforce_if(lit)
         m.add(end <= g.act_hi).only_enforce_if(lit)
@@ -340,6 +347,7 @@ class _Model:
                 m.add_at_most_one(right)
             if left:
                 m.add_at_most_one(left)
+            m.add(self.xr[a] == 0).only_enforce_if([s.Not() for s in right])
 
     def _share(self, a: str, b: str, s):
         """s: a's right SD is b's left SD.  Only where nets, model, L and W allow; b then sits
@@ -365,12 +373,8 @@ class _Model:
                         contacted = least == ba.c and not (
                             ba.right in self.series and ba.nf == 1 and bb.nf == 1)
                         m.add_bool_or([x.Not() for x in lits] + [unc if not contacted else unc.Not()])
-                        m.add(sd >= least).only_enforce_if(lits)
-                        if g.axis == "row":
-                            m.add(sd == least).only_enforce_if(lits)
-                        else:
-                            m.add(sd <= least + STRETCH_MAX).only_enforce_if(lits)
-                        a_end = self.u[a] + self.len[a] - ba.e
+                        m.add(sd == least + self.xr[a]).only_enforce_if(lits)
+                        a_end = self.u[a] + self.len[a] - self.xr[a] - ba.e
                         m.add(self.u[b] + bb.e == a_end + sd).only_enforce_if(lits)
                         if contacted and g.axis == "col":
                             cg = (ba.c - self.cw) // 2
@@ -392,8 +396,28 @@ class _Model:
             for l, o in zip(self.lit[dn], opts):
                 if self.regions[o.region].axis != "col":
                     continue
-                for shared, c in ((left, u + half), (right, u + self.len[dn] - half)):
+                for shared, c in ((left, u + half),
+                                  (right, u + self.len[dn] - self.xr[dn] - half)):
                     self._avoid(c, c, self.fp.cnt_band, [l] + [x.Not() for x in shared])
+
+    # ------------------------------------------------------------------ the order stage's hint
+    def _euler_hints(self):
+        """order.euler_order's trails (the fewest diffusion strips each device class can form)
+        as the search's first guess: consecutive devices of a trail share their SD."""
+        from .floorplan import device_class
+        from .order import euler_order
+        rail = self.nl.spec.rail if self.nl.spec is not None else "VDD"
+        classes: dict = {}
+        for d in self.nl.devices:
+            classes.setdefault(device_class(d, rail), []).append(d)
+        self.trails = {}
+        for cls, devs in sorted(classes.items(), key=lambda kv: str(kv[0])):
+            trails = euler_order(devs)
+            self.trails[cls] = trails
+            for t in trails:
+                for a, b in zip(t, t[1:]):
+                    if (a, b) in self.sh:
+                        self.m.add_hint(self.sh[a, b], 1)
 
     # ------------------------------------------------------------------ redundant packing
     def _cores(self):

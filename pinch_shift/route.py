@@ -53,7 +53,6 @@ class Router:
     STALL = 6                   # rounds without fewer fights before giving up
     STEP = {M1: {True: 1.4, False: 1.8}, M2: {True: 1.2, False: 1.0}}   # per pitch: [layer][horizontal]
     VIA = 1.5
-    PIN = 0.0                   # price of Metal2 over another net's terminal
     BUCKET = 1000
 
     def __init__(self, cv: Canvas, r: Rules, pitch: int = 480, stripes: dict | None = None,
@@ -85,8 +84,6 @@ class Router:
         self.fixed = self._index((L, b, n, None) for L in (M1, M2)
                                  for b, n in cv.of(LAYER[L]))
         self.rindex = self._index(())
-        self.terms = self._index((M1, b, n, None) for n, ts in cv.terminals.items()
-                                 for b in ts if b.w < cv.W)
         self._access = {}
 
     # -- geometry --------------------------------------------------------------------------
@@ -450,11 +447,6 @@ class Router:
                 else:
                     fought |= self.fights(L, b, net)
             p = self._pres * len(fought) + self.hist.get(key, 0.0)
-            # Metal2 over another net's terminal takes that terminal's way up: keep off it
-            for L, b in shapes:
-                if L == M2:
-                    p += self.PIN * len({n for t, n, _ in self._near(self.terms, M1, b)
-                                         if n != net and t.dist(b) < self.space[M2]})
             self._price[key] = p
         return p
 

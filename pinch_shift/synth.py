@@ -86,6 +86,8 @@ def place_and_route(d: Design, progress, widen: int = 0) -> Design:
     if placer.sites is None:
         raise PinchError(f"{d.netlist.name}: no placement fits the {d.floorplan.rows}-row "
                          f"floorplan ({placer.status})")
+    strips = sum(len(t) for t in placer.model.trails.values())
+    progress(f"  order: {strips} diffusion strip(s) at least (Euler trails per device class)")
     progress(f"  place: {d.floorplan.rows}-row floorplan: narrowest {placer.sites} sites "
              f"({placer.status.lower()})")
     sites = placer.sites + widen

@@ -239,12 +239,13 @@ def test_lsup_xc_1_x_diff_area_is_magics_drain_area(lsup, tmp_path):
     on_x = [d for d in devs if "X" in (d["d"], d["s"])]
     magic = sum((d["ad"] if d["d"] == "X" else 0) + (d["as"] if d["s"] == "X" else 0)
                 for d in on_x)
-    assert len(on_x) == 2 and abs(diff - magic) < 5e-5, (diff, magic, on_x)
+    # MN3 and MP3, each as many Magic devices as it has fingers (the LEF sums them all)
+    assert len(on_x) >= 2 and abs(diff - magic) < 5e-5, (diff, magic, on_x)
     # plausibility by hand: X's drains are MN3 (0.5 um) and MP3 (1.0 um); a contacted drain
     # reaches at least gate-to-contact space + half a contact past each finger's gate
     # (shared between two fingers; an unshared end adds the rest of the contact and its
     # Activ enclosure): (0.5 + 1.0) x (Cnt.f 0.11 + Cnt.a 0.16 / 2) = 0.285 um^2
-    # (drawn now: one unshared finger each, 1.5 x (0.11 + 0.16 + Cnt.c 0.07) = 0.51)
+    # (the drawn fingers and their shared drains give more; the bound holds for any folding)
     nl = parse_cdl(lsup / "lsup_xc_1.cdl")
     assert sorted(d.name for d in nl.devices if "X" in (d.d, d.s)) == ["MN3", "MP3"]
     w = sum(d.w * d.m for d in nl.devices if "X" in (d.d, d.s))

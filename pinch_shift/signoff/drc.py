@@ -7,6 +7,7 @@ The log's per-rule lines cover only the maximal rule set; the complete result is
 from __future__ import annotations
 
 import subprocess
+import re
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -71,6 +72,9 @@ def read_lyrdb(path: Path | str) -> dict[str, int]:
     return dict(counts)
 
 
+SIGNAL_RETRIES = 1
+
+
 def run_drc(gds, topcell: str, run_dir, extra_args: list[str] | None = None, threads: int | None = None) -> DrcResult:
     """Run the kit DRC on ``gds``/``topcell`` into ``run_dir``; parse the full lyrdb. ``threads``
     (default nproc/2) goes to the deck's thread switch (run_drc.py --density_thr).
@@ -90,8 +94,16 @@ def run_drc(gds, topcell: str, run_dir, extra_args: list[str] | None = None, thr
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
            "--no_density", f"--density_thr={threads or max(1, cores() // 2)}", *(extra_args or [])]
     t0 = time.monotonic()
-    with open(run_dir / "run_drc.stdout.txt", "w") as out:
-        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit_env(), cwd=run_dir)
+    for attempt in range(1 + SIGNAL_RETRIES):
+        with open(run_dir / "run_drc.stdout.txt", "w") as out:
+            proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit_env(),
+                                  cwd=run_dir)
+        # KLayout killed by a signal (seen under a loaded machine: exit status 11) is the
+        # machine's failure, not the layout's: run it again, a counted number of times; a
+        # second crash is reported as a crash, never as clean
+        text = (run_dir / "run_drc.stdout.txt").read_text(errors="replace")
+        if not re.search(r"returned non-zero exit status (-\d+|11|134|139)\b", text):
+            break
     seconds = time.monotonic() - t0
     res = DrcResult(gds=gds, topcell=topcell, run_dir=run_dir, returncode=proc.returncode, seconds=seconds)
     expected = run_dir / f"{gds.stem}_{topcell}_full.lyrdb"

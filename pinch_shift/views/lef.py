@@ -44,6 +44,9 @@ from pinch_shift.views.antenna import fmt_area, pin_antenna_areas, same_figure
 
 # the metals a cell's pins and obstructions may use: name -> (drawing, pin, label)
 METALS = {m: (ld(m), ld(f"{m}.pin"), ld(f"{m}.text")) for m in ("Metal1", "Metal2", "Metal3")}
+# the cuts between those metals: obstructions too, so that a block router's via on a pin keeps
+# V1.b / Vn.b from the cell's own vias there
+CUTS = tuple(CUT_ABOVE[m] for m in ("Metal1", "Metal2"))
 SITE_1H = ("CoreSite", 0.48, 3.78)          # the kit's row site
 SITE_2H = ("pinchSite2H", 0.48, 7.56)       # our double-height thick-oxide site
 
@@ -143,6 +146,10 @@ def read_cell_geometry(gds_path, cell: str) -> CellGeometry:
         o = (drw_reg - pin_reg).merged()
         if not o.is_empty():
             obs[metal] = o
+    for cut in CUTS:
+        o = _flat_region(ly, c, ld(cut)).merged()
+        if not o.is_empty():
+            obs[cut] = o
     for net in pins:
         for metal in pins[net]:
             pins[net][metal] = pins[net][metal].merged()
@@ -312,7 +319,7 @@ def macro_text(gds_path, cell: str, site: str | None = None, pin_info=None) -> s
         L += ["    END", f"  END {net}"]
     if g.obs:
         L.append("  OBS")
-        for metal in METALS:
+        for metal in (*METALS, *CUTS):
             if metal not in g.obs:
                 continue
             L.append(f"    LAYER {metal} ;")
