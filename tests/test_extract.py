@@ -250,7 +250,11 @@ def test_netlist_format_is_what_char_reads(cell):
     text = net.read_text()
     heads = re.findall(r"^\.subckt .*$", text, re.M | re.I)
     assert heads == [f".subckt {CELL} A X VDD VDDH VSS"]
-    assert len(re.findall(r"^X\S* .*\bsg13_(lv|hv)_[np]mos\b", text, re.M)) == 14
+    # one device card per drawn finger (cell.json says how each device was folded)
+    import json
+    info = json.loads((cell[0] / "cell.json").read_text())
+    fingers = sum(d["fingers"] for d in info["devices"].values())
+    assert len(re.findall(r"^X\S* .*\bsg13_(lv|hv)_[np]mos\b", text, re.M)) == fingers
     assert re.search(r"^R\d", text, re.M) and re.search(r"^C\d", text, re.M)
     assert "**" not in text
     dut = load_dut(net)

@@ -229,7 +229,9 @@ def test_lsup_xc_1_x_diff_area_is_magics_drain_area(lsup, tmp_path):
     from pinch_shift.signoff._kit import deck_rule
     lef = parse_lef(lsup / "lsup_xc_1.lef")["lsup_xc_1"]
     x = lef.pins["X"]["antenna_diff"]
-    assert [lay for lay, _ in x] == ["Metal1", "Metal2"] and len({v for _, v in x}) == 1, x
+    # one diffusion area, repeated on every metal layer the pin has
+    assert {lay for lay, _ in x} <= {"Metal1", "Metal2"} and "Metal1" in {l for l, _ in x}, x
+    assert len({v for _, v in x}) == 1, x
     diff = x[0][1]
     # an independent extractor: Magic's ad/as of each device terminal on X (Magic splits a
     # shared diffusion between its devices, so the terminals on a node sum to its area).

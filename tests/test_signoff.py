@@ -399,3 +399,37 @@ def test_function_good_and_cut(cell, runs, damaged):
     assert [p["corner"] for p in good["points"]] == list(function.CORNERS)
     bad = runs["function_cut"].result()
     assert not bad.ok, (damaged["cut"].description, bad.summary())
+
+
+def test_drc_signal_crash_is_run_again_once(monkeypatch, tmp_path):
+    """A KLayout killed by a signal (exit status 11) is run again, once: one crash then a clean
+    run is clean; two crashes are a crash, never clean."""
+    import subprocess as sp
+
+    g = tmp_path / "c.gds"
+    g.write_bytes(b"x")
+    calls = []
+
+    def fake(crashes):
+        def run(cmd, stdout=None, **kw):
+            calls.append(cmd)
+            run_dir = Path(kw["cwd"])
+            if len(calls) <= crashes:
+                stdout.write("subprocess.CalledProcessError: Command 'klayout -b' returned "
+                             "non-zero exit status 11.\n")
+                return sp.CompletedProcess(cmd, 1)
+            import klayout.rdb as rdb
+            rep = rdb.ReportDatabase("t")
+            rep.create_category("M1.b")
+            rep.save(str(run_dir / "c_c_full.lyrdb"))
+            return sp.CompletedProcess(cmd, 0)
+        return run
+    monkeypatch.setattr(drc, "run_drc_script", lambda: tmp_path / "run_drc.py")
+    monkeypatch.setattr(drc, "python_exe", lambda: "python3")
+    monkeypatch.setattr(drc, "kit_env", lambda: {})
+    for crashes, clean in ((drc.SIGNAL_RETRIES, True), (drc.SIGNAL_RETRIES + 1, False)):
+        calls.clear()
+        monkeypatch.setattr(drc.subprocess, "run", fake(crashes))
+        r = drc.run_drc(g, "c", tmp_path / f"r{crashes}")
+        assert len(calls) == min(crashes + 1, 1 + drc.SIGNAL_RETRIES)
+        assert r.ok is clean and r.crashed is (not clean), (crashes, r.message)

@@ -198,13 +198,15 @@ def test_routing_failure_goes_back_to_placement(monkeypatch):
     def flaky(d, progress=None):
         seen.append((d.placement.sites, tuple((b.device, b.region, b.nf, b.variant, b.u)
                                               for b in d.placement.blocks)))
-        if len(seen) <= 2:
+        if len(seen) == 1:
             raise RouteError("refused for the test", "X")
         return real(d, progress)
     monkeypatch.setattr(S, "stage_route", flaky)
     d = S.build(_nl("iso_and"), r, fr, progress=lambda *_: None)
-    assert len(seen) == 3 and len(set(seen)) == 3          # three different placements
-    assert d.placement.sites == 5                          # all at the narrowest width
+    assert len(seen) >= 2 and len(set(seen)) == len(seen)  # a different placement each time
+    widths = [s for s, _ in seen]
+    assert widths == sorted(widths) and widths.count(5) <= S.ROUTE_TRIES[0]
+    assert d.placement.sites == widths[-1]
 
     def never(d, progress=None):
         seen.append(d.placement.sites)

@@ -63,7 +63,8 @@ def test_lef_round_trip(build, tmp_path):
     assert {r[0] for r in mac.pins["VDDH"]["rects"]} == {"Metal3"}
     assert len(mac.pins["VSS"]["rects"]) == 2                      # both outer rails
     assert len(mac.pins["X"]["rects"]) == 2                        # L shape cut in two
-    assert {r[0] for r in mac.obs} == {"Metal1", "Metal2", "Metal3"}
+    # the cell's cuts are obstructions too: a block router's via keeps V1.b from them
+    assert {r[0] for r in mac.obs} == {"Metal1", "Metal2", "Metal3", "Via1"}
     text = a.read_text()
     assert "CLASS CORE ;" in text and "ORIGIN 0 0 ;" in text and "FOREIGN lsup_xc_1 0 0 ;" in text
 
