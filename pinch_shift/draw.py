@@ -222,11 +222,10 @@ class _Drawer:
         self.gate_marks.append((g.name, (u0 + u1) // 2, net, b, k, (u0, u1)))
 
     def pads(self):
-        """Each gate's pad on its region's pad side; an nMOS and a pMOS gate of one net lined up
-        across a cmos channel become one poly line with one pad in the channel's middle, where
-        that clears every other pad."""
-        r, cv, pg = self.r, self.cv, self.pg
-        ph = pg["pad_min"]
+        """Each gate's pad on its region's pad side.  An nMOS and a pMOS gate of one net lined
+        up across a channel become one poly line with one pad, in the lower row's pad place:
+        the channel between the pad rows stays free for Metal1 tracks, and the pad is where
+        that gate's own pad would be, so it clears every other pad as that one does."""
         merged = set()
         by_u = {}
         for mk in self.gate_marks:
@@ -234,28 +233,36 @@ class _Drawer:
         for a, bname, dist in self.fp.channels:
             ga, gb = self.regions[a], self.regions[bname]
             for mk in self.gate_marks:
-                if mk[0] != a:
+                if mk[0] != a or id(mk) in merged:
                     continue
-                other = [x for x in by_u.get((bname, mk[1]), []) if x[2] == mk[2]]
+                other = [x for x in by_u.get((bname, mk[1]), [])
+                         if x[2] == mk[2] and id(x) not in merged]
                 if not other:
                     continue
                 mo = other[0]
-                if self._can_merge(mk, mo, ga, gb):
-                    self._merged_pad(mk, mo, ga, gb)
-                    merged.add(id(mk))
-                    merged.add(id(mo))
+                u0, u1 = mk[5]
+                Pa, Pb = self.p.P[ga.name], self.p.P[gb.name]
+                lo, hi = sorted((Pa, Pb))
+                self.cv.add("GatPoly", Box(u0, lo, u1, hi), mk[2])
+                self._pad(mk)
+                merged.add(id(mk))
+                merged.add(id(mo))
         for mk in self.gate_marks:
-            if id(mk) in merged:
-                continue
-            gname, uc, net, b, k, (u0, u1) = mk
-            g = self.regions[gname]
-            cu = self._pad_u(g, b, k, u0, u1)
-            pu0, pu1 = min(u0, uc - ph // 2), max(u1, uc + ph // 2)
-            cv.add("GatPoly", self.box(g, pu0, pu1, *self._pad_v(g, pg["poly0"], pg["poly1"])), net)
-            hc = self.cw // 2
-            cv.add("Cont", self.box(g, cu - hc, cu + hc, *self._pad_v(g, pg["cnt0"], pg["cnt1"])), net)
-            mh = pg["m1_half_u"]
-            cv.terminal(net, self.box(g, cu - mh, cu + mh, *self._pad_v(g, pg["cnt0"], pg["cnt1"])))
+            if id(mk) not in merged:
+                self._pad(mk)
+
+    def _pad(self, mk):
+        cv, pg = self.cv, self.pg
+        ph = pg["pad_min"]
+        gname, uc, net, b, k, (u0, u1) = mk
+        g = self.regions[gname]
+        cu = self._pad_u(g, b, k, u0, u1)
+        pu0, pu1 = min(u0, uc - ph // 2), max(u1, uc + ph // 2)
+        cv.add("GatPoly", self.box(g, pu0, pu1, *self._pad_v(g, pg["poly0"], pg["poly1"])), net)
+        hc = self.cw // 2
+        cv.add("Cont", self.box(g, cu - hc, cu + hc, *self._pad_v(g, pg["cnt0"], pg["cnt1"])), net)
+        mh = pg["m1_half_u"]
+        cv.terminal(net, self.box(g, cu - mh, cu + mh, *self._pad_v(g, pg["cnt0"], pg["cnt1"])))
 
     def _pad_u(self, g: Region, b: Placed, k: int, u0: int, u1: int) -> int:
         """The pad contact's centre: on the gate, or slid along a long gate out of the band."""
@@ -268,45 +275,6 @@ class _Drawer:
         if not cands:
             raise ValueError(f"{b.device}: gate {k} pad in the rail band")
         return min(cands, key=lambda x: abs(x - uc))
-
-    def _channel_mid(self, ga: Region, gb: Region) -> int:
-        Pa, Pb = self.p.P[ga.name], self.p.P[gb.name]
-        return (Pa + Pb) // 2 // 5 * 5
-
-    def _can_merge(self, ma, mb, ga, gb) -> bool:
-        """The merged pad (centre of the channel) keeps Gat.b from every other pad's poly and
-        M1.b from every other pad's Metal1 in the two facing rows."""
-        r, pg = self.r, self.pg
-        uc = ma[1]
-        mid = self._channel_mid(ga, gb)
-        ph = pg["pad_min"]
-        pad = Box(uc - ph // 2, mid - ph // 2, uc + ph // 2, mid + ph // 2)
-        for mk in self.gate_marks:
-            if mk in (ma, mb) or mk[0] not in (ga.name, gb.name):
-                continue
-            g = self.regions[mk[0]]
-            u0, u1 = mk[5]
-            oc = mk[1]
-            other = self.box(g, min(u0, oc - ph // 2), max(u1, oc + ph // 2),
-                             *self._pad_v(g, 0, pg["poly1"]))
-            if pad.dist(other) < nm(r.poly_s) and mk[2] != ma[2]:
-                return False
-        return True
-
-    def _merged_pad(self, ma, mb, ga, gb):
-        r, cv, pg = self.r, self.cv, self.pg
-        uc, net = ma[1], ma[2]
-        u0, u1 = ma[5]
-        Pa, Pb = self.p.P[ga.name], self.p.P[gb.name]
-        lo, hi = sorted((Pa, Pb))
-        cv.add("GatPoly", Box(u0, lo, u1, hi), net)
-        mid = self._channel_mid(ga, gb)
-        ph = pg["pad_min"]
-        cv.add("GatPoly", Box(uc - ph // 2, mid - ph // 2, uc + ph // 2, mid + ph // 2), net)
-        hc = self.cw // 2
-        cv.add("Cont", Box(uc - hc, mid - hc, uc + hc, mid + hc), net)
-        mh = pg["m1_half_u"]
-        cv.terminal(net, Box(uc - mh, mid - hc, uc + mh, mid + hc))
 
     def _tap(self, g: Region, ut: int):
         r, cv = self.r, self.cv

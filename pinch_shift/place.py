@@ -15,7 +15,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from .floorplan import Floorplan
+from .floorplan import Floorplan, pad_geometry
 from .fold import FoldOption, contact_depth, tap_depth
 from .geom import nm
 from .netlist import Netlist
@@ -31,6 +31,8 @@ PHASE2_WORK = 4.0
 ALIGN_WEIGHT = 4000          # nm of wiring one line-up of an n and a p gate is worth
 RAIL_WEIGHT = 1              # per nm a rail-net SD sits from its rail
 CHANNEL_WEIGHT = 1           # per nm of channel between facing rows (room for wires)
+TRACK_WEIGHT = 6000          # nm of wiring one Metal1 track along a channel is worth
+CHANNEL_TRACKS = 2           # tracks a channel can hold at most (rows' depth bounds it)
 STRETCH_MAX = 2500           # an SD never needs to grow by more than the rail band
 
 
@@ -496,7 +498,23 @@ class _Model:
                 rail_cost.append(l * min(abs(y - ry) for ry in ys[which]))
         chans = [self.P[b] - self.P[a] for a, b, _ in fp.channels]
         return (sum(terms) + RAIL_WEIGHT * sum(rail_cost) - CHANNEL_WEIGHT * sum(chans)
+                - TRACK_WEIGHT * sum(self._tracks())
                 - ALIGN_WEIGHT * sum(al for _, _, al in self.align))
+
+    def _tracks(self):
+        """A literal per Metal1 track along each channel: the pads' Metal1 reach P + cnt1 on
+        either side, and M1.b keeps the tracks off them and apart.  Gate pads wall the rows'
+        contacts in, so horizontal wiring between the rows has only these tracks on Metal1."""
+        pg = pad_geometry(self.r)
+        w, s = nm(self.r.m1_w), nm(self.r.m1_s)
+        out = []
+        for a, b, _ in self.fp.channels:
+            for k in range(1, CHANNEL_TRACKS + 1):
+                t = self.m.new_bool_var(f"track_{a}_{k}")
+                need = 2 * (pg["cnt1"] + s) + k * w + (k - 1) * s
+                self.m.add(self.P[b] - self.P[a] >= need).only_enforce_if(t)
+                out.append(t)
+        return out
 
     # ------------------------------------------------------------------ solving
     def _solver(self, work: float):

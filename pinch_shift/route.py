@@ -73,7 +73,10 @@ class Router:
         self.xs = _lines(range(step, cv.W - step // 2, step), _thin(tx, step // 2), step // 2)
         self.ys = _lines(range(y0, cv.H - step // 4, step), _thin(ty, step // 2), step // 2)
         self.wire = {M1: nm(r.m1_w), M2: nm(r.m2_w)}
-        self.pad = nm(r.v1_w + 2 * r.v1_enc2)          # 0.29: via pad, square
+        self.pad = nm(r.v1_w + 2 * r.v1_enc2)          # 0.29: a Via2 drop's pad, square
+        # Via1 pads enclose the cut by Vn.c across a Metal2 wire and Vn.c1 along it (as wide as
+        # the wire): a square of the long enclosure would take the neighbouring Metal2 track
+        self.enc = {M1: (nm(r.v1_enc), nm(r.v1_enc2)), M2: (nm(r.vn_enc), nm(r.vn_enc2))}
         self.space = {M1: nm(r.m1_s), M2: nm(r.m2_s), "Via1": nm(r.v1_s)}
         self.wide_s = nm(r.m1_wide_s)
         self.stripes = dict(stripes or {})
@@ -107,9 +110,48 @@ class Router:
         y0, y1 = sorted((self.ys[j0], self.ys[j1]))
         return Box(x0 - h, y0 - h, x1 + h, y1 + h)
 
-    def via_shapes(self, i, j):
-        return [(M1, self.node_box(M1, i, j, pad=True)), (M2, self.node_box(M2, i, j, pad=True)),
+    def via_pad(self, L, i, j, horiz: bool | None) -> Box:
+        """The Via1 pad on layer L at node (i, j): long along x (horiz), along y, or (None)
+        only its short enclosure all round (what a via costs before its wires are known)."""
+        c = self.cut_box(i, j)
+        e1, e2 = self.enc[L]
+        if L == M1:
+            # a Metal1 pad narrower than V1.c1 all round steps out of a Metal1 wire by less
+            # than M1.b: the step and a neighbour of the net would make a notch
+            horiz = None
+            e1 = e2
+        ex = e2 if horiz is True else e1
+        ey = e2 if horiz is False else e1
+        return Box(c.x0 - ex, c.y0 - ey, c.x1 + ex, c.y1 + ey)
+
+    def via_shapes(self, i, j, o1: bool | None = None, o2: bool | None = None):
+        return [(M1, self.via_pad(M1, i, j, o1)), (M2, self.via_pad(M2, i, j, o2)),
                 ("Via1", self.cut_box(i, j))]
+
+    def via_fits(self, i, j, net) -> bool:
+        """The cut clears the edges and each layer's pad fits one way or the other."""
+        return self.cut_ok(self.cut_box(i, j)) and all(
+            any(self.legal(L, self.via_pad(L, i, j, o), net) for o in (True, False))
+            for L in (M1, M2))
+
+    def _orient(self, L, i, j, net, along: bool | None, items) -> bool:
+        """Which way the pad on L at (i, j) runs: along the wire that leaves the via on L;
+        without one (the via meets a bridge or the tree) the way that clears the fixed shapes
+        and, of those, the net's own wires there, then fewer other nets."""
+        ways = [along, not along] if along is not None else [L == M1, L != M1]
+        best = None
+        for o in ways:
+            pad = self.via_pad(L, i, j, o)
+            if not self.legal(L, pad, net):
+                continue
+            score = (len(self.fights(L, pad, net)), 0 if o == ways[0] else 1)
+            if along is None:
+                own = any(l == L and b.dist(pad) == 0 and (b.w > b.h) == o
+                          for l, b, _ in items)
+                score = (0 if own else 1,) + score
+            if best is None or score < best[0]:
+                best = (score, o)
+        return best[1] if best is not None else ways[0]
 
     # -- spatial indexes: the fixed shapes of the canvas, and the routed wires -------------
     def _index(self, items):
@@ -414,7 +456,7 @@ class Router:
             items += [(L, b, kend) for L, b in br_end]
             if kend[0] == "d":
                 self.drops.setdefault(net, []).append((kend[2], kend[3]))
-            items += self._path_items(path)
+            items += self._path_items(path, net, items)
             done[gi] = True
             for n in path:
                 tree[n] = True
@@ -425,14 +467,23 @@ class Router:
         self._add(net, _dedupe(items))
         return True
 
-    def _path_items(self, path):
+    def _path_items(self, path, net=None, items=()):
         out = []
-        for a, b in zip(path, path[1:]):
+        for k, (a, b) in enumerate(zip(path, path[1:])):
             if a[0] == b[0]:
                 ka, kb = sorted(((a[1], a[2]), (b[1], b[2])))
                 out.append((a[0], self.seg_box(a[0], ka, kb), ("s", a[0], ka, kb)))
-            else:
-                out += [(L, bx, ("v", a[1], a[2])) for L, bx in self.via_shapes(a[1], a[2])]
+                continue
+            i, j = a[1], a[2]
+            way = {}
+            for node, nb in ((a, path[k - 1] if k else None),
+                             (b, path[k + 2] if k + 2 < len(path) else None)):
+                along = None
+                if nb is not None and nb[0] == node[0]:
+                    along = nb[2] == j
+                way[node[0]] = self._orient(node[0], i, j, net, along,
+                                            list(items) + self.routed.get(net, []))
+            out += [(L, bx, ("v", i, j)) for L, bx in self.via_shapes(i, j, way[M1], way[M2])]
         for n in path:
             out.append((n[0], self.node_box(n[0], n[1], n[2]), ("n",) + n))
         return out
@@ -494,10 +545,8 @@ class Router:
 
         def via_cost(i, j):
             if (i, j) not in ok_via:
-                shapes = self.via_shapes(i, j)
-                good = (self.cut_ok(shapes[2][1]) and self.legal(M1, shapes[0][1], net)
-                        and self.legal(M2, shapes[1][1], net))
-                ok_via[(i, j)] = self.price(("v", i, j), shapes, net) if good else None
+                ok_via[(i, j)] = (self.price(("v", i, j), self.via_shapes(i, j), net)
+                                  if self.via_fits(i, j, net) else None)
             return ok_via[(i, j)]
 
         tx = [self.xs[n[1]] for n in targets]
