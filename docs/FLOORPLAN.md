@@ -179,6 +179,9 @@ both sides, more than the 1200 there are.
 ## 7. What is minimised
 
 The fewest sites (W). Among placements of that width the placer then prefers, in order: shorter
-estimated wiring (half-perimeter of each net's terminals) and nMOS/pMOS gates of one net that
-line up in a cmos strip (drawn as one poly line with one pad). Only the width is part of this
-contract; the width proof checks it for every cell of up to 8 transistors.
+estimated wiring (half-perimeter of each net's terminals), nMOS/pMOS gates of one net that
+line up across a channel (drawn as one poly line with one pad, in the lower row's pad place)
+and channels deep enough for one or two Metal1 tracks between the two pad rows (a track needs
+M1.a, with M1.b to the pads' Metal1 at P + 320 on either side and to the next track). Only the
+width is part of this contract; the width proof checks it for every cell of up to 8
+transistors.
