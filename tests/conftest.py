@@ -60,14 +60,20 @@ def xc1(library, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def rebuilt(xc1):
-    """lsup_xc_1 rebuilt from source now: synth (the session library), Magic extraction,
-    ngspice at every corner, views.  Returns (build dir, cell dir, char summary)."""
+def rebuilt(library, tmp_path_factory):
+    """The library rebuilt from source now, as `make views` builds it: the session's cells
+    (synth), lsup_xc_1 characterised (Magic extraction, ngspice at every corner), the views of
+    every cell.  Returns (build dir, lsup_xc_1's dir, its char summary)."""
+    import shutil
     need_kit("magic", "ngspice")
     from pinch_shift.char import run_char
     from pinch_shift.corners import CORNERS
     from pinch_shift.views import write_views
-    b = xc1.parent
+    b = tmp_path_factory.mktemp("rebuilt")
+    for name, c in sorted(library.items()):
+        if c["dir"] is not None:
+            shutil.copytree(c["dir"], b / name, ignore=shutil.ignore_patterns("signoff"))
+    xc1 = b / "lsup_xc_1"
     summary = run_char(xc1, tuple(CORNERS), (1.2, 0.4, 0.3), 3.3, netlist="extracted",
                        progress=lambda *_: None)
     write_views(b, b / "views", log=lambda *_: None)

@@ -17,21 +17,26 @@ MACRO lsup_xc_1
       ANTENNAGATEAREA 1.0248 LAYER Metal2 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 0.635 1.01 1.185 ;
-        RECT 1.01 0.735 1.13 1.12 ;
-        RECT 1.01 1.12 1.195 1.185 ;
-        RECT 2.335 1.12 2.625 1.41 ;
-        RECT 0.85 1.185 2.335 1.345 ;
-        RECT 0.905 1.345 1.195 1.41 ;
-        RECT 2.335 1.965 2.685 2.225 ;
-        RECT 0.945 2.23 1.155 2.66 ;
-        RECT 2.375 2.69 2.585 3.12 ;
-        RECT 2.375 4.57 2.585 5 ;
+        RECT 6.005 0.705 6.295 0.77 ;
+        RECT 5.955 0.77 6.295 0.995 ;
+        RECT 5.955 0.995 6.23 1.295 ;
+        RECT 5.955 1.295 6.115 2.825 ;
+        RECT 0.39 1.6 0.65 1.87 ;
+        RECT 0.375 1.87 0.665 2.16 ;
+        RECT 5.955 2.825 6.295 3.055 ;
+        RECT 6.005 3.055 6.295 3.115 ;
+        RECT 0.375 4.88 0.665 5.2 ;
+        RECT 6.005 4.895 6.295 4.96 ;
+        RECT 5.955 4.96 6.295 5.185 ;
+        RECT 5.955 5.185 6.23 5.495 ;
+        RECT 5.955 5.495 6.115 6.425 ;
       LAYER Metal2 ;
-        RECT 0.905 1.12 1.195 1.41 ;
-        RECT 2.335 1.12 2.625 1.41 ;
-        RECT 0.95 1.41 1.15 2.585 ;
-        RECT 2.38 1.41 2.58 4.86 ;
+        RECT 5.025 0.56 6.135 0.75 ;
+        RECT 0.42 0.75 6.295 0.76 ;
+        RECT 0.42 0.76 0.62 5.185 ;
+        RECT 0.62 0.76 5.225 0.95 ;
+        RECT 5.935 0.76 6.295 0.95 ;
+        RECT 6.05 2.825 6.25 5.185 ;
     END
   END A
   PIN VDD
@@ -49,7 +54,7 @@ MACRO lsup_xc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.26 7.2 2.74 ;
+        RECT 0 4.54 7.2 5.02 ;
     END
   END VDDH
   PIN VSS
@@ -65,131 +70,181 @@ MACRO lsup_xc_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.51 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.51 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.36 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.36 LAYER Metal2 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.57 1.055 4.55 1.265 ;
-        RECT 4.635 5.45 4.925 5.74 ;
-        RECT 4.635 5.74 4.86 6.04 ;
-        RECT 1.86 5.88 4.635 6.04 ;
+        RECT 2.005 1.455 2.325 1.745 ;
+        RECT 3.405 2.79 4.035 2.95 ;
+        RECT 3.135 2.825 3.405 2.95 ;
+        RECT 3.135 2.95 3.425 3.115 ;
+        RECT 3.425 2.95 3.935 3.05 ;
       LAYER Metal2 ;
-        RECT 4.26 1.06 4.88 1.26 ;
-        RECT 4.68 1.26 4.88 5.45 ;
-        RECT 4.635 5.45 4.925 5.74 ;
+        RECT 2.02 1.5 2.56 1.7 ;
+        RECT 2.36 1.7 2.56 2.05 ;
+        RECT 2.36 2.05 3.18 2.25 ;
+        RECT 3.18 2.05 3.38 3.115 ;
     END
   END X
   OBS
     LAYER Metal1 ;
-      RECT 0.28 0.22 0.61 0.59 ;
-      RECT 1.72 0.22 5.255 0.59 ;
-      RECT 5.255 0.22 5.545 0.655 ;
-      RECT 1.72 0.59 2.12 0.93 ;
-      RECT 5.9 0.77 6.16 0.93 ;
-      RECT 0.195 0.915 0.625 1.125 ;
-      RECT 5.95 0.93 6.11 1.12 ;
-      RECT 5.885 1.12 6.175 1.41 ;
-      RECT 6.44 1.135 6.6 1.535 ;
-      RECT 4.7 1.445 4.86 1.6 ;
-      RECT 3.16 1.495 4.7 1.6 ;
-      RECT 5.255 1.535 5.545 1.825 ;
-      RECT 6.375 1.535 6.665 1.825 ;
-      RECT 1.775 1.575 2.205 1.6 ;
-      RECT 1.775 1.6 4.7 1.655 ;
-      RECT 4.7 1.6 4.86 1.705 ;
-      RECT 5.545 1.6 6.16 1.76 ;
-      RECT 1.775 1.655 2.205 1.785 ;
-      RECT 2.205 1.655 3.32 1.76 ;
-      RECT 1.845 1.785 2.135 2.24 ;
-      RECT 6.44 1.825 6.6 2.225 ;
-      RECT 3.57 1.91 3.835 1.95 ;
-      RECT 3.835 1.91 4.51 2.07 ;
-      RECT 3.545 1.95 3.835 2.24 ;
-      RECT 0.325 2.105 0.755 2.315 ;
-      RECT 3.61 2.24 3.77 2.42 ;
-      RECT 5.815 2.405 6.245 2.615 ;
-      RECT 3.57 2.42 4.51 2.58 ;
-      RECT 1.72 2.43 2.12 2.59 ;
-      RECT 1.72 2.59 2.02 2.93 ;
-      RECT 5.885 2.615 6.175 3.07 ;
-      RECT 0.28 2.64 0.67 2.8 ;
-      RECT 6.415 2.69 6.625 3.12 ;
-      RECT 4.055 2.78 4.345 2.845 ;
-      RECT 0.28 2.8 0.57 3.09 ;
-      RECT 3.66 2.845 5.885 2.93 ;
-      RECT 1.175 2.865 1.465 2.93 ;
-      RECT 1.175 2.93 2.02 3.005 ;
-      RECT 3.56 2.93 5.885 3.005 ;
-      RECT 1.175 3.005 1.465 3.155 ;
-      RECT 1.465 3.005 1.88 3.09 ;
-      RECT 3.56 3.005 4.345 3.07 ;
-      RECT 3.56 3.07 4.28 3.09 ;
-      RECT 0.28 3.09 0.44 3.56 ;
-      RECT 1.86 4.22 4 4.38 ;
-      RECT 4 4.22 4.16 4.48 ;
-      RECT 5.8 4.22 6.16 4.38 ;
-      RECT 1.91 4.38 2.07 4.57 ;
-      RECT 5.8 4.38 6.06 4.635 ;
-      RECT 6.415 4.5 6.625 4.93 ;
-      RECT 1.845 4.57 2.135 4.86 ;
-      RECT 5.255 4.57 5.545 4.635 ;
-      RECT 5.255 4.635 5.545 4.86 ;
-      RECT 5.545 4.635 6.06 4.795 ;
-      RECT 3.475 4.66 3.905 4.87 ;
-      RECT 1.175 4.985 1.465 5.275 ;
-      RECT 5.815 5.025 6.245 5.235 ;
-      RECT 1.465 5.05 2.12 5.21 ;
-      RECT 3.905 5.05 4.255 5.31 ;
-      RECT 1.845 5.4 2.135 5.465 ;
-      RECT 2.4 5.415 2.56 5.465 ;
-      RECT 1.845 5.465 3.72 5.515 ;
-      RECT 1.845 5.515 3.16 5.625 ;
-      RECT 3.16 5.515 3.82 5.675 ;
-      RECT 1.845 5.625 2.135 5.69 ;
-      RECT 2.4 5.625 2.56 5.675 ;
-      RECT 0.395 6.215 0.685 6.28 ;
-      RECT 6.375 6.215 6.665 6.505 ;
-      RECT 0.395 6.28 6.375 6.44 ;
-      RECT 0.395 6.44 0.685 6.505 ;
-      RECT 1.175 6.935 1.465 7 ;
-      RECT 5.255 6.935 5.545 7.34 ;
-      RECT 1.175 7 5.255 7.34 ;
+      RECT 0.185 0.22 0.345 1.36 ;
+      RECT 1.56 0.22 1.72 1.935 ;
+      RECT 5.515 0.22 5.675 0.77 ;
+      RECT 3.825 0.77 4.635 0.93 ;
+      RECT 4.635 0.77 4.795 1.13 ;
+      RECT 5.465 0.77 5.725 1.065 ;
+      RECT 3.825 0.93 4.035 1.13 ;
+      RECT 5.45 1.065 5.74 1.355 ;
+      RECT 0.695 1.1 0.855 1.41 ;
+      RECT 3.825 1.13 4.135 1.29 ;
+      RECT 4.635 1.13 5 1.185 ;
+      RECT 0.855 1.185 1.17 1.41 ;
+      RECT 4.635 1.185 5.065 1.29 ;
+      RECT 4.775 1.29 5.065 1.475 ;
+      RECT 0.88 1.41 1.17 1.475 ;
+      RECT 4.25 1.455 4.54 1.595 ;
+      RECT 2.93 1.595 3.22 1.885 ;
+      RECT 4.25 1.595 4.59 1.66 ;
+      RECT 5.25 1.6 5.725 1.76 ;
+      RECT 2.575 1.66 2.93 1.82 ;
+      RECT 4.25 1.66 5.25 1.745 ;
+      RECT 4.315 1.745 5.25 1.82 ;
+      RECT 5.25 1.76 5.625 1.82 ;
+      RECT 2.575 1.82 2.735 2.145 ;
+      RECT 4.315 1.82 4.475 2.925 ;
+      RECT 1.56 1.935 1.97 2.095 ;
+      RECT 1.97 1.935 2.13 2.07 ;
+      RECT 3.825 1.96 4.135 2.12 ;
+      RECT 5.45 2.005 5.74 2.295 ;
+      RECT 1.97 2.07 2.195 2.35 ;
+      RECT 3.825 2.12 4.035 2.285 ;
+      RECT 3.545 2.285 4.035 2.51 ;
+      RECT 5.465 2.295 5.725 2.59 ;
+      RECT 1.765 2.35 2.295 2.415 ;
+      RECT 1.495 2.415 2.295 2.51 ;
+      RECT 1.495 2.51 1.785 2.705 ;
+      RECT 1.785 2.51 2.195 2.64 ;
+      RECT 3.545 2.51 3.835 2.575 ;
+      RECT 2.51 2.685 2.8 3.005 ;
+      RECT 4.315 2.925 4.525 3.355 ;
+      RECT 1.95 3.13 2.38 3.34 ;
+      RECT 0.185 4 0.345 4.66 ;
+      RECT 3.77 4.195 4.2 4.405 ;
+      RECT 2.575 4.22 2.735 6.065 ;
+      RECT 5.465 4.22 5.725 4.545 ;
+      RECT 0.88 4.385 1.17 4.675 ;
+      RECT 1.7 4.385 1.99 4.675 ;
+      RECT 4.775 4.385 5.065 4.585 ;
+      RECT 0.695 4.4 0.88 4.66 ;
+      RECT 1.99 4.45 2.195 4.61 ;
+      RECT 4.635 4.45 4.775 4.585 ;
+      RECT 3.135 4.545 3.425 4.61 ;
+      RECT 5.45 4.545 5.74 4.835 ;
+      RECT 4.315 4.585 5.065 4.675 ;
+      RECT 1.99 4.61 2.295 4.77 ;
+      RECT 3.135 4.61 4.315 4.77 ;
+      RECT 1.765 4.675 1.99 4.77 ;
+      RECT 4.315 4.675 4.475 4.845 ;
+      RECT 4.475 4.675 4.795 4.77 ;
+      RECT 3.135 4.77 3.425 4.835 ;
+      RECT 1.085 4.895 1.375 4.96 ;
+      RECT 1.085 4.96 2.38 5.12 ;
+      RECT 2.38 4.96 2.575 5.135 ;
+      RECT 3.875 5.05 4.475 5.08 ;
+      RECT 3.875 5.08 4.54 5.21 ;
+      RECT 1.085 5.12 1.375 5.185 ;
+      RECT 3.975 5.21 4.25 5.305 ;
+      RECT 4.25 5.21 4.54 5.37 ;
+      RECT 2.02 5.305 2.31 5.625 ;
+      RECT 3.76 5.5 4.08 5.8 ;
+      RECT 5.45 5.72 5.74 6.04 ;
+      RECT 1.7 6.15 1.99 6.44 ;
+      RECT 1.99 6.215 2.195 6.44 ;
+      RECT 2.195 6.27 2.295 6.43 ;
+      RECT 2.195 6.43 2.245 7.34 ;
+      RECT 2.085 6.44 2.195 7.34 ;
+      RECT 4.98 6.565 5.27 6.855 ;
+      RECT 5.27 6.63 5.725 6.79 ;
+      RECT 5.45 7.13 5.74 7.34 ;
     LAYER Metal2 ;
-      RECT 5.255 0.365 5.545 0.655 ;
-      RECT 5.3 0.655 5.5 1.535 ;
-      RECT 0.38 0.875 0.58 1.365 ;
-      RECT 5.885 1.12 6.175 1.41 ;
-      RECT 0.58 1.165 0.64 6.215 ;
-      RECT 0.44 1.365 0.58 6.215 ;
-      RECT 5.93 1.41 6.13 2.78 ;
-      RECT 1.89 1.535 2.09 1.95 ;
-      RECT 5.255 1.535 5.545 1.825 ;
-      RECT 6.375 1.535 6.665 1.825 ;
-      RECT 5.3 1.825 5.5 4.57 ;
-      RECT 6.42 1.825 6.62 6.215 ;
-      RECT 1.845 1.95 2.135 2.24 ;
-      RECT 3.545 1.95 3.835 2.645 ;
-      RECT 1.89 2.24 2.09 4.57 ;
-      RECT 3.59 2.645 3.79 4.91 ;
-      RECT 4.055 2.78 4.345 3.07 ;
-      RECT 5.885 2.78 6.175 3.07 ;
-      RECT 1.175 2.865 1.465 3.155 ;
-      RECT 4.1 3.07 4.3 5.08 ;
-      RECT 5.93 3.07 6.13 5.275 ;
-      RECT 1.22 3.155 1.42 4.985 ;
-      RECT 1.845 4.57 2.135 4.86 ;
-      RECT 5.255 4.57 5.545 4.86 ;
-      RECT 1.89 4.86 2.09 5.4 ;
-      RECT 5.3 4.86 5.5 6.935 ;
-      RECT 1.175 4.985 1.465 5.275 ;
-      RECT 3.935 5.08 4.3 5.28 ;
-      RECT 1.22 5.275 1.42 6.935 ;
-      RECT 1.845 5.4 2.135 5.69 ;
-      RECT 0.395 6.215 0.58 6.505 ;
-      RECT 0.58 6.215 0.685 6.505 ;
-      RECT 6.375 6.215 6.665 6.505 ;
-      RECT 1.175 6.935 1.465 7.225 ;
-      RECT 5.255 6.935 5.545 7.225 ;
+      RECT 5.495 1.065 5.695 2.295 ;
+      RECT 0.925 1.185 1.125 2.115 ;
+      RECT 4.82 1.185 5.02 4.675 ;
+      RECT 3.385 1.5 3.585 1.84 ;
+      RECT 3.585 1.5 4.54 1.7 ;
+      RECT 2.93 1.64 3.385 1.84 ;
+      RECT 1.125 1.915 1.95 2.115 ;
+      RECT 1.95 1.915 2.15 2.66 ;
+      RECT 0.925 2.115 1.33 2.25 ;
+      RECT 1.13 2.25 1.33 3.28 ;
+      RECT 3.59 2.285 3.79 4.1 ;
+      RECT 1.54 2.415 1.74 5.945 ;
+      RECT 2.15 2.46 2.555 2.66 ;
+      RECT 2.555 2.46 2.755 2.99 ;
+      RECT 2.065 3.09 2.265 3.485 ;
+      RECT 4.275 3.11 4.61 3.31 ;
+      RECT 0.925 3.28 1.33 3.48 ;
+      RECT 4.41 3.31 4.61 4.59 ;
+      RECT 0.925 3.48 1.125 4.895 ;
+      RECT 2.065 3.485 2.56 3.685 ;
+      RECT 2.36 3.685 2.56 5.365 ;
+      RECT 3.59 4.1 4.005 4.155 ;
+      RECT 3.59 4.155 4.125 4.3 ;
+      RECT 3.805 4.3 4.125 4.45 ;
+      RECT 1.74 4.43 1.99 4.63 ;
+      RECT 3.805 4.45 4.005 4.67 ;
+      RECT 2.56 4.59 3.425 4.79 ;
+      RECT 4.295 4.59 4.61 4.79 ;
+      RECT 5.23 4.59 5.43 4.94 ;
+      RECT 5.43 4.59 5.74 4.79 ;
+      RECT 3.76 4.67 4.05 4.96 ;
+      RECT 4.295 4.79 4.495 5.78 ;
+      RECT 0.925 4.895 1.13 5.14 ;
+      RECT 1.13 4.895 1.33 5.185 ;
+      RECT 5.025 4.94 5.43 5.14 ;
+      RECT 3.805 4.96 4.005 5.795 ;
+      RECT 5.025 5.14 5.225 6.855 ;
+      RECT 2.02 5.365 2.56 5.565 ;
+      RECT 5.495 5.735 5.695 7.42 ;
+      RECT 4.295 5.78 5.025 5.98 ;
+      RECT 1.54 5.945 1.945 6.145 ;
+      RECT 1.745 6.145 1.945 6.44 ;
+    LAYER Via1 ;
+      RECT 6.055 0.755 6.245 0.945 ;
+      RECT 5.5 1.115 5.69 1.305 ;
+      RECT 0.93 1.235 1.12 1.425 ;
+      RECT 4.825 1.235 5.015 1.425 ;
+      RECT 2.07 1.505 2.26 1.695 ;
+      RECT 4.3 1.505 4.49 1.695 ;
+      RECT 2.98 1.645 3.17 1.835 ;
+      RECT 0.425 1.92 0.615 2.11 ;
+      RECT 5.5 2.055 5.69 2.245 ;
+      RECT 3.595 2.335 3.785 2.525 ;
+      RECT 1.545 2.465 1.735 2.655 ;
+      RECT 2.56 2.75 2.75 2.94 ;
+      RECT 3.185 2.875 3.375 3.065 ;
+      RECT 6.055 2.875 6.245 3.065 ;
+      RECT 4.325 3.115 4.515 3.305 ;
+      RECT 2.07 3.14 2.26 3.33 ;
+      RECT 3.885 4.205 4.075 4.395 ;
+      RECT 0.93 4.435 1.12 4.625 ;
+      RECT 1.75 4.435 1.94 4.625 ;
+      RECT 4.825 4.435 5.015 4.625 ;
+      RECT 3.185 4.595 3.375 4.785 ;
+      RECT 5.5 4.595 5.69 4.785 ;
+      RECT 0.425 4.945 0.615 5.135 ;
+      RECT 1.135 4.945 1.325 5.135 ;
+      RECT 6.055 4.945 6.245 5.135 ;
+      RECT 4.3 5.13 4.49 5.32 ;
+      RECT 2.07 5.37 2.26 5.56 ;
+      RECT 3.81 5.555 4 5.745 ;
+      RECT 5.5 5.785 5.69 5.975 ;
+      RECT 1.75 6.2 1.94 6.39 ;
+      RECT 5.03 6.615 5.22 6.805 ;
+      RECT 5.5 7.18 5.69 7.37 ;
+    LAYER Via2 ;
+      RECT 3.81 4.72 4 4.91 ;
   END
 END lsup_xc_1
 

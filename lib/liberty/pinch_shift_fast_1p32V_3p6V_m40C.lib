@@ -50,14 +50,14 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.0318867;
+    cell_leakage_power : 0.0318847;
     leakage_power () {
       when : "!A";
-      value : 0.0417277;
+      value : 0.041749;
     }
     leakage_power () {
       when : "A";
-      value : 0.0220458;
+      value : 0.0220205;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.014097;
+      capacitance : 0.0126608;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.207464, 0.230369, 0.279455, 0.376658, 0.648721", \
-            "0.225369, 0.248233, 0.297255, 0.394445, 0.666524", \
-            "0.270672, 0.293427, 0.342201, 0.439216, 0.711329", \
-            "0.415089, 0.437416, 0.485207, 0.581074, 0.852365", \
-            "0.763152, 0.786038, 0.833225, 0.925783, 1.19262" \
+            "0.186394, 0.21256, 0.264911, 0.361584, 0.622084", \
+            "0.205044, 0.231203, 0.283496, 0.380145, 0.640657", \
+            "0.251369, 0.277406, 0.329475, 0.42593, 0.68646", \
+            "0.397267, 0.42272, 0.473622, 0.568777, 0.828424", \
+            "0.746837, 0.77368, 0.824301, 0.91586, 1.17081" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0666393, 0.0856064, 0.133607, 0.259853, 0.641767", \
-            "0.0665228, 0.0854462, 0.133532, 0.259817, 0.641775", \
-            "0.0659986, 0.08506, 0.133213, 0.259726, 0.641781", \
-            "0.0651034, 0.084116, 0.13273, 0.259675, 0.641784", \
-            "0.074901, 0.0923833, 0.137447, 0.260745, 0.641826" \
+            "0.0585835, 0.0789611, 0.126787, 0.242782, 0.599469", \
+            "0.058541, 0.0789755, 0.126726, 0.242749, 0.599464", \
+            "0.058122, 0.0785525, 0.126423, 0.242616, 0.599452", \
+            "0.0570709, 0.0775387, 0.12576, 0.242418, 0.599427", \
+            "0.0686727, 0.0874722, 0.131048, 0.243421, 0.599341" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.46788, 0.492878, 0.54657, 0.645512, 0.893309", \
-            "0.476465, 0.501322, 0.554881, 0.653753, 0.901491", \
-            "0.506745, 0.531569, 0.585033, 0.683795, 0.931471", \
-            "0.580041, 0.604866, 0.658293, 0.756965, 1.00455", \
-            "0.690575, 0.71552, 0.769174, 0.868214, 1.11585" \
+            "0.449131, 0.476287, 0.531674, 0.6314, 0.878928", \
+            "0.459601, 0.486686, 0.54194, 0.641664, 0.889129", \
+            "0.491207, 0.518286, 0.573494, 0.673151, 0.920585", \
+            "0.561631, 0.588706, 0.64389, 0.743505, 0.990879", \
+            "0.664002, 0.691184, 0.74653, 0.846365, 1.0938" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0719305, 0.0916386, 0.138425, 0.241207, 0.548558", \
-            "0.0719698, 0.0916541, 0.138444, 0.241228, 0.54857", \
-            "0.0720208, 0.0917084, 0.138447, 0.241252, 0.548579", \
-            "0.0720066, 0.0917341, 0.138512, 0.241292, 0.548587", \
-            "0.0729067, 0.0925804, 0.139515, 0.242284, 0.548888" \
+            "0.0603669, 0.0818863, 0.129585, 0.231887, 0.5372", \
+            "0.0603758, 0.0819142, 0.129581, 0.231879, 0.537201", \
+            "0.0604293, 0.0819215, 0.129583, 0.231914, 0.537206", \
+            "0.0604778, 0.0819969, 0.129647, 0.231943, 0.537216", \
+            "0.0609285, 0.0824859, 0.130235, 0.232525, 0.537402" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000512059, 0.00051365, 0.000515396, 0.00051668, 0.000517443", \
-            "0.000364883, 0.000364596, 0.000365246, 0.000366177, 0.000367009", \
-            "0.000376818, 0.000376595, 0.000376289, 0.000376204, 0.000376321", \
-            "0.00108071, 0.0010806, 0.00108027, 0.00107986, 0.00107957", \
-            "0.00379147, 0.00379274, 0.00379265, 0.00379242, 0.00379205" \
+            "-0.00140187, -0.00140082, -0.0014, -0.0013995, -0.0013992", \
+            "-0.00163358, -0.00163377, -0.00163349, -0.00163245, -0.00163204", \
+            "-0.0016774, -0.00167747, -0.00167805, -0.00167812, -0.00167804", \
+            "-0.000985811, -0.000985715, -0.000985861, -0.00098606, -0.000986235", \
+            "0.0017678, 0.00176801, 0.00176831, 0.00176823, 0.00176795" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0255022, 0.0255076, 0.0255122, 0.0255153, 0.0255197", \
-            "0.0253605, 0.0253593, 0.0253614, 0.0253636, 0.025365", \
-            "0.0255184, 0.0255183, 0.0255182, 0.0255189, 0.0255187", \
-            "0.0264595, 0.0264587, 0.0264583, 0.0264581, 0.0264585", \
-            "0.0294525, 0.0294518, 0.0294507, 0.0294509, 0.0294507" \
+            "0.0229861, 0.0229881, 0.0229955, 0.0229953, 0.0229992", \
+            "0.0227769, 0.022776, 0.022777, 0.0227783, 0.0227794", \
+            "0.0229121, 0.0229112, 0.0229109, 0.0229111, 0.0229115", \
+            "0.0238694, 0.0238684, 0.0238681, 0.0238681, 0.0238681", \
+            "0.0269134, 0.0269138, 0.0269128, 0.0269128, 0.0269128" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.230013, 0.227069, 0.224661, 0.223818, 0.223992", \
-            "0.229379, 0.226424, 0.223983, 0.223134, 0.223327", \
-            "0.231874, 0.228947, 0.226407, 0.225389, 0.225609", \
-            "0.258988, 0.256015, 0.252791, 0.250422, 0.249625", \
-            "0.34356, 0.339439, 0.33374, 0.327333, 0.321211" \
+            "0.247114, 0.241712, 0.236541, 0.233521, 0.231826", \
+            "0.247376, 0.241983, 0.2368, 0.233771, 0.232096", \
+            "0.25111, 0.245769, 0.240558, 0.237429, 0.235803", \
+            "0.280036, 0.274732, 0.268981, 0.264577, 0.261864", \
+            "0.368455, 0.362023, 0.353831, 0.345327, 0.336951" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.266861, 0.262361, 0.257017, 0.253226, 0.250168", \
-            "0.26056, 0.25595, 0.250485, 0.246608, 0.243486", \
-            "0.256075, 0.251443, 0.245901, 0.241909, 0.238715", \
-            "0.257486, 0.252843, 0.247263, 0.243169, 0.239882", \
-            "0.263988, 0.259248, 0.253447, 0.249112, 0.245626" \
+            "0.262533, 0.257399, 0.251233, 0.246844, 0.243679", \
+            "0.25779, 0.252585, 0.246337, 0.241913, 0.238706", \
+            "0.254665, 0.249442, 0.243153, 0.238672, 0.235426", \
+            "0.257023, 0.251798, 0.245495, 0.240957, 0.237642", \
+            "0.263194, 0.257925, 0.251509, 0.246835, 0.243388" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.269673;
+    cell_leakage_power : 0.279509;
     leakage_power () {
       when : "!A";
-      value : 0.210676;
+      value : 0.230366;
     }
     leakage_power () {
       when : "A";
-      value : 0.328669;
+      value : 0.328653;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0133694;
+      capacitance : 0.0119119;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.12073, 1.19313, 1.33458, 1.56583, 2.16957", \
-            "1.13905, 1.21153, 1.35305, 1.58433, 2.18811", \
-            "1.17825, 1.25053, 1.39177, 1.62307, 2.22719", \
-            "1.30197, 1.37384, 1.51469, 1.7459, 2.35069", \
-            "1.67326, 1.7448, 1.88526, 2.1163, 2.72129" \
+            "1.05037, 1.13806, 1.2962, 1.53905, 2.12952", \
+            "1.07129, 1.15904, 1.31723, 1.56014, 2.15059", \
+            "1.11475, 1.20238, 1.3603, 1.60314, 2.19381", \
+            "1.24584, 1.33314, 1.49077, 1.73351, 2.3247", \
+            "1.62355, 1.71051, 1.86781, 2.1104, 2.70179" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.275425, 0.3201, 0.420433, 0.659141, 1.50123", \
-            "0.275241, 0.319948, 0.420318, 0.659062, 1.50123", \
-            "0.274153, 0.318838, 0.419346, 0.658568, 1.50121", \
-            "0.27106, 0.315953, 0.416913, 0.657204, 1.50115", \
-            "0.268, 0.313099, 0.414462, 0.65606, 1.50111" \
+            "0.263041, 0.316667, 0.421758, 0.644551, 1.44239", \
+            "0.263064, 0.31669, 0.421774, 0.644578, 1.44239", \
+            "0.262226, 0.315813, 0.421079, 0.644147, 1.44234", \
+            "0.259616, 0.313341, 0.41893, 0.642896, 1.44221", \
+            "0.257057, 0.310817, 0.416828, 0.641772, 1.44211" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.72696, 1.78198, 1.89678, 2.1001, 2.57933", \
-            "1.72655, 1.78157, 1.89662, 2.10008, 2.57927", \
-            "1.74223, 1.79702, 1.91187, 2.11524, 2.59442", \
-            "1.82316, 1.87769, 1.99219, 2.19528, 2.67424", \
-            "2.02591, 2.08043, 2.19482, 2.39771, 2.87641" \
+            "1.65762, 1.71901, 1.83991, 2.04688, 2.52717", \
+            "1.6617, 1.72309, 1.84406, 2.05119, 2.53153", \
+            "1.68436, 1.74557, 1.86638, 2.07349, 2.55377", \
+            "1.77402, 1.83507, 1.95566, 2.16262, 2.6428", \
+            "1.97821, 2.03926, 2.15981, 2.36667, 2.84669" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.161247, 0.20371, 0.300772, 0.502227, 1.08308", \
-            "0.161249, 0.203716, 0.30082, 0.502245, 1.08308", \
-            "0.161233, 0.203794, 0.300836, 0.502288, 1.08311", \
-            "0.161354, 0.203864, 0.300876, 0.50233, 1.08313", \
-            "0.161344, 0.20399, 0.300991, 0.502392, 1.08316" \
+            "0.135236, 0.18236, 0.282314, 0.483485, 1.06018", \
+            "0.135212, 0.182397, 0.282383, 0.483486, 1.06018", \
+            "0.13531, 0.182461, 0.282356, 0.483505, 1.06019", \
+            "0.135376, 0.182462, 0.282436, 0.483526, 1.0602", \
+            "0.135513, 0.182532, 0.282477, 0.483565, 1.06021" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000541213, 0.00054294, 0.000543988, 0.000544528, 0.000544821", \
-            "0.000462653, 0.000465011, 0.000466103, 0.000466989, 0.000467549", \
-            "0.000370543, 0.000370754, 0.000371239, 0.000371817, 0.000372307", \
-            "0.000308712, 0.000308696, 0.000308628, 0.000308651, 0.000308805", \
-            "0.000454173, 0.000454158, 0.000454115, 0.00045405, 0.000453989" \
+            "-0.000726947, -0.000725788, -0.000725317, -0.000724987, -0.000724842", \
+            "-0.00084451, -0.000843962, -0.000842092, -0.000841817, -0.000841567", \
+            "-0.000984901, -0.000984796, -0.000984526, -0.000984247, -0.000984016", \
+            "-0.00108889, -0.00108885, -0.00108889, -0.00108887, -0.00108879", \
+            "-0.000958297, -0.000958301, -0.000958321, -0.000958353, -0.000958375" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0164642, 0.0164695, 0.0164701, 0.0164716, 0.0164741", \
-            "0.016349, 0.0163512, 0.0163557, 0.0163571, 0.0163594", \
-            "0.0162658, 0.0162668, 0.0162693, 0.016271, 0.0162721", \
-            "0.0162498, 0.0162498, 0.01625, 0.0162505, 0.016251", \
-            "0.0164316, 0.0164316, 0.0164316, 0.0164317, 0.0164318" \
+            "0.0148245, 0.0148272, 0.014831, 0.0148286, 0.0148303", \
+            "0.0146581, 0.0146579, 0.0146617, 0.0146624, 0.0146638", \
+            "0.0145327, 0.0145331, 0.0145331, 0.0145339, 0.0145345", \
+            "0.014488, 0.014488, 0.0144881, 0.0144883, 0.0144886", \
+            "0.0146663, 0.0146662, 0.0146662, 0.0146662, 0.0146662" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.234717, 0.23015, 0.223778, 0.216895, 0.210169", \
-            "0.234064, 0.229514, 0.223156, 0.21629, 0.209584", \
-            "0.2319, 0.227353, 0.221016, 0.214226, 0.207633", \
-            "0.228322, 0.223815, 0.217577, 0.21095, 0.204596", \
-            "0.233457, 0.229002, 0.222867, 0.216338, 0.210016" \
+            "0.248988, 0.242531, 0.234002, 0.225509, 0.21712", \
+            "0.248844, 0.242392, 0.233867, 0.225376, 0.216985", \
+            "0.247468, 0.241031, 0.232511, 0.224073, 0.215769", \
+            "0.245285, 0.238898, 0.230491, 0.222207, 0.214121", \
+            "0.252068, 0.245735, 0.237439, 0.229266, 0.221246" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.226432, 0.223866, 0.220672, 0.218539, 0.217237", \
-            "0.223636, 0.221067, 0.217905, 0.215781, 0.21447", \
-            "0.219527, 0.216919, 0.213732, 0.211586, 0.210253", \
-            "0.214169, 0.211521, 0.208271, 0.206065, 0.204673", \
-            "0.211895, 0.20924, 0.205971, 0.20372, 0.202253" \
+            "0.220588, 0.217722, 0.214254, 0.211866, 0.210503", \
+            "0.218598, 0.215732, 0.212276, 0.20991, 0.208548", \
+            "0.215674, 0.21278, 0.209295, 0.206923, 0.205551", \
+            "0.211802, 0.20888, 0.205363, 0.202961, 0.201564", \
+            "0.211039, 0.208114, 0.204586, 0.202161, 0.200721" \
           );
         }
       }

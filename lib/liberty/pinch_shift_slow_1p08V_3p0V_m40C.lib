@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.000678486;
+    cell_leakage_power : 0.000687051;
     leakage_power () {
       when : "!A";
-      value : 0.00127946;
+      value : 0.00130941;
     }
     leakage_power () {
       when : "A";
-      value : 7.7515e-05;
+      value : 6.46897e-05;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0131609;
+      capacitance : 0.0116806;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.08197, 1.13214, 1.23157, 1.39562, 1.84038", \
-            "1.10131, 1.15147, 1.25088, 1.41499, 1.85983", \
-            "1.1429, 1.19296, 1.29174, 1.45575, 1.90091", \
-            "1.27882, 1.32862, 1.42743, 1.59147, 2.03715", \
-            "1.68235, 1.73203, 1.83074, 1.99486, 2.44079" \
+            "1.12894, 1.18848, 1.29584, 1.46293, 1.87911", \
+            "1.15225, 1.21206, 1.31937, 1.48642, 1.9026", \
+            "1.1986, 1.25845, 1.36509, 1.53197, 1.9483", \
+            "1.33903, 1.3987, 1.50567, 1.67265, 2.08938", \
+            "1.74868, 1.80828, 1.91526, 2.08233, 2.49928" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.177253, 0.209559, 0.286349, 0.473159, 1.1076", \
-            "0.177207, 0.209478, 0.286332, 0.473108, 1.1076", \
-            "0.176905, 0.209158, 0.286093, 0.472976, 1.1076", \
-            "0.176183, 0.208562, 0.285511, 0.472659, 1.1076", \
-            "0.175744, 0.208091, 0.285207, 0.472436, 1.1076" \
+            "0.166148, 0.201148, 0.278924, 0.446628, 1.02337", \
+            "0.166163, 0.20122, 0.278901, 0.446659, 1.02338", \
+            "0.166029, 0.201081, 0.278843, 0.446545, 1.02337", \
+            "0.165737, 0.20075, 0.278582, 0.446386, 1.02334", \
+            "0.165469, 0.200688, 0.278442, 0.446268, 1.02332" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.52933, 1.56972, 1.65441, 1.80538, 2.17085", \
-            "1.53104, 1.57147, 1.65623, 1.8074, 2.17285", \
-            "1.5541, 1.59407, 1.67871, 1.82975, 2.1952", \
-            "1.65838, 1.6981, 1.78244, 1.93324, 2.29851", \
-            "1.92917, 1.96889, 2.05317, 2.20387, 2.56897" \
+            "1.45103, 1.49515, 1.5833, 1.73605, 2.10136", \
+            "1.45818, 1.50233, 1.59049, 1.74353, 2.10885", \
+            "1.48823, 1.53215, 1.62023, 1.77313, 2.13846", \
+            "1.6, 1.6438, 1.73168, 1.88446, 2.24971", \
+            "1.87301, 1.91681, 2.00466, 2.15739, 2.52254" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.108406, 0.138928, 0.208657, 0.354817, 0.784255", \
-            "0.10839, 0.138941, 0.208624, 0.354842, 0.784265", \
-            "0.108463, 0.138903, 0.208635, 0.354856, 0.784261", \
-            "0.108574, 0.138996, 0.208754, 0.35488, 0.784269", \
-            "0.108618, 0.13915, 0.20877, 0.354913, 0.784299" \
+            "0.089292, 0.12293, 0.194863, 0.341027, 0.767593", \
+            "0.0893604, 0.122937, 0.194896, 0.341019, 0.767585", \
+            "0.0893984, 0.122842, 0.194892, 0.340999, 0.767597", \
+            "0.0894032, 0.122877, 0.194908, 0.341016, 0.767604", \
+            "0.0893966, 0.122991, 0.195008, 0.341097, 0.767607" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000541184, 0.000542936, 0.000543452, 0.000543908, 0.000543138", \
-            "0.000479111, 0.000479371, 0.000480804, 0.000481273, 0.000481717", \
-            "0.000391122, 0.000391066, 0.000391347, 0.000391736, 0.000392082", \
-            "0.000280775, 0.000280964, 0.000280723, 0.000280732, 0.000280804", \
-            "0.000198236, 0.000198245, 0.000198255, 0.000198265, 0.000198261" \
+            "-0.000717024, -0.00071626, -0.000716095, -0.000715998, -0.000715905", \
+            "-0.000810869, -0.000810887, -0.00081089, -0.000809759, -0.000809705", \
+            "-0.000940801, -0.00094081, -0.000940514, -0.000940356, -0.000940187", \
+            "-0.00109485, -0.00109465, -0.00109493, -0.001095, -0.00109496", \
+            "-0.00120529, -0.00120528, -0.00120527, -0.00120527, -0.00120527" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0162252, 0.0162286, 0.0162302, 0.0162308, 0.0162323", \
-            "0.0161197, 0.0161213, 0.0161215, 0.0161249, 0.0161258", \
-            "0.0160327, 0.0160331, 0.0160352, 0.0160363, 0.0160371", \
-            "0.0159594, 0.0159595, 0.015959, 0.0159594, 0.0159599", \
-            "0.0159112, 0.0159116, 0.0159108, 0.0159109, 0.0159111" \
+            "0.0145937, 0.0145965, 0.0145959, 0.0145971, 0.0145976", \
+            "0.0144439, 0.0144431, 0.0144465, 0.0144481, 0.0144467", \
+            "0.0143143, 0.0143164, 0.0143161, 0.0143171, 0.0143174", \
+            "0.014212, 0.0142131, 0.0142123, 0.0142125, 0.0142127", \
+            "0.0141456, 0.0141473, 0.014146, 0.0141463, 0.0141464" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.274556, 0.270929, 0.265769, 0.258929, 0.250195", \
-            "0.273421, 0.269787, 0.26462, 0.25779, 0.249095", \
-            "0.270209, 0.266573, 0.261289, 0.254478, 0.245922", \
-            "0.2659, 0.262239, 0.257015, 0.250291, 0.241978", \
-            "0.273356, 0.269702, 0.264499, 0.257845, 0.249602" \
+            "0.303916, 0.298199, 0.291193, 0.282786, 0.271625", \
+            "0.303697, 0.298043, 0.291017, 0.282591, 0.271424", \
+            "0.301612, 0.295978, 0.288809, 0.280369, 0.26929", \
+            "0.298318, 0.292659, 0.285604, 0.277242, 0.266366", \
+            "0.307027, 0.301374, 0.294335, 0.286022, 0.275224" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.260254, 0.258209, 0.256006, 0.254692, 0.254227", \
-            "0.256548, 0.254501, 0.252318, 0.251036, 0.250551", \
-            "0.251645, 0.249514, 0.247302, 0.245994, 0.245501", \
-            "0.245918, 0.24374, 0.241453, 0.240089, 0.239544", \
-            "0.243919, 0.241736, 0.239434, 0.238043, 0.237442" \
+            "0.25093, 0.24848, 0.245873, 0.244194, 0.243495", \
+            "0.248456, 0.24601, 0.243403, 0.241776, 0.241071", \
+            "0.24508, 0.242591, 0.239973, 0.238317, 0.237613", \
+            "0.240946, 0.238423, 0.235763, 0.234076, 0.233351", \
+            "0.240735, 0.238213, 0.235542, 0.233842, 0.233085" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.0259309;
+    cell_leakage_power : 0.0260283;
     leakage_power () {
       when : "!A";
-      value : 0.0205846;
+      value : 0.0207875;
     }
     leakage_power () {
       when : "A";
-      value : 0.0312771;
+      value : 0.0312691;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0136709;
+      capacitance : 0.0122225;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.426167, 0.465674, 0.546231, 0.688665, 1.0814", \
-            "0.444718, 0.484158, 0.564657, 0.707095, 1.09989", \
-            "0.4889, 0.528131, 0.608295, 0.750597, 1.14355", \
-            "0.633631, 0.67259, 0.752289, 0.89421, 1.28714", \
-            "1.0252, 1.06355, 1.14211, 1.28279, 1.67434" \
+            "0.393226, 0.440168, 0.528829, 0.674425, 1.05049", \
+            "0.413201, 0.460153, 0.54877, 0.694367, 1.07046", \
+            "0.459612, 0.506343, 0.594663, 0.740087, 1.11627", \
+            "0.607084, 0.653507, 0.741355, 0.886344, 1.26252", \
+            "1.00111, 1.04665, 1.13299, 1.27641, 1.65133" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.127862, 0.156744, 0.222824, 0.392105, 0.944595", \
-            "0.127584, 0.15651, 0.222556, 0.392023, 0.944597", \
-            "0.126555, 0.155413, 0.221666, 0.391633, 0.9446", \
-            "0.124908, 0.153866, 0.220385, 0.391166, 0.944602", \
-            "0.121965, 0.151055, 0.218342, 0.390676, 0.944614" \
+            "0.118389, 0.151521, 0.219939, 0.373744, 0.887865", \
+            "0.118354, 0.151433, 0.219865, 0.373677, 0.887864", \
+            "0.117448, 0.150505, 0.219025, 0.37329, 0.887838", \
+            "0.116044, 0.149004, 0.217775, 0.372728, 0.887798", \
+            "0.112569, 0.145572, 0.215062, 0.371802, 0.887774" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.813902, 0.849272, 0.924135, 1.05923, 1.38687", \
-            "0.820032, 0.855281, 0.930176, 1.06518, 1.39284", \
-            "0.848209, 0.8833, 0.957985, 1.09285, 1.42045", \
-            "0.938244, 0.973314, 1.04792, 1.18264, 1.51012", \
-            "1.10469, 1.13977, 1.21432, 1.34894, 1.67628" \
+            "0.775492, 0.814333, 0.89238, 1.02923, 1.35709", \
+            "0.784282, 0.823106, 0.901051, 1.03789, 1.3658", \
+            "0.815482, 0.854192, 0.932034, 1.0688, 1.39666", \
+            "0.907077, 0.945769, 1.02356, 1.16025, 1.48805", \
+            "1.06496, 1.10365, 1.18143, 1.31806, 1.64576" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.100617, 0.128084, 0.192155, 0.328829, 0.730539", \
-            "0.100587, 0.128077, 0.192175, 0.328865, 0.730549", \
-            "0.10068, 0.12813, 0.192177, 0.328896, 0.730566", \
-            "0.100699, 0.12813, 0.19224, 0.328911, 0.730582", \
-            "0.100816, 0.128233, 0.192384, 0.32902, 0.730606" \
+            "0.0842304, 0.114524, 0.180114, 0.316301, 0.715239", \
+            "0.0843237, 0.114513, 0.180112, 0.316329, 0.715244", \
+            "0.0843354, 0.114531, 0.18013, 0.316335, 0.71525", \
+            "0.0844657, 0.114555, 0.180127, 0.316361, 0.715259", \
+            "0.0846144, 0.114718, 0.18024, 0.316426, 0.71528" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.000550609, 0.000551887, 0.00055318, 0.000554879, 0.000555537", \
-            "0.000430273, 0.000431341, 0.000433176, 0.000433855, 0.000434452", \
-            "0.000323404, 0.000323361, 0.000323478, 0.000323817, 0.000324245", \
-            "0.000379183, 0.000379172, 0.000379048, 0.000378945, 0.000378933", \
-            "0.00100003, 0.00100001, 0.000999947, 0.000999855, 0.000999741" \
+            "-0.00101773, -0.00101655, -0.00101623, -0.00101539, -0.0010151", \
+            "-0.00119814, -0.00119789, -0.00119766, -0.00119569, -0.00119562", \
+            "-0.00136483, -0.00136497, -0.00136488, -0.0013647, -0.00136449", \
+            "-0.0013448, -0.00134479, -0.00134485, -0.0013449, -0.00134489", \
+            "-0.000723286, -0.000723289, -0.000723318, -0.000723368, -0.000723425" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0206159, 0.0206227, 0.0206236, 0.0206275, 0.0206289", \
-            "0.0204521, 0.0204548, 0.0204594, 0.0204615, 0.0204617", \
-            "0.0203989, 0.0203992, 0.0203999, 0.0204009, 0.0204019", \
-            "0.020561, 0.0205603, 0.0205609, 0.0205611, 0.0205613", \
-            "0.0212957, 0.0212952, 0.0212951, 0.0212951, 0.0212951" \
+            "0.0185657, 0.0185683, 0.0185743, 0.018576, 0.0185756", \
+            "0.0183341, 0.018336, 0.018339, 0.0183405, 0.0183416", \
+            "0.0182415, 0.0182418, 0.018242, 0.0182425, 0.0182429", \
+            "0.0183921, 0.0183917, 0.0183917, 0.0183917, 0.0183919", \
+            "0.0191415, 0.0191409, 0.0191407, 0.0191406, 0.0191406" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.224846, 0.220953, 0.216583, 0.213215, 0.211111", \
-            "0.223698, 0.219816, 0.215449, 0.212101, 0.210041", \
-            "0.221521, 0.217675, 0.213345, 0.210049, 0.208079", \
-            "0.226084, 0.222317, 0.218036, 0.214626, 0.212618", \
-            "0.257893, 0.25426, 0.249916, 0.245864, 0.242802" \
+            "0.243165, 0.236868, 0.229743, 0.224265, 0.220182", \
+            "0.242807, 0.236518, 0.229383, 0.223916, 0.219854", \
+            "0.241714, 0.235471, 0.228406, 0.223008, 0.219031", \
+            "0.247772, 0.241624, 0.234668, 0.229233, 0.225269", \
+            "0.281178, 0.27523, 0.268358, 0.262407, 0.257501" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.238435, 0.235224, 0.231479, 0.229103, 0.227349", \
-            "0.23406, 0.230793, 0.227053, 0.224628, 0.222857", \
-            "0.229252, 0.225924, 0.222097, 0.219596, 0.217783", \
-            "0.226053, 0.222709, 0.218841, 0.216259, 0.214367", \
-            "0.22897, 0.225615, 0.221708, 0.219042, 0.217057" \
+            "0.232409, 0.22871, 0.22446, 0.221701, 0.219951", \
+            "0.229234, 0.225509, 0.221237, 0.218469, 0.216726", \
+            "0.225673, 0.221905, 0.217583, 0.214777, 0.213011", \
+            "0.223983, 0.220204, 0.215861, 0.213014, 0.211203", \
+            "0.227632, 0.223846, 0.219482, 0.216581, 0.2147" \
           );
         }
       }

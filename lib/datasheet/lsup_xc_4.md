@@ -1,0 +1,11 @@
+# lsup_xc_4
+
+Size 8.64 x 7.56 um = 65.3184 um^2, SITE pinchSite2H.
+
+| pin | direction | use | layers |
+|---|---|---|---|
+| A | INPUT | SIGNAL | Metal1, Metal2 |
+| VDD | INOUT | POWER | Metal1 |
+| VDDH | INOUT | POWER | Metal3 |
+| VSS | INOUT | GROUND | Metal1 |
+| X | OUTPUT | SIGNAL | Metal1, Metal2 |
