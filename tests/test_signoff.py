@@ -94,6 +94,8 @@ def damaged(cell, work):
         "cont": faults.remove_cont(cell.gds, f / "cont" / cell.gds.name, cell.inner, cdl=cell.cdl),
         "cut": faults.cut_net(cell.gds, f / "cut" / cell.gds.name, cell.inner, cdl=cell.cdl),
         "tgo": faults.grow_tgo(cell.gds, f / "tgo" / cell.gds.name),
+        "ungate": faults.ungate_net(cell.gds, f / "ungate" / cell.gds.name, cell.inner,
+                                    cdl=cell.cdl),
         "via": faults.edge_via(cell.gds, f / "via" / cell.gds.name),
     }
 
@@ -110,8 +112,8 @@ def runs(cell, damaged, fill2, work, signed):
         "lvs_cont": lambda: lvs.run_lvs(damaged["cont"].out, cell.cdl, cell.name, work / "r" / "lvs_cont"),
         "lvs_cut": lambda: lvs.run_lvs(damaged["cut"].out, cell.cdl, cell.name, work / "r" / "lvs_cut"),
         "drc_psd_alone": lambda: drc.run_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "drc_psd"),
-        "function_cut": lambda: function.check_function(damaged["cut"].out, cell.cdl, cell.name,
-                                                        work / "r" / "function_cut"),
+        "function_ungate": lambda: function.check_function(
+            damaged["ungate"].out, cell.cdl, cell.name, work / "r" / "function_ungate"),
         "abut_psd": lambda: abut.run_abut_drc(shrunk.out, "sg13g2_fill_2", work / "r" / "abut_psd"),
     }
     for key in ("tgo", "via"):
@@ -391,14 +393,14 @@ def test_check_summary(cell, runs, library):
 
 
 # ----------------------------------------------------------------------------- function
-def test_function_good_and_cut(cell, runs, damaged):
-    """The extracted cell converts at typ and both slow corners; with its inner net cut (the
-    input stage no longer drives the latch) it must not."""
+def test_function_good_and_ungated(cell, runs, damaged):
+    """The extracted cell converts at typ and both slow corners; with its inner net no longer
+    reaching any gate (the input stage drives nothing) it must not."""
     good = runs["check"].result()["steps"]["function"]
     assert good["pass"], good
     assert [p["corner"] for p in good["points"]] == list(function.CORNERS)
-    bad = runs["function_cut"].result()
-    assert not bad.ok, (damaged["cut"].description, bad.summary())
+    bad = runs["function_ungate"].result()
+    assert not bad.ok, (damaged["ungate"].description, bad.summary())
 
 
 def test_drc_signal_crash_is_run_again_once(monkeypatch, tmp_path):

@@ -360,6 +360,26 @@ def remove_cont(gds, out, net, topcell=None, cdl=None) -> Fault:
                  [_um(db, p.bbox(), dbu) for p in region.each()])
 
 
+def ungate_net(gds, out, net, topcell=None, cdl=None) -> Fault:
+    """Remove every Cont joining ``net``'s metal to GatPoly: the net reaches no gate any more
+    (a function fault: the stage it drives floats, where one finger's lone contact removed
+    leaves the others driving)."""
+    db, ly, cell, tr = _open_flat(gds, topcell, cdl)
+    dbu = ly.dbu
+    n = tr.net(net)
+    conts = tr.shapes(n, tr.cont)
+    on_poly = db.Region()
+    for piece in tr.shapes(n, tr.poly).each():
+        on_poly += conts.interacting(db.Region(piece))
+    if on_poly.is_empty():
+        raise SignoffError(f"net {net} reaches no gate through a Cont in {cell.name}")
+    _set_layer(db, ly, cell, CONT, _polys(db, ly, cell, CONT) - on_poly)
+    o = _write(ly, cell, out)
+    return Fault("ungate_net", Path(gds), o, cell.name, net,
+                 f"removed all {on_poly.count()} Conts joining net {net} to GatPoly",
+                 [_um(db, p.bbox(), dbu) for p in on_poly.each()])
+
+
 # ==================================================================== (c) LVS: net cut
 def _slices(db, poly):
     """Horizontal and vertical trapezoid slices of a (Manhattan) polygon."""
@@ -509,18 +529,20 @@ def _pin_region(db, ly, master, pin):
                                   if any(p.inside(pt) for pt in points)])
     if all(r.is_empty() for r in regs.values()):
         raise SignoffError(f"{master.name} has no pin shape under a label {pin}")
-    # grow through the master's own via cuts, up then down (pins of other nets may overlap
-    # on a neighbouring metal without touching)
-    order = list(range(len(_STACK) - 1)) + list(range(len(_STACK) - 2, -1, -1))
-    for n, k in enumerate(order):
-        (lo, plo, _, cut), (hi, phi, _, _) = _STACK[k][:4], _STACK[k + 1][:4]
-        cuts = _polys(db, ly, master, (cut, 0))
-        if n < len(_STACK) - 1:
-            regs[hi] += _polys(db, ly, master, (hi[0], phi)).interacting(
-                cuts.interacting(regs[lo]))
-        else:
-            regs[lo] += _polys(db, ly, master, (lo[0], plo)).interacting(
-                cuts.interacting(regs[hi]))
+    # grow through the master's own via cuts, up and down until nothing more joins: a pin may
+    # run Metal1, Metal2, Metal1 ... several times (pins of other nets may overlap on a
+    # neighbouring metal without touching); bounded by the pin polygons there are
+    pins = [_polys(db, ly, master, (l, pdt)) for (l, d), pdt, _, _ in _STACK]
+    cuts = [_polys(db, ly, master, (cut, 0)) for _, _, _, cut in _STACK]
+    keys = [ld for ld, _, _, _ in _STACK]
+    for _ in range(sum(p.count() for p in pins) + 1):
+        before = sum(regs[k].count() for k in keys)
+        for k in range(len(_STACK) - 1):
+            lo, hi = keys[k], keys[k + 1]
+            regs[hi] = (regs[hi] + pins[k + 1].interacting(cuts[k].interacting(regs[lo]))).merged()
+            regs[lo] = (regs[lo] + pins[k].interacting(cuts[k].interacting(regs[hi]))).merged()
+        if sum(regs[k].count() for k in keys) == before:
+            break
     return {ld: r.merged() for ld, r in regs.items()}
 
 

@@ -20,10 +20,11 @@ DRC and LVS on it (`block/README.md` says how VDDH reaches the cells' Metal3 pin
 `block/spec.toml` states its clock, derates, limits and corners). `make lib`
 copies regenerated views into `lib/` after a change that moves them; CI compares the two.
 
-The commands behind `make`:
+The commands behind `make` (the Makefile's CELLS list is the library):
 
-    pinch-shift synth cells/lsup_xc.cdl --drive 1 --out build/
-    pinch-shift check build/lsup_xc_1
+    pinch-shift synth cells/iso_and.cdl --drive 1 --out build/
+    pinch-shift synth cells/lsup_xc.cdl --drive 1,2,4 --out build/
+    pinch-shift check build/lsup_xc_1     # kit DRC, abutment DRC, LVS, QA, XOR, extracted function
     pinch-shift char build/lsup_xc_1 --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3
     pinch-shift views build/          # LEF, Verilog with specify, Liberty, datasheet
     pinch-shift area --compare sg13g2_stdcell
@@ -33,12 +34,18 @@ The commands behind `make`:
 
 ## Cells
 
-| cell | what | size |
-|---|---|---|
-| `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 |
-| `lsup_lecc` | LECC up-shifter (the paper's Fig. 2) into 3.3 V: thin-oxide MN1/MN3/MN4/MN6 under thick-oxide cascodes biased by an in-cell diode stack (29 devices); schematic proven, `reports/lsup_lecc.md` | layout: issue 7 |
-| `lsup_lecc_lv` | the same LECC all thin oxide, into 1.2 V (20 devices); `reports/lsup_lecc_lv.md` | layout: issue 7 |
-| `iso_and` | isolation clamp X = A & EN on VDD (6 devices); `reports/iso_and.md` | layout: issue 7 |
+| cell | what | size | status |
+|---|---|---|---|
+| `iso_and_1` | isolation clamp X = A & EN on VDD (6 devices); `reports/iso_and.md` | 5 sites x 1 row, 2.40 x 3.78 um = 9.07 um^2 (as sg13g2_and2_1) | signed off, LEF; no Liberty yet |
+| `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 | signed off, characterised, in the block |
+| `lsup_xc_2`, `lsup_xc_4` | lsup_xc at drive 2 and 4 (`*.DRIVE` scales the output inverter) | 17 and 18 sites x 2 rows (61.7 and 65.3 um^2) | signed off, LEF; no Liberty yet |
+| `lsup_lecc_lv_1` | the LECC all thin oxide, into 1.2 V (20 devices); `reports/lsup_lecc_lv.md` | places single height at 28 sites | not routed (SHORTFALLS.md says why) |
+| `lsup_lecc_1` | LECC up-shifter (the paper's Fig. 2) into 3.3 V: thin-oxide MN1/MN3/MN4/MN6 under thick-oxide cascodes biased by an in-cell diode stack (29 devices); schematic proven, `reports/lsup_lecc.md` | - | not placed: 0.15 um thick-oxide pMOS below the kit's 0.3 um minimum W |
+
+Widths are the narrowest the rules allow in the floorplan (`docs/FLOORPLAN.md`): for every cell of
+up to 8 transistors an independent enumeration (`tests/width_proof.py`) finds the same width.
+`pinch-shift area --compare sg13g2_stdcell` prints each cell against the kit's nearest inverter,
+buffer and AND.
 
 Conventions (pins, layers, corners, file layout) are in `docs/CONVENTIONS.md`. Figures not yet
 met are in `SHORTFALLS.md`, the one list of them.
@@ -96,10 +103,14 @@ cell against itself between kit rows: R0 on R0, mirrored top to top and bottom t
 its VSS rails, R0 and MY side by side, every corner; synthesis already refuses a shape other than
 the kit's frame within half its spacing rule of an edge, `pinch_shift/edges.py`), the kit's KLayout
 LVS against the CDL, our QA rule (`signoff/qa/vddh_rail.py`: VDDH may not touch a Metal1 rail),
-and a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (whole cell, and every kit
-cell slid over ours site by site and row by row, so a pasted kit cell is found too). CI damages
-copies and each check must catch its fault: a Metal1 gap below M1.b (DRC), the only contact of
-AN removed and AN cut (LVS), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
+a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (whole cell, and every kit
+cell slid over ours site by site and row by row, so a pasted kit cell is found too), and the
+cell's function on its Magic-extracted netlist (R and C) at typ and both slow corners
+(`signoff/function.py`: a level shifter converts at the corner's supplies, any other cell runs
+its truth table). A KLayout killed by a signal is run once more, never read as clean. CI signs
+off every cell of the library and damages copies, and each check must catch its fault: a Metal1
+gap below M1.b (DRC), the only contact of AN removed and AN cut (LVS; AN cut also stops the
+extracted function), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
 in (abutment DRC), ThickGateOx grown towards a rail and a Via1 pad on the VSS rail at the edge
 (clean alone, caught by the cell against itself), a LEF pin moved, a Liberty delay halved; on the
 routed block, a Metal2 stub below Mn.b (DRC), and a level shifter's input detached and its VDDH
@@ -144,3 +155,10 @@ with smaller steps, a bounded number of times, and never read as a short wavefor
 
 `make test` runs `pytest -q tests`. Tests that need the kit or a tool and do not find it fail
 with `nokit`; nothing is skipped. Test inputs written here are in `tests/cases/`.
+Every cell of the library is synthesised once per session (`tests/conftest.py`, the cores
+shared) and the tests read it from there: `test_synth.py` (files, determinism, the kit's frame,
+the floorplan as data, placement, routing feedback, the edge and spacing gates),
+`test_width_proof.py` (synth as narrow as the independent enumeration, and a widened synth
+caught), `test_cells.py` (every cell signed off; every cell without a Liberty or without a
+layout is a SHORTFALLS.md row; the area report), then the sign-off faults, extraction,
+characterisation, views, the block and the schematic studies.
