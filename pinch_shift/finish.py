@@ -12,7 +12,7 @@ from .edges import edge_problems
 from .frame import Frame
 from .geom import Box, Canvas, nm
 from .netlist import CellSpec
-from .route import Routes
+from .route import Routes, is_wide
 from .rules import Rules
 
 STRIPE_KEEP_UM = 1.0        # a stripe keeps this from the rails (the block's power grid)
@@ -70,7 +70,7 @@ def _clear(cv: Canvas, layer: str, box: Box, net: str, r: Rules) -> bool:
         if n == net:
             continue
         need = sp
-        if layer == "Metal1" and min(b.w, b.h) > 300 and max(b.w, b.h) > 1000:
+        if layer == "Metal1" and is_wide(b, r):
             need = wide
         if box.dist(b) < need:
             return False

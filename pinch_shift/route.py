@@ -22,7 +22,6 @@ from .geom import Box, Canvas, nm
 from .rules import Rules
 
 M1, M2 = 0, 1
-M1_E_RUN = 1000             # M1.e's parallel run (the deck's M1_e_cr, 1.0 um)
 LAYER = {M1: "Metal1", M2: "Metal2"}
 _LAYER_NAME = {M1: "Metal1", M2: "Metal2", "Via1": "Via1"}
 
@@ -78,6 +77,7 @@ class Router:
         self.enc = {M1: (nm(r.v1_enc), nm(r.v1_enc2)), M2: (nm(r.vn_enc), nm(r.vn_enc2))}
         self.space = {M1: nm(r.m1_s), M2: nm(r.m2_s), "Via1": nm(r.v1_s)}
         self.wide_s = nm(r.m1_wide_s)
+        self.wide_w, self.wide_run = nm(r.m1_wide_w), nm(r.m1_wide_run)
         self.stripes = dict(stripes or {})
         self.v1_s = nm(r.v1_s)
         self.v1_w = nm(r.v1_w)
@@ -173,18 +173,21 @@ class Router:
                         seen.add(id(item))
                         yield item
 
+    def _wide(self, b: Box) -> bool:
+        """Metal1 that M1.e's wider spacing applies beside: over M1.e's width, and long."""
+        return min(b.w, b.h) > self.wide_w and max(b.w, b.h) > self.wide_run
+
     def _need(self, L, a: Box, b: Box, short: Box | None = None) -> int:
         """The spacing a shape a needs from b.  M1.e (wide Metal1, a parallel run over
-        M1_e_run) applies beside the rails: routed wires add up to long runs, so they always
+        M1.e's run) applies beside the rails: routed wires add up to long runs, so they always
         keep it; a terminal's own way out (``short``: the terminal with it) keeps it only where
         that run is long."""
-        if L == M1 and ((min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) or
-                        (min(a.w, a.h) > 300 and max(a.w, a.h) > 1000)):
+        if L == M1 and (self._wide(b) or self._wide(a)):
             if short is not None:
                 u = short.bbox(a)
                 run = (min(u.x1, b.x1) - max(u.x0, b.x0) if b.w >= b.h else
                        min(u.y1, b.y1) - max(u.y0, b.y0))
-                if run <= M1_E_RUN:
+                if run <= self.wide_run:
                     return self.space[L]
             return self.wide_s
         return self.space[L]
@@ -615,7 +618,8 @@ class Router:
                     reg = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in boxes]).merged()
                     errs = list(reg.isolated_check(sp).each()) + list(reg.notch_check(sp).each())
                     if L == M1:
-                        wide = reg.sized(-150).sized(150)   # parts wider than 0.3 um
+                        half = self.wide_w // 2
+                        wide = reg.sized(-half).sized(half)   # parts wider than M1.e's width
                         if not wide.is_empty():
                             errs += [e for e in reg.separation_check(wide, self.wide_s).each()
                                      if e.distance() > 0]
@@ -719,6 +723,11 @@ def _across(a: int, b: int, pad: int) -> list:
     return sorted({c, lo, hi}, key=lambda x: (abs(x - c), x))
 
 
+def is_wide(b: Box, r: Rules) -> bool:
+    """Metal1 that M1.e's wider spacing applies beside (its width and run from the deck)."""
+    return min(b.w, b.h) > nm(r.m1_wide_w) and max(b.w, b.h) > nm(r.m1_wide_run)
+
+
 def _dedupe(items: list) -> list:
     seen, out = set(), []
     for L, b, k in items:
@@ -764,7 +773,7 @@ def rail_straps(cv: Canvas, r: Rules) -> dict:
         for b, n in others + [(x, m) for m, xs in out.items() for x in xs]:
             if n == net:
                 continue
-            need = wide if (min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) else sp
+            need = wide if is_wide(b, r) else sp
             if s.dist(b) < need:
                 return False
         return True
@@ -839,7 +848,7 @@ def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
             for b, n in cv.of("Metal1"):
                 if n == net:
                     continue
-                need = wide if (min(b.w, b.h) > 300 and max(b.w, b.h) > 1000) else sp
+                need = wide if is_wide(b, r) else sp
                 if nb.dist(b) < need:
                     ok = False
                     break

@@ -111,6 +111,8 @@ class Rules:
     cnt_g1: float         # Cnt.g1
     cnt_g2: float         # Cnt.g2
     m1_wide_s: float      # M1.e
+    m1_wide_w: float      # M1.e: Metal1 wider than this ...
+    m1_wide_run: float    # M1.e: ... over a parallel run longer than this
 
     def __getitem__(self, k):
         return getattr(self, k)
@@ -201,7 +203,7 @@ DECK_KEYS = {
 DECK_ONLY = {
     "nw_b1": "NW_b1", "nw_e": "NW_e", "nw_e1": "NW_e1", "nw_f": "NW_f",
     "psd_tap_enc": "pSD_c1", "psd_ntap_s": "pSD_d1", "cnt_g1": "Cnt_g1", "cnt_g2": "Cnt_g2",
-    "m1_wide_s": "M1_e", "hv_w": None,
+    "m1_wide_s": "M1_e", "m1_wide_w": "M1_e_w", "m1_wide_run": "M1_e_cr", "hv_w": None,
 }
 
 

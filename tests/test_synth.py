@@ -223,11 +223,12 @@ def test_routing_failure_goes_back_to_placement(monkeypatch):
 def test_m1e_applies_to_long_runs_only():
     """M1.e (0.22 um beside wide Metal1) binds a terminal's way out only where its parallel run
     with the rail passes M1_e_run (1.0 um); a routed wire always keeps it."""
-    from pinch_shift.geom import Box, Canvas
-    from pinch_shift.route import M1, M1_E_RUN, Router
+    from pinch_shift.geom import Box, Canvas, nm
+    from pinch_shift.route import M1, Router
     r, fr = _setup()
     rt = Router(Canvas("t", 9600, 3780), r, pitch=205)
     rail = Box(0, -220, 9600, 220)
+    M1_E_RUN = nm(r.m1_wide_run)
     for run, want in ((M1_E_RUN, 180), (M1_E_RUN + 5, 220)):
         term = Box(1000, 400, 1000 + run, 560)
         assert rt._need(M1, Box(1000, 400, 1160, 600), rail, short=term) == want
