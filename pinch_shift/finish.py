@@ -10,7 +10,7 @@ from __future__ import annotations
 from . import PinchError
 from .edges import edge_problems
 from .frame import Frame
-from .geom import Box, Canvas, nm
+from .geom import Box, Canvas, growths, nm
 from .netlist import CellSpec
 from .route import Routes, is_wide
 from .rules import Rules
@@ -94,7 +94,7 @@ def min_areas(cv: Canvas, r: Rules):
                     continue
                 bb = poly.bbox()
                 grown = None
-                for nb in _growths(Box(bb.left, bb.bottom, bb.right, bb.top),
+                for nb in growths(Box(bb.left, bb.bottom, bb.right, bb.top),
                                    int(amin * 1e6 - poly.area()) + 1):
                     if _clear(cv, layer, nb, net, r) and 0 <= nb.y0 and nb.y1 <= cv.H:
                         grown = nb
@@ -103,23 +103,6 @@ def min_areas(cv: Canvas, r: Rules):
                     raise PinchError(f"{cv.name}: cannot grow a {layer} island of {net} to "
                                      f"{amin} um2")
                 cv.add(layer, grown, net)
-
-
-def _growths(bb: Box, need: int):
-    """Boxes that, added to an island with bounding box bb, give it ``need`` nm2 more: along
-    each axis centred, then to either end, the shorter additions first."""
-    out = []
-    for span, vertical in ((bb.w, True), (bb.h, False)):
-        ext = -(-need // span)
-        ext = -(-ext // 10) * 10
-        if vertical:
-            cands = [Box(bb.x0, bb.y0 - ext // 2, bb.x1, bb.y1 + ext // 2),
-                     Box(bb.x0, bb.y1, bb.x1, bb.y1 + ext), Box(bb.x0, bb.y0 - ext, bb.x1, bb.y0)]
-        else:
-            cands = [Box(bb.x0 - ext // 2, bb.y0, bb.x1 + ext // 2, bb.y1),
-                     Box(bb.x1, bb.y0, bb.x1 + ext, bb.y1), Box(bb.x0 - ext, bb.y0, bb.x0, bb.y1)]
-        out += [(ext, k, c) for k, c in enumerate(cands)]
-    return [c for _, _, c in sorted(out, key=lambda t: (t[0], t[1]))]
 
 
 def pins(cv: Canvas, fr: Frame, spec: CellSpec, rows: int):

@@ -55,6 +55,23 @@ class Box:
         return Box(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
 
 
+def growths(bb: Box, need: int) -> list:
+    """Boxes that, added to an island with bounding box bb, give it ``need`` nm2 more: along
+    each axis centred, then to either end, the shorter additions first."""
+    out = []
+    for span, vertical in ((bb.w, True), (bb.h, False)):
+        ext = -(-need // span)
+        ext = -(-ext // 10) * 10
+        if vertical:
+            cands = [Box(bb.x0, bb.y0 - ext // 2, bb.x1, bb.y1 + ext // 2),
+                     Box(bb.x0, bb.y1, bb.x1, bb.y1 + ext), Box(bb.x0, bb.y0 - ext, bb.x1, bb.y0)]
+        else:
+            cands = [Box(bb.x0 - ext // 2, bb.y0, bb.x1 + ext // 2, bb.y1),
+                     Box(bb.x1, bb.y0, bb.x1 + ext, bb.y1), Box(bb.x0 - ext, bb.y0, bb.x0, bb.y1)]
+        out += [(ext, k, c) for k, c in enumerate(cands)]
+    return [c for _, _, c in sorted(out, key=lambda t: (t[0], t[1]))]
+
+
 def uv_box(axis: str, u0: int, u1: int, v0: int, v1: int) -> Box:
     """A box given along a region's axis u (x for rows, y for columns) and across it v."""
     if axis == "row":

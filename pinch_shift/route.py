@@ -18,7 +18,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import PinchError
-from .geom import Box, Canvas, nm
+from .geom import Box, Canvas, growths, nm
 from .rules import Rules
 
 M1, M2 = 0, 1
@@ -827,7 +827,6 @@ def choose_stripes(cv: Canvas, nets: list, rails_y: list, keep: int) -> dict:
 def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
     """A net whose Metal1 is one small island (a gate pad that is a pin) grows to the minimum
     area before routing, where the router can still keep clear of it: {net: [Box]}."""
-    from .finish import _growths
     out = {}
     sp, wide = nm(r.m1_s), nm(r.m1_wide_s)
     amin = int(round(r.m1_area * 1e6))
@@ -841,7 +840,7 @@ def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
             bb = bb.bbox(b)
         if bb.w * bb.h >= amin:
             continue
-        for nb in _growths(bb, amin - bb.w * bb.h):
+        for nb in growths(bb, amin - bb.w * bb.h):
             if nb.x0 < sp // 2 or nb.x1 > cv.W - sp // 2 or nb.y0 < 0 or nb.y1 > cv.H:
                 continue
             ok = True
