@@ -295,3 +295,19 @@ def test_stripe_keeps_one_um_from_the_rails():
         else:
             with pytest.raises(PinchError, match="within 1.0 um of a rail"):
                 stripes(cv, routes, r, 1)
+
+
+def test_cells_the_old_template_could_not_place_now_place():
+    """The old fixed template found no legal placement for lsup_xc with an extra thick
+    inverter (0 of 3,456), lsup_xc_4 (0 of 20,736), or an LECC-like netlist: the floorplan
+    engine places each, proving the width optimal within its counted work."""
+    from pinch_shift.floorplan import build
+    from pinch_shift.fold import fold
+    from pinch_shift.netlist import parse_cdl
+    from pinch_shift.place import Placer
+    r, fr = _setup()
+    for nl, rows in ((parse_cdl(CASES / "synth" / "xc_extra_inv.cdl"), 2),
+                     (_nl("lsup_xc", 4), 2), (_nl("lsup_lecc_lv"), 1)):
+        fp = build(nl, r, fr, rows)
+        p = Placer(nl, fp, fold(nl, fp, r), r, 480)
+        assert p.status == "OPTIMAL" and p.sites is not None, (nl.name, p.status)

@@ -57,7 +57,9 @@ values, for reading only: code takes the symbols.
 - **Stretch** (column regions only): an SD between two gates, inside a block or shared, may be
   longer than its minimum, so that a block can step over the rail band (section 5). The contact
   row of a stretched contacted SD may sit anywhere in it at least `cg` from both gates (centre
-  in [gate end + cg + 80, next gate - cg - 80]). End SDs do not stretch. Rows never stretch.
+  in [gate end + cg + 80, next gate - cg - 80]). End SDs do not stretch. Rows never stretch. A
+  shared SD, stretched or not, is Activ of those two blocks only: no other block or tap sits
+  inside it.
 - Gate pads: every gate has one contact pad on its region's **pad side** (sections 4, 5);
   pad poly `pad_h` long on u, centred on the gate; the pad contact is centred on the gate too,
   except that a gate with L > 300 may slide it along the pad (Cnt.d inside the pad's ends:
