@@ -35,10 +35,3 @@ FULL_CUT_ABOVE = {**CUT_ABOVE, "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
 def ld(name: str) -> tuple[int, int]:
     """(layer, datatype) of a kit layer name, e.g. ld("Metal1.pin") == (8, 2)."""
     return LAYERS[name]
-
-
-def name_of(layer: int, datatype: int) -> str | None:
-    for k, v in LAYERS.items():
-        if v == (layer, datatype):
-            return k
-    return None

@@ -42,15 +42,6 @@ class Block:
     def right(self) -> str:
         return self.nets[-1]
 
-    def contact_u(self, k: int) -> int:
-        """Centre (u) of SD k's contact row when the block stands alone or shares a contacted SD
-        (the same place: e - c/2 = Cnt.c + Cnt.a/2 from the block end)."""
-        if k == 0:
-            return self.e - self.c // 2
-        if k == self.nf:
-            return self.length - (self.e - self.c // 2)
-        return self.gates[k - 1][1] + self.c // 2
-
 
 def sd_lengths(W: int, r: Rules) -> tuple[int, int]:
     """(end SD, contacted SD between gates); a dog-bone (W below one contact's depth) keeps its

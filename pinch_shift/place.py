@@ -24,8 +24,8 @@ from .rules import Rules
 
 SEED = 1
 # CP-SAT's deterministic time: its own count of work done, the same on every machine and load
-# (not seconds).  Phase 1 must prove the width optimal (the width proof checks it); phase 2 only
-# ranks placements of that width.
+# (not seconds).  Phase 1 must prove the width optimal within its count (width_problem refuses
+# a FEASIBLE or undecided answer); phase 2 only ranks placements of that width.
 PHASE1_WORK = 120.0
 PHASE2_WORK = 1.0
 ALIGN_WEIGHT = 4000          # nm of wiring one line-up of an n and a p gate is worth
@@ -636,14 +636,31 @@ class _Model:
         return {"devices": devices, "shares": {k: bool(s.value(v)) for k, v in self.sh.items()}}
 
 
+def width_problem(sites: int | None, status: str, work: float = PHASE1_WORK) -> str | None:
+    """Why phase 1's answer is not a width (None when it is one).  Only a proven optimum is:
+    a FEASIBLE answer is a width that exists, not the narrowest, and UNKNOWN is no answer at
+    all; neither may pass for the narrowest cell."""
+    if status == "OPTIMAL" and sites is not None:
+        return None
+    if status == "INFEASIBLE":
+        return "no placement fits (CP-SAT proved the model infeasible)"
+    if status == "FEASIBLE":
+        return (f"a placement of {sites} sites exists, but CP-SAT did not prove it the narrowest "
+                f"within {work:g} units of deterministic work; an unproven width is not taken")
+    return (f"the search for the narrowest placement ended {status} after {work:g} units of "
+            f"deterministic work: undecided, not a width")
+
+
 class Placer:
     """Phase 1 then phase 2 on one model: the narrowest width, then at that width (or a wider
-    one) placements in order of estimated wiring, each excluding the ones routing refused."""
+    one) placements in order of estimated wiring, each excluding the ones routing refused.
+    ``problem`` says why phase 1 gave no proven width (then ``sites`` is not to be used)."""
 
     def __init__(self, nl: Netlist, fp: Floorplan, folds: dict, r: Rules, site: int):
         self.args = (nl, fp, folds, r, site)
         self.model = _Model(*self.args)
         self.sites, self.status = self.model.solve_width()
+        self.problem = width_problem(self.sites, self.status, PHASE1_WORK)
 
     def placement(self, sites: int, cut: dict | None = None) -> tuple:
         """(Placement or None, status, cut of it) at ``sites``; a new width restarts phase 2."""

@@ -22,11 +22,6 @@ def snap(v: float) -> float:
     return round(round(v / GRID) * GRID, 4)
 
 
-def snap_up(v: float) -> float:
-    import math
-    return round(math.ceil(round(v / GRID, 6)) * GRID, 4)
-
-
 def pdk_root() -> Path:
     """``$PDK_ROOT/ihp-sg13g2``, checked to exist: the one place the kit is looked up (callers
     re-raise the PinchError as their own kind, message unchanged, starting 'nokit')."""

@@ -79,18 +79,17 @@ def stage_finish(d: Design) -> Design:
     return d.but(cell=finish(d.canvas, d.routes, d.spec, d.rules, d.frame, d.floorplan.rows))
 
 
-def place_and_route(d: Design, progress, widen: int = 0) -> Design:
+def place_and_route(d: Design, progress) -> Design:
     """place -> draw -> route, with routing failures fed back to placement."""
     site = nm(d.frame.site_w)
     placer = Placer(d.netlist, d.floorplan, d.folds, d.rules, site)
-    if placer.sites is None:
-        raise PinchError(f"{d.netlist.name}: no placement fits the {d.floorplan.rows}-row "
-                         f"floorplan ({placer.status})")
+    if placer.problem:
+        raise PinchError(f"{d.netlist.name}, {d.floorplan.rows}-row floorplan: {placer.problem}")
     strips = sum(len(t) for t in placer.model.trails.values())
     progress(f"  order: {strips} diffusion strip(s) at least (Euler trails per device class)")
     progress(f"  place: {d.floorplan.rows}-row floorplan: narrowest {placer.sites} sites "
              f"({placer.status.lower()})")
-    sites = placer.sites + widen
+    sites = placer.sites
     last = None
     for extra, tries in enumerate(ROUTE_TRIES):
         cut = None
@@ -110,7 +109,7 @@ def place_and_route(d: Design, progress, widen: int = 0) -> Design:
                      f"{sites + len(ROUTE_TRIES) - 1} sites ({last})")
 
 
-def build(nl: Netlist, r: Rules, fr: Frame, progress=print, widen: int = 0) -> Design:
+def build(nl: Netlist, r: Rules, fr: Frame, progress=print) -> Design:
     """The finished design of one cell (pure: writes nothing).  Every height the spec allows
     is tried; the narrowest cell is kept (a tie goes to the lower one)."""
     require_spec(nl, "synth")
@@ -123,7 +122,7 @@ def build(nl: Netlist, r: Rules, fr: Frame, progress=print, widen: int = 0) -> D
             continue
         d = stage_fold(Design(nl, r, fr, floorplan=fp))
         try:
-            d = place_and_route(d, progress, widen)
+            d = place_and_route(d, progress)
         except PinchError as e:
             progress(f"  {rows}-row: {e}")
             reasons.append(str(e))
@@ -159,10 +158,8 @@ def cell_info(d: Design, cdl, drive: int) -> dict:
     }
 
 
-def synth(cdl: str | Path, drives: list[int], out: str | Path, progress=print,
-          widen: int = 0) -> list[Path]:
-    """Build ``cdl`` at each drive into ``out``/<cell>/.  ``widen`` forces that many sites more
-    than the narrowest placement (the width proof's test of itself)."""
+def synth(cdl: str | Path, drives: list[int], out: str | Path, progress=print) -> list[Path]:
+    """Build ``cdl`` at each drive into ``out``/<cell>/."""
     src = parse_cdl(cdl)
     require_spec(src, "synth")
     r = load_rules()
@@ -172,7 +169,7 @@ def synth(cdl: str | Path, drives: list[int], out: str | Path, progress=print,
     for drive in drives:
         t0 = time.process_time()
         nl = scale(src, drive)
-        d = build(nl, r, fr, progress, widen)
+        d = build(nl, r, fr, progress)
         p, cv = d.placement, d.cell
         target = out / nl.name
         out.mkdir(parents=True, exist_ok=True)

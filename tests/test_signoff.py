@@ -340,10 +340,10 @@ def test_abut_array_geometry(work, name):
     g, (w, hh) = _stand_ins(work)[name]
     arr = abut.build_abut_gds(g, name, work / "abut_geo" / f"abut_{name}.gds")
     n = hh // 3780
-    # a single-height cell flipped would put VDD on a VSS row beside the kit cells: part A says so
-    assert arr.rows == n and arr.notes == ([] if n == 2 else
-                                           ["odd row count: MX/R180 copies not placed beside kit cells"])
-    assert arr.orientations == (["r0", "my", "mx", "r180"] if n == 2 else ["r0", "my"])
+    # every orientation meets kit cells; a single-height cell's flipped copies sit in the MX
+    # row above (VDD at their bottom, as a kit MX row)
+    assert arr.rows == n and arr.notes == []
+    assert arr.orientations == ["r0", "my", "mx", "r180"]
     assert arr.self_grid == [[abut.COMPOSE[v, c] for c in arr.self_cols] for v in arr.self_rows]
     out = db.Layout()
     out.read(str(arr.gds))

@@ -185,6 +185,35 @@ def test_placement_is_the_cp_sat_optimum_and_deterministic():
     assert len(pa.aligned) == 3
 
 
+def test_only_a_proven_width_is_a_width():
+    """Phase 1's verdict on each CP-SAT status: OPTIMAL is a width; FEASIBLE (a width that
+    exists, not proven narrowest), UNKNOWN, INFEASIBLE and MODEL_INVALID are not."""
+    from pinch_shift.place import width_problem
+    assert width_problem(15, "OPTIMAL", 120.0) is None
+    assert "did not prove it the narrowest" in width_problem(16, "FEASIBLE", 120.0)
+    assert "undecided" in width_problem(None, "UNKNOWN", 120.0)
+    assert "infeasible" in width_problem(None, "INFEASIBLE", 120.0)
+    assert "undecided" in width_problem(None, "MODEL_INVALID", 120.0)
+    assert width_problem(None, "OPTIMAL", 120.0) is not None
+
+
+@pytest.mark.parametrize("work,status", [(0.05, "FEASIBLE"), (0.01, "UNKNOWN")])
+def test_an_unproven_width_stops_synthesis(monkeypatch, work, status):
+    """lsup_xc_1 with phase 1 given too little work to finish: at 0.05 units CP-SAT holds a
+    28-site placement it has not proven narrowest (the optimum is 15), at 0.01 none at all.
+    Synthesis must stop and say why, never build the unproven width."""
+    from pinch_shift import PinchError, place
+    from pinch_shift import synth as S
+    r, fr = _setup()
+    monkeypatch.setattr(place, "PHASE1_WORK", work)
+    log = []
+    with pytest.raises(PinchError) as e:
+        S.build(_nl("lsup_xc", 1), r, fr, progress=log.append)
+    assert f"ended {status}" in str(e.value) or (status == "FEASIBLE" and
+                                                 "did not prove it the narrowest" in str(e.value))
+    assert not any("route:" in line for line in log), log
+
+
 def test_routing_failure_goes_back_to_placement(monkeypatch):
     """A placement the router refuses is excluded and the next one tried; after the counted
     tries at one width, one more site; and then synthesis stops, saying so."""

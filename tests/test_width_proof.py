@@ -8,7 +8,6 @@ n row above a single-height well) and check the column stack's greedy against a 
 brute-force scan.
 A test that needs the kit and finds none fails with 'nokit' (never skipped)."""
 import itertools
-import json
 import time
 from functools import lru_cache
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from kit import need_kit
+import planted
 import width_proof as wp
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,14 +43,6 @@ def _netlist(cdl, drive=1):
     return nl, {d.name: d for d in devs}, wp.NetInfo(nl, devs)
 
 
-def _synth(cdl, drive, out, **kw):
-    from pinch_shift.synth import synth
-    folders = synth(cdl, [drive], out, progress=lambda *_: None, **kw)
-    assert len(folders) == 1, folders
-    info = json.loads((Path(folders[0]) / "cell.json").read_text())
-    return int(info["sites"]), int(info["rows"])
-
-
 # ------------------------------------------------------------------ synth against the proof
 
 @pytest.mark.parametrize("cdl,drive", CELLS, ids=[f"{c.stem}_{d}" for c, d in CELLS])
@@ -72,11 +64,23 @@ def test_synth_is_as_narrow_as_the_proof(cdl, drive, library, capsys):
 
 @pytest.mark.parametrize("cdl", [ISO, XC], ids=["iso_and_1", "lsup_xc_1"])
 def test_a_widened_synth_is_caught(cdl, tmp_path):
+    """A planted bug (tests/cases/bugs/synth_one_site_wider.patch, applied to a copy of the
+    package) makes synth one site wider than its proven narrowest: the proof must fail it."""
     need_kit()
     proof = _proof(cdl, 1)
-    sites, rows = _synth(cdl, 1, tmp_path, widen=1)
+    copy = planted.patched_copy("synth_one_site_wider.patch", tmp_path / "pkg")
+    r = planted.run_patched(copy, (
+        "import json, pathlib\n"
+        "from pinch_shift.synth import synth\n"
+        f"(d,) = synth({str(cdl)!r}, [1], {str(tmp_path / 'out')!r}, progress=lambda *_: None)\n"
+        "i = json.loads((pathlib.Path(d) / 'cell.json').read_text())\n"
+        "print('SITES', i['sites'], i['rows'])\n"))
+    assert r.returncode == 0, r.stderr[-2000:]
+    (line,) = [l for l in r.stdout.splitlines() if l.startswith("SITES ")]
+    sites, rows = map(int, line.split()[1:])
+    assert sites == proof.sites + 1, (sites, proof.sites)
     problems = wp.check_width(sites, rows, proof)
-    assert problems, (sites, rows, proof.sites, proof.rows)
+    assert problems and "wider" in problems[0], (sites, rows, proof.sites, proof.rows)
 
 
 # ------------------------------------------------------------------ check_width alone

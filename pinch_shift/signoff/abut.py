@@ -3,10 +3,17 @@
 Layout of the test array (rows of the kit row height h, row r spans y = r*h .. (r+1)*h; even rows
 R0 (VSS at the bottom), odd rows MX (VSS at the top), so neighbouring rows share their rails):
 
-    part A, kit cells against ours (x = 0 .. a):
+    part A, kit cells against ours (x = 0 .. a), n even:
     row n   : kit cells over the full width                 (shares our top rail)
     rows 0..n-1: [kit][ours R0][kit][ours MY][kit][ours MX][kit][ours R180][kit]
     row -1  : kit cells over the full width                 (shares our VSS rail at y=0)
+
+    part A, n odd (a flipped odd-height cell has VDD at its bottom, so it sits on a band of
+    its own that starts on the VDD boundary at row n, as a kit MX row does):
+    row 2n  : kit cells over the full width
+    rows n..2n-1: [kit][ours MX][kit][ours R180][kit]
+    rows 0..n-1 : [kit][ours R0][kit][ours MY][kit]
+    row -1  : kit cells over the full width
 
     part B, ours against ours (x = a .. a + 4w), right of part A:
     row 4n  : kit cells over the block
@@ -14,8 +21,8 @@ R0 (VSS at the bottom), odd rows MX (VSS at the top), so neighbouring rows share
               j horizontal orientation C[j], the copy V[i] composed with C[j] (MX+MY = R180)
     row -1  : kit cells (part A's row -1 runs on)
 
-n = our height / h (2 for the thick-oxide cells). MX/R180 copies in part A are placed only when n
-is even (a flipped even-height cell keeps VSS at its bottom). In part B, C = (R0, R0, MY, R0)
+n = our height / h (2 for the thick-oxide cells), so every cell meets kit cells in all four
+orientations. In part B, C = (R0, R0, MY, R0)
 puts R0 beside R0, right edge against right edge and left against left; for even n
 V = (R0, R0, MX, R0) stacks R0 on R0 across the top rail, then top against top and bottom
 against bottom (MX about a VSS rail); for odd n the rails differ, so V alternates R0/MX (top
@@ -163,20 +170,31 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
         top.insert(db.CellInstArray(ours.cell_index(), t))
         return x + w
 
-    # part A: rows 0..n-1, kit groups between our copies; all groups are one width, so rows line up
-    orients = ["r0", "my"] + (["mx", "r180"] if n % 2 == 0 else [])
-    if n % 2:
-        notes.append("odd row count: MX/R180 copies not placed beside kit cells")
-    a_end = 0
-    for row in range(n):
-        x = 0
-        for k, o in enumerate(orients):
-            x = group(row, x, k)
-            if row == 0:
-                place_ours(o, x)
-            x += w
-        x = group(row, x, len(orients))
-        a_end = x
+    # part A: bands of n rows, kit groups between our copies; all groups are one width, so the
+    # rows of a band line up.  An odd-height cell flipped starts on VDD: its band is rows n..2n-1.
+    bands = ([(0, ["r0", "my", "mx", "r180"])] if n % 2 == 0 else
+             [(0, ["r0", "my"]), (n, ["mx", "r180"])])
+    orients = [o for _, band in bands for o in band]
+    gw = sum(f.width() for f in kfr.values())
+    # a band starts past the copies of the bands below (kit cells fill the way there), so that
+    # the kit cells of each band, not another copy of ours, meet its copies' top and bottom
+    starts, x0 = [], 0
+    for _, band in bands:
+        starts.append(x0)
+        x0 += len(band) * (gw + w)
+    a_end = x0 + gw
+    for (first, band), start in zip(bands, starts):
+        for row in range(first, first + n):
+            fill_row(row, 0, start)
+            x = start
+            for k, o in enumerate(band):
+                x = group(row, x, k)
+                if row == first:
+                    place_ours(o, x, first)
+                x += w
+            x = group(row, x, len(band))
+            fill_row(row, x, a_end)
+    a_top = bands[-1][0] + n
     # part B: 4 x 4 copies of ours right of part A
     v, c = self_pattern(n)
     check_stack(v, n)
@@ -187,13 +205,13 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
     end = a_end + len(c) * w
     # kit rows: below both parts, above part A, above part B
     fill_row(-1, 0, end)
-    fill_row(n, 0, a_end)
+    fill_row(a_top, 0, a_end)
     fill_row(len(v) * n, a_end, end)
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return AbutArray(gds=out, topcell=top.name, rows=n, orientations=orients, width_um=end * ly.dbu,
-                     height_um=(len(v) * n + 2) * h * ly.dbu, notes=notes, self_rows=v,
+                     height_um=(max(len(v) * n, a_top) + 2) * h * ly.dbu, notes=notes, self_rows=v,
                      self_cols=c, self_grid=grid)
 
 

@@ -95,8 +95,3 @@ def run_qa(gds, topcell: str | None = None, out_json=None, net: str = "VDDH",
                                  LAYERS)
     return QaResult(gds=gds, topcell=report["cell"], violations=report["violations"], info=report["info"],
                     seconds=time.monotonic() - t0, net=net)
-
-
-def check_vddh(gds, topcell: str | None = None, **kw) -> list[dict]:
-    """The list of violations (empty = pass)."""
-    return run_qa(gds, topcell, **kw).violations

@@ -80,8 +80,10 @@ second time, by enumeration, sharing no code with it.
 - **place**: one OR-Tools CP-SAT model assigns every block to a region (fold, variant, position,
   the stretch of a column's source/drain over the VDD rail) and sizes the strips; the blocks of a
   region are optional intervals under AddNoOverlap with exact abutment where two may share a
-  source/drain. Phase 1 proves the fewest sites; phase 2 keeps that width and ranks placements
-  by estimated wiring, rewarding nMOS and pMOS gates of one net that line up across a channel.
+  source/drain. Phase 1 proves the fewest sites (an answer CP-SAT has not proven optimal within
+  its work count stops synthesis, never passes for the width); phase 2 keeps that width and
+  ranks placements by estimated wiring, rewarding nMOS and pMOS gates of one net that line up
+  across a channel.
   One worker, fixed seed, CP-SAT's deterministic work count as the limit (never seconds).
 - **draw**: layout is drawn with **klayout.db**, not PDKMaster's layouter: the floorplan needs
   gates stacked along both axes against the kit's rails and pads in shared channels, which
@@ -158,7 +160,9 @@ with `nokit`; nothing is skipped. Test inputs written here are in `tests/cases/`
 Every cell of the library is synthesised once per session (`tests/conftest.py`, the cores
 shared) and the tests read it from there: `test_synth.py` (files, determinism, the kit's frame,
 the floorplan as data, placement, routing feedback, the edge and spacing gates),
-`test_width_proof.py` (synth as narrow as the independent enumeration, and a widened synth
-caught), `test_cells.py` (every cell signed off; every cell without a Liberty or without a
-layout is a SHORTFALLS.md row; the area report), then the sign-off faults, extraction,
-characterisation, views, the block and the schematic studies.
+`test_width_proof.py` (synth as narrow as the independent enumeration, and a synth one site
+wider caught: a planted bug, `tests/cases/bugs/synth_one_site_wider.patch`, applied by
+`tests/planted.py` to a copy of the package, never a switch in the product), `test_cells.py`
+(every cell signed off; every cell without a Liberty or without a layout is a SHORTFALLS.md
+row; the area report), then the sign-off faults, extraction, characterisation, views, the
+block and the schematic studies.
