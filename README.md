@@ -2,9 +2,9 @@
 
 Level-shifter standard cells for IHP SG13G2, built from transistor netlists. Sub-threshold
 sensor blocks (VDDL 0.3-0.4 V) hand signals to 1.2 V and 3.3 V logic through these cells; each is
-generated from a hand-written CDL with SG13G2 rule values, abuts `sg13g2_stdcell`, is signed off
-with the kit's own DRC and LVS decks, characterised with ngspice on its Magic-extracted netlist,
-and proven in a routed block.
+generated from its CDL (the LVS reference, written for the cell, never derived from layout) with
+SG13G2 rule values, abuts `sg13g2_stdcell`, is signed off with the kit's own DRC and LVS decks,
+characterised with ngspice on its Magic-extracted netlist, and proven in a routed block.
 
 ## Set-up and use (a fresh machine)
 
@@ -100,7 +100,8 @@ second time, by enumeration, sharing no code with it.
   and labels; the edge keep-outs are checked before any file is written.
 
 Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
-full lyrdb) on the cell and on an abutment array (kit cells on all sides, and a 4 x 4 block of the
+full lyrdb) on the cell and on an abutment array (kit cells on all sides of a copy in each of
+R0, MY, MX and R180, a single-height cell's flipped copies in an MX row, and a 4 x 4 block of the
 cell against itself between kit rows: R0 on R0, mirrored top to top and bottom to bottom across
 its VSS rails, R0 and MY side by side, every corner; synthesis already refuses a shape other than
 the kit's frame within half its spacing rule of an edge, `pinch_shift/edges.py`), the kit's KLayout
