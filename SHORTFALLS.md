@@ -17,6 +17,6 @@ studies of the new circuits, reports/) against what they rerun (corners of
 | lsup-lecc-soa-peak | lsup_lecc (schematic) thick-oxide instantaneous peak | every thick-oxide terminal pair within VDDH at every instant (as xc-soa-peak) | MP5 (latch pull-up) kicked past its rail while the latch flips: typ 3.59 V (VDDH 3.3), slow_125 3.27 V (3.0), slow_m40 3.27 V (3.0), fast_m40 3.76 V (3.6); settled voltages within VDDH |
 | lsup-lecc-layout | lsup_lecc_1: layout, kit DRC/LVS, extracted conversion, LEF, Liberty | a signed-off, characterised cell | not placed: MP2, MP4 and MPB1-MPB4 are thick-oxide pMOS of W 0.15 um, below the thick-oxide minimum W of 0.3 um (c4m-pdk-ihpsg13g2 hvmosgate.min_w; the kit's PCell draws 0.3 um too). Widening them changes the mirror ratio and the bias stack, a circuit change the schematic study must prove first (synth stops naming MP2) |
 | lsup-lecc-lv-layout | lsup_lecc_lv_1: routed layout, kit DRC/LVS, extracted conversion, LEF, Liberty | a signed-off, characterised cell, single height | placed single height at 28 sites (the CP-SAT optimum, 13.44 x 3.78 um) but not routed on Metal1/Metal2: the router's negotiation stalls at about 210 spacing fights between 11-13 of its 13 signal nets (28, 29 and 30 sites, five placements). Metal1 cannot pass between the gate pads of its two well rows (510 nm gate pitch, 260 nm pads: 250 nm gaps, a wire needs 520), so about 21 source/drain exits in 7.7 um must go up through Via1 against about 19 vertical Metal2 tracks, and Metal2 also carries every run along the row. Double height places at 16 sites and routes worse. Widening does not help: at 34, 38 and 40-41 sites (recorded at commit 903b420, with synth forced 4, 8 and 12 sites wider by a parameter that has since left the product) the negotiation still stalls at 83-265 fights: width alone does not clear the crowding (not yet measured: where the placer puts the spare sites). The failing search takes 219-266 s of one core (median 265 s wall over 3 runs of `pinch-shift synth cells/lsup_lecc_lv.cdl --drive 1` pinned to one core, commit bd62423), past the 30 s synth target. Next: pads on a row's rail side, or a wider row gate pitch, and a stronger phase-2 search |
-| iso-and-layout | iso_and_1: Liberty (NLDM, leakage, power) and its Verilog model | a characterised cell | layout signed off: 5 sites x 1 row (2.40 x 3.78 um, as sg13g2_and2_1), kit DRC 0, abutment DRC 0, LVS match, QA, XOR clean, extracted truth table at typ, slow_125 and slow_m40; LEF in lib/lef; char not run yet, so no Liberty |
-| lsup-xc-2-liberty | lsup_xc_2: Liberty and its Verilog model | a characterised cell | layout signed off: 17 sites x 2 rows (8.16 x 7.56 um), kit DRC 0, abutment DRC 0, LVS match, QA, XOR clean, extracted conversion 1.2 V into VDDH at typ, slow_125 and slow_m40; LEF in lib/lef; char not run yet, so no Liberty |
-| lsup-xc-4-liberty | lsup_xc_4: Liberty and its Verilog model | a characterised cell | layout signed off: 18 sites x 2 rows (8.64 x 7.56 um), kit DRC 0, abutment DRC 0, LVS match, QA, XOR clean, extracted conversion 1.2 V into VDDH at typ, slow_125 and slow_m40; LEF in lib/lef; char not run yet, so no Liberty |
+| iso-and-layout | iso_and_1: Liberty (NLDM, leakage, power) and its Verilog model | a characterised cell | layout signed off: 5 sites x 1 row (2.40 x 3.78 um, as sg13g2_and2_1), kit DRC 0, abutment DRC 0 (R0, MY, MX and R180 beside kit cells, and against itself), LVS match, QA, XOR clean, extracted truth table at typ, slow_125 and slow_m40 (`pinch-shift synth` then `pinch-shift check`, commit 5f4a551); LEF in lib/lef; char not run yet, so no Liberty |
+| lsup-xc-2-liberty | lsup_xc_2: Liberty and its Verilog model | a characterised cell | layout signed off: 17 sites x 2 rows (8.16 x 7.56 um), kit DRC 0, abutment DRC 0 (R0, MY, MX and R180 beside kit cells, and against itself), LVS match, QA, XOR clean, extracted conversion 1.2 V into VDDH at typ, slow_125 and slow_m40 (`pinch-shift synth` then `pinch-shift check`, commit 5f4a551); LEF in lib/lef; char not run yet, so no Liberty |
+| lsup-xc-4-liberty | lsup_xc_4: Liberty and its Verilog model | a characterised cell | layout signed off: 18 sites x 2 rows (8.64 x 7.56 um), kit DRC 0, abutment DRC 0 (R0, MY, MX and R180 beside kit cells, and against itself), LVS match, QA, XOR clean, extracted conversion 1.2 V into VDDH at typ, slow_125 and slow_m40 (`pinch-shift synth` then `pinch-shift check`, commit 5f4a551); LEF in lib/lef; char not run yet, so no Liberty |
