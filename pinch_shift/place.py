@@ -636,7 +636,7 @@ class _Model:
         return {"devices": devices, "shares": {k: bool(s.value(v)) for k, v in self.sh.items()}}
 
 
-def width_problem(sites: int | None, status: str, work: float = PHASE1_WORK) -> str | None:
+def width_problem(sites: int | None, status: str, work: float) -> str | None:
     """Why phase 1's answer is not a width (None when it is one).  Only a proven optimum is:
     a FEASIBLE answer is a width that exists, not the narrowest, and UNKNOWN is no answer at
     all; neither may pass for the narrowest cell."""

@@ -197,8 +197,9 @@ def test_only_a_proven_width_is_a_width():
     assert width_problem(None, "OPTIMAL", 120.0) is not None
 
 
-@pytest.mark.parametrize("work,status", [(0.05, "FEASIBLE"), (0.01, "UNKNOWN")])
-def test_an_unproven_width_stops_synthesis(monkeypatch, work, status):
+@pytest.mark.parametrize("work,says", [(0.05, "a placement of 28 sites exists, but CP-SAT did not prove"),
+                                       (0.01, "ended UNKNOWN")])
+def test_an_unproven_width_stops_synthesis(monkeypatch, work, says):
     """lsup_xc_1 with phase 1 given too little work to finish: at 0.05 units CP-SAT holds a
     28-site placement it has not proven narrowest (the optimum is 15), at 0.01 none at all.
     Synthesis must stop and say why, never build the unproven width."""
@@ -209,8 +210,7 @@ def test_an_unproven_width_stops_synthesis(monkeypatch, work, status):
     log = []
     with pytest.raises(PinchError) as e:
         S.build(_nl("lsup_xc", 1), r, fr, progress=log.append)
-    assert f"ended {status}" in str(e.value) or (status == "FEASIBLE" and
-                                                 "did not prove it the narrowest" in str(e.value))
+    assert says in str(e.value), str(e.value)
     assert not any("route:" in line for line in log), log
 
 

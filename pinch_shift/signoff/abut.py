@@ -21,12 +21,12 @@ R0 (VSS at the bottom), odd rows MX (VSS at the top), so neighbouring rows share
               j horizontal orientation C[j], the copy V[i] composed with C[j] (MX+MY = R180)
     row -1  : kit cells (part A's row -1 runs on)
 
-n = our height / h (2 for the thick-oxide cells), so every cell meets kit cells in all four
-orientations. In part B, C = (R0, R0, MY, R0)
-puts R0 beside R0, right edge against right edge and left against left; for even n
-V = (R0, R0, MX, R0) stacks R0 on R0 across the top rail, then top against top and bottom
-against bottom (MX about a VSS rail); for odd n the rails differ, so V alternates R0/MX (top
-against top, bottom against bottom). Every corner where four copies meet is in the block too.
+n = our height / h (2 for the thick-oxide cells); every cell meets kit cells in all four
+orientations. In part B, C = (R0, R0, MY, R0) puts R0 beside R0, right edge against right
+edge and left against left; for even n V = (R0, R0, MX, R0) stacks R0 on R0 across the top
+rail, then top against top and bottom against bottom (MX about a VSS rail); for odd n the
+rails differ, so V alternates R0/MX (top against top, bottom against bottom). Every corner
+where four copies meet is in the block too.
 The kit groups between copies hold sg13g2_inv_1, sg13g2_buf_1 and sg13g2_fill_1 in an order that
 changes with the row, so each row puts a different kit cell against our sides. Kit cells are read
 from $PDK_ROOT at run time.
@@ -149,10 +149,11 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
             x = place_kit(name, x, row)
         return x
 
+    gw = sum(f.width() for f in kfr.values())  # one group of kit cells
+
     def fill_row(row, x, x_end):
         """Kit cells from x to x_end in one row: groups while they fit, then the narrowest."""
         k = 0
-        gw = sum(f.width() for f in kfr.values())
         while x_end - x >= gw:
             x = group(row, x, k)
             k += 1
@@ -175,7 +176,6 @@ def build_abut_gds(gds, topcell: str | None, out_gds, kit_cells=KIT_CELLS) -> Ab
     bands = ([(0, ["r0", "my", "mx", "r180"])] if n % 2 == 0 else
              [(0, ["r0", "my"]), (n, ["mx", "r180"])])
     orients = [o for _, band in bands for o in band]
-    gw = sum(f.width() for f in kfr.values())
     # a band starts past the copies of the bands below (kit cells fill the way there), so that
     # the kit cells of each band, not another copy of ours, meet its copies' top and bottom
     starts, x0 = [], 0
