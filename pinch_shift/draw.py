@@ -26,9 +26,18 @@ def contacts_across(v0: int, v1: int, r: Rules) -> list[int]:
     return [start + i * (w + s) for i in range(n)]
 
 
+def contact_far(v0: int, v1: int, pad: int, r: Rules) -> list[int]:
+    """The lower edge (v) of one contact at the far edge of an Activ depth [v0, v1], away from
+    the pad line (pad +1: the pads are on the +v side)."""
+    w, e = nm(r.cnt_w), nm(r.cnt_act_enc)
+    c = v0 + e if pad > 0 else v1 - e - w
+    return [-(-c // 5) * 5 if pad > 0 else c // 5 * 5]
+
+
 class _Drawer:
-    def __init__(self, p: Placement, nl: Netlist, r: Rules, fr: Frame):
+    def __init__(self, p: Placement, nl: Netlist, r: Rules, fr: Frame, far: bool = False):
         self.p, self.nl, self.r, self.fr = p, nl, r, fr
+        self.far = far
         self.fp: Floorplan = p.floorplan
         self.cv = Canvas(p.name, p.W, p.H)
         self.cw, self.ce = nm(r.cnt_w), nm(r.cnt_act_enc)
@@ -178,7 +187,7 @@ class _Drawer:
             cv.add("Activ", self.box(g, cu - wid, cu + wid, *self._v(g, depth)), None)
             d = depth
         v0, v1 = self._v(g, d)
-        ys = contacts_across(v0, v1, r)
+        ys = contact_far(v0, v1, g.pad, r) if self.far else contacts_across(v0, v1, r)
         for c in ys:
             cv.add("Cont", self.box(g, cu - half, cu + half, c, c + self.cw), net)
         cv.terminal(net, self.box(g, cu - half, cu + half, ys[0] - self.m1e,
@@ -344,6 +353,9 @@ def _boxes_of(poly) -> list[Box]:
     return out
 
 
-def draw(p: Placement, nl: Netlist, r: Rules, fr: Frame) -> Canvas:
-    """The drawn cell of a placement (frame, wells, implants, oxide, devices, pads)."""
-    return _Drawer(p, nl, r, fr).draw()
+def draw(p: Placement, nl: Netlist, r: Rules, fr: Frame, far: bool = False) -> Canvas:
+    """The drawn cell of a placement (frame, wells, implants, oxide, devices, pads).  ``far``:
+    each source/drain gets one contact, at the far edge of its Activ (as most of the kit's do),
+    and the near part is left for Metal1 to cross over: a cell wired in Metal1 alone has no
+    other way past its row of gate pads."""
+    return _Drawer(p, nl, r, fr, far).draw()

@@ -332,9 +332,10 @@ def merge_caps(rc_text: str, ref_caps, ground: str, cell: str | None = None) -> 
     than a picosecond."""
     spread = _spread(_top_cards(rc_text, cell), ground)
     new = []
-    # Magic writes the C-only capacitors in a different order from run to run: sorted, the
-    # netlist (and every figure simulated on it) is the same for the same GDS
-    for a, b, c in sorted(ref_caps):
+    # Magic writes the C-only capacitors in a different order from run to run, and either net
+    # of a coupling first: each pair in name order, then sorted, the netlist (and every figure
+    # simulated on it) is the same for the same GDS (a pA leakage moved 9 % with the order)
+    for a, b, c in sorted(tuple(sorted((a, b))) + (c,) for a, b, c in ref_caps):
         na, nb = fold(a), fold(b)
         for n, orig in ((na, a), (nb, b)):
             if n not in spread:

@@ -3,7 +3,8 @@
 A function from the drawn canvas and the router's Routes to the finished canvas (a copy): the
 stripe of each supply that is not a rail is a full-width Metal3 pin with Via2 where the router
 dropped onto it; Metal1/Metal2 islands below the minimum area grow along a free side; rails are
-Metal1 pins; every signal pin is all of its net's Metal1 (and the Metal2 on it).
+Metal1 pins; every signal pin is where a block router can land a Via1 on its net clear of
+other nets' Metal2 (pin_region), the rest of its metal an obstruction in the LEF.
 """
 from __future__ import annotations
 
@@ -12,7 +13,7 @@ from .edges import edge_problems
 from .frame import Frame
 from .geom import Box, Canvas, growths, nm
 from .netlist import CellSpec
-from .route import Routes, is_wide
+from .route import Routes, is_wide, landing_size, pin_keep
 from .rules import Rules
 
 STRIPE_KEEP_UM = 1.0        # a stripe keeps this from the rails (the block's power grid)
@@ -20,6 +21,16 @@ STRIPE_KEEP_UM = 1.0        # a stripe keeps this from the rails (the block's po
 
 def rails_y(H: int, rows: int) -> list:
     return [0, H] if rows == 1 else [0, H // 2, H]
+
+
+def family_stripes(H: int, rows: int) -> tuple:
+    """Where every double-height cell puts its off-rail supply stripes (docs/CONVENTIONS.md):
+    the first (VDDH) STRIPE_KEEP_UM above the middle VDD rail, a second as far below it, so
+    one block power plan serves the family.  A single-height cell has no such place (none)."""
+    if rows != 2:
+        return ()
+    mid, keep = H // 2, nm(STRIPE_KEEP_UM)
+    return (mid + keep, mid - keep)
 
 
 def stripe_height(r: Rules) -> int:
@@ -105,8 +116,30 @@ def min_areas(cv: Canvas, r: Rules):
                 cv.add(layer, grown, net)
 
 
-def pins(cv: Canvas, fr: Frame, spec: CellSpec, rows: int):
-    """Rails are Metal1 pins; each signal pin is its net's Metal1 and the Metal2 on it."""
+def pin_region(cv: Canvas, r: Rules, net: str, layer: str):
+    """Where a block router may land a Via1 on a signal pin: its net's metal on ``layer`` less
+    what lies within pin_keep of another net's Metal2, and of that only where a whole landing
+    fits (its Metal1 landing on Metal1, its Metal2 landing, V1.a + 2 Vn.c by V1.a + 2 Vn.c1, on
+    Metal2).  The rest of the net's metal is no pin: the LEF writes it as an obstruction."""
+    import klayout.db as kdb
+    own = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b, n in cv.of(layer) if n == net])
+    other = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b, n in cv.of("Metal2") if n != net])
+    k = pin_keep(r)
+    free = own.merged() - other.sized(k, k, 5)
+    a, c = landing_size(r) if layer == "Metal1" else (nm(r.v1_w + 2 * r.vn_enc),
+                                                        nm(r.v1_w + 2 * r.vn_enc2))
+    out = kdb.Region()
+    for w, h in ((a, c), (c, a)):
+        # an opening by the landing box; 1 nm short of half, so an exact fit survives the
+        # erosion (every edge is on the 5 nm grid: nothing 1 nm narrower exists)
+        dx, dy = w // 2 - 1, h // 2 - 1
+        out += free.sized(-dx, -dy, 5).sized(dx, dy, 5) & free
+    return out.merged()
+
+
+def pins(cv: Canvas, fr: Frame, spec: CellSpec, rows: int, r: Rules):
+    """Rails are Metal1 pins; each signal pin is where a Via1 lands on its net (pin_region),
+    labelled on its largest Metal1 piece."""
     rail_h = nm(fr.rail_w / 2)
     H, W = cv.H, cv.W
     nets = [(0, spec.ground[0]), (H, spec.ground[0] if rows == 2 else spec.rail)]
@@ -116,16 +149,19 @@ def pins(cv: Canvas, fr: Frame, spec: CellSpec, rows: int):
         cv.add("Metal1.pin", Box(0, y - rail_h, W, y + rail_h), net)
         cv.labels.append(("Metal1.text", net, W // 2, y))
     for net in spec.inputs + spec.outputs:
-        boxes = [b for b, n in cv.of("Metal1") if n == net]
-        if not boxes:
+        if not any(n == net for _, n in cv.of("Metal1")):
             raise PinchError(f"{cv.name}: pin {net} has no Metal1")
-        for b in boxes:
-            cv.add("Metal1.pin", b, net)
-        # the pin's own Metal2 belongs to the pin too: the block router may land there, and as
-        # an obstruction it can hide every Via1 spot of a small Metal1 pin
-        for b in [b for b, n in cv.of("Metal2") if n == net]:
-            cv.add("Metal2.pin", b, net)
-        big = max(boxes, key=lambda b: (b.w * b.h, b.x0, b.y0))
+        pieces = {}
+        for layer in ("Metal1", "Metal2"):
+            pieces[layer] = [Box(q.left, q.bottom, q.right, q.top) for poly in
+                             pin_region(cv, r, net, layer).each()
+                             for q in (t.bbox() for t in poly.decompose_trapezoids(0))]
+            for b in pieces[layer]:
+                cv.add(f"{layer}.pin", b, net)
+        if not pieces["Metal1"]:
+            raise PinchError(f"{cv.name}: pin {net} holds no Via1 landing "
+                             f"{pin_keep(r) / 1000:g} um clear of other nets' Metal2")
+        big = max(pieces["Metal1"], key=lambda b: (b.w * b.h, -b.x0, -b.y0))
         cv.labels.append(("Metal1.text", net, (big.x0 + big.x1) // 2, (big.y0 + big.y1) // 2))
 
 
@@ -134,7 +170,7 @@ def finish(cv: Canvas, routes: Routes, spec: CellSpec, r: Rules, fr: Frame, rows
     apply(out, routes, r)
     stripes(out, routes, r, rows)
     min_areas(out, r)
-    pins(out, fr, spec, rows)
+    pins(out, fr, spec, rows, r)
     bad = edge_problems(out, r, fr)
     if bad:
         raise PinchError(f"{out.name}: shapes too near the cell edges to abut itself or the kit "

@@ -55,9 +55,13 @@ class Router:
     BUCKET = 1000
 
     def __init__(self, cv: Canvas, r: Rules, pitch: int = 480, stripes: dict | None = None,
-                 progress=None):
+                 progress=None, layers: tuple = (M1, M2), keepout: dict | None = None):
         self.cv, self.r = cv, r
         self.P = pitch
+        self.layers = tuple(layers)
+        if stripes and M2 not in self.layers:
+            raise RouteError(f"{cv.name}: a supply stripe is reached through Metal2, and this "
+                             f"cell routes in Metal1 only", next(iter(stripes)))
         self.progress = progress
         # Tracks: a regular grid at half the wider of the two metals' line pitch, so that wires
         # two steps apart are legal neighbours on either layer (no capacity lost to lines
@@ -68,8 +72,22 @@ class Router:
         # ... plus a line through each narrow terminal's centre (met head-on), regular lines
         # within half a step of one dropped, and terminal lines that close merged
         y0 = step // 2 // 5 * 5                 # every line on the kit's 5 nm grid
-        self.xs = _lines(range(step, cv.W - step // 2, step), _thin(tx, step // 2), step // 2)
-        self.ys = _lines(range(y0, cv.H - step // 4, step), _thin(ty, step // 2), step // 2)
+        # ... and, in a cell wired in Metal1 alone (no Metal2 to go over its row of gate pads,
+        # which may leave exactly one way past), the lines of a Metal1 wire hugging the left or
+        # right cell edge (half of M1.b off it) and hugging a terminal above or below (M1.b
+        # off it), on the 5 nm grid
+        hx, hy = [], []
+        if self.layers == (M1,):
+            hug = (nm(r.m1_s) // 2 + nm(r.m1_w) // 2 + 4) // 5 * 5
+            hx = [hug, cv.W - hug]
+            gap = nm(r.m1_s) + nm(r.m1_w) // 2
+            hy = sorted({v for ts in cv.terminals.values() for b in ts if b.w < cv.W
+                         for v in ((b.y0 - gap) // 5 * 5, -(-(b.y1 + gap) // 5) * 5)
+                         if 0 < v < cv.H})
+        self.xs = _lines(range(step, cv.W - step // 2, step), _thin(tx, step // 2) + hx,
+                         step // 2)
+        self.ys = _lines(range(y0, cv.H - step // 4, step), _thin(ty, step // 2) + hy,
+                         step // 2)
         self.wire = {M1: nm(r.m1_w), M2: nm(r.m2_w)}
         self.pad = nm(r.v1_w + 2 * r.v1_enc2)          # 0.29: a Via2 drop's pad, square
         # Via1 pads enclose the cut by Vn.c across a Metal2 wire and Vn.c1 along it (as wide as
@@ -84,8 +102,11 @@ class Router:
         self.routed = {}            # net -> [(layer, Box, key)]
         self.drops = {}             # net -> [(i, j)] of Via2 drops
         self.hist = {}              # key -> price of a place fought over
-        self.fixed = self._index((L, b, n, None) for L in (M1, M2)
-                                 for b, n in cv.of(LAYER[L]))
+        # a pin's keep-out (landings) is fixed Metal2 of the pin's own net that other nets may
+        # not touch (measured square, as finish.pin_region measures it); the pin's net may pass
+        self.keep_boxes = set((keepout or {}).values())
+        self.fixed = self._index([(L, b, n, None) for L in (M1, M2) for b, n in cv.of(LAYER[L])]
+                                 + [(M2, b, n, None) for n, b in sorted((keepout or {}).items())])
         self.rindex = self._index(())
         self._access = {}
 
@@ -181,7 +202,9 @@ class Router:
         """The spacing a shape a needs from b.  M1.e (wide Metal1, a parallel run over
         M1.e's run) applies beside the rails: routed wires add up to long runs, so they always
         keep it; a terminal's own way out (``short``: the terminal with it) keeps it only where
-        that run is long."""
+        that run is long.  A pin's keep-out is only not to be touched."""
+        if L == M2 and b in self.keep_boxes:
+            return 1
         if L == M1 and (self._wide(b) or self._wide(a)):
             if short is not None:
                 u = short.bbox(a)
@@ -327,7 +350,8 @@ class Router:
                     continue
                 cost = (abs(x - px) + abs(y - py)) / self.P
                 out.append(((M1, i, j), [(M1, br)], cost))
-        out.extend(self.via_access(net, term))
+        if M2 in self.layers:
+            out.extend(self.via_access(net, term))
         return out
 
     def via_access(self, net, term: Box):
@@ -514,7 +538,8 @@ class Router:
                 c = self.STEP[L][horiz]
                 d = abs(self.xs[a] - self.xs[i]) + abs(self.ys[b] - self.ys[j])
                 yield (L, a, b), c * d / self.P, ("seg", L, (i, j), (a, b))
-        yield (1 - L, i, j), self.VIA, ("via", i, j)
+        if 1 - L in self.layers:
+            yield (1 - L, i, j), self.VIA, ("via", i, j)
 
     def search(self, net, sources, targets):
         """A* from any source to any target over legal nodes, segments and vias, each at its
@@ -804,14 +829,20 @@ def rail_straps(cv: Canvas, r: Rules) -> dict:
     return out
 
 
-def choose_stripes(cv: Canvas, nets: list, rails_y: list, keep: int) -> dict:
-    """A Metal3 stripe y for each supply that is not a rail: the median of its terminals,
-    moved to keep ``keep`` from every rail (the block's power grid straps over it)."""
+def choose_stripes(cv: Canvas, nets: list, rails_y: list, keep: int,
+                   fixed: tuple = ()) -> dict:
+    """A Metal3 stripe y for each supply that is not a rail: ``fixed`` (the family's ys, in the
+    order of the supplies) where given, else the median of its terminals moved to keep ``keep``
+    from every rail (the block's power grid straps over it)."""
     out = {}
+    nets = [n for n in nets if cv.terminals.get(n)]
+    if fixed:
+        if len(nets) > len(fixed):
+            raise RouteError(f"{cv.name}: {len(nets)} supplies off the rails, and the family "
+                             f"convention has stripe places for {len(fixed)}", nets[-1])
+        return {net: y for net, y in zip(nets, fixed)}
     for net in nets:
-        ts = cv.terminals.get(net, [])
-        if not ts:
-            continue
+        ts = cv.terminals[net]
         ys = sorted((t.y0 + t.y1) // 2 for t in ts)
         y = ys[len(ys) // 2]
         lo_hi = sorted(rails_y)
@@ -826,7 +857,10 @@ def choose_stripes(cv: Canvas, nets: list, rails_y: list, keep: int) -> dict:
 
 def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
     """A net whose Metal1 is one small island (a gate pad that is a pin) grows to the minimum
-    area before routing, where the router can still keep clear of it: {net: [Box]}."""
+    area before routing, where the router can still keep clear of it: {net: [Box]}.  Of the
+    legal growths by the least metal, the one with the most room to other nets' Metal1 is
+    taken (_room), so the pad grows into free space, not into the gap a wire could pass
+    through."""
     out = {}
     sp, wide = nm(r.m1_s), nm(r.m1_wide_s)
     amin = int(round(r.m1_area * 1e6))
@@ -840,33 +874,102 @@ def pin_pads(cv: Canvas, r: Rules, nets: list) -> dict:
             bb = bb.bbox(b)
         if bb.w * bb.h >= amin:
             continue
+        others = [(b, wide if is_wide(b, r) else sp) for b, n in cv.of("Metal1") if n != net]
+        best = None
         for nb in growths(bb, amin - bb.w * bb.h):
             if nb.x0 < sp // 2 or nb.x1 > cv.W - sp // 2 or nb.y0 < 0 or nb.y1 > cv.H:
                 continue
-            ok = True
-            for b, n in cv.of("Metal1"):
-                if n == net:
-                    continue
-                need = wide if is_wide(b, r) else sp
-                if nb.dist(b) < need:
-                    ok = False
-                    break
-            if ok:
-                out[net] = [nb]
-                break
+            room = _room(nb, others, cv.W)
+            if room[0] < 0:
+                continue
+            size = nb.w * nb.h
+            if best is None or size < best[0] or (size == best[0] and room > best[1]):
+                best = (size, room, nb)
+        if best is not None:
+            out[net] = [best[2]]
+    return out
+
+
+def _room(b: Box, others: list, far: int, n: int = 3) -> tuple:
+    """How much room a box leaves: its clearance past the needed spacing to the nearest other
+    shapes, nearest first (compared as a whole, the second nearest breaks a tie)."""
+    return tuple(sorted(b.dist(o) - need for o, need in others)[:n]) + (far,) * n
+
+
+def landing_size(r: Rules) -> tuple[int, int]:
+    """A Via1 landing on Metal1, (across, along): V1.a with V1.c on two opposite sides and
+    V1.c1 on the other two (the deck's enclosure rules)."""
+    return nm(r.v1_w + 2 * r.v1_enc), nm(r.v1_w + 2 * r.v1_enc2)
+
+
+def pin_keep(r: Rules) -> int:
+    """How far the cell's Metal2 of another net keeps from a pin: a Via1's Metal2 landing along
+    its long side (V1.a + 2 Vn.c1) plus Mn.b, so a block router's via lands anywhere on it."""
+    return nm(r.v1_w + 2 * r.vn_enc2) + nm(r.m2_s)
+
+
+def holds(b: Box, a: int, c: int) -> bool:
+    """b holds an a x c box one way or the other."""
+    return (b.w >= a and b.h >= c) or (b.w >= c and b.h >= a)
+
+
+def landings(cv: Canvas, r: Rules, nets: list) -> dict:
+    """One Via1 landing per signal pin on its net's Metal1: {net: (spot, added or None)}.
+
+    A terminal that holds a landing gives it (its middle); else a landing box is added over a
+    terminal where it keeps M1.b (M1.e beside wide metal) from other nets' Metal1 and half of
+    M1.b from the side edges, of those the one with the most room (_room: the pad grows into
+    free space)."""
+    a, c = landing_size(r)
+    sp, wide = nm(r.m1_s), nm(r.m1_wide_s)
+    out = {}
+    for net in nets:
+        ts = sorted(cv.terminals.get(net, []), key=lambda t: (t.x0, t.y0, t.x1, t.y1))
+        inside = [t for t in ts if holds(t, a, c)]
+        if inside:
+            t = max(inside, key=lambda t: t.w * t.h)
+            w, h = (a, c) if t.w >= a and t.h >= c else (c, a)
+            x, y = (t.cx - w // 2) // 5 * 5, (t.cy - h // 2) // 5 * 5
+            out[net] = (Box(x, y, x + w, y + h), None)
+            continue
+        others = [(o, wide if is_wide(o, r) else sp) for o, n in cv.of("Metal1") if n != net]
+        best = None
+        for t in ts:
+            for w, h in ((a, c), (c, a)):
+                for x in sorted({t.cx - w // 2, t.x0, t.x1 - w}):
+                    for y in sorted({t.cy - h // 2, t.y0, t.y1 - h}):
+                        x5, y5 = x // 5 * 5, y // 5 * 5
+                        b = Box(x5, y5, x5 + w, y5 + h)
+                        if b.x0 < sp // 2 or b.x1 > cv.W - sp // 2 or b.y0 < 0 or b.y1 > cv.H:
+                            continue
+                        room = _room(b, others, cv.W)
+                        if room[0] >= 0 and (best is None or room > best[0]):
+                            best = (room, b)
+        if best is None:
+            raise RouteError(f"{cv.name}: pin {net} has no room for a Via1 landing "
+                             f"({a / 1000:g} x {c / 1000:g} um) on its Metal1", net)
+        out[net] = (best[1], best[1])
     return out
 
 
 def route(cv: Canvas, r: Rules, pitch: int, stripes: dict, progress=None,
-          pins: tuple = ()) -> Routes:
+          pins: tuple = (), layers: tuple = ("Metal1", "Metal2")) -> Routes:
     """Route every net of ``cv`` (rails first by strap, then the maze, supplies with stripes to
     their stripes); RouteError names the net that could not be routed.  ``pins``: signal pins,
-    whose lone gate pads grow to the minimum area first."""
+    whose lone gate pads grow to the minimum area first, after each got a Via1 landing; where
+    the cell routes in Metal2, other nets' Metal2 keeps pin_keep from each landing."""
     straps = rail_straps(cv, r)
     work = cv.copy()
     for net, bs in straps.items():
         for b in bs:
             work.terminal(net, b)
+    spots = landings(work, r, list(pins))
+    for net, (spot, added) in spots.items():
+        if added is not None:
+            work.terminal(net, added)
+            straps.setdefault(net, []).append(added)
+    keepout = ({n: s.grown(pin_keep(r)) for n, (s, _) in spots.items()}
+               if "Metal2" in layers else {})
     grown = pin_pads(work, r, list(pins))
     for net, bs in grown.items():
         for b in bs:
@@ -874,7 +977,8 @@ def route(cv: Canvas, r: Rules, pitch: int, stripes: dict, progress=None,
     for net, bs in grown.items():
         straps.setdefault(net, [])
         straps[net] = list(straps[net]) + bs
-    rt = Router(work, r, pitch=pitch, stripes=stripes, progress=progress)
+    rt = Router(work, r, pitch=pitch, stripes=stripes, progress=progress,
+                layers=tuple(k for k, name in LAYER.items() if name in layers), keepout=keepout)
     nets = sorted(work.terminals, key=lambda n: (len(_merged_terminals(work.terminals[n])) < 2,
                                                  -len(work.terminals[n]), n))
     res = rt.route_all(nets)

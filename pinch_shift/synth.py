@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import PinchError
 from .draw import draw
-from .finish import STRIPE_KEEP_UM, finish, rails_y
+from .finish import STRIPE_KEEP_UM, family_stripes, finish, rails_y
 from .floorplan import Floorplan, candidates
 from .fold import fold
 from .frame import Frame, measure
@@ -62,17 +62,34 @@ def stage_fold(d: Design) -> Design:
 
 
 def stage_draw(d: Design) -> Design:
-    return d.but(canvas=draw(d.placement, d.netlist, d.rules, d.frame))
+    far = route_layers(d.netlist, d.floorplan.rows) == ("Metal1",)
+    return d.but(canvas=draw(d.placement, d.netlist, d.rules, d.frame, far=far))
 
 
 def stage_route(d: Design, progress=None) -> Design:
     cv, spec = d.canvas, d.spec
     others = [p for p in spec.power if p != spec.rail]
-    st = choose_stripes(cv, others, rails_y(cv.H, d.floorplan.rows), nm(STRIPE_KEEP_UM))
+    rows = d.floorplan.rows
+    st = choose_stripes(cv, others, rails_y(cv.H, rows), nm(STRIPE_KEEP_UM),
+                        family_stripes(cv.H, rows))
     r = d.rules
     track = max(nm(r.m1_w + r.m1_s), nm(r.m2_w + r.m2_s)) // 2 // 5 * 5
     return d.but(routes=route(cv, d.rules, track, st, progress,
-                             pins=tuple(spec.inputs + spec.outputs)))
+                             pins=tuple(spec.inputs + spec.outputs),
+                             layers=route_layers(d.netlist, rows)))
+
+
+def route_layers(nl: Netlist, rows: int) -> tuple:
+    """The kit wires its single-height cells in Metal1 alone (Metal2 in one of its 84 cells),
+    so a block router has every Metal2 track over them and reaches each pin with a Via1: a
+    single-height cell of thin oxide on the row's supplies alone does the same.  A cell with
+    thick oxide, or with a supply off the rails (reached on its Metal3 stripe through Metal2
+    and Via2), routes in Metal1 and Metal2."""
+    spec = nl.spec
+    off_rail = [p for p in spec.power if p != spec.rail]
+    if rows == 1 and not any(dv.hv for dv in nl.devices) and not off_rail:
+        return ("Metal1",)
+    return ("Metal1", "Metal2")
 
 
 def stage_finish(d: Design) -> Design:

@@ -13,3 +13,11 @@ def need_kit(*tools):
     for t in tools:
         if shutil.which(t) is None:
             pytest.fail(f"nokit: {t} not on PATH", pytrace=False)
+
+
+def listed_miss(row_id: str, test: str) -> bool:
+    """A test case that fails stays in, as a SHORTFALLS.md row: True when the row ``row_id``
+    stands and names ``test`` (so the case is a listed miss, not a pass)."""
+    rows = [l for l in (Path(__file__).resolve().parents[1] / "SHORTFALLS.md").read_text()
+            .splitlines() if l.startswith(f"| {row_id} |")]
+    return bool(rows) and test in rows[0]

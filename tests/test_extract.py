@@ -206,8 +206,9 @@ def test_real_cell_passes_the_check(cell):
 
 
 def test_same_gds_same_netlist(cell, tmp_path):
-    """Magic orders its C-only capacitors differently from run to run; the merged netlist
-    must not follow it (a marginal bisection step would)."""
+    """Magic orders its C-only capacitors differently from run to run, and writes either net
+    of a coupling first; the merged netlist must not follow it (a marginal bisection step, or
+    a pA leakage, would)."""
     import random
     d, out, net = cell
     rc = (out / "magic_rc" / f"{CELL}.raw.spice").read_text()
@@ -216,6 +217,8 @@ def test_same_gds_same_netlist(cell, tmp_path):
     random.Random(7).shuffle(shuffled)
     assert shuffled != ref
     assert ex.merge_caps(rc, shuffled, "VSS", CELL) == ex.merge_caps(rc, ref, "VSS", CELL)
+    flipped = [(b, a, c) if k % 2 else (a, b, c) for k, (a, b, c) in enumerate(shuffled)]
+    assert ex.merge_caps(rc, flipped, "VSS", CELL) == ex.merge_caps(rc, ref, "VSS", CELL)
     again = ex.extract(d / f"{CELL}.gds", CELL, tmp_path / "again")
     assert again.read_text().splitlines()[1:] == net.read_text().splitlines()[1:]
 

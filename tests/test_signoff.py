@@ -387,7 +387,7 @@ def test_check_summary(cell, runs, library):
     print(f"cell under test: {cell.name} from {cell.origin}")
     for k, v in res["steps"].items():
         print(f"  {k:9s} {'PASS' if v['pass'] else 'FAIL'} {v['seconds']:5.1f} s  {v['summary']}")
-    assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor", "function"}
+    assert set(res["steps"]) == {"drc", "drc_abut", "lvs", "qa", "xor", "function", "access"}
     assert (library[REAL]["dir"] / "signoff" / "summary.json").is_file()
     assert res["pass"], {k: v["summary"] for k, v in res["steps"].items()}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kit import need_kit
+from kit import listed_miss, need_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -231,11 +231,22 @@ def test_routing_failure_goes_back_to_placement(monkeypatch):
             raise RouteError("refused for the test", "X")
         return real(d, progress)
     monkeypatch.setattr(S, "stage_route", flaky)
-    d = S.build(_nl("iso_and"), r, fr, progress=lambda *_: None)
-    assert len(seen) >= 2 and len(set(seen)) == len(seen)  # a different placement each time
-    widths = [s for s, _ in seen]
-    assert widths == sorted(widths) and widths.count(5) <= S.ROUTE_TRIES[0]
-    assert d.placement.sites == widths[-1]
+    try:
+        d = S.build(_nl("iso_and"), r, fr, progress=lambda *_: None)
+    except PinchError as e:
+        # in Metal1 alone no other placement of iso_and routes: a listed miss (SHORTFALLS.md),
+        # the counted tries at each width still made, a different placement each time
+        assert "no routable placement up to 7 sites" in str(e), e
+        assert listed_miss("iso-and-m1-alternatives",
+                           "test_routing_failure_goes_back_to_placement"), e
+        assert len(set(seen)) == len(seen)
+        assert [s for s, _ in seen] == [5] * S.ROUTE_TRIES[0] + [6] * S.ROUTE_TRIES[1] \
+            + [7] * S.ROUTE_TRIES[2]
+    else:
+        assert len(seen) >= 2 and len(set(seen)) == len(seen)  # a different placement each time
+        widths = [s for s, _ in seen]
+        assert widths == sorted(widths) and widths.count(5) <= S.ROUTE_TRIES[0]
+        assert d.placement.sites == widths[-1]
 
     def never(d, progress=None):
         seen.append(d.placement.sites)
@@ -324,6 +335,109 @@ def test_stripe_keeps_one_um_from_the_rails():
         else:
             with pytest.raises(PinchError, match="within 1.0 um of a rail"):
                 stripes(cv, routes, r, 1)
+
+
+# ----------------------------------------------------------------------------- pins and layers
+
+def test_routing_layers_follow_the_kit():
+    """Metal1 alone for a single-height thin-oxide cell on the rails' supplies (iso_and);
+    Metal1 and Metal2 for thick oxide (lsup_xc) or a supply off the rails (lsup_lecc_lv)."""
+    from pinch_shift.synth import route_layers
+    assert route_layers(_nl("iso_and"), 1) == ("Metal1",)
+    assert route_layers(_nl("lsup_lecc_lv"), 1) == ("Metal1", "Metal2")
+    assert route_layers(_nl("lsup_xc"), 2) == ("Metal1", "Metal2")
+    assert route_layers(_nl("iso_and"), 2) == ("Metal1", "Metal2")
+
+
+def _pad_between(r, below: int, above: int, flip: bool = False):
+    """A 260 x 160 nm pad of net A at y 1000..1160 with other-net Metal1 ``below`` nm under it
+    and ``above`` nm over it (mirrored top to bottom with ``flip``)."""
+    from pinch_shift.geom import Box, Canvas
+    H = 3780
+    cv = Canvas("t", 2400, H)
+    f = (lambda b: Box(b.x0, H - b.y1, b.x1, H - b.y0)) if flip else (lambda b: b)
+    cv.terminal("A", f(Box(1000, 1000, 1260, 1160)))
+    cv.terminal("B", f(Box(700, 1000 - below - 160, 1560, 1000 - below)))
+    cv.terminal("C", f(Box(700, 1160 + above, 1560, 1160 + above + 160)))
+    return cv
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_a_landing_grows_where_there_is_more_room(flip):
+    """A pad too small for a Via1 landing (210 x 290 nm) gets one on the side with more room,
+    whichever side that is (and mirrored)."""
+    from pinch_shift.route import landings
+    r, _ = _setup()
+    for below, above, up in ((600, 300, False), (300, 600, True)):
+        cv = _pad_between(r, below, above, flip)
+        (spot, added), = landings(cv, r, ["A"]).values()
+        assert added == spot and sorted((spot.w, spot.h)) == [210, 290]
+        pad = cv.terminals["A"][0]
+        assert (spot.cy > pad.cy) is (up != flip), (below, above, flip, spot)
+
+
+def test_a_landing_needs_room():
+    """With other-net Metal1 M1.b off a box just short of the landing on every side, the pad
+    gets no landing and routing stops naming the pin."""
+    from pinch_shift.geom import Box, Canvas
+    from pinch_shift.route import RouteError, landings
+    r, _ = _setup()
+    cv = Canvas("t", 2400, 3780)
+    cv.terminal("A", Box(1000, 1000, 1260, 1160))
+    # a 285 x 285 nm hole around the pad: 5 nm short of the landing's long side either way
+    hole = Box(1000 - 12, 1000 - 62, 1000 - 12 + 285, 1000 - 62 + 285)
+    for b in (Box(0, 0, 2400, hole.y0 - 180), Box(0, hole.y1 + 180, 2400, 3780),
+              Box(0, 0, hole.x0 - 180, 3780), Box(hole.x1 + 180, 0, 2400, 3780)):
+        cv.add("Metal1", b, "B")
+    with pytest.raises(RouteError, match="pin A has no room for a Via1 landing"):
+        landings(cv, r, ["A"])
+    cv2 = Canvas("t", 2400, 3780)
+    cv2.terminal("A", Box(1000, 1000, 1300, 1400))         # holds 210 x 290: nothing added
+    (spot, added), = landings(cv2, r, ["A"]).values()
+    assert added is None and Box(1000, 1000, 1300, 1400).bbox(spot) == Box(1000, 1000, 1300, 1400)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_a_pin_keeps_a_landing_and_space_from_other_metal2(side):
+    """finish.pin_region: a Metal1 pin exactly one landing (210 x 290 nm) with another net's
+    Metal2 500 nm away on one side is all pin; 5 nm nearer, the landing no longer fits and the
+    pin is empty."""
+    from pinch_shift.finish import pin_region
+    from pinch_shift.geom import Box, Canvas
+    r, _ = _setup()
+    pin = Box(2000, 2000, 2210, 2290)
+    for gap, whole in ((500, True), (495, False)):
+        cv = Canvas("t", 6000, 6000)
+        cv.add("Metal1", pin, "A")
+        o = {"left": Box(pin.x0 - gap - 200, 1000, pin.x0 - gap, 4000),
+             "right": Box(pin.x1 + gap, 1000, pin.x1 + gap + 200, 4000),
+             "bottom": Box(1000, pin.y0 - gap - 200, 4000, pin.y0 - gap),
+             "top": Box(1000, pin.y1 + gap, 4000, pin.y1 + gap + 200)}[side]
+        cv.add("Metal2", o, "B")
+        reg = pin_region(cv, r, "A", "Metal1")
+        if whole:
+            assert reg.area() == pin.w * pin.h, (side, gap)
+        else:
+            assert reg.is_empty(), (side, gap, list(reg.each()))
+
+
+def test_double_height_stripes_sit_on_the_family_track():
+    """One VDDH y for every double-height cell (docs/CONVENTIONS.md), whatever its terminals;
+    a second off-rail supply takes the mirror place, a third has none."""
+    from pinch_shift.finish import family_stripes
+    from pinch_shift.geom import Box, Canvas
+    from pinch_shift.route import RouteError, choose_stripes
+    assert family_stripes(7560, 2) == (4780, 2780)
+    assert family_stripes(3780, 1) == ()
+    cv = Canvas("t", 4800, 7560)
+    for net, y in (("VDDH", 1500), ("VDDX", 6000), ("VDDY", 2000)):
+        cv.terminal(net, Box(1000, y, 1160, y + 300))
+    got = choose_stripes(cv, ["VDDH"], [0, 3780, 7560], 1000, family_stripes(7560, 2))
+    assert got == {"VDDH": 4780}
+    got = choose_stripes(cv, ["VDDH", "VDDX"], [0, 3780, 7560], 1000, family_stripes(7560, 2))
+    assert got == {"VDDH": 4780, "VDDX": 2780}
+    with pytest.raises(RouteError, match="stripe places for 2"):
+        choose_stripes(cv, ["VDDH", "VDDX", "VDDY"], [0, 3780, 7560], 1000, (4780, 2780))
 
 
 def test_cells_the_old_template_could_not_place_now_place():

@@ -85,6 +85,19 @@ def test_lef_pin_moved_off_its_shape_is_caught(build, tmp_path):
     assert any("VDDH" in p for p in check_lef(bad, gds))
 
 
+def test_parse_lef_skips_property_definitions():
+    """The kit's LEF opens with PROPERTYDEFINITIONS, whose "MACRO name TYPE ;" lines are no
+    macros: the reader gives the real macros only (it gave none of them before)."""
+    text = ('VERSION 5.8 ;\nPROPERTYDEFINITIONS\n  MACRO CatenaDesignType STRING ;\n'
+            'END PROPERTYDEFINITIONS\nSITE CoreSite\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n'
+            'MACRO k_1\n  SIZE 2.4 BY 3.78 ;\n  PIN A\n    USE SIGNAL ;\n    PORT\n'
+            '      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n    END\n  END A\nEND k_1\n'
+            'END LIBRARY\n')
+    macros = parse_lef(text)
+    assert list(macros) == ["k_1"] and macros["k_1"].size == (2.4, 3.78)
+    assert macros["k_1"].pins["A"]["rects"] == [("Metal1", 0.0, 0.0, 1.0, 1.0)]
+
+
 def test_site_lef(tmp_path):
     t = write_site_lef(tmp_path / "s.lef").read_text()
     assert re.search(r"SITE pinchSite2H\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.48 BY 7.56 ;\s+"

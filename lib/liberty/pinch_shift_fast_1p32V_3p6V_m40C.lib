@@ -50,14 +50,14 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.0318847;
+    cell_leakage_power : 0.0319046;
     leakage_power () {
       when : "!A";
-      value : 0.041749;
+      value : 0.041778;
     }
     leakage_power () {
       when : "A";
-      value : 0.0220205;
+      value : 0.0220312;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0126608;
+      capacitance : 0.0121353;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.186394, 0.21256, 0.264911, 0.361584, 0.622084", \
-            "0.205044, 0.231203, 0.283496, 0.380145, 0.640657", \
-            "0.251369, 0.277406, 0.329475, 0.42593, 0.68646", \
-            "0.397267, 0.42272, 0.473622, 0.568777, 0.828424", \
-            "0.746837, 0.77368, 0.824301, 0.91586, 1.17081" \
+            "0.173343, 0.198647, 0.24874, 0.34303, 0.603403", \
+            "0.191989, 0.217255, 0.267273, 0.36153, 0.621923", \
+            "0.238549, 0.263693, 0.313433, 0.407515, 0.66793", \
+            "0.384677, 0.409176, 0.457713, 0.550548, 0.810084", \
+            "0.726327, 0.752766, 0.801944, 0.89194, 1.14723" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0585835, 0.0789611, 0.126787, 0.242782, 0.599469", \
-            "0.058541, 0.0789755, 0.126726, 0.242749, 0.599464", \
-            "0.058122, 0.0785525, 0.126423, 0.242616, 0.599452", \
-            "0.0570709, 0.0775387, 0.12576, 0.242418, 0.599427", \
-            "0.0686727, 0.0874722, 0.131048, 0.243421, 0.599341" \
+            "0.0519273, 0.0717374, 0.118378, 0.236706, 0.597748", \
+            "0.0517312, 0.0715618, 0.118243, 0.236661, 0.597745", \
+            "0.0513944, 0.0711784, 0.117921, 0.23652, 0.597748", \
+            "0.0504181, 0.0702798, 0.117413, 0.236437, 0.597749", \
+            "0.0622415, 0.0807608, 0.123692, 0.238031, 0.597761" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.449131, 0.476287, 0.531674, 0.6314, 0.878928", \
-            "0.459601, 0.486686, 0.54194, 0.641664, 0.889129", \
-            "0.491207, 0.518286, 0.573494, 0.673151, 0.920585", \
-            "0.561631, 0.588706, 0.64389, 0.743505, 0.990879", \
-            "0.664002, 0.691184, 0.74653, 0.846365, 1.0938" \
+            "0.413939, 0.441019, 0.49564, 0.593934, 0.839885", \
+            "0.42471, 0.451724, 0.50626, 0.604473, 0.850429", \
+            "0.455893, 0.482906, 0.537377, 0.635536, 0.881463", \
+            "0.5255, 0.552503, 0.606976, 0.705089, 0.950977", \
+            "0.629851, 0.656896, 0.711499, 0.809813, 1.05584" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0603669, 0.0818863, 0.129585, 0.231887, 0.5372", \
-            "0.0603758, 0.0819142, 0.129581, 0.231879, 0.537201", \
-            "0.0604293, 0.0819215, 0.129583, 0.231914, 0.537206", \
-            "0.0604778, 0.0819969, 0.129647, 0.231943, 0.537216", \
-            "0.0609285, 0.0824859, 0.130235, 0.232525, 0.537402" \
+            "0.0555864, 0.0771827, 0.124609, 0.227061, 0.53358", \
+            "0.0556106, 0.0771707, 0.124622, 0.227075, 0.533592", \
+            "0.0555997, 0.0771603, 0.12463, 0.227097, 0.533592", \
+            "0.0556703, 0.0772375, 0.124688, 0.227124, 0.533596", \
+            "0.0560986, 0.077711, 0.125259, 0.227714, 0.533841" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "-0.00140187, -0.00140082, -0.0014, -0.0013995, -0.0013992", \
-            "-0.00163358, -0.00163377, -0.00163349, -0.00163245, -0.00163204", \
-            "-0.0016774, -0.00167747, -0.00167805, -0.00167812, -0.00167804", \
-            "-0.000985811, -0.000985715, -0.000985861, -0.00098606, -0.000986235", \
-            "0.0017678, 0.00176801, 0.00176831, 0.00176823, 0.00176795" \
+            "-0.000532391, -0.000531764, -0.000531503, -0.000531291, -0.000531065", \
+            "-0.0006908, -0.000690689, -0.000690193, -0.000689457, -0.000689164", \
+            "-0.00066059, -0.00066025, -0.000660776, -0.000660815, -0.000660789", \
+            "9.78945e-05, 9.84288e-05, 9.83925e-05, 9.82645e-05, 9.82144e-05", \
+            "0.00291863, 0.00291919, 0.00291915, 0.002919, 0.00291888" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0229861, 0.0229881, 0.0229955, 0.0229953, 0.0229992", \
-            "0.0227769, 0.022776, 0.022777, 0.0227783, 0.0227794", \
-            "0.0229121, 0.0229112, 0.0229109, 0.0229111, 0.0229115", \
-            "0.0238694, 0.0238684, 0.0238681, 0.0238681, 0.0238681", \
-            "0.0269134, 0.0269138, 0.0269128, 0.0269128, 0.0269128" \
+            "0.02175, 0.0217512, 0.0217548, 0.0217551, 0.0217567", \
+            "0.0216232, 0.0216245, 0.0216251, 0.0216245, 0.0216244", \
+            "0.0218199, 0.021818, 0.021819, 0.0218188, 0.0218187", \
+            "0.0228253, 0.0228247, 0.0228244, 0.0228248, 0.0228245", \
+            "0.0259184, 0.0259183, 0.0259175, 0.0259174, 0.0259174" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_fast_1p32V_3p6V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.247114, 0.241712, 0.236541, 0.233521, 0.231826", \
-            "0.247376, 0.241983, 0.2368, 0.233771, 0.232096", \
-            "0.25111, 0.245769, 0.240558, 0.237429, 0.235803", \
-            "0.280036, 0.274732, 0.268981, 0.264577, 0.261864", \
-            "0.368455, 0.362023, 0.353831, 0.345327, 0.336951" \
+            "0.216632, 0.212613, 0.209412, 0.207732, 0.206808", \
+            "0.216605, 0.2126, 0.209389, 0.207701, 0.206799", \
+            "0.22036, 0.216411, 0.213136, 0.211325, 0.210446", \
+            "0.249955, 0.245951, 0.241946, 0.238741, 0.236729", \
+            "0.336387, 0.331118, 0.324497, 0.317208, 0.309849" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.262533, 0.257399, 0.251233, 0.246844, 0.243679", \
-            "0.25779, 0.252585, 0.246337, 0.241913, 0.238706", \
-            "0.254665, 0.249442, 0.243153, 0.238672, 0.235426", \
-            "0.257023, 0.251798, 0.245495, 0.240957, 0.237642", \
-            "0.263194, 0.257925, 0.251509, 0.246835, 0.243388" \
+            "0.234864, 0.229929, 0.224126, 0.219757, 0.215826", \
+            "0.230303, 0.225307, 0.219434, 0.214979, 0.211043", \
+            "0.227428, 0.222408, 0.216494, 0.211981, 0.208015", \
+            "0.230131, 0.225111, 0.219171, 0.214599, 0.210594", \
+            "0.237928, 0.232862, 0.226799, 0.222097, 0.218008" \
           );
         }
       }

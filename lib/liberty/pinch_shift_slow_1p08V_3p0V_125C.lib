@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.279509;
+    cell_leakage_power : 0.279517;
     leakage_power () {
       when : "!A";
-      value : 0.230366;
+      value : 0.230375;
     }
     leakage_power () {
       when : "A";
-      value : 0.328653;
+      value : 0.328659;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0119119;
+      capacitance : 0.0113871;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.05037, 1.13806, 1.2962, 1.53905, 2.12952", \
-            "1.07129, 1.15904, 1.31723, 1.56014, 2.15059", \
-            "1.11475, 1.20238, 1.3603, 1.60314, 2.19381", \
-            "1.24584, 1.33314, 1.49077, 1.73351, 2.3247", \
-            "1.62355, 1.71051, 1.86781, 2.1104, 2.70179" \
+            "0.942145, 1.02768, 1.17996, 1.41485, 2.00847", \
+            "0.962173, 1.0477, 1.2, 1.43491, 2.02859", \
+            "1.00475, 1.09005, 1.24198, 1.47681, 2.07072", \
+            "1.13651, 1.22131, 1.3727, 1.60731, 2.20174", \
+            "1.51586, 1.60014, 1.75097, 1.98526, 2.5799" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.263041, 0.316667, 0.421758, 0.644551, 1.44239", \
-            "0.263064, 0.31669, 0.421774, 0.644578, 1.44239", \
-            "0.262226, 0.315813, 0.421079, 0.644147, 1.44234", \
-            "0.259616, 0.313341, 0.41893, 0.642896, 1.44221", \
-            "0.257057, 0.310817, 0.416828, 0.641772, 1.44211" \
+            "0.226236, 0.279679, 0.383885, 0.615948, 1.43488", \
+            "0.226081, 0.279572, 0.38376, 0.615896, 1.43489", \
+            "0.224884, 0.278443, 0.382794, 0.615345, 1.43486", \
+            "0.222053, 0.275555, 0.380366, 0.614038, 1.4348", \
+            "0.2191, 0.272697, 0.377954, 0.612823, 1.43475" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.65762, 1.71901, 1.83991, 2.04688, 2.52717", \
-            "1.6617, 1.72309, 1.84406, 2.05119, 2.53153", \
-            "1.68436, 1.74557, 1.86638, 2.07349, 2.55377", \
-            "1.77402, 1.83507, 1.95566, 2.16262, 2.6428", \
-            "1.97821, 2.03926, 2.15981, 2.36667, 2.84669" \
+            "1.50837, 1.56945, 1.68827, 1.89154, 2.36707", \
+            "1.5139, 1.57499, 1.69398, 1.89733, 2.37287", \
+            "1.53842, 1.5993, 1.71813, 1.92145, 2.39699", \
+            "1.62845, 1.68919, 1.80783, 2.01098, 2.48644", \
+            "1.82851, 1.88926, 2.00786, 2.21091, 2.68624" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.135236, 0.18236, 0.282314, 0.483485, 1.06018", \
-            "0.135212, 0.182397, 0.282383, 0.483486, 1.06018", \
-            "0.13531, 0.182461, 0.282356, 0.483505, 1.06019", \
-            "0.135376, 0.182462, 0.282436, 0.483526, 1.0602", \
-            "0.135513, 0.182532, 0.282477, 0.483565, 1.06021" \
+            "0.124191, 0.171305, 0.270514, 0.471127, 1.05024", \
+            "0.124176, 0.171371, 0.270529, 0.471152, 1.05025", \
+            "0.124265, 0.171291, 0.270495, 0.471146, 1.05026", \
+            "0.124325, 0.171317, 0.270554, 0.471204, 1.05027", \
+            "0.124372, 0.171475, 0.270675, 0.471258, 1.05028" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "-0.000726947, -0.000725788, -0.000725317, -0.000724987, -0.000724842", \
-            "-0.00084451, -0.000843962, -0.000842092, -0.000841817, -0.000841567", \
-            "-0.000984901, -0.000984796, -0.000984526, -0.000984247, -0.000984016", \
-            "-0.00108889, -0.00108885, -0.00108889, -0.00108887, -0.00108879", \
-            "-0.000958297, -0.000958301, -0.000958321, -0.000958353, -0.000958375" \
+            "-0.000166316, -0.000165422, -0.000165231, -0.000164928, -0.000164792", \
+            "-0.000252389, -0.000252014, -0.000251601, -0.000251343, -0.000251279", \
+            "-0.000352432, -0.000352379, -0.000352164, -0.000352028, -0.000351915", \
+            "-0.000406567, -0.000406552, -0.000406553, -0.000406547, -0.000406515", \
+            "-0.000240411, -0.000240405, -0.000240406, -0.00024042, -0.000240429" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0148245, 0.0148272, 0.014831, 0.0148286, 0.0148303", \
-            "0.0146581, 0.0146579, 0.0146617, 0.0146624, 0.0146638", \
-            "0.0145327, 0.0145331, 0.0145331, 0.0145339, 0.0145345", \
-            "0.014488, 0.014488, 0.0144881, 0.0144883, 0.0144886", \
-            "0.0146663, 0.0146662, 0.0146662, 0.0146662, 0.0146662" \
+            "0.0139547, 0.0139573, 0.0139574, 0.0139578, 0.0139581", \
+            "0.0138288, 0.0138303, 0.0138326, 0.0138341, 0.0138326", \
+            "0.0137487, 0.0137492, 0.0137482, 0.0137486, 0.0137489", \
+            "0.0137436, 0.0137436, 0.0137436, 0.0137437, 0.0137438", \
+            "0.0139483, 0.0139481, 0.0139481, 0.0139481, 0.0139481" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.248988, 0.242531, 0.234002, 0.225509, 0.21712", \
-            "0.248844, 0.242392, 0.233867, 0.225376, 0.216985", \
-            "0.247468, 0.241031, 0.232511, 0.224073, 0.215769", \
-            "0.245285, 0.238898, 0.230491, 0.222207, 0.214121", \
-            "0.252068, 0.245735, 0.237439, 0.229266, 0.221246" \
+            "0.217, 0.212134, 0.205815, 0.199211, 0.192641", \
+            "0.216625, 0.211763, 0.205451, 0.198857, 0.192302", \
+            "0.214949, 0.210105, 0.20381, 0.197283, 0.190826", \
+            "0.212721, 0.207924, 0.201742, 0.195367, 0.189127", \
+            "0.219619, 0.214877, 0.208799, 0.202525, 0.196359" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.220588, 0.217722, 0.214254, 0.211866, 0.210503", \
-            "0.218598, 0.215732, 0.212276, 0.20991, 0.208548", \
-            "0.215674, 0.21278, 0.209295, 0.206923, 0.205551", \
-            "0.211802, 0.20888, 0.205363, 0.202961, 0.201564", \
-            "0.211039, 0.208114, 0.204586, 0.202161, 0.200721" \
+            "0.195176, 0.19243, 0.189162, 0.186854, 0.18513", \
+            "0.193327, 0.190591, 0.187342, 0.185042, 0.183309", \
+            "0.190614, 0.187842, 0.184567, 0.182253, 0.180514", \
+            "0.18703, 0.184234, 0.180929, 0.178581, 0.176813", \
+            "0.186562, 0.183761, 0.180445, 0.17807, 0.176266" \
           );
         }
       }

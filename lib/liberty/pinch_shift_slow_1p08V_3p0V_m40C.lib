@@ -50,14 +50,14 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.000687051;
+    cell_leakage_power : 0.00069839;
     leakage_power () {
       when : "!A";
-      value : 0.00130941;
+      value : 0.00131749;
     }
     leakage_power () {
       when : "A";
-      value : 6.46897e-05;
+      value : 7.92908e-05;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0116806;
+      capacitance : 0.0111596;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.12894, 1.18848, 1.29584, 1.46293, 1.87911", \
-            "1.15225, 1.21206, 1.31937, 1.48642, 1.9026", \
-            "1.1986, 1.25845, 1.36509, 1.53197, 1.9483", \
-            "1.33903, 1.3987, 1.50567, 1.67265, 2.08938", \
-            "1.74868, 1.80828, 1.91526, 2.08233, 2.49928" \
+            "1.01021, 1.06935, 1.1739, 1.33643, 1.7562", \
+            "1.03163, 1.09096, 1.1954, 1.35788, 1.77768", \
+            "1.07555, 1.13469, 1.23862, 1.40096, 1.82098", \
+            "1.2155, 1.27441, 1.37839, 1.54086, 1.96131", \
+            "1.62439, 1.68315, 1.78705, 1.94957, 2.37026" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.166148, 0.201148, 0.278924, 0.446628, 1.02337", \
-            "0.166163, 0.20122, 0.278901, 0.446659, 1.02338", \
-            "0.166029, 0.201081, 0.278843, 0.446545, 1.02337", \
-            "0.165737, 0.20075, 0.278582, 0.446386, 1.02334", \
-            "0.165469, 0.200688, 0.278442, 0.446268, 1.02332" \
+            "0.146552, 0.1818, 0.258181, 0.430637, 1.01946", \
+            "0.146608, 0.181806, 0.258178, 0.430594, 1.01946", \
+            "0.146228, 0.181474, 0.257904, 0.430461, 1.01946", \
+            "0.145802, 0.180965, 0.257519, 0.430183, 1.01944", \
+            "0.145207, 0.180649, 0.257218, 0.429963, 1.01945" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "1.45103, 1.49515, 1.5833, 1.73605, 2.10136", \
-            "1.45818, 1.50233, 1.59049, 1.74353, 2.10885", \
-            "1.48823, 1.53215, 1.62023, 1.77313, 2.13846", \
-            "1.6, 1.6438, 1.73168, 1.88446, 2.24971", \
-            "1.87301, 1.91681, 2.00466, 2.15739, 2.52254" \
+            "1.31546, 1.35947, 1.44623, 1.59659, 1.95916", \
+            "1.32437, 1.36844, 1.45533, 1.60575, 1.96834", \
+            "1.35643, 1.40024, 1.487, 1.6374, 1.99999", \
+            "1.46972, 1.51341, 1.6, 1.75029, 2.11279", \
+            "1.73882, 1.78254, 1.8691, 2.01934, 2.38175" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.089292, 0.12293, 0.194863, 0.341027, 0.767593", \
-            "0.0893604, 0.122937, 0.194896, 0.341019, 0.767585", \
-            "0.0893984, 0.122842, 0.194892, 0.340999, 0.767597", \
-            "0.0894032, 0.122877, 0.194908, 0.341016, 0.767604", \
-            "0.0893966, 0.122991, 0.195008, 0.341097, 0.767607" \
+            "0.082407, 0.115901, 0.18717, 0.333023, 0.761493", \
+            "0.0824066, 0.115884, 0.187109, 0.332995, 0.761488", \
+            "0.0823552, 0.11591, 0.187191, 0.333048, 0.761501", \
+            "0.0824936, 0.11603, 0.187149, 0.333077, 0.761494", \
+            "0.0825556, 0.115935, 0.187315, 0.333089, 0.76152" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "-0.000717024, -0.00071626, -0.000716095, -0.000715998, -0.000715905", \
-            "-0.000810869, -0.000810887, -0.00081089, -0.000809759, -0.000809705", \
-            "-0.000940801, -0.00094081, -0.000940514, -0.000940356, -0.000940187", \
-            "-0.00109485, -0.00109465, -0.00109493, -0.001095, -0.00109496", \
-            "-0.00120529, -0.00120528, -0.00120527, -0.00120527, -0.00120527" \
+            "-0.000162164, -0.000162758, -0.000161611, -0.000161526, -0.000161437", \
+            "-0.000233191, -0.000233456, -0.000232132, -0.000231927, -0.000231944", \
+            "-0.000329662, -0.000329911, -0.000329437, -0.000329243, -0.000329162", \
+            "-0.000438416, -0.000438317, -0.000438464, -0.000438515, -0.000438495", \
+            "-0.000517456, -0.000517451, -0.000517438, -0.000517426, -0.000517416" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0145937, 0.0145965, 0.0145959, 0.0145971, 0.0145976", \
-            "0.0144439, 0.0144431, 0.0144465, 0.0144481, 0.0144467", \
-            "0.0143143, 0.0143164, 0.0143161, 0.0143171, 0.0143174", \
-            "0.014212, 0.0142131, 0.0142123, 0.0142125, 0.0142127", \
-            "0.0141456, 0.0141473, 0.014146, 0.0141463, 0.0141464" \
+            "0.0137173, 0.0137178, 0.0137183, 0.0137191, 0.0137193", \
+            "0.0136032, 0.013604, 0.0136039, 0.0136045, 0.0136043", \
+            "0.0135139, 0.0135132, 0.0135127, 0.0135138, 0.013514", \
+            "0.0134465, 0.0134468, 0.013446, 0.0134461, 0.0134462", \
+            "0.0134009, 0.0134014, 0.0134004, 0.0134004, 0.0134004" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_slow_1p08V_3p0V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.303916, 0.298199, 0.291193, 0.282786, 0.271625", \
-            "0.303697, 0.298043, 0.291017, 0.282591, 0.271424", \
-            "0.301612, 0.295978, 0.288809, 0.280369, 0.26929", \
-            "0.298318, 0.292659, 0.285604, 0.277242, 0.266366", \
-            "0.307027, 0.301374, 0.294335, 0.286022, 0.275224" \
+            "0.267802, 0.263579, 0.258163, 0.251033, 0.241611", \
+            "0.267102, 0.262922, 0.257481, 0.250333, 0.240925", \
+            "0.26433, 0.260136, 0.254602, 0.247465, 0.238185", \
+            "0.260789, 0.256569, 0.251106, 0.24408, 0.235042", \
+            "0.269145, 0.264933, 0.259489, 0.252525, 0.243598" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.25093, 0.24848, 0.245873, 0.244194, 0.243495", \
-            "0.248456, 0.24601, 0.243403, 0.241776, 0.241071", \
-            "0.24508, 0.242591, 0.239973, 0.238317, 0.237613", \
-            "0.240946, 0.238423, 0.235763, 0.234076, 0.233351", \
-            "0.240735, 0.238213, 0.235542, 0.233842, 0.233085" \
+            "0.221084, 0.218734, 0.216255, 0.21461, 0.213591", \
+            "0.218856, 0.216519, 0.214059, 0.212421, 0.211406", \
+            "0.215788, 0.213396, 0.210913, 0.209273, 0.208244", \
+            "0.212015, 0.209603, 0.207083, 0.20541, 0.204354", \
+            "0.212173, 0.209761, 0.207231, 0.205541, 0.204457" \
           );
         }
       }

@@ -50,14 +50,14 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     area : 54.432;
     is_level_shifter : true;
     level_shifter_type : LH;
-    cell_leakage_power : 0.0260283;
+    cell_leakage_power : 0.0260394;
     leakage_power () {
       when : "!A";
-      value : 0.0207875;
+      value : 0.0208069;
     }
     leakage_power () {
       when : "A";
-      value : 0.0312691;
+      value : 0.0312719;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -74,7 +74,7 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0122225;
+      capacitance : 0.0117017;
       max_transition : 1;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -98,44 +98,44 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.393226, 0.440168, 0.528829, 0.674425, 1.05049", \
-            "0.413201, 0.460153, 0.54877, 0.694367, 1.07046", \
-            "0.459612, 0.506343, 0.594663, 0.740087, 1.11627", \
-            "0.607084, 0.653507, 0.741355, 0.886344, 1.26252", \
-            "1.00111, 1.04665, 1.13299, 1.27641, 1.65133" \
+            "0.359985, 0.405057, 0.489274, 0.629973, 1.0066", \
+            "0.379719, 0.424684, 0.508827, 0.649497, 1.0262", \
+            "0.425984, 0.47069, 0.554447, 0.694937, 1.07171", \
+            "0.574154, 0.618466, 0.701691, 0.841756, 1.21855", \
+            "0.968669, 1.01201, 1.09355, 1.23204, 1.60756" \
           );
         }
         rise_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.118389, 0.151521, 0.219939, 0.373744, 0.887865", \
-            "0.118354, 0.151433, 0.219865, 0.373677, 0.887864", \
-            "0.117448, 0.150505, 0.219025, 0.37329, 0.887838", \
-            "0.116044, 0.149004, 0.217775, 0.372728, 0.887798", \
-            "0.112569, 0.145572, 0.215062, 0.371802, 0.887774" \
+            "0.102194, 0.134289, 0.201048, 0.360457, 0.884531", \
+            "0.101964, 0.134018, 0.200838, 0.360375, 0.884527", \
+            "0.100932, 0.132969, 0.199877, 0.359931, 0.884527", \
+            "0.0995951, 0.131457, 0.198626, 0.359433, 0.884524", \
+            "0.0963645, 0.128371, 0.196179, 0.358713, 0.884521" \
           );
         }
         cell_fall (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.775492, 0.814333, 0.89238, 1.02923, 1.35709", \
-            "0.784282, 0.823106, 0.901051, 1.03789, 1.3658", \
-            "0.815482, 0.854192, 0.932034, 1.0688, 1.39666", \
-            "0.907077, 0.945769, 1.02356, 1.16025, 1.48805", \
-            "1.06496, 1.10365, 1.18143, 1.31806, 1.64576" \
+            "0.715211, 0.753935, 0.830721, 0.965253, 1.29047", \
+            "0.724736, 0.763372, 0.840142, 0.974618, 1.29988", \
+            "0.756298, 0.794823, 0.871466, 1.00587, 1.33109", \
+            "0.845793, 0.884329, 0.960938, 1.09526, 1.42043", \
+            "1.00288, 1.04141, 1.118, 1.25227, 1.57739" \
           );
         }
         fall_transition (pinch_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0842304, 0.114524, 0.180114, 0.316301, 0.715239", \
-            "0.0843237, 0.114513, 0.180112, 0.316329, 0.715244", \
-            "0.0843354, 0.114531, 0.18013, 0.316335, 0.71525", \
-            "0.0844657, 0.114555, 0.180127, 0.316361, 0.715259", \
-            "0.0846144, 0.114718, 0.18024, 0.316426, 0.71528" \
+            "0.0775265, 0.107666, 0.172903, 0.30907, 0.709652", \
+            "0.0775622, 0.107643, 0.172918, 0.309077, 0.709665", \
+            "0.0774386, 0.107727, 0.172944, 0.309103, 0.70967", \
+            "0.0775573, 0.10777, 0.172954, 0.309126, 0.709682", \
+            "0.0777512, 0.1079, 0.173116, 0.309195, 0.709703" \
           );
         }
       }
@@ -146,22 +146,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "-0.00101773, -0.00101655, -0.00101623, -0.00101539, -0.0010151", \
-            "-0.00119814, -0.00119789, -0.00119766, -0.00119569, -0.00119562", \
-            "-0.00136483, -0.00136497, -0.00136488, -0.0013647, -0.00136449", \
-            "-0.0013448, -0.00134479, -0.00134485, -0.0013449, -0.00134489", \
-            "-0.000723286, -0.000723289, -0.000723318, -0.000723368, -0.000723425" \
+            "-0.000315302, -0.000315151, -0.000314318, -0.000313853, -0.000313635", \
+            "-0.00044937, -0.000449172, -0.000447095, -0.000446624, -0.000447124", \
+            "-0.000556103, -0.000556326, -0.000556455, -0.000556367, -0.00055626", \
+            "-0.000479742, -0.000479705, -0.000479732, -0.000479763, -0.00047976", \
+            "0.000183728, 0.000183745, 0.000183742, 0.000183726, 0.000183705" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.0185657, 0.0185683, 0.0185743, 0.018576, 0.0185756", \
-            "0.0183341, 0.018336, 0.018339, 0.0183405, 0.0183416", \
-            "0.0182415, 0.0182418, 0.018242, 0.0182425, 0.0182429", \
-            "0.0183921, 0.0183917, 0.0183917, 0.0183917, 0.0183919", \
-            "0.0191415, 0.0191409, 0.0191407, 0.0191406, 0.0191406" \
+            "0.0175155, 0.0175183, 0.0175193, 0.0175211, 0.0175208", \
+            "0.0173516, 0.0173516, 0.0173527, 0.0173528, 0.0173535", \
+            "0.0173105, 0.0173081, 0.0173083, 0.0173086, 0.0173088", \
+            "0.0174984, 0.0174977, 0.0174976, 0.0174977, 0.0174978", \
+            "0.0182812, 0.0182805, 0.0182803, 0.0182802, 0.0182802" \
           );
         }
       }
@@ -172,22 +172,22 @@ library (pinch_shift_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.243165, 0.236868, 0.229743, 0.224265, 0.220182", \
-            "0.242807, 0.236518, 0.229383, 0.223916, 0.219854", \
-            "0.241714, 0.235471, 0.228406, 0.223008, 0.219031", \
-            "0.247772, 0.241624, 0.234668, 0.229233, 0.225269", \
-            "0.281178, 0.27523, 0.268358, 0.262407, 0.257501" \
+            "0.211779, 0.207185, 0.202372, 0.198599, 0.195722", \
+            "0.211123, 0.206513, 0.201711, 0.197947, 0.195116", \
+            "0.209741, 0.205178, 0.200442, 0.196749, 0.193984", \
+            "0.215998, 0.211517, 0.206851, 0.203096, 0.20034", \
+            "0.24991, 0.245577, 0.240824, 0.236398, 0.23266" \
           );
         }
         fall_power (pinch_energy_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
-            "0.232409, 0.22871, 0.22446, 0.221701, 0.219951", \
-            "0.229234, 0.225509, 0.221237, 0.218469, 0.216726", \
-            "0.225673, 0.221905, 0.217583, 0.214777, 0.213011", \
-            "0.223983, 0.220204, 0.215861, 0.213014, 0.211203", \
-            "0.227632, 0.223846, 0.219482, 0.216581, 0.2147" \
+            "0.207349, 0.20381, 0.199807, 0.197027, 0.194651", \
+            "0.20436, 0.200787, 0.196771, 0.193955, 0.191586", \
+            "0.200966, 0.197351, 0.193288, 0.190432, 0.188038", \
+            "0.199506, 0.195888, 0.191801, 0.188897, 0.186469", \
+            "0.203695, 0.200067, 0.195944, 0.192981, 0.190512" \
           );
         }
       }

@@ -16,7 +16,7 @@ module lsup_xc_1 (
     buf (X, A);
     // delays: typ Liberty cell_rise/cell_fall at input transition 0.15 ns, load 0.012 pF
     specify
-        (A => X) = (0.595, 0.932);
+        (A => X) = (0.554, 0.871);
     endspecify
 endmodule
 `endcelldefine

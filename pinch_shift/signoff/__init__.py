@@ -1,5 +1,6 @@
 """Sign-off of a built cell: kit DRC, DRC of an abutment array, kit LVS, our VDDH QA rule, XOR,
-and the function of its Magic-extracted netlist at the typical and both slow corners.
+the function of its Magic-extracted netlist at the typical and both slow corners, and pin
+access (OpenROAD reaches every signal pin at every Metal2 track phase and orientation).
 
 The QA rule applies to every power pin of the cell spec (its CDL's pragmas) other than the row
 rail (the first *.POWER pin): for lsup_xc, VDDH.
@@ -23,7 +24,7 @@ from ._kit import NoKitError, SignoffError
 
 __all__ = ["check", "NoKitError", "SignoffError", "STEPS"]
 
-STEPS = ("drc", "drc_abut", "lvs", "qa", "xor", "function")
+STEPS = ("drc", "drc_abut", "lvs", "qa", "xor", "function", "access")
 
 
 def _workers() -> int:
@@ -99,6 +100,15 @@ def _step_function(gds, top, sdir, cdl):
     return r.ok, r.summary(), {"points": r.points, "netlist": r.netlist}
 
 
+def _step_access(gds, top, sdir):
+    from .access import run_access  # noqa: PLC0415
+
+    r = run_access(gds, top, sdir / "access")
+    return r.ok, r.summary(), {"reached": sum(1 for n in r.results.values() if n > 0),
+                               "placements": r.total, "missing": [list(k) for k in r.missing],
+                               "problems": r.problems}
+
+
 def check(cell_dir, progress=print) -> dict:
     """Run every sign-off step on ``cell_dir`` (holding ``<cell>.gds`` and ``<cell>.cdl``).
 
@@ -112,7 +122,7 @@ def check(cell_dir, progress=print) -> dict:
     if not gds.is_file():
         raise SignoffError(f"{gds} not found (build the cell first)")
     sdir = cell_dir / "signoff"
-    for sub in ("drc", "abut", "lvs", "qa", "function"):
+    for sub in ("drc", "abut", "lvs", "qa", "function", "access"):
         (sdir / sub).mkdir(parents=True, exist_ok=True)
     jobs = {
         "drc": lambda: _step_drc(gds, top, sdir),
@@ -121,6 +131,7 @@ def check(cell_dir, progress=print) -> dict:
         "qa": lambda: _step_qa(gds, top, sdir, cdl),
         "xor": lambda: _step_xor(gds, top, sdir),
         "function": lambda: _step_function(gds, top, sdir, cdl),
+        "access": lambda: _step_access(gds, top, sdir),
     }
     steps: dict[str, dict] = {}
     nokit: NoKitError | None = None

@@ -392,6 +392,12 @@ def parse_lef(path_or_text) -> dict:
     while i < n:
         t = toks[i]
         if mac is None:
+            if t == "PROPERTYDEFINITIONS":     # its "MACRO name TYPE ;" lines are no macros
+                while i < n and not (toks[i] == "END" and i + 1 < n
+                                     and toks[i + 1] == "PROPERTYDEFINITIONS"):
+                    i += 1
+                i += 2
+                continue
             if t == "MACRO":
                 mac = LefMacro(toks[i + 1], None, None, {}, [])
                 i += 2

@@ -24,7 +24,8 @@ The commands behind `make` (the Makefile's CELLS list is the library):
 
     pinch-shift synth cells/iso_and.cdl --drive 1 --out build/
     pinch-shift synth cells/lsup_xc.cdl --drive 1,2,4 --out build/
-    pinch-shift check build/lsup_xc_1     # kit DRC, abutment DRC, LVS, QA, XOR, extracted function
+    pinch-shift check build/lsup_xc_1     # kit DRC, abutment DRC, LVS, QA, XOR, extracted function,
+                                          # pin access (OpenROAD)
     pinch-shift char build/lsup_xc_1 --corner typ,slow,fast --vddl 1.2,0.4,0.3 --vddh 3.3
     pinch-shift views build/          # LEF, Verilog with specify, Liberty, datasheet
     pinch-shift area --compare sg13g2_stdcell
@@ -36,7 +37,7 @@ The commands behind `make` (the Makefile's CELLS list is the library):
 
 | cell | what | size | status |
 |---|---|---|---|
-| `iso_and_1` | isolation clamp X = A & EN on VDD (6 devices); `reports/iso_and.md` | 5 sites x 1 row, 2.40 x 3.78 um = 9.07 um^2 (as sg13g2_and2_1) | signed off, LEF; no Liberty yet |
+| `iso_and_1` | isolation clamp X = A & EN on VDD (6 devices); `reports/iso_and.md` | 5 sites x 1 row, 2.40 x 3.78 um = 9.07 um^2 (as sg13g2_and2_1), Metal1 only | signed off, LEF; no Liberty yet |
 | `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 | signed off, characterised, in the block |
 | `lsup_xc_2`, `lsup_xc_4` | lsup_xc at drive 2 and 4 (`*.DRIVE` scales the output inverter) | 17 and 18 sites x 2 rows (61.7 and 65.3 um^2) | signed off, LEF; no Liberty yet |
 | `lsup_lecc_lv_1` | the LECC all thin oxide, into 1.2 V (20 devices); `reports/lsup_lecc_lv.md` | places single height at 28 sites | not routed (SHORTFALLS.md says why) |
@@ -45,7 +46,9 @@ The commands behind `make` (the Makefile's CELLS list is the library):
 Widths are the narrowest the rules allow in the floorplan (`docs/FLOORPLAN.md`): for every cell of
 up to 8 transistors an independent enumeration (`tests/width_proof.py`) finds the same width.
 `pinch-shift area --compare sg13g2_stdcell` prints each cell against the kit's nearest inverter,
-buffer and AND.
+buffer and AND, with its devices per CoreSite, Metal2 area and Via1 count beside the kit's (the
+same code over the kit's GDS and CDL: median 1.11 devices per CoreSite over its 79 cells with
+devices; Metal2 and Via1 in sg13g2_sdfbbp_1 alone).
 
 Conventions (pins, layers, corners, file layout) are in `docs/CONVENTIONS.md`. Figures not yet
 met are in `SHORTFALLS.md`, the one list of them.
@@ -88,16 +91,26 @@ second time, by enumeration, sharing no code with it.
 - **draw**: layout is drawn with **klayout.db**, not PDKMaster's layouter: the floorplan needs
   gates stacked along both axes against the kit's rails and pads in shared channels, which
   PDKMaster's MOSFET layouter does not produce, and c4m-flexcell's canvases do not fit the 3.78 um
-  frame. Every dimension is still a PDKMaster rule value or a measure of the kit's rows.
-- **route**: Metal1/Metal2 on a regular track grid (half the wider metal pitch) plus a line
-  through each narrow terminal; rail terminals get straight straps first; the other nets
+  frame. Every dimension is still a PDKMaster rule value or a measure of the kit's rows. In a
+  cell wired in Metal1 alone each source/drain gets one contact, at the far edge of its Activ
+  (most of the kit's have one or two), so that Metal1 can cross the near part.
+- **route**: as the kit's cells, a single-height cell of thin oxide on the rails' supplies is
+  wired in Metal1 alone (Metal2 is the block router's); every other cell in Metal1 and Metal2.
+  A regular track grid (half the wider metal pitch) plus a line through each narrow terminal
+  (and, in Metal1 alone, the lines that hug the side edges and each terminal at M1.b); rail
+  terminals get straight straps first; every signal pin gets a Via1 landing (V1.a + 2 V1.c by
+  V1.a + 2 V1.c1 of Metal1, grown where there is most room) and, where the cell uses Metal2,
+  other nets' Metal2 keeps a Via1's Metal2 landing plus Mn.b (0.50 um) from it; the other nets
   negotiate (PathFinder): fixed shapes are hard, other nets' wires are priced, and the price of
   a place fought over rises each round until no two nets break a spacing (bounded by counts).
   A routing failure goes back to placement: the next placement at the same width, then one more
   site, bounded.
 - **finish**: every supply that is not a rail (VDDH) gets its own full-width Metal3 stripe pin,
-  1 um off the rails, reached through Via2 and never touching a Metal1 rail; minimum areas, pins
-  and labels; the edge keep-outs are checked before any file is written.
+  reached through Via2 and never touching a Metal1 rail; a double-height cell puts it on the
+  family's one VDDH track (centre y 4.78 um, docs/CONVENTIONS.md), so one block power plan
+  serves every double-height cell; minimum areas; a signal pin is where a Via1 landing fits on
+  its net clear of other nets' Metal2 by that 0.50 um (the rest of its metal is LEF OBS);
+  labels; the edge keep-outs are checked before any file is written.
 
 Sign-off (`pinch_shift/signoff/`): the kit's `run_drc.py --no_density` (every rule read from the
 full lyrdb) on the cell and on an abutment array (kit cells on all sides of a copy in each of
@@ -110,14 +123,20 @@ a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (whole cell, a
 cell slid over ours site by site and row by row, so a pasted kit cell is found too), and the
 cell's function on its Magic-extracted netlist (R and C) at typ and both slow corners
 (`signoff/function.py`: a level shifter converts at the corner's supplies, any other cell runs
-its truth table). A KLayout killed by a signal is run once more, never read as clean. CI signs
-off every cell of the library and damages copies, and each check must catch its fault: a Metal1
-gap below M1.b (DRC), the only contact of AN removed and AN cut (LVS; AN cut also stops the
-extracted function), VDDH strapped or labelled onto the VDD rail (QA), a pSD band pulled
-in (abutment DRC), ThickGateOx grown towards a rail and a Via1 pad on the VSS rail at the edge
-(clean alone, caught by the cell against itself), a LEF pin moved, a Liberty delay halved; on the
-routed block, a Metal2 stub below Mn.b (DRC), and a level shifter's input detached and its VDDH
-pin cut from the Metal5 stripe (LVS).
+its truth table), and pin access (`signoff/access.py`): OpenROAD's FlexPA with the ORFS
+ihp-sg13g2 platform's technology LEF, track plan and signal layers (Metal2-Metal5) reaches every
+signal pin with the cell at each of the 7 x-phases of the 0.42 um Metal2 tracks against the
+0.48 um site, in R0, MX, MY and R180; the LEF checked is written afresh from the GDS, one run
+per pin with only that pin connected (FlexPA names only an instance's first failing pin), the
+kit's sg13g2_and2_1 the control in the tests. A KLayout killed by a signal is run once more,
+never read as clean. CI signs off every cell of the library and damages copies, and each
+check must catch its fault: a Metal1 gap below M1.b (DRC), the only contact of AN removed and
+AN cut (LVS; AN cut also stops the extracted function), VDDH strapped or labelled onto the VDD
+rail (QA), a pSD band pulled in (abutment DRC), ThickGateOx grown towards a rail and a Via1 pad
+on the VSS rail at the edge (clean alone, caught by the cell against itself), a floating Metal2
+plate over iso_and_1's input A (kit DRC and LVS clean, caught by pin access), a LEF pin moved,
+a Liberty delay halved; on the routed block, a Metal2 stub below Mn.b (DRC), and a level
+shifter's input detached and its VDDH pin cut from the Metal5 stripe (LVS).
 
 Characterisation (`pinch_shift/char.py`, `extract.py`): the netlist takes R from Magic's
 extresist and C from a plain C-only Magic extraction of the same GDS (extresist's devices and
@@ -165,5 +184,8 @@ the floorplan as data, placement, routing feedback, the edge and spacing gates),
 wider caught: a planted bug, `tests/cases/bugs/synth_one_site_wider.patch`, applied by
 `tests/planted.py` to a copy of the package, never a switch in the product), `test_cells.py`
 (every cell signed off; every cell without a Liberty or without a layout is a SHORTFALLS.md
-row; the area report), then the sign-off faults, extraction, characterisation, views, the
-block and the schematic studies.
+row; the area report and its density figures; Metal1-only single-height cells, every pin's
+landing and its Metal2 keep-out, the one VDDH track and the block's stripe plan over the
+family), `test_access.py` (pin access: the kit control, the Metal2 plate, planted and garbled
+run logs), then the sign-off faults, extraction, characterisation, views, the block and the
+schematic studies.

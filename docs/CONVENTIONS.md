@@ -40,10 +40,31 @@
 - A synthesised cell is `<name>_<drive>` (e.g. `lsup_xc_1`), written to `build/<cell>/`:
   `<cell>.gds`, `<cell>.cdl` (source scaled to the drive, subckt renamed, pragmas kept; never
   from layout), `<cell>.lef`, `cell.json` (width, height, site, pins, devices).
-- Pins: signal pins are all of their net's Metal1 (and the Metal2 on it), labelled on Metal1;
-  the row rail (the first `*.POWER` pin, VDD) and the ground (VSS) are the Metal1 rails; every
-  other power pin (VDDH) is a full-width Metal3 stripe pin kept 1 um off the rails, reached
-  from below through Via2, never touching a Metal1 rail (the QA rule checks it).
+- Pins: a signal pin is where a block router can land a Via1 on its net
+  (`pinch_shift/finish.py` `pin_region`): the net's Metal1 (and Metal2) less what lies within
+  a Via1's Metal2 landing plus Mn.b (V1.a + 2 Vn.c1 + Mn.b = 0.29 + 0.21 = 0.50 um, measured
+  square) of another net's Metal2, and of that only where a whole Via1 landing fits (on
+  Metal1 V1.a + 2 V1.c by V1.a + 2 V1.c1 = 0.21 x 0.29 um, either way; on Metal2 V1.a + 2 Vn.c
+  by V1.a + 2 Vn.c1); the rest of the net's metal is written to the LEF as OBS.  The router
+  gives every signal pin one such landing before it routes (`route.landings`: a terminal that
+  holds one, else a landing box added where it has the most room) and, in a cell that routes
+  in Metal2, keeps other nets' Metal2 from touching the square 0.50 um around it.  Labelled on
+  the pin's largest Metal1 piece.  The row rail (the first `*.POWER` pin, VDD) and the ground
+  (VSS) are the Metal1 rails; every other power pin (VDDH) is a full-width Metal3 stripe pin,
+  reached from below through Via2, never touching a Metal1 rail (the QA rule checks it).
+- Routing layers (`pinch_shift/synth.py` `route_layers`): as the kit's (Metal2 in one of its
+  84 cells), a single-height cell of thin oxide whose supplies are all on the rails routes in
+  Metal1 alone, each source/drain with one contact at the far edge of its Activ so Metal1 can
+  cross the near part; any other cell routes in Metal1 and Metal2.
+- The VDDH track: every double-height cell puts its off-rail supply stripe (0.48 um tall) at
+  one y, so that one block power plan serves the family (`finish.family_stripes`): centre
+  y = 3.78 + 1.00 = 4.78 um, the middle VDD rail (the kit's row height) plus the stripe keep
+  `STRIPE_KEEP_UM` = 1.00 um.  The keep is the block's (`block/vddh_util.tcl`): a Metal5 VDDH
+  stripe 0.8 um wide over the pin, 0.6 um clear of the rails' via stacks; the deck's own
+  minimum is 0.77 um (a Metal5 stripe holding a TopVia1, TV1.a + 2 TV1.c = 0.62 um, Mn.e =
+  0.24 um from a rail-wide stack pad reaching 0.22 um off the rail centre).  A second off-rail
+  supply would take 3.78 - 1.00 = 2.78 um.  A single-height cell's stripe sits at its
+  terminals' median, 1 um off the rails.
 - Heights (docs/FLOORPLAN.md): a cell of thin oxide only is one kit row (3.78 um, SITE
   CoreSite) with the kit's frame; a cell with thick oxide may be one or two rows; two rows
   (7.56 um, own SITE `pinchSite2H` 0.48 BY 7.56) have VSS rails at y=0 and y=7.56 and the VDD

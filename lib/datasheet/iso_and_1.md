@@ -8,4 +8,4 @@ Size 2.4 x 3.78 um = 9.072 um^2, SITE CoreSite.
 | EN | INPUT | SIGNAL | Metal1 |
 | VDD | INOUT | POWER | Metal1 |
 | VSS | INOUT | GROUND | Metal1 |
-| X | OUTPUT | SIGNAL | Metal1, Metal2 |
+| X | OUTPUT | SIGNAL | Metal1 |
