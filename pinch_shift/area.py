@@ -19,6 +19,7 @@ from . import PinchError
 from . import kit
 
 FAMILIES = (("inverter", "sg13g2_inv"), ("buffer", "sg13g2_buf"), ("AND", "sg13g2_and2"))
+SITE, ROW = 0.48, 3.78      # the kit's CoreSite (um)
 
 
 def kit_sizes(lib: str = "sg13g2_stdcell") -> dict:
@@ -106,7 +107,7 @@ def kit_density(lib: str = "sg13g2_stdcell") -> dict:
         if n == 0:
             continue
         w, h = sizes[name]
-        out[name] = density(n, round(w / 0.48), round(h / 3.78), *metal2_via1(ly, c))
+        out[name] = density(n, round(w / SITE), round(h / ROW), *metal2_via1(ly, c))
     return out
 
 
@@ -124,7 +125,7 @@ def report(build: Path, lib: str = "sg13g2_stdcell") -> str:
     if not cells:
         raise PinchError(f"{build}: no synthesised cells (run pinch-shift synth first)")
     kit = kit_sizes(lib)
-    site, row = 0.48, 3.78
+    site, row = SITE, ROW
     head = " | ".join(f"{what} ({lib}), sites" for what, _ in FAMILIES)
     lines = [f"| cell | sites | rows | W x H um | area um2 | devices / CoreSite | Metal2 um2 | "
              f"Via1 | {head} |",

@@ -119,15 +119,13 @@ def min_areas(cv: Canvas, r: Rules):
 def pin_region(cv: Canvas, r: Rules, net: str, layer: str):
     """Where a block router may land a Via1 on a signal pin: its net's metal on ``layer`` less
     what lies within pin_keep of another net's Metal2, and of that only where a whole landing
-    fits (its Metal1 landing on Metal1, its Metal2 landing, V1.a + 2 Vn.c by V1.a + 2 Vn.c1, on
-    Metal2).  The rest of the net's metal is no pin: the LEF writes it as an obstruction."""
+    fits (route.landing_size of that layer).  The rest of the net's metal is no pin: the LEF writes it as an obstruction."""
     import klayout.db as kdb
     own = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b, n in cv.of(layer) if n == net])
     other = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b, n in cv.of("Metal2") if n != net])
     k = pin_keep(r)
     free = own.merged() - other.sized(k, k, 5)
-    a, c = landing_size(r) if layer == "Metal1" else (nm(r.v1_w + 2 * r.vn_enc),
-                                                        nm(r.v1_w + 2 * r.vn_enc2))
+    a, c = landing_size(r, layer)
     out = kdb.Region()
     for w, h in ((a, c), (c, a)):
         # an opening by the landing box; 1 nm short of half, so an exact fit survives the

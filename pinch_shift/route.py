@@ -896,16 +896,18 @@ def _room(b: Box, others: list, far: int, n: int = 3) -> tuple:
     return tuple(sorted(b.dist(o) - need for o, need in others)[:n]) + (far,) * n
 
 
-def landing_size(r: Rules) -> tuple[int, int]:
-    """A Via1 landing on Metal1, (across, along): V1.a with V1.c on two opposite sides and
-    V1.c1 on the other two (the deck's enclosure rules)."""
-    return nm(r.v1_w + 2 * r.v1_enc), nm(r.v1_w + 2 * r.v1_enc2)
+def landing_size(r: Rules, layer: str = "Metal1") -> tuple[int, int]:
+    """A Via1 landing, (across, along): V1.a with the layer's short enclosure on two opposite
+    sides and its long one on the other two (the deck's V1.c/V1.c1 on Metal1, Vn.c/Vn.c1 on
+    Metal2)."""
+    short, long_ = (r.v1_enc, r.v1_enc2) if layer == "Metal1" else (r.vn_enc, r.vn_enc2)
+    return nm(r.v1_w + 2 * short), nm(r.v1_w + 2 * long_)
 
 
 def pin_keep(r: Rules) -> int:
     """How far the cell's Metal2 of another net keeps from a pin: a Via1's Metal2 landing along
-    its long side (V1.a + 2 Vn.c1) plus Mn.b, so a block router's via lands anywhere on it."""
-    return nm(r.v1_w + 2 * r.vn_enc2) + nm(r.m2_s)
+    its long side plus Mn.b, so a block router's via lands anywhere on it."""
+    return landing_size(r, "Metal2")[1] + nm(r.m2_s)
 
 
 def holds(b: Box, a: int, c: int) -> bool:

@@ -51,6 +51,11 @@ class Design:
     def spec(self) -> CellSpec:
         return self.netlist.spec
 
+    @property
+    def layers(self) -> tuple:
+        """The metals the cell is wired in (route_layers): draw and route both follow it."""
+        return route_layers(self.netlist, self.floorplan.rows)
+
     def but(self, **kw) -> "Design":
         return dataclasses.replace(self, **kw)
 
@@ -62,8 +67,8 @@ def stage_fold(d: Design) -> Design:
 
 
 def stage_draw(d: Design) -> Design:
-    far = route_layers(d.netlist, d.floorplan.rows) == ("Metal1",)
-    return d.but(canvas=draw(d.placement, d.netlist, d.rules, d.frame, far=far))
+    return d.but(canvas=draw(d.placement, d.netlist, d.rules, d.frame,
+                             far=d.layers == ("Metal1",)))
 
 
 def stage_route(d: Design, progress=None) -> Design:
@@ -76,7 +81,7 @@ def stage_route(d: Design, progress=None) -> Design:
     track = max(nm(r.m1_w + r.m1_s), nm(r.m2_w + r.m2_s)) // 2 // 5 * 5
     return d.but(routes=route(cv, d.rules, track, st, progress,
                              pins=tuple(spec.inputs + spec.outputs),
-                             layers=route_layers(d.netlist, rows)))
+                             layers=d.layers))
 
 
 def route_layers(nl: Netlist, rows: int) -> tuple:

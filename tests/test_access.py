@@ -45,7 +45,7 @@ def test_seven_phases_four_orientations():
         assert {s.y for s in mine} == {ORIENTS.index(o) * 3780}
         xs = sorted(s.x for s in mine)
         assert all(b - a >= 2400 + 480 for a, b in zip(xs, xs[1:]))
-    assert access.phase_um(sp[3], 480, 420) == 0.18
+    assert (sp[3].x % 420) / 1000 == 0.18     # phase 3: the left edge 0.18 um past a track
 
 
 def test_platform_values():

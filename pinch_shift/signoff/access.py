@@ -114,14 +114,9 @@ def spots(width: int, height: int, site: int, pitch: int, offset: int = 0) -> li
     return out
 
 
-def phase_um(s: Spot, site: int, pitch: int, offset: int = 0) -> float:
-    """The cell's left edge past the last Metal2 track, in um."""
-    return ((s.x - offset) % pitch) / 1000
-
-
 # ------------------------------------------------------------------------------ one run
 
-def deck(cell: str, pin: str, pins: list, todo: list, lefs: list, pf: Platform,
+def deck(cell: str, pin: str, todo: list, lefs: list, pf: Platform,
          die: tuple) -> tuple[str, str]:
     """(Verilog, Tcl) of one run: every placement in ``todo`` with only ``pin`` connected."""
     lines = ["module pa_top ();"]
@@ -337,18 +332,17 @@ def check_access(cell: str, lefs: list, run_dir, site: int = 480,
         todo = list(places)
         logs[pin] = []
         for attempt in range(len(places) + 1):          # each repeat drops one at least
-            v, t = deck(cell, pin, pins, todo, lef_list, pf, die)
+            v, t = deck(cell, pin, todo, lef_list, pf, die)
             rc, text = _run(run_dir / f"{pin}_{attempt}", v, t)
             runs += 1
             log = parse_log(text, pin)
             logs[pin].append((rc, log, list(todo)))
-            if rc != 0 or log.bad or log.errors or log.stopped is None or not log.failed:
+            named = {s.name for s in todo} & log.failed
+            # rerun only a clean stop that named some, not all, of the placements left
+            if (rc != 0 or log.bad or log.errors or log.stopped is None or not named
+                    or len(named) == len(todo)):
                 break
-            if not any(s.name in log.failed for s in todo):
-                break
-            if all(s.name in log.failed for s in todo):
-                break
-            todo = [s for s in todo if s.name not in log.failed]
+            todo = [s for s in todo if s.name not in named]
         if progress:
             progress(f"  access {cell}/{pin}: {len(logs[pin])} run(s)")
     res = verdict(cell, pins, phase_count(site, pf.m2_pitch), logs)
