@@ -546,7 +546,7 @@ def _soa(dut: Dut, d: dict, sup: dict, settled=()) -> soa.SoaResult:
                 waves[net] = port[net.upper()] if net.upper() in port else d[f"n:{net}"]
     # the last sample at or before each settled instant
     idx = [max(0, min(n - 1, bisect_left(T, t + 1e-15) - 1)) for t in settled]
-    return soa.check(dut.mosfets, waves, max(sup.values()), idx)
+    return soa.check(dut.mosfets, waves, max(sup.values()), idx, T)
 
 
 def _run(runner, dut, bench, sup, settled):
@@ -1006,6 +1006,28 @@ def resim_arc(netlist, char, i: int, j: int, runner: Runner | None = None,
 
 # --------------------------------------------------------------------------- entry point
 
+def overshoot_beside_kit(dut: Dut, c, vh: float, dets: dict, runner, log) -> dict:
+    """The worst thick-oxide instantaneous peak (and its time past VDDH) of this cell's
+    conversion bench and of the kit's sg13g2_LevelUp in the same bench (converts' defaults:
+    CONVERT_HALF, CONVERT_LOAD on the output), both at the kit cell's input supply
+    (kitref.BENCH_VDDL): {"vddl", "freq_hz", "cload_f", "cell": {...}, "kit": {...}}.
+    ``dets`` holds this corner's conversion runs, {VDDL: (ok, details)} (a missing VDDL is
+    run here)."""
+    from .kitref import BENCH_VDDL, levelup
+    from .study import spice_text
+    v = BENCH_VDDL
+    if v not in dets:
+        dets[v] = converts(dut, c, v, vh, runner=runner, soa_log=log)
+    kit = levelup()
+    ok, kd = converts(load_dut(spice_text(kit), kit.name, spec=kit.spec), c, v, vh,
+                      runner=runner)
+
+    def peak(ok, det):
+        return {"converts": bool(ok), **((det.get("soa") or {}).get("thick_peak") or {})}
+    return {"vddl": v, "freq_hz": 0.5 / CONVERT_HALF, "cload_f": CONVERT_LOAD,
+            "cell": peak(*dets[v]), "kit": peak(ok, kd)}
+
+
 def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
              vddl_list=(1.2, 0.4, 0.3), vddh=None, netlist="extracted", progress=print,
              char_vddl=None, workers: int | None = None, work=None, nldm_tables=True) -> dict:
@@ -1073,14 +1095,19 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
             vl_char = vh
         log: list = []
         res = {"vddh": vh, "char_vddl": vl_char, "converts": {}, "delay_ns": {}}
+        dets = {}
         for v in ([vh] if single else vddl_list):
             ok, det = converts(dut, c, v, vh, runner=runner, soa_log=log)
+            dets[v] = ok, det
             res["converts"][f"{v:g}"] = ok
             res["delay_ns"][f"{v:g}"] = det["delay_ns"] if ok else None
             progress(f"  {c.name}: VDDL {v:g} V -> VDDH {vh:g} V "
                      + (f"converts (rise {max(det['delay_ns']['rise']):.3f} ns, fall "
                         f"{max(det['delay_ns']['fall']):.3f} ns)" if ok else
                         f"FAILS ({det['reason'].split('; ')[0]})"))
+        if spec.kind == "level_shifter" and not single:
+            res["overshoot"] = overshoot_beside_kit(dut, c, vh, dets, runner, log)
+            progress(soa.overshoot_text(c.name, res["overshoot"]))
         if not single:
             vmin, hist = min_vddl(dut, c, vh, runner=runner, soa_log=log)
             res["min_vddl"] = vmin
@@ -1097,6 +1124,8 @@ def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),
                 progress(f"  {c.name}: no tables: {e}")
             else:
                 js["cell"] = cell
+                if "overshoot" in res:
+                    js["overshoot"] = res["overshoot"]
                 p = out / f"{c.name}.json"
                 p.write_text(json.dumps(js, indent=1) + "\n")
                 res.update(char_json=str(p), leakage_nw=js["leakage_power"],

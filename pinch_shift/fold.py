@@ -88,4 +88,41 @@ def fold(nl: Netlist, fp: Floorplan, r: Rules) -> dict:
                              f"the {GRID_NM} nm grid of at least {min_w(d, r) / 1000:g} um "
                              f"(the model's minimum W) and within the region ({lim})")
         out[d.name] = opts
+    why = column_shortage(nl, fp, out, r)
+    if why:
+        raise PinchError(f"{nl.name}: no {fp.rows}-row floorplan: {why}")
     return out
+
+
+def column_shortage(nl: Netlist, fp: Floorplan, folds: dict, r: Rules) -> str | None:
+    """Why a strip's columns cannot hold its devices, found before any search (pure; None when
+    this count finds nothing).  A device whose every block, less both end source/drains, is
+    longer than half its column's Activ span cannot share a column with another such device:
+    two of them, abutted and sharing, still overrun the span.  More of them in one strip than
+    the strip has columns (K_COLUMNS) is no floorplan."""
+    from .floorplan import K_COLUMNS
+    from .order import sd_lengths
+    regions = {g.name: g for g in fp.regions}
+    alone: dict = {}
+    for d in nl.devices:
+        opts = folds[d.name]
+        gs = [regions[o.region] for o in opts]
+        if any(g.axis != "col" for g in gs) or len({g.strip for g in gs}) != 1:
+            continue
+        span = min(g.act_hi - g.act_lo for g in gs)
+
+        def core(o):      # the block's length less both end SDs
+            c = sd_lengths(o.W, r)[1]
+            return o.nf * o.L + (o.nf - 1) * c
+        shortest = min(core(o) for o in opts)
+        if 2 * shortest > span:
+            alone.setdefault(gs[0].strip, []).append((d.name, shortest, span))
+    for k, devs in sorted(alone.items()):
+        if len(devs) > K_COLUMNS:
+            names = ", ".join(n for n, _, _ in devs)
+            core, span = min(x for _, x, _ in devs), devs[0][2]
+            return (f"{names} each need a column of strip s{k} to themselves (a block of at "
+                    f"least {core / 1000:g} um between its end source/drains, more than half "
+                    f"the column's {span / 1000:g} um Activ span): {len(devs)} columns, and a "
+                    f"strip holds {K_COLUMNS} (docs/FLOORPLAN.md, section 3)")
+    return None

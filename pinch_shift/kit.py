@@ -44,6 +44,11 @@ def io_gds() -> Path:
     return _need("libs.ref/sg13g2_io/gds/sg13g2_io.gds", "sg13g2_io.gds")
 
 
+def io_cdl() -> Path:
+    """sg13g2_io.cdl, the LVS schematics of the kit's I/O cells (sg13g2_LevelUp among them)."""
+    return _need("libs.ref/sg13g2_io/cdl/sg13g2_io.cdl", "sg13g2_io.cdl")
+
+
 def run_drc_script() -> Path:
     return _need("libs.tech/klayout/tech/drc/run_drc.py", "kit run_drc.py")
 

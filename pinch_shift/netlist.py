@@ -602,6 +602,34 @@ def _validate(name, ports, devs, drive, where):
     for p in ports:
         if p not in used:
             raise PinchError(f"{where}: port {p} of {name} connects to no device")
+    check_sizes(devs, f"{where}: {name}")
+
+
+def size_problems(devices, minimums: dict) -> list[str]:
+    """Each device whose gate (W of one finger, L) is below its model's minimum (pure):
+    {model: rules.MinSize}.  One 5 nm grid step below a minimum is a problem; the minimum is
+    not (a 1e-6 um allowance for the decimal text)."""
+    out = []
+    for d in devices:
+        m = minimums[d.model]
+        wf = d.w / d.ng
+        if wf < m.w - 1e-6:
+            out.append(f"{d.name} ({d.model}) W {wf:g} um{' a finger' if d.ng > 1 else ''} "
+                       f"is below the minimum W {m.w:g} um ({m.w_source})")
+        if d.l < m.l - 1e-6:
+            out.append(f"{d.name} ({d.model}) L {d.l:g} um is below the minimum L {m.l:g} um "
+                       f"({m.l_source})")
+    return out
+
+
+def check_sizes(devices, where: str):
+    """Stop on a device smaller than the kit allows: no layout could draw it, and a schematic
+    figure of it would not be a figure of any cell."""
+    from .rules import kit_device_minimums
+    problems = size_problems(devices, kit_device_minimums())
+    if problems:
+        raise PinchError(f"{where}: device below its model's minimum size:\n  "
+                         + "\n  ".join(problems))
 
 
 def scale(nl: Netlist, drive: int) -> Netlist:

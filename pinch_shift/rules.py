@@ -10,6 +10,7 @@ from __future__ import annotations
 import json
 import os
 from dataclasses import dataclass, fields
+from functools import lru_cache
 from pathlib import Path
 
 from . import PinchError
@@ -225,7 +226,11 @@ def load_rules(deck: dict | None = None, c4m: dict | None = None) -> Rules:
                 continue
             values[name] = float(c4m[name])
         elif name == "hv_w":
-            values[name] = float(c4m.get("hv_w") or 0.3)
+            if c4m.get("hv_w") is None:
+                problems.append("hv_w: c4m-pdk-ihpsg13g2 gives no thick-oxide minimum W "
+                                "(hvmosgate.min_w)")
+                continue
+            values[name] = float(c4m["hv_w"])
         else:
             key = DECK_ONLY[name]
             if key not in deck:
@@ -235,3 +240,116 @@ def load_rules(deck: dict | None = None, c4m: dict | None = None) -> Rules:
     if problems:
         raise PinchError("rule values disagree with the kit deck:\n  " + "\n  ".join(problems))
     return Rules(**values)
+
+
+# ---------------------------------------------------------------- device minimum sizes
+
+# Each kit device: its c4m-pdk-ihpsg13g2 MOSFET, the kit PCell whose minW/minL must agree, and
+# the deck's gate-length rule.  c4m has one thick-oxide gate (hvmosgate) with one min_l, the
+# nMOS rule Gat.a3 (0.45 um); the deck's Gat.a4 and the kit's pmosHV PCell allow a thick pMOS
+# 0.40 um, so L is the deck's rule of that device, compared with the PCell (and with c4m where
+# c4m has a value of that device's own).
+DEVICE_SOURCES = {
+    "sg13_lv_nmos": ("sg13g2_lv_nmos", "nmos", "Gat_a1"),
+    "sg13_lv_pmos": ("sg13g2_lv_pmos", "pmos", "Gat_a1"),
+    "sg13_hv_nmos": ("sg13g2_hv_nmos", "nmosHV", "Gat_a3"),
+    "sg13_hv_pmos": ("sg13g2_hv_pmos", "pmosHV", "Gat_a4"),
+}
+C4M_OWN_L = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"}
+
+
+@dataclass(frozen=True)
+class MinSize:
+    """A device's smallest legal gate (um) and where each figure comes from."""
+    w: float
+    l: float
+    w_source: str
+    l_source: str
+
+
+def pcell_params_path() -> Path:
+    return pdk_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+
+
+_UNITS = {"u": 1.0, "n": 1e-3}
+
+
+def _um(key: str, text) -> float:
+    t = str(text).strip()
+    try:
+        return round(float(t[:-1]) * _UNITS[t[-1]], 4) if t[-1:] in _UNITS else round(float(t) * 1e6, 4)
+    except ValueError:
+        raise PinchError(f"the kit PCell parameter {key} = {text!r} is not a length") from None
+
+
+def _pcell_minimums(path: Path | None = None) -> dict:
+    """{PCell parameter: um} of the kit PCells' ``<cell>_minW`` / ``<cell>_minL`` for the
+    cells of DEVICE_SOURCES."""
+    path = path or pcell_params_path()
+    if not path.is_file():
+        raise PinchError(f"nokit: the kit PCell parameters are not at {path}")
+    want = {f"{cell}_{q}" for _, cell, _ in DEVICE_SOURCES.values() for q in ("minW", "minL")}
+    found = {}
+
+    def walk(o):
+        if isinstance(o, dict):
+            for k, v in o.items():
+                if k in want and not isinstance(v, (dict, list)):
+                    found[k] = _um(k, v)
+                else:
+                    walk(v)
+        elif isinstance(o, list):
+            for v in o:
+                walk(v)
+    walk(json.loads(path.read_text()))
+    return found
+
+
+def _c4m_minimums() -> dict:
+    from c4m.pdk.ihpsg13g2 import tech
+    out = {}
+    for model, (prim, _, _) in DEVICE_SOURCES.items():
+        m = tech.primitives[prim].computed
+        out[model] = (float(m.min_w), float(m.min_l))
+    return out
+
+
+def device_minimums(c4m: dict | None = None, pcell: dict | None = None,
+                    deck: dict | None = None) -> dict:
+    """{kit device: MinSize}: W from c4m-pdk-ihpsg13g2, L from the deck's gate-length rule,
+    each compared with the kit PCell's minW / minL; a disagreement stops here (the arguments
+    let a test hand in a damaged source)."""
+    c4m = _c4m_minimums() if c4m is None else c4m
+    pcell = _pcell_minimums() if pcell is None else pcell
+    deck = load_deck() if deck is None else deck
+    out, problems = {}, []
+    for model, (prim, cell, rule) in DEVICE_SOURCES.items():
+        cw, cl = c4m[model]
+        dl = deck.get(rule)
+        pw, pl = pcell.get(f"{cell}_minW"), pcell.get(f"{cell}_minL")
+        if dl is None or pw is None or pl is None:
+            problems.append(f"{model}: missing {rule} in the deck or {cell}_minW/_minL "
+                            "in the kit PCell parameters")
+            continue
+        if abs(cw - pw) > 1e-9:
+            problems.append(f"{model}: c4m-pdk-ihpsg13g2 {prim} min W {cw} um, the kit PCell "
+                            f"{cell}_minW {pw} um")
+        if abs(float(dl) - pl) > 1e-9:
+            problems.append(f"{model}: the kit deck's {rule} {dl} um, the kit PCell "
+                            f"{cell}_minL {pl} um")
+        if model in C4M_OWN_L and abs(cl - float(dl)) > 1e-9:
+            problems.append(f"{model}: c4m-pdk-ihpsg13g2 {prim} min L {cl} um, the kit "
+                            f"deck's {rule} {dl} um")
+        out[model] = MinSize(
+            w=cw, l=float(dl),
+            w_source=f"c4m-pdk-ihpsg13g2 {prim} min W, the kit PCell's {cell}_minW",
+            l_source=f"the kit deck's {rule.replace('_', '.')}, the kit PCell's {cell}_minL")
+    if problems:
+        raise PinchError("device minimum sizes disagree:\n  " + "\n  ".join(problems))
+    return out
+
+
+@lru_cache(maxsize=1)
+def kit_device_minimums() -> dict:
+    """device_minimums() read once a process (c4m's import takes seconds)."""
+    return device_minimums()

@@ -8,21 +8,24 @@ judges them against:
   model (``VGS_MAX`` ... ``VSB_MAX`` in ``sg13g2_moslv_parm.lib``), read from the kit at run
   time (the file the device's ``.subckt`` includes, the model its instance line names), on the
   instantaneous peak over every sample of the run;
-* thick oxide (sg13_hv_*): the VDDH applied at the corner (the kit's hv model cards say 3.0 V,
-  below the 3.3 V supply, so they cannot be the hv limit as is), on the settled terminal
-  voltages: the bench's own check instants, where every node has come to rest.
+* thick oxide (sg13_hv_*): the VDDH applied at the corner, on the settled terminal voltages:
+  the bench's own check instants, where every node has come to rest.  This is the project's
+  limit; docs/CONVENTIONS.md ("Safe operating area") gives its source (the SG13G2 Process
+  Specification's thick-oxide maximum) and why the hv model cards' 3.0 V is not used.
 
 Why thick oxide is judged settled: a node switching rail to rail overshoots its rail through
 the gate-drain capacitance of the device that drives it (Miller kick), by millivolts on X and
 by 0.2 V on lsup_xc's latch node Q when AN falls.  No CMOS gate keeps its instantaneous peaks
-at or below its own supply, and the kit gives its thick-oxide limit as a DC maximum ("VGS <=
-3.3 V (Maximum)"), with no transient allowance.  The instantaneous thick-oxide peaks are still
-recorded and reported (``thick_peak``), and SHORTFALLS.md carries every cell whose peaks pass
-its VDDH, so the wording "peak <= VDDH" stays visible until it is met or ruled on.
+at or below its own supply (the kit's sg13g2_LevelUp does not either: pinch_shift/kitref.py),
+and the specification gives its thick-oxide limit as a maximum with no transient allowance.
+The instantaneous thick-oxide peaks are recorded and reported (``thick_peak``, with the time
+past VDDH), never gated.
 
-``check(devices, waves, vddh, settled)`` is pure: terminal nets of each device, the node
-waveforms, and the indices of the settled samples; it returns the worst device and its margin
-(limit - peak, V; negative is a violation).
+``check(devices, waves, vddh, settled, times)`` is pure: terminal nets of each device, the node
+waveforms, the indices of the settled samples and the sample times; it returns the worst device
+and its margin (limit - peak, V; negative is a violation).  The worst thick-oxide instantaneous
+peak also carries how long that terminal pair stays past VDDH (``over_ns``: the longest single
+excursion, its crossings interpolated between samples), the figure the datasheets report.
 """
 from __future__ import annotations
 
@@ -159,19 +162,67 @@ def exceeds(peak: float, limit: float) -> bool:
     return peak > limit * (1 + RESOLUTION)
 
 
+def time_over(times, values, limit: float) -> float:
+    """The longest single stretch of time (s) that ``values`` stays past ``limit`` by more than
+    the resolution (pure); each crossing is interpolated linearly between its two samples."""
+    lim = limit * (1 + RESOLUTION)
+    best, start = 0.0, None
+
+    def cross(i):   # time at which the segment i-1 -> i crosses lim
+        v0, v1 = values[i - 1], values[i]
+        t0, t1 = times[i - 1], times[i]
+        return t0 if v1 == v0 else t0 + (lim - v0) / (v1 - v0) * (t1 - t0)
+    for i, v in enumerate(values):
+        if v > lim and start is None:
+            start = times[0] if i == 0 else cross(i)
+        elif v <= lim and start is not None:
+            best = max(best, cross(i) - start)
+            start = None
+    if start is not None:
+        best = max(best, times[-1] - start)
+    return best
+
+
+def shown_name(device: str) -> str:
+    """A device's name as a person knows it: ngspice's X prefix off a schematic name (XMP2 ->
+    MP2); an extracted device keeps its own (X4)."""
+    return device[1:] if device[:1] == "X" and device[1:2].isalpha() else device
+
+
+def peak_text(r: dict, bar: str = "|") -> str:
+    """One worst thick-oxide peak for people: '3.891 V, MP5 |vdb|, 1.23 ns past VDDH' (``bar``
+    is the pipe as the text's format needs it: a markdown table cell escapes it)."""
+    if not r.get("device"):
+        return "-"
+    over = (f"{r['over_ns']:.4g} ns past VDDH" if r.get("over_ns") is not None
+            else "time past VDDH not recorded")
+    return (f"{r['peak']:.4g} V, {shown_name(r['device'])} {bar}{r['quantity']}{bar}, {over}"
+            + ("" if r.get("converts", True) else ", NOT converting"))
+
+
+def overshoot_text(corner: str, o: dict) -> str:
+    """The progress line of one corner's overshoot beside the kit's LevelUp."""
+    return (f"  {corner}: thick-oxide peak at VDDL {o['vddl']:g} V: this cell "
+            f"{peak_text(o['cell'])}; the kit's sg13g2_LevelUp {peak_text(o['kit'])}")
+
+
 def _worst_dict(w):
     if w is None:
         return {}
-    m, n, mo, q, pk, lim = w
-    return {"device": n, "model": mo, "quantity": q, "peak": round(pk, 4),
-            "limit": round(lim, 4), "margin": round(m, 4)}
+    m, n, mo, q, pk, lim = w[:6]
+    out = {"device": n, "model": mo, "quantity": q, "peak": round(pk, 4),
+           "limit": round(lim, 4), "margin": round(m, 4)}
+    if len(w) > 6 and w[6] is not None:
+        out["over_ns"] = round(w[6] * 1e9, 4)
+    return out
 
 
-def check(devices, waves: dict, vddh: float, settled=None) -> SoaResult:
+def check(devices, waves: dict, vddh: float, settled=None, times=None) -> SoaResult:
     """Judge every device of a run; the worst margin of the gating judgments decides.
 
     ``settled``: indices of the samples at which the bench has come to rest (all samples if
-    None); thick-oxide devices are gated on those, thin-oxide devices on every sample."""
+    None); thick-oxide devices are gated on those, thin-oxide devices on every sample.
+    ``times``: the sample times (s), for the worst thick-oxide peak's time past VDDH."""
     res = SoaResult(ok=True)
     n = len(next(iter(waves.values()))) if waves else 0
     idx = list(range(n)) if settled is None else sorted(set(settled))
@@ -197,9 +248,15 @@ def check(devices, waves: dict, vddh: float, settled=None) -> SoaResult:
                 if m < res.margin:
                     res.device, res.model, res.quantity = dev.name, dev.model, q
                     res.peak, res.limit, res.margin = pk, li, m
+    tp = worst["thick_peak"]
+    if tp is not None and times is not None:
+        dev = next(d for d in devices if d.name == tp[1])
+        a, b = _PAIRS[tp[3]]
+        va, vb = waves[getattr(dev, a)], waves[getattr(dev, b)]
+        tp = tp + (time_over(times, [abs(x - y) for x, y in zip(va, vb)], tp[5]),)
     res.thin = _worst_dict(worst["thin"])
     res.thick = _worst_dict(worst["thick"])
-    res.thick_peak = _worst_dict(worst["thick_peak"])
+    res.thick_peak = _worst_dict(tp)
     return res
 
 

@@ -1,5 +1,5 @@
 """Schematic-level proof of a cell, read from its CDL alone (kit models, ngspice, one thread a
-run): what issue 6 asks of a new circuit before it has a layout.
+run): what a new circuit must show before it has a layout.
 
 The bench is char's function check (``char.converts``): inputs from ideal sources on their own
 supply, each output loaded by a minimum inverter on its own supply (thick oxide above the
@@ -38,7 +38,7 @@ from pathlib import Path
 from . import PinchError
 from . import char
 from .corners import CORNERS, corner as _corner
-from .netlist import Netlist, parse_cdl, require_spec
+from .netlist import Netlist, check_sizes, parse_cdl, require_spec
 
 FREQS = (10e3, 100e3)            # Hz: the paper's measurement frequency and ten times it
 FMAX = (1e4, 1e8, 8)             # Hz range and bisection count on log10 f (3.7 % steps)
@@ -51,7 +51,9 @@ EQ7_MAX_POINTS = 6
 TYP_POINT = ("typ", 0.4, 100e3)
 HOLD = 200e-6                    # s per input state in the static-power hold
 STEPS = 2000                     # max steps per half period of the conversion bench
-SWEEP_W = (0.15, 0.20, 0.30, 0.45, 0.60)   # um, MP1 = MP3 widths of the tau_p sweep
+SWEEP_W = (0.30, 0.40, 0.45, 0.60, 0.80)   # um, MP1 = MP3 widths of the tau_p sweep (from
+                                           # the thick-oxide minimum W up)
+OVERSHOOT_FREQ = 100e3           # Hz: the thick-oxide overshoot bench beside the kit's LevelUp
 SWEEP_POINT = ("slow_m40", 0.3, MINV_FREQ)
 SWEEP_NEAR = 0.05                # the chosen MP1/MP3 is "near" the smallest tau_p within 5 %
 TAU_FREQ = 1e6                   # Hz: C_P1 = Im(Y)/w between the slow poles (VB's bias,
@@ -85,10 +87,10 @@ LECC = {
 }
 
 
-# What each cell is asked to show (issue 6); a cell not named here gets every part its kind
-# has.  The all-thin LECC is asked for its minimum VDDL only: its other figures come with its
-# layout (issue 7), and the full set would double the study's share of CI.
-PARTS = ("conversion", "fmax", "min_vddl", "eq7", "typ", "lecc")
+# What each cell is asked to show; a cell not named here gets every part its kind has.  The
+# all-thin LECC is asked for its minimum VDDL only: its other figures come with its layout, and
+# the full set would double the study's share of CI.
+PARTS = ("conversion", "fmax", "min_vddl", "eq7", "typ", "overshoot", "lecc")
 PLANS = {"lsup_lecc_lv": ("min_vddl",)}
 
 
@@ -198,11 +200,13 @@ def cut_gate(nl: Netlist, device: str, net: str, to: str | None = None) -> Netli
 
 
 def resize(nl: Netlist, widths: dict) -> Netlist:
-    """The netlist with devices resized: {device: W um}."""
+    """The netlist with devices resized: {device: W um}; a size below the kit's minimum stops."""
     for n in widths:
         nl.device(n)
-    return replace(nl, devices=tuple(replace(d, w=round(widths[d.name], 4))
-                                     if d.name in widths else d for d in nl.devices))
+    devs = tuple(replace(d, w=round(widths[d.name], 4)) if d.name in widths else d
+                 for d in nl.devices)
+    check_sizes(devs, f"{nl.name} resized")
+    return replace(nl, devices=devs)
 
 
 def near_smallest(rows, near: float = SWEEP_NEAR) -> tuple[bool, float, float]:
@@ -479,9 +483,35 @@ def study_level_shifter(nl: Netlist, corners, vddls, runner, progress,
                  f"{t['rise_ns']:.2f} ns, fall {t['fall_ns']:.2f} ns, "
                  f"{t['energy_per_transition_pj']:.4g} pJ/transition, static "
                  f"{t['static_mean_nw']:.4g} nW")
+    if "overshoot" in parts:
+        res["overshoot"] = overshoot_beside_kit(nl, corners, runner, progress)
     if "lecc" in parts and has_lecc(nl):
         res["lecc"] = study_lecc(nl, runner, progress)
     return res
+
+
+def overshoot_beside_kit(nl: Netlist, corners, runner, progress) -> dict:
+    """{corner: {"vddl", "freq_hz", "cell": peak, "kit": peak}}: the worst thick-oxide
+    instantaneous peak (device, quantity, V, time past VDDH) of this cell and of the kit's
+    sg13g2_LevelUp in the study's conversion bench, at the kit cell's input supply
+    (kitref.BENCH_VDDL) and OVERSHOOT_FREQ."""
+    from .kitref import BENCH_VDDL, levelup
+    from .soa import overshoot_text
+    duts = {"cell": dut_of(nl), "kit": dut_of(levelup())}
+
+    def one(job):
+        c, who = job
+        d = duts[who]
+        x = conversion(d, c, BENCH_VDDL, c.supply(d.spec.power[d.spec.output_supply]),
+                       OVERSHOOT_FREQ, runner)
+        tp = (x["det"].get("soa") or {}).get("thick_peak") or {}
+        return (c.name, who), {"converts": x["ok"], **tp}
+    out: dict = {}
+    for (c, who), r in _par(one, [(c, w) for c in corners for w in duts]):
+        out.setdefault(c, {"vddl": BENCH_VDDL, "freq_hz": OVERSHOOT_FREQ})[who] = r
+    for c, o in out.items():
+        progress(overshoot_text(c, o))
+    return out
 
 
 def study_lecc(nl: Netlist, runner, progress) -> dict:

@@ -142,9 +142,8 @@ def build(nl: Netlist, r: Rules, fr: Frame, progress=print) -> Design:
             progress(f"  {rows}-row: {why}")
             reasons.append(why)
             continue
-        d = stage_fold(Design(nl, r, fr, floorplan=fp))
         try:
-            d = place_and_route(d, progress)
+            d = place_and_route(stage_fold(Design(nl, r, fr, floorplan=fp)), progress)
         except PinchError as e:
             progress(f"  {rows}-row: {e}")
             reasons.append(str(e))

@@ -531,6 +531,9 @@ def plan(reports: dict) -> dict:
     for r in rows:
         if r["chosen"] or r["w_um"] == min(x["w_um"] for x in rows):
             jobs[("tau", cell, "HLECC", corner, vkey(v), r["w_um"])] = None
+    for corner in rep.get("overshoot", {}):
+        for who in ("cell", "kit"):
+            jobs[("over", cell, corner, who)] = None
     for corner in reports["iso_and"]["corners"]:
         for what in ("table", "clamp"):
             jobs[("iso", corner, what)] = None
@@ -571,6 +574,12 @@ def execute(key, cells: dict, folder: Path) -> dict:
         widths = {MIRRORS[m]["diode"]: w for m in MIRRORS}
         out = measure_tau(nl, mirror, corner, v, vddh_of(nl, corner), folder, widths)
         return out
+    elif kind == "over":
+        _, cell, corner, who = key
+        vh = vddh_of(cells[cell], corner)
+        make, pairs = overshoot_deck(who, cells[cell] if who == "cell" else None, corner, vh)
+        r = run(make, folder)
+        out = overshoot_figures(r.vals, pairs, folder, vh)
     elif kind == "iso":
         _, corner, what = key
         states = ISO_STATES if what == "table" else ISO_CLAMP
@@ -581,6 +590,175 @@ def execute(key, cells: dict, folder: Path) -> dict:
         raise BenchError(f"no bench for {key}")
     out.update(seconds=r.seconds, attempts=r.attempts)
     return out
+
+
+# --------------------------------------------------------------------------- thick overshoot
+
+OVER_FREQ = 100e3               # the study's overshoot bench: 100 kHz, VDDL 1.2 V ...
+OVER_VDDL = 1.2                 # ... the kit cell's input supply
+OVER_TMAX = 1e-9                # s: max step (0.25, 1 and 2.5 ns gave lsup_lecc's and the
+                                # LevelUp's typ peak and time within 0.1 %)
+OVER_REL = 0.10                 # the overshoot past VDDH (peak - VDDH) within 10 % ...
+OVER_T_REL = 0.25               # ... and its time past VDDH within 25 %
+PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"), ("d", "b"), ("s", "b"))
+LEVELUP_PORTS = {"i": "ain", "o": "xout", "vdd": "vlo", "iovdd": "vhi", "vss": "0"}
+
+
+def kit_levelup_devices() -> list[tuple]:
+    """(name, d, g, s, b, model, params) of the kit's sg13g2_LevelUp, read here from the kit's
+    sg13g2_io.cdl: its MOSFET lines, the substrate net sub! on vss (its ptap only serves LVS)."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    text = (kit / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl").read_text()
+    lines = text.splitlines()
+    start = next(i for i, l in enumerate(lines) if l.startswith(".SUBCKT sg13g2_LevelUp "))
+    out = []
+    for l in lines[start + 1:]:
+        if l.upper().startswith(".ENDS"):
+            return out
+        f = l.split()
+        if f and f[0][0] in "Mm":
+            out.append((f[0], *["vss" if n == "sub!" else n for n in f[1:5]], f[5],
+                        " ".join(f[6:])))
+    raise BenchError("sg13g2_io.cdl: sg13g2_LevelUp has no .ENDS")
+
+
+def _over_devices(who: str, nl: Netlist | None):
+    """(devices, port map) of the cell the bench drives: ours from its CDL's device list, or
+    the kit's LevelUp."""
+    if who == "kit":
+        return kit_levelup_devices(), LEVELUP_PORTS
+    devs = [(d.name, d.d, d.g, d.s, d.b, d.model,
+             f"w={d.w:g}u l={d.l:g}u ng={d.ng} m={d.m}") for d in nl.devices]
+    return devs, {p: NODES[p] for p in nl.ports}
+
+
+def thick_pairs(devs, node) -> list[tuple]:
+    """[(device, quantity, node a, node b)] of every thick-oxide device's terminal pairs
+    (``devs`` as _over_devices gives them, ``node`` maps a device net to a bench node)."""
+    pairs = []
+    for name, d, g, s_, b, model, _ in devs:
+        if "_hv_" in model:
+            t = dict(d=node(d), g=node(g), s=node(s_), b=node(b))
+            pairs += [(name, f"v{a}{b_}", t[a], t[b_]) for a, b_ in PAIRS if t[a] != t[b_]]
+    return pairs
+
+
+def overshoot_bench(title: str, corner: str, cell_text: str, pairs, vddh: float,
+                    load: str = "inverter", freq: float = OVER_FREQ):
+    """make_deck(scale) of the overshoot bench: ``cell_text`` (the cell and its connection to
+    ain, xout, vlo, vhi), A 0-1-0-1-0 at OVER_VDDL and ``freq``, ``load`` "inverter" (the
+    minimum inverter) or a capacitance in F; ngspice's max and min of every pair, and the pair
+    nodes' waveforms in over.txt."""
+    H = 0.5 / freq
+    e = RAMP * H
+    pts = [(0.0, 0.0)]
+    for k in range(1, len(HALVES)):
+        pts += [(k * H, HALVES[k - 1] * OVER_VDDL), (k * H + e, HALVES[k] * OVER_VDDL)]
+    stop = len(HALVES) * H + 2 * e
+    pts.append((stop, HALVES[-1] * OVER_VDDL))
+    pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+    # ngspice's meas on a difference vector made with let, inside .control (.meas allows 99
+    # par() expressions a deck, fewer than the pairs)
+    meas = []
+    for i, (_, _, a, b) in enumerate(pairs):
+        va = f"v({a})" if a != "0" else "0"
+        vb = f"v({b})" if b != "0" else "0"
+        meas += [f"let p{i} = {va} - {vb}", f"meas tran mx{i} max p{i}",
+                 f"meas tran mn{i} min p{i}"]
+    nodes = sorted({n for _, _, a, b in pairs for n in (a, b) if n != "0"})
+    out_load = load_inverter(vddh) if load == "inverter" else f"Cload xout 0 {float(load):.6g}\n"
+    body = (head(f"{title} thick-oxide overshoot {corner}", corner) + cell_text
+            + f"Vlo vlo 0 DC {OVER_VDDL:.6g}\nVhi vhi 0 DC {vddh:.6g}\nVin ain 0 PWL({pwl})\n"
+            + out_load)
+
+    def make(scale: float) -> str:
+        tmax = OVER_TMAX * scale
+        return (body + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                f"tran {tmax:.6g} {stop:.9g} 0 {tmax:.6g}\n" + "\n".join(meas) + "\n"
+                f"wrdata over.txt {' '.join(f'v({n})' for n in nodes)}\nquit\n.endc\n.end\n")
+    return make
+
+
+def overshoot_deck(who: str, nl: Netlist | None, corner: str, vddh: float,
+                   load: str = "inverter", freq: float = OVER_FREQ):
+    """make_deck(scale) and the thick-oxide pairs of this cell (from its CDL's devices, flat at
+    top level) or of the kit's LevelUp ("kit")."""
+    devs, port = _over_devices(who, nl)
+    node = lambda n: port.get(n, f"n_{n.lower()}")
+    rows = [f"X{name} {node(d)} {node(g)} {node(s_)} {node(b)} {model} {params}"
+            for name, d, g, s_, b, model, params in devs]
+    pairs = thick_pairs(devs, node)
+    return overshoot_bench(who, corner, "\n".join(rows) + "\n", pairs, vddh, load,
+                           freq), pairs
+
+
+def extracted_deck(netlist: Path, cell: str, corner: str, vddh: float, load, freq: float):
+    """make_deck(scale) and the thick-oxide pairs of an extracted netlist: the subckt included
+    and placed as Xcell on the bench's nodes, its MOS cards read here (X lines of the kit's
+    models), a net that is no port probed inside the instance (xcell.<net>)."""
+    import re
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text,
+                  re.M | re.I | re.S)
+    if not m:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    ports = [q for q in m.group(1).split() if "=" not in q]
+    devs = []
+    for line in m.group(2).splitlines():
+        f = line.split()
+        if f and f[0][0] in "Xx" and len(f) > 5 and f[5].startswith("sg13_"):
+            devs.append((f[0], *f[1:6], ""))
+    if not any("_hv_" in d[5] for d in devs):
+        raise BenchError(f"{netlist}: {cell} has no thick-oxide device cards")
+    if any(q.upper() not in NODES for q in ports):
+        raise BenchError(f"{netlist}: {cell} ports {ports}, the bench drives {sorted(NODES)}")
+    node = lambda n: NODES[n.upper()] if n in ports else f"xcell.{n.lower()}"
+    inst = (f".include {Path(netlist).resolve()}\n"
+            f"Xcell {' '.join(NODES[q.upper()] for q in ports)} {cell}\n")
+    pairs = thick_pairs(devs, node)
+    return overshoot_bench(cell, corner, inst, pairs, vddh, load, freq), pairs
+
+
+def longest_over(ts, vs, limit: float) -> float:
+    """The longest single time (s) ``vs`` stays above ``limit``, each crossing placed on the
+    straight line between its two samples (written here, apart from pinch_shift.soa)."""
+    best, t_in = 0.0, None
+    for i in range(len(vs)):
+        above = vs[i] > limit
+        if above and t_in is None:
+            t_in = ts[0] if i == 0 else ts[i - 1] + (limit - vs[i - 1]) / (vs[i] - vs[i - 1]) \
+                * (ts[i] - ts[i - 1])
+        if not above and t_in is not None:
+            t_out = ts[i - 1] + (limit - vs[i - 1]) / (vs[i] - vs[i - 1]) * (ts[i] - ts[i - 1])
+            best, t_in = max(best, t_out - t_in), None
+    if t_in is not None:
+        best = max(best, ts[-1] - t_in)
+    return best
+
+
+def overshoot_figures(vals: dict, pairs: list, folder: Path, vddh: float) -> dict:
+    """The worst thick-oxide pair by ngspice's MAX / MIN, its |V| peak, and from the written
+    waveforms the longest time that pair's |V| stays past ``vddh``."""
+    best = None
+    for i, (dev, q, a, b) in enumerate(pairs):
+        if f"mx{i}" not in vals or f"mn{i}" not in vals:
+            raise BenchError(f"{folder}: no MAX/MIN of {dev} {q}")
+        pk = max(abs(vals[f"mx{i}"]), abs(vals[f"mn{i}"]))
+        if best is None or pk > best[0]:
+            best = (pk, dev, q, a, b)
+    pk, dev, q, a, b = best
+    rows = (folder / "over.txt").read_text().split("\n")
+    names = rows[0].split()
+    cols = {n: j for j, n in enumerate(names)}
+    data = [list(map(float, r.split())) for r in rows[1:] if r.strip()]
+    if not data:
+        raise BenchError(f"{folder}: over.txt holds no samples")
+    ts = [r[0] for r in data]
+    va = [r[cols[f"v({a})"]] if a != "0" else 0.0 for r in data]
+    vb = [r[cols[f"v({b})"]] if b != "0" else 0.0 for r in data]
+    mag = [abs(x - y) for x, y in zip(va, vb)]
+    return {"peak": pk, "device": dev, "quantity": q, "vddh": vddh,
+            "over_ns": longest_over(ts, mag, vddh * (1 + 1e-4)) * 1e9}
 
 
 # --------------------------------------------------------------------------- comparison
@@ -892,4 +1070,28 @@ def compare_iso(rep: dict, sims: dict) -> list[str]:
         if (hi <= SWING * vdd and lo >= -SWING * vdd) != held:
             bad.append(f"iso {corner} clamp extremes: report X {lo:.3g}..{hi:.3g} V, bench "
                        f"{cl['min']:.3g}..{cl['max']:.3g} V")
+    return bad
+
+
+def compare_overshoot(rep: dict, sims: dict, cell: str = "lsup_lecc") -> list[str]:
+    """Per corner, this cell's and the kit LevelUp's worst thick-oxide peak: the overshoot past
+    VDDH (peak - VDDH) within OVER_REL and its time past VDDH within OVER_T_REL."""
+    bad = []
+    ov = rep.get("overshoot")
+    if not ov:
+        return [f"{cell}: the report has no overshoot table"]
+    for corner, o in ov.items():
+        for who in ("cell", "kit"):
+            s = sims.get(("over", cell, corner, who))
+            r = o[who]
+            where = f"overshoot {corner} {who}"
+            if s is None:
+                bad.append(f"{where}: not simulated by the bench")
+                continue
+            vh = s["vddh"]
+            if abs(r["limit"] - vh) > 1e-9:
+                bad.append(f"{where}: report's limit {r['limit']} V, the corner's VDDH {vh} V")
+            bad += off(f"{where} peak past VDDH", r["peak"] - vh, s["peak"] - vh, OVER_REL)
+            bad += off(f"{where} time past VDDH (ns)", r.get("over_ns"), s["over_ns"],
+                       OVER_T_REL)
     return bad

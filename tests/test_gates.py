@@ -147,6 +147,49 @@ def test_soa_thick_oxide_against_vddh_settled(sign, monkeypatch):
     assert r.ok and r.thick_peak["margin"] < 0
 
 
+@pytest.mark.parametrize("first, second", [(2e-9, 5e-9), (5e-9, 2e-9)])
+def test_time_past_vddh_is_the_longest_single_excursion(first, second):
+    """Two excursions past 3.0 V of unequal length, in both orders: the longer one is the
+    figure (a min would give the shorter; a sum 7 ns)."""
+    ts = [0.0, 1e-9, 1e-9 + first, 20e-9, 21e-9, 21e-9 + second, 40e-9]
+    vs = [0.0, 3.5, 3.5, 0.0, 3.5, 3.5, 0.0]
+    got = soa.time_over(ts, vs, 3.0)
+    # each plateau is 3.5 V; its crossings of 3.0 V (plus the resolution) sit on the ramps
+    lim = 3.0 * (1 + soa.RESOLUTION)
+
+    def span(t0, t1, t2, t3):   # up-ramp t0 -> t1, down-ramp t2 -> t3
+        return (t2 + (1 - lim / 3.5) * (t3 - t2)) - (t0 + lim / 3.5 * (t1 - t0))
+    want = max(span(0.0, 1e-9, 1e-9 + first, 20e-9), span(20e-9, 21e-9, 21e-9 + second, 40e-9))
+    assert got == pytest.approx(want, rel=1e-9)
+    assert got > max(first, second)
+
+
+def test_time_past_vddh_just_inside_and_just_past_the_limit():
+    ts = [0.0, 1e-9, 2e-9, 3e-9]
+    assert soa.time_over(ts, [0.0, 3.0, 3.0, 0.0], 3.0) == 0.0
+    assert soa.time_over(ts, [0.0, 3.0 * (1 + soa.RESOLUTION) * (1 + 1e-6)] * 2, 3.0) > 0
+    # a run that ends past the limit counts to its last sample
+    assert soa.time_over(ts, [0.0, 0.0, 4.0, 4.0], 3.0) == pytest.approx(
+        3e-9 - (1e-9 + 3.0 * (1 + soa.RESOLUTION) / 4.0 * 1e-9))
+
+
+def test_soa_check_times_the_worst_thick_peak_not_another():
+    """Two thick devices: MNa peaks higher but briefly, MNb lower and longer; the reported
+    peak is MNa's and its time is MNa's own (not the longer one of MNb)."""
+    a = soa.Mosfet("MNa", "sg13_hv_nmos", "da", "g", "s", "b")
+    b = soa.Mosfet("MNb", "sg13_hv_nmos", "db", "g", "s", "b")
+    ts = [0.0, 1e-9, 2e-9, 3e-9, 10e-9, 11e-9]
+    w = {"da": [0.0, 3.0, 3.9, 3.0, 3.0, 3.0], "db": [0.0, 3.0, 3.5, 3.5, 3.5, 3.0],
+         "g": [0.0] * 6, "s": [0.0] * 6, "b": [0.0] * 6}
+    for devs in ([a, b], [b, a]):
+        r = soa.check(devs, w, 3.3, settled=[5], times=ts)
+        assert r.ok and r.thick_peak["device"] == "MNa"
+        assert r.thick_peak["peak"] == pytest.approx(3.9)
+        assert r.thick_peak["over_ns"] < 2.0
+    # without times there is no duration (and no made-up zero)
+    assert "over_ns" not in soa.check([a, b], w, 3.3, settled=[5]).thick_peak
+
+
 def test_soa_thin_oxide_is_gated_on_every_sample():
     w = waves(g=1.7)
     r = soa.check([THIN], w, 3.3, settled=[0])          # peak between settled instants

@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 
 import indep_bench as ib
+import indep_study as ist
 from pinch_shift.corners import CORNERS, lib_name
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,3 +248,56 @@ def test_tables_read_at_another_point_are_caught(corner, sims):
     assert moved != text
     problems = new_problems(moved, sim, corner)
     assert any(p.startswith("tables read at") for p in problems), problems
+
+
+# --------------------------------------------------------------------------- thick overshoot
+
+@pytest.fixture(scope="module")
+def overshoots(rebuilt, tmp_path_factory):
+    """(the char summary's overshoot per corner, the bench's figures): lsup_xc_1's extracted
+    netlist and the kit's sg13g2_LevelUp in the bench of tests/indep_study.py, at the VDDL,
+    frequency and load the summary says char used."""
+    _, cell, summary = rebuilt
+    net = cell / "extract" / f"{CELL}.pex.spice"
+    base = tmp_path_factory.mktemp("over")
+    ov = {c: s["overshoot"] for c, s in summary["corners"].items()}
+
+    def one(job):
+        corner, who = job
+        o, vh = ov[corner], summary["corners"][corner]["vddh"]
+        assert o["vddl"] == ist.OVER_VDDL, o["vddl"]
+        if who == "cell":
+            make, pairs = ist.extracted_deck(net, CELL, corner, vh, o["cload_f"], o["freq_hz"])
+        else:
+            make, pairs = ist.overshoot_deck("kit", None, corner, vh, o["cload_f"], o["freq_hz"])
+        folder = base / f"{corner}_{who}"
+        r = ist.run(make, folder)
+        return ("over", CELL, corner, who), ist.overshoot_figures(r.vals, pairs, folder, vh)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sims = dict(pool.map(one, [(c, w) for c in ov for w in ("cell", "kit")]))
+    return {"overshoot": ov}, sims
+
+
+def test_datasheet_overshoot_agrees(overshoots):
+    """The datasheet's overshoot line (this cell and the kit's LevelUp, per corner) against
+    the bench of its own."""
+    rep, sims = overshoots
+    assert set(rep["overshoot"]) == set(CORNERS)
+    bad = ist.compare_overshoot(rep, sims, CELL)
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("what", ["peak doubled past VDDH", "time halved", "kit as cell"])
+def test_a_damaged_datasheet_overshoot_is_caught(overshoots, what):
+    import copy
+    rep, sims = overshoots
+    bad = copy.deepcopy(rep)
+    o = bad["overshoot"]["typ"]
+    if what == "peak doubled past VDDH":
+        o["cell"]["peak"] = o["cell"]["limit"] + 2 * (o["cell"]["peak"] - o["cell"]["limit"])
+    elif what == "time halved":
+        o["kit"]["over_ns"] /= 2
+    else:
+        o["cell"], o["kit"] = o["kit"], o["cell"]
+    before = set(ist.compare_overshoot(rep, sims, CELL))
+    assert [p for p in ist.compare_overshoot(bad, sims, CELL) if p not in before]

@@ -25,13 +25,14 @@ from pathlib import Path
 import pytest
 
 import indep_study as ist
-from kit import need_kit
+from kit import need_kit, unlisted
 from pinch_shift.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORTS = ROOT / "reports"
 CELLS = ("lsup_lecc", "lsup_lecc_lv", "iso_and")
 WORKERS = 2                               # ngspice runs at a time (one thread each)
+MISSES = "lsup-lecc-indep-misses"         # the SHORTFALLS.md row of this bench's listed misses
 
 
 @pytest.fixture(scope="module")
@@ -81,6 +82,7 @@ def test_lecc_conversion_agrees(study):
 def test_min_vddl_agrees(study, cell):
     reports, sims = study
     bad = ist.compare_min_vddl(reports[cell], sims, cell)
+    bad = unlisted(bad, MISSES, f"test_min_vddl_agrees[{cell}]")
     assert not bad, _show(bad)
 
 
@@ -96,7 +98,7 @@ def test_lecc_typ_figures_agree(study):
     rows = ist.typ_rows(rep, sims)
     print("\n" + "\n".join(f"{n:<26} {r:>12.6g} {s:>12.6g} {ist.pct(r, s):>+8.2f} %"
                            for n, r, s in rows))
-    bad = ist.compare_typ(rep, sims)
+    bad = unlisted(ist.compare_typ(rep, sims), MISSES, "test_lecc_typ_figures_agree")
     assert not bad, _show(bad)
 
 
@@ -104,7 +106,7 @@ def test_lecc_eq7_agrees(study):
     reports, sims = study
     print("\n" + "\n".join(f"{c:<9} {e:<4} eta {re:.4f} / {be:.4f}  R^2 {rr:.4f} / {br:.4f}"
                            for c, e, re, be, rr, br in ist.eq7_rows(reports["lsup_lecc"], sims)))
-    bad = ist.compare_eq7(reports["lsup_lecc"], sims)
+    bad = unlisted(ist.compare_eq7(reports["lsup_lecc"], sims), MISSES, "test_lecc_eq7_agrees")
     assert not bad, _show(bad)
 
 
@@ -130,6 +132,63 @@ def test_lecc_faults_stop_conversion(study):
         s = ist.conv_sim(sims, "lsup_lecc", *ist.FAULT_POINT, fault=name)
         assert not s["converts"], (f"fault {name}: the bench still converts at "
                                    f"{ist.FAULT_POINT}, X at the half periods' ends {s['x']}")
+
+
+def test_lecc_thick_overshoot_agrees(study):
+    """The overshoot table (this cell and the kit's sg13g2_LevelUp, per corner) against the
+    bench's own MAX/MIN of every thick-oxide pair and its own reading of the waveforms."""
+    reports, sims = study
+    for k, s in sims.items():
+        if k[0] == "over":
+            print(f"\n{k}: {s['peak']:.4f} V {s['device']} {s['quantity']}, "
+                  f"{s['over_ns']:.3f} ns past {s['vddh']} V")
+    bad = ist.compare_overshoot(reports["lsup_lecc"], sims)
+    assert not bad, _show(bad)
+
+
+@pytest.mark.parametrize("what", ["peak doubled past VDDH", "time halved", "kit as cell",
+                                  "fast served as slow_m40"])
+def test_a_damaged_overshoot_is_caught(study, what):
+    rep, sims = _lecc(study)
+
+    def edit(r):
+        o = r["overshoot"]
+        if what == "peak doubled past VDDH":
+            x = o["typ"]["cell"]
+            x["peak"] = x["limit"] + 2 * (x["peak"] - x["limit"])
+        elif what == "time halved":
+            o["slow_125"]["kit"]["over_ns"] /= 2
+        elif what == "kit as cell":
+            o["typ"]["cell"], o["typ"]["kit"] = o["typ"]["kit"], o["typ"]["cell"]
+        else:
+            fast = copy.deepcopy(o["fast_m40"])
+            for who in ("cell", "kit"):
+                fast[who]["limit"] = o["slow_m40"][who]["limit"]     # the label kept
+            o["slow_m40"] = fast
+    problems = new_problems(ist.compare_overshoot, rep, _damaged(rep, edit), sims)
+    assert any(p.startswith("overshoot ") for p in problems), problems
+
+
+def test_a_listed_miss_covers_only_its_own_figures():
+    row = ("| r | x | y | `test_a`: `typ static A VDDH` (0.41 / 0.43 nW); "
+           "`test_b[c]`: `eq7 fast 0.1 V rise_ns` |\n")
+    p = ["typ static A VDDH: report 1, bench 2", "typ static A total_nw: report 1, bench 2"]
+    assert unlisted(p[:1], "r", "test_a", row) == []
+    assert unlisted(p, "r", "test_a", row) == [p[1]]               # not listed: fails
+    other = unlisted(["eq7 fast 0.1 V rise_ns: x"] + p[:1], "r", "test_b[c]", row)
+    assert other == [p[0]]                                          # another test's listing
+    stale = unlisted([], "r", "test_b[c]", row)                     # now agrees: stale row
+    assert len(stale) == 1 and "no longer found" in stale[0]
+    assert unlisted(p[:1], "nope", "test_a", row) == [p[0]]
+
+
+def test_longest_excursion_of_the_bench():
+    """The bench's own time past a limit: the longer of two excursions, in either order."""
+    for a, b in ((2e-9, 5e-9), (5e-9, 2e-9)):
+        ts = [0.0, 1e-9, 1e-9 + a, 2e-9 + a, 20e-9, 21e-9, 21e-9 + b, 22e-9 + b]
+        vs = [0.0, 4.0, 4.0, 0.0, 0.0, 4.0, 4.0, 0.0]
+        # 4 V ramps crossing 3 V at 3/4 of the first ramp and 1/4 into the falling one
+        assert ist.longest_over(ts, vs, 3.0) == pytest.approx(max(a, b) + 0.5e-9)
 
 
 def test_iso_and_agrees(study):

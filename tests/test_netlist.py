@@ -127,3 +127,83 @@ def test_bad_spec_is_named(case, line, words):
     assert f"{case}:{line}:" in msg, msg
     for w in words:
         assert w in msg, msg
+
+
+# ------------------------------------------------------------------ device minimum sizes
+
+MINIMUMS = {"sg13_lv_nmos": (0.15, 0.13, "Gat.a1", "nmos_minW"),
+            "sg13_lv_pmos": (0.15, 0.13, "Gat.a1", "pmos_minW"),
+            "sg13_hv_nmos": (0.30, 0.45, "Gat.a3", "nmosHV_minW"),
+            "sg13_hv_pmos": (0.30, 0.40, "Gat.a4", "pmosHV_minW")}
+
+
+def _one_device(model, w, l, ng=1):
+    b = "VDD" if model.endswith("pmos") else "VSS"
+    return (f".SUBCKT one A X {b}\n"
+            f"M0 X A {b} {b} {model} m=1 w={w:.3f}u l={l:.3f}u ng={ng}\n.ENDS\n")
+
+
+def test_the_minimums_are_the_kits():
+    from pinch_shift.rules import kit_device_minimums
+    got = kit_device_minimums()
+    for model, (w, l, _, _) in MINIMUMS.items():
+        assert (got[model].w, got[model].l) == (w, l), model
+
+
+@pytest.mark.parametrize("model", sorted(MINIMUMS))
+def test_one_grid_step_below_a_minimum_fails_and_the_minimum_passes(model):
+    w, l, l_rule, w_cell = MINIMUMS[model]
+    ok = parse_cdl_text(_one_device(model, w, l))
+    assert ok.device("M0").w == w and ok.device("M0").l == l
+    with pytest.raises(PinchError) as e:
+        parse_cdl_text(_one_device(model, w - 0.005, l))
+    assert "M0" in str(e.value) and "minimum W" in str(e.value) and w_cell in str(e.value)
+    with pytest.raises(PinchError) as e:
+        parse_cdl_text(_one_device(model, w, l - 0.005))
+    assert "M0" in str(e.value) and "minimum L" in str(e.value) and l_rule in str(e.value)
+
+
+def test_the_minimum_width_is_per_finger():
+    parse_cdl_text(_one_device("sg13_hv_nmos", 0.60, 0.45, ng=2))
+    with pytest.raises(PinchError, match="a finger"):
+        parse_cdl_text(_one_device("sg13_hv_nmos", 0.595, 0.45, ng=2))
+
+
+def test_a_resized_study_netlist_is_held_to_the_minimums():
+    from pinch_shift.study import resize
+    nl = parse_cdl(ROOT / "cells/lsup_lecc.cdl")
+    assert resize(nl, {"MP1": 0.30}).device("MP1").w == 0.30
+    with pytest.raises(PinchError, match="MP1"):
+        resize(nl, {"MP1": 0.295})
+
+
+def _sources():
+    from pinch_shift import rules
+    return rules._c4m_minimums(), rules._pcell_minimums(), rules.load_deck()
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda c, p, d: c.update(sg13_hv_pmos=(0.295, 0.45)), "c4m-pdk-ihpsg13g2 sg13g2_hv_pmos min W"),
+    (lambda c, p, d: p.update(pmosHV_minL=0.405), "pmosHV_minL"),
+    (lambda c, p, d: d.update(Gat_a3=0.455), "Gat_a3"),
+    (lambda c, p, d: c.update(sg13_lv_nmos=(0.15, 0.135)), "sg13g2_lv_nmos min L"),
+    (lambda c, p, d: p.pop("nmos_minW"), "nmos_minW"),
+])
+def test_minimum_sources_that_disagree_stop(damage, words):
+    from pinch_shift.rules import device_minimums
+    c, p, d = _sources()
+    device_minimums(dict(c), dict(p), dict(d))          # undamaged: agrees
+    c, p, d = dict(c), dict(p), dict(d)
+    damage(c, p, d)
+    with pytest.raises(PinchError, match=words):
+        device_minimums(c, p, d)
+
+
+def test_pcell_parameters_missing_or_garbled_fail(tmp_path):
+    from pinch_shift.rules import _pcell_minimums
+    with pytest.raises(PinchError, match="nokit"):
+        _pcell_minimums(tmp_path / "no.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"techParams": {"nmos_minW": "wide"}}')
+    with pytest.raises(PinchError, match="nmos_minW"):
+        _pcell_minimums(bad)

@@ -78,21 +78,24 @@ def test_shortfalls_carry_every_failed_conversion(rebuilt):
                 assert fig in row, f"row for {v} V lacks the measured min VDDL '{fig}'"
 
 
-def test_soa_per_corner_and_shortfall_for_the_thick_oxide_peak(rebuilt):
+def test_soa_per_corner_and_the_thick_oxide_overshoot_beside_the_kits(rebuilt):
     """Thin oxide inside its model card and thick oxide settled inside VDDH at every corner
-    (else the cell would not convert); the instantaneous thick-oxide peak past VDDH is a
-    SHORTFALLS row carrying the measured peak per corner."""
-    _, _, summary = rebuilt
-    text = (ROOT / "SHORTFALLS.md").read_text()
+    (else the cell would not convert); the instantaneous thick-oxide peak and its time past
+    VDDH are recorded per corner, beside the kit's sg13g2_LevelUp in the same bench, and the
+    regenerated datasheet shows both (docs/CONVENTIONS.md: reported, not gated)."""
+    b, _, summary = rebuilt
+    sheet = (b / "views/datasheet/lsup_xc_1.md").read_text()
     for corner, c in summary["corners"].items():
         s = c["soa"]
         assert s and s["ok"], (corner, s)
         assert s["thin"]["margin"] > 0 and s["thin"]["limit"] == 1.6, (corner, s["thin"])
         assert s["thick"]["limit"] == c["vddh"], (corner, s["thick"])
-        if s["thick_peak"]["margin"] < 0:
-            row = _row(text, "lsup_xc_1 thick-oxide instantaneous peak")
-            fig = f"{corner} {s['thick_peak']['peak']:.2f} V"
-            assert fig in row, f"thick-oxide peak row lacks '{fig}'"
+        o = c["overshoot"]
+        assert o["cell"]["converts"] and o["kit"]["converts"], (corner, o)
+        for who in ("cell", "kit"):
+            assert o[who]["limit"] == c["vddh"] and o[who]["over_ns"] >= 0, (corner, who, o)
+        assert o["kit"]["peak"] > c["vddh"], "the kit cell's own overshoot is the yardstick"
+    assert sheet.count("sg13g2_LevelUp in the same bench") == len(summary["corners"])
 
 
 def test_extracted_capacitance_matches_the_c_only_extraction(rebuilt):

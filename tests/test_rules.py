@@ -39,6 +39,17 @@ def test_missing_rule_stops_synth():
         load_rules(deck=deck)
 
 
+def test_missing_thick_minimum_width_stops_synth():
+    """The thick-oxide minimum W has no deck rule to fall back on: without c4m's value the
+    rules do not load (no default stands in for it)."""
+    need_kit()
+    c4m = dict(_c4m_values())
+    assert load_rules(c4m=c4m).hv_w == 0.3
+    c4m["hv_w"] = None
+    with pytest.raises(PinchError, match="hvmosgate.min_w"):
+        load_rules(c4m=c4m)
+
+
 def test_frame_is_measured_from_the_kit():
     need_kit()
     from pinch_shift.frame import measure

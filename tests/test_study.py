@@ -1,4 +1,4 @@
-"""Schematic-level proof of the first-release circuits (issue 6), from their CDLs alone.
+"""Schematic-level proof of the first-release circuits, from their CDLs alone.
 
 The study runs now (tests/conftest.py `studied`) and every claim of the committed reports in
 reports/ is checked against it: lsup_lecc converts 0.4 V and 0.3 V into VDDH at every corner
@@ -171,30 +171,38 @@ def test_device_counts_match_the_cdls(studied):
         assert r["devices"] == len(parse_cdl(ROOT / "cells" / f"{cell}.cdl").devices)
 
 
-def test_thick_oxide_peaks_past_vddh_are_a_shortfall_row(studied):
-    """As for lsup_xc (xc-soa-peak): thick oxide is judged on settled voltages, and a cell
-    whose instantaneous thick-oxide peak passes VDDH carries a row with the peak per corner."""
+def test_thick_oxide_overshoot_is_reported_beside_the_kits(studied):
+    """Thick oxide is judged on settled voltages (docs/CONVENTIONS.md gives the limit and its
+    source); the instantaneous peak and its time past VDDH are reported per corner, beside the
+    kit's sg13g2_LevelUp in the same bench."""
     res, _ = studied
+    for cell in _with(res, "overshoot"):
+        r = res[cell]
+        assert set(r["overshoot"]) == set(CORNERS), cell
+        for name, o in r["overshoot"].items():
+            vh = r["corners"][name]["vddh"]
+            assert o["kit"]["converts"] and o["cell"]["converts"], (cell, name, o)
+            assert o["kit"]["limit"] == o["cell"]["limit"] == vh
+            assert o["kit"]["peak"] > vh and o["kit"]["over_ns"] > 0, (name, o["kit"])
+        md = (REPORTS / f"{cell}.md").read_text()
+        assert "## Thick-oxide overshoot beside the kit's sg13g2_LevelUp" in md
+    assert _with(res, "overshoot") == ["lsup_lecc"]
+
+
+def test_the_thick_oxide_limit_names_its_source():
+    conv = (ROOT / "docs/CONVENTIONS.md").read_text()
+    sec = conv[conv.index("## Safe operating area"):]
+    sec = sec[:sec.index("\n## ", 3)]
+    for words in ("SG13G2 Process Specification, sections 2.4", "settled", "VDS_MAX 3.0 V",
+                  "not used", "sg13g2_LevelUp"):
+        assert words in sec, words
     rows = _rows()
-    for cell in ("lsup_lecc",):
-        over = {}
-        for name, c in res[cell]["corners"].items():
-            peaks = [x["thick_peak"] for byf in c["conversion"].values() for x in byf.values()
-                     if x["ok"] and x["thick_peak"] is not None]
-            if peaks and max(peaks) > c["vddh"]:
-                over[name] = max(peaks)
-        rid = f"{cell.replace('_', '-')}-soa-peak"
-        if not over:
-            assert rid not in rows, f"stale row {rid}"
-            continue
-        assert rid in rows, f"{cell}: thick-oxide peaks {over} past VDDH, no row {rid}"
-        for name, pk in over.items():
-            assert f"{name} {pk:.2f} V" in rows[rid], (rid, name, pk)
+    assert not [r for r in rows if r.endswith("soa-peak")], "the limit is ruled: no peak rows"
 
 
 def test_every_cell_without_a_signed_off_layout_is_a_shortfall_row():
     """A circuit in cells/ with no committed LEF and Liberty is not released: it stands in
-    SHORTFALLS.md until issue 7 lays it out and the checks pass."""
+    SHORTFALLS.md until its layout is signed off and characterised."""
     rows = _rows()
     libs = "".join(p.read_text() for p in (ROOT / "lib" / "liberty").glob("*.lib"))
     for cdl in sorted((ROOT / "cells").glob("*.cdl")):

@@ -156,12 +156,46 @@ def test_a_device_without_a_region_is_refused(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_lsup_lecc_is_refused_for_its_thick_minimum_width(library):
-    """lsup_lecc's MP2/MP4/MPB are 0.15 um thick-oxide pMOS, below the model's 0.3 um: the
-    engine says so (a SHORTFALLS.md row, tests/test_cells.py)."""
+def test_lsup_lecc_is_refused_for_its_bias_stack_columns(library):
+    """lsup_lecc's MPB1-MPB4 (L 4 um) each fill a column of the VDDH well: four of them, and a
+    strip holds three columns; the engine says so before it searches (a SHORTFALLS.md row,
+    tests/test_cells.py)."""
     cell = library["lsup_lecc_1"]
     assert cell["dir"] is None
-    assert "MP2 (sg13_hv_pmos, W 0.15 um" in cell["log"] and "0.3 um" in cell["log"]
+    assert "MPB1, MPB2, MPB3, MPB4 each need a column of strip" in cell["log"], cell["log"]
+    assert "a strip holds 3" in cell["log"]
+
+
+def _stack_lengths(ls):
+    """lsup_lecc's double-height floorplan and folds with MPB1..MPB4 at the lengths ``ls``."""
+    import dataclasses
+    from pinch_shift.floorplan import build
+    from pinch_shift.fold import options
+    r, fr = _setup()
+    nl = _nl("lsup_lecc")
+    by = dict(zip(("MPB1", "MPB2", "MPB3", "MPB4"), ls))
+    nl = dataclasses.replace(nl, devices=tuple(
+        dataclasses.replace(d, l=by[d.name]) if d.name in by else d for d in nl.devices))
+    fp = build(nl, r, fr, 2)
+    from pinch_shift.floorplan import regions_for
+    folds = {d.name: options(d, regions_for(fp, d, nl.spec.rail), r) for d in nl.devices}
+    return nl, fp, folds, r
+
+
+@pytest.mark.parametrize("ls, refused", [
+    ((4.0, 4.0, 4.0, 4.0), True),
+    ((4.0, 4.0, 4.0, 2.77), False),      # three past half the span: three columns hold them
+    ((4.0, 4.0, 4.0, 2.775), True),      # the fourth one grid step past half of 5.54 um
+    ((2.775, 4.0, 4.0, 4.0), True),      # ... whichever device it is
+    ((2.77, 4.0, 4.0, 4.0), False),
+])
+def test_column_shortage_at_its_limit(ls, refused):
+    from pinch_shift.fold import column_shortage
+    nl, fp, folds, r = _stack_lengths(ls)
+    why = column_shortage(nl, fp, folds, r)
+    assert (why is not None) == refused, why
+    if refused:
+        assert "4 columns, and a strip holds 3" in why
 
 
 # ----------------------------------------------------------------------------- placement

@@ -367,3 +367,29 @@ def test_views_need_the_cell_spec(build, tmp_path):
                                                    "*.FUNCTION", "*.KIND"))) + "\n")
     with pytest.raises(PinchError, match=r"no cell spec.*\*\.POWER"):
         write_views(build, tmp_path / "v", log=lambda *a: None)
+
+
+# ----------------------------------------------------------------------------- datasheet
+
+def test_datasheet_reports_the_thick_overshoot_beside_the_kits():
+    """The conversion bench's thick-oxide peak of this cell, with its time past VDDH, stands
+    beside the kit's sg13g2_LevelUp's; a missing time says so."""
+    from pinch_shift.views.datasheet import _overshoot_lines, _soa_lines
+    soa = {"thick_peak": {"device": "XMP1", "model": "sg13_hv_pmos", "quantity": "vdb",
+                          "peak": 3.75, "limit": 3.3, "margin": -0.45, "over_ns": 1.25}}
+    assert "| -0.45 |" in "\n".join(_soa_lines(soa))
+    ov = {"vddl": 1.2,
+          "cell": {"converts": True, "device": "XMP1", "quantity": "vdb", "peak": 3.75,
+                   "limit": 3.3, "over_ns": 1.25},
+          "kit": {"converts": True, "device": "XMP2", "quantity": "vdb", "peak": 3.66,
+                  "limit": 3.3, "over_ns": 2.68}}
+    text = "\n".join(_overshoot_lines(ov))
+    assert "this cell 3.75 V, MP1 |vdb|, 1.25 ns past VDDH" in text
+    assert "sg13g2_LevelUp in the same bench 3.66 V, MP2 |vdb|, 2.68 ns past VDDH" in text
+    ov["kit"].pop("over_ns")
+    ov["cell"]["converts"] = False
+    text = "\n".join(_overshoot_lines(ov))
+    assert "time past VDDH not recorded" in text and "NOT converting" in text
+    assert _overshoot_lines(None) == []
+    ov["cell"]["device"] = "X4"          # an extracted device keeps its name
+    assert "3.75 V, X4 |vdb|" in "\n".join(_overshoot_lines(ov))

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from pinch_shift.soa import peak_text
 from pinch_shift.views.lef import parse_lef
 from pinch_shift.views.liberty import Group, arc_tables, fnum, parse_liberty, timing_arcs
 
@@ -15,13 +16,25 @@ def _soa_lines(soa: dict | None) -> list[str]:
     L = ["| SOA (worst over every bench) | device | model | quantity | peak V | limit V | "
          "margin V |", "|---|---|---|---|---|---|---|"]
     for key, what in (("thin", "thin oxide, peak vs model card"),
-                      ("thick", "thick oxide, settled vs VDDH"),
-                      ("thick_peak", "thick oxide, instantaneous peak vs VDDH")):
+                      ("thick", "thick oxide, settled vs VDDH (the limit)"),
+                      ("thick_peak", "thick oxide, instantaneous peak vs VDDH (reported)")):
         w = soa.get(key)
         if w:
             L.append(f"| {what} | {w['device']} | {w['model']} | {w['quantity'].capitalize()} | "
                      f"{fnum(w['peak'])} | {fnum(w['limit'])} | {fnum(w['margin'])} |")
     return L + [""]
+
+
+def _overshoot_lines(ov: dict | None) -> list[str]:
+    """This cell's and the kit's sg13g2_LevelUp's thick-oxide overshoot in one bench."""
+    if not ov:
+        return []
+    bench = f"VDDL {fnum(ov['vddl'])} V"
+    if "freq_hz" in ov:
+        bench += f", {fnum(ov['freq_hz'] / 1e3)} kHz, {fnum(ov['cload_f'] * 1e15)} fF on X"
+    return [f"Thick-oxide overshoot in the conversion bench ({bench}; reported, not gated): "
+            f"this cell {peak_text(ov['cell'])}; the kit's sg13g2_LevelUp in the same bench "
+            f"{peak_text(ov['kit'])}.", ""]
 
 
 def datasheet_text(cell: str, lef_path, libs: dict, chars: dict | None = None) -> str:
@@ -57,6 +70,7 @@ def datasheet_text(cell: str, lef_path, libs: dict, chars: dict | None = None) -
         ch = chars.get(corner, {})
         L += _energy_lines(ch)
         L += _soa_lines(ch.get("soa"))
+        L += _overshoot_lines(ch.get("overshoot"))
         arcs = timing_arcs(lib, cell)
         for rel, pin in arcs:
             L += _delay_lines(arc_tables(lib, cell, pin, rel), rel, pin, len(arcs) > 1)

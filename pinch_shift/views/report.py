@@ -8,6 +8,7 @@ import math
 from pathlib import Path
 
 from ..corners import CORNERS
+from ..soa import peak_text
 from ..study import PAPER
 
 ORDER = list(CORNERS)
@@ -83,6 +84,9 @@ def _vmin(c: dict) -> str:
     if v is not None and len(hist) == 2 and all(ok for _, ok in hist):
         return f"<= {v:.4f} V (search bottom)"
     return _f(v, "{:.4f} V") + f" (+-{c['min_vddl_resolution'] * 1e3:.2f} mV)"
+
+
+BAR = "\\|"      # a pipe inside a markdown table cell
 
 
 def write_report(res: dict, out_dir: Path) -> list[Path]:
@@ -184,7 +188,7 @@ def _ls(res, svg_name):
                  + f" | {p['static_nw']} nW | {m['static_nw']} nW |")
         L.append(f"| minimum VDDL | {_f(cs.get('typ', {}).get('min_vddl'), '{:.3f} V')} (typ, "
                  f"10 kHz) | - | {m['min_vddl']} V |")
-        L.append(f"| area | (layout: issue 7) | {p['area_um2']} um^2 | {p['area_um2']} um^2 |")
+        L.append(f"| area | (no layout yet) | {p['area_um2']} um^2 | {p['area_um2']} um^2 |")
     if any("eq7" in c for c in cs.values()):
         L += ["", "## Eq. 7: delay against VDDL", "",
               "ln(t) = a - VDDL / (eta kT/q), least squares per corner and edge, 10 kHz, from "
@@ -201,6 +205,20 @@ def _ls(res, svg_name):
                      f" | {_f(e['fall'].get('r2'), '{:.4f}')} |")
         if svg_name:
             L += ["", f"![delay against VDDL with the Eq. 7 fit]({svg_name})"]
+    ov = res.get("overshoot")
+    if ov:
+        one = next(iter(ov.values()))
+        L += ["", "## Thick-oxide overshoot beside the kit's sg13g2_LevelUp", "",
+              f"The worst instantaneous |V| over any thick-oxide terminal pair, the same bench "
+              f"for both cells (VDDL {one['vddl']:g} V, the kit cell's input supply; "
+              f"{_khz(one['freq_hz'])}; minimum-inverter load), and how long that pair stays "
+              "past the corner's VDDH. Reported, not gated: the project's thick-oxide limit is "
+              "on settled voltages (docs/CONVENTIONS.md, \"Safe operating area\").", "",
+              "| corner | VDDH | this cell | sg13g2_LevelUp |", "|---|---|---|---|"]
+        for name, o in _corners(ov):
+            vh = cs.get(name, {}).get("vddh")
+            L.append(f"| {name} | {_f(vh, '{:g} V')} | {peak_text(o['cell'], BAR)} | "
+                     f"{peak_text(o['kit'], BAR)} |")
     lecc = res.get("lecc")
     if lecc:
         t0 = next(iter(lecc["tau_p"].values()))

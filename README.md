@@ -41,7 +41,7 @@ The commands behind `make` (the Makefile's CELLS list is the library):
 | `lsup_xc_1` | cross-coupled up-shifter (Matsuzuka et al. 2017, Fig. 1(a)): lv input inverter on VDD, hv pull-downs, hv latch and output inverter on VDDH | 15 sites x 2 rows, 7.20 x 7.56 um = 54.4 um^2 | signed off, characterised, in the block |
 | `lsup_xc_2`, `lsup_xc_4` | lsup_xc at drive 2 and 4 (`*.DRIVE` scales the output inverter) | 17 and 18 sites x 2 rows (61.7 and 65.3 um^2) | signed off, LEF; no Liberty yet |
 | `lsup_lecc_lv_1` | the LECC all thin oxide, into 1.2 V (20 devices); `reports/lsup_lecc_lv.md` | places single height at 28 sites | not routed (SHORTFALLS.md says why) |
-| `lsup_lecc_1` | LECC up-shifter (the paper's Fig. 2) into 3.3 V: thin-oxide MN1/MN3/MN4/MN6 under thick-oxide cascodes biased by an in-cell diode stack (29 devices); schematic proven, `reports/lsup_lecc.md` | - | not placed: 0.15 um thick-oxide pMOS below the kit's 0.3 um minimum W |
+| `lsup_lecc_1` | LECC up-shifter (the paper's Fig. 2) into 3.3 V: thin-oxide MN1/MN3/MN4/MN6 under thick-oxide cascodes biased by an in-cell diode stack (29 devices); schematic proven, `reports/lsup_lecc.md` | - | every device at or above the kit's minimum size; not placed: its four 4 um bias-stack pMOS each need a column of the VDDH well, which holds three (SHORTFALLS.md) |
 
 Widths are the narrowest the rules allow in the floorplan (`docs/FLOORPLAN.md`): for every cell of
 up to 8 transistors an independent enumeration (`tests/width_proof.py`) finds the same width.
@@ -63,6 +63,12 @@ filled in; `synth` only composes them. What a legal placement is, is written dow
 `docs/FLOORPLAN.md`: the placer implements it as a CP-SAT model and `tests/width_proof.py` a
 second time, by enumeration, sharing no code with it.
 
+- **netlist**: a device below its model's minimum W (per finger) or L stops the read, naming
+  the device and the rule: thin oxide W 0.15 / L 0.13 um; thick oxide W 0.30 um, L 0.45 um
+  (nMOS) and 0.40 um (pMOS). W comes from c4m-pdk-ihpsg13g2 and L from the deck's Gat.a1/a3/a4,
+  each compared with the kit PCells' minW/minL (c4m has one thick-oxide gate, whose min_l is the
+  nMOS rule); the KLayout deck has no thick-oxide width rule, so DRC alone would not catch a
+  0.15 um thick device.
 - **rules**: every value comes from c4m-pdk-ihpsg13g2 (PDKMaster `tech.primitives`) and is
   compared with the kit deck's `sg13g2_tech_default.json`; a mismatch or a missing rule stops
   synthesis. Rules PDKMaster lacks (NW.b1, NW.e/e1/f, pSD.c1/d1, Cnt.g1/g2, M1.e) are read from
@@ -150,9 +156,10 @@ in `<cell>.cap.txt`). ngspice (kit models, one thread a run) runs at the corners
 stated VDDL, a fixed-count bisection of the minimum VDDL, and NLDM tables at the corner's VDD;
 every bench starts from the DC operating point with no `.nodeset` or `.ic` (power-up).
 Every bench records each MOSFET's peak terminal voltages (`pinch_shift/soa.py`) and fails when
-thin oxide passes its model card's `*_MAX` or thick oxide passes the corner's VDDH (settled;
-the instantaneous thick-oxide peak is reported and listed in SHORTFALLS.md), so a cell that
-switches only by overstressing a device does not convert. Views (`pinch_shift/views/`) write
+thin oxide passes its model card's `*_MAX` or thick oxide passes the corner's VDDH (settled:
+the project's limit, its source in docs/CONVENTIONS.md; the instantaneous thick-oxide peak and
+its time past VDDH are reported in each datasheet beside the kit's sg13g2_LevelUp in the same
+bench), so a cell that switches only by overstressing a device does not convert. Views (`pinch_shift/views/`) write
 LEF (with the antenna gate and diffusion areas traced from the layout), one Liberty per
 simulated operating point named like the kit's (`pinch_shift_slow_1p08V_3p0V_125C.lib`) with
 pg_pins, level-shifter attributes, leakage per input state and internal power per supply pin,
@@ -169,7 +176,8 @@ count), the Eq. 7 trend of delay against VDDL (eta and R^2 per corner and edge, 
 delay, energy per transition and static power at 0.4 V -> 3.3 V typ 100 kHz beside the
 paper's figures, tau_p = C_P1/g_mp1 of both mirrors from the simulator's operating point and
 an AC admittance, a sweep of the MP1/MP3 width, two schematic faults (VR/VF swapped, MN2's
-gate cut from QB) that must stop conversion, and an isolation cell's truth table and clamp.
+gate cut from QB) that must stop conversion, the thick-oxide overshoot per corner beside the
+kit's sg13g2_LevelUp in the same bench, and an isolation cell's truth table and clamp.
 ngspice aborts ("Timestep too small") on these high-impedance sub-threshold nodes are re-run
 with smaller steps, a bounded number of times, and never read as a short waveform.
 

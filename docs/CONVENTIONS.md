@@ -105,10 +105,28 @@ input/output_voltage_range are exactly those values.
 
 ## Safe operating area
 Every bench records each MOSFET's peak |Vgs| |Vgd| |Vds| |Vgb| |Vdb| |Vsb| (pinch_shift/soa.py).
-Thin oxide (sg13_lv_*) fails the run past its model card's `*_MAX` (read from the kit), on the
-instantaneous peak; thick oxide (sg13_hv_*) past the corner's VDDH, on the settled voltages
-(the instantaneous thick-oxide peak is reported; SHORTFALLS.md lists cells whose peak passes
-VDDH).  A run that fails SOA does not convert.
+A run that fails SOA does not convert.
+
+- **Thin oxide** (sg13_lv_*): the kit's model card `*_MAX` of the device's model (1.6 V, read
+  from the kit at run time), on the instantaneous peak over every sample.
+- **Thick oxide** (sg13_hv_*), the project's limit: every terminal pair's **settled** |V|
+  within the corner's VDDH (3.0 V at the slow corners, 3.3 V typ, 3.6 V fast; the supply
+  column of the corner table above), judged at the bench's check instants, where every node has
+  come to rest. Its source is the SG13G2 Process Specification, sections 2.4 (HV-NMOS) and 2.5
+  (HV-PMOS): "VGS <= 3,3V (Maximum) @ 27 C", stated there for LG >= 0.6 um (nMOS) and 0.5 um
+  (pMOS), with no transient allowance. The corners hold the supply at 3.3 V +- 10 %, as the
+  kit's own sg13g2_io Liberty corners do (3.0, 3.3, 3.6 V) for its 3.3 V cells, whose
+  thick-oxide devices (sg13g2_LevelUp among them) have L 0.45 um in the kit's schematic, as
+  ours do. The
+  sg13_hv model cards' VGS/VGD/VGB/VDS_MAX 3.0 V and VDB/VSB_MAX 1.6 V lie below the kit's own
+  3.3 V supply and are not used.
+- **Thick-oxide overshoot, reported**: a latch node that flips kicks past its rail through the
+  gate-drain capacitance of the device driving it; no CMOS gate keeps its instantaneous peaks
+  at or below its own supply, and the specification gives no transient allowance. The worst
+  instantaneous thick-oxide peak of every bench and how long that terminal pair stays past
+  VDDH (`thick_peak`, `over_ns`: the longest single excursion, crossings interpolated) are
+  written to each datasheet and study report, beside the kit's sg13g2_LevelUp run in the same
+  bench (pinch_shift/kitref.py): a reported figure, not a gate.
 
 ## Characterisation data (char -> views)
 `build/<cell>/char/<corner>.json`, corner a name of the table above:
@@ -125,7 +143,11 @@ VDDH).  A run that fails SOA does not convert.
      "leakage": [{"when": "!A"|"A"|"A&!EN"..., "value": nW, <power pin>: nW ...}],
      "leakage_power": nW (mean of the states), "energy_per_transition": pJ,
      "soa": {"ok", "device", "quantity", "peak", "limit", "margin", "thin": {...},
-             "thick": {...}, "thick_peak": {...}},
+             "thick": {...}, "thick_peak": {..., "over_ns"}},
+     "overshoot": {"vddl", "freq_hz", "cload_f", "cell": {...}, "kit": {...}},
+                                            # level shifters: the conversion bench's worst
+                                            # thick-oxide peak and over_ns, this cell and the
+                                            # kit's sg13g2_LevelUp
      "netlist": "extracted"|"schematic"}
 One arc per (input, output) whose output depends on the input (from `*.FUNCTION`), the other
 inputs at the first sensitizing values, `timing_sense` from the function's unateness; one
@@ -152,7 +174,9 @@ bisection history (8 steps of log10 f in 10 kHz..100 MHz) and `fmax_confirm` (th
 `min_vddl_confirm`: five points 1 mV apart above it), both limits the safe end of a band where
 the outcome is mixed (the delay is about the half period there), `eq7` (up to 6 points from the minimum VDDL to 0.5 V, fit per edge: a, slope, eta, R^2),
 `thin_margin_worst`; `typ_figures` (0.4 V -> 3.3 V, typ, 100 kHz: delays, energy per supply and
-edge, static power per input state from a 200 us hold); `lecc` (tau_p per mirror at typ 0.3 V,
+edge, static power per input state from a 200 us hold); `overshoot[corner]` (vddl 1.2 V,
+freq_hz 100 kHz; `cell` and `kit`: the worst thick-oxide instantaneous peak of this cell and of
+the kit's sg13g2_LevelUp in the same bench, with over_ns); `lecc` (tau_p per mirror at typ 0.3 V,
 the MP1/MP3 sweep, the two faults); for isolation cells `corners[c]` holds the truth-table rows
 and the clamp's output range.  `parts` lists what a cell's study holds (study.PLANS: the
 all-thin lsup_lecc_lv is asked for its minimum VDDL only until it has a layout).

@@ -107,6 +107,9 @@ then, for each other well net X in order of first appearance, [gap, well(X)], th
 [gap] if any well(X) exists; a cell whose first strip would be a well starts with a gap. A gap
 is thick if a thick device is next to it or it is to hold thick n devices, else thin.
 Double height: each gap and well strip holds up to K = 3 columns (empty ones cost nothing).
+A device whose every block, less its two end SDs, is longer than half its column's Activ span
+cannot share a column with another such device; more of them in one strip than K is no
+floorplan, and the engine says so before it searches (`fold.column_shortage`).
 
 ## 4. Row regions (y bounds on the pad line P, per block b in the region)
 

@@ -24,8 +24,10 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
 |---|---|---|---|---|---|---|
 | thin oxide, peak vs model card | X11 | sg13_lv_pmos | Vdb | 1.2836 | 1.6 | 0.3164 |
-| thick oxide, settled vs VDDH | X0 | sg13_hv_nmos | Vgd | 3.3 | 3.3 | 0 |
-| thick oxide, instantaneous peak vs VDDH | X4 | sg13_hv_pmos | Vgb | 3.7489 | 3.3 | -0.4489 |
+| thick oxide, settled vs VDDH (the limit) | X0 | sg13_hv_nmos | Vgd | 3.3 | 3.3 | 0 |
+| thick oxide, instantaneous peak vs VDDH (reported) | X4 | sg13_hv_pmos | Vgb | 3.7489 | 3.3 | -0.4489 |
+
+Thick-oxide overshoot in the conversion bench (VDDL 1.2 V, 100 kHz, 5 fF on X; reported, not gated): this cell 3.595 V, X4 |vgb|, 2.572 ns past VDDH; the kit's sg13g2_LevelUp in the same bench 3.66 V, MP2 |vdb|, 2.677 ns past VDDH.
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
@@ -53,8 +55,10 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
 |---|---|---|---|---|---|---|
 | thin oxide, peak vs model card | X12 | sg13_lv_nmos | Vds | 1.2013 | 1.6 | 0.3987 |
-| thick oxide, settled vs VDDH | X14 | sg13_hv_pmos | Vgb | 3 | 3 | 0 |
-| thick oxide, instantaneous peak vs VDDH | X4 | sg13_hv_pmos | Vgb | 3.3948 | 3 | -0.3948 |
+| thick oxide, settled vs VDDH (the limit) | X14 | sg13_hv_pmos | Vgb | 3 | 3 | 0 |
+| thick oxide, instantaneous peak vs VDDH (reported) | X4 | sg13_hv_pmos | Vgb | 3.3948 | 3 | -0.3948 |
+
+Thick-oxide overshoot in the conversion bench (VDDL 1.2 V, 100 kHz, 5 fF on X; reported, not gated): this cell 3.283 V, X4 |vgb|, 2.806 ns past VDDH; the kit's sg13g2_LevelUp in the same bench 3.328 V, MP2 |vdb|, 3.026 ns past VDDH.
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
@@ -82,8 +86,10 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
 |---|---|---|---|---|---|---|
 | thin oxide, peak vs model card | X12 | sg13_lv_nmos | Vds | 1.2022 | 1.6 | 0.3978 |
-| thick oxide, settled vs VDDH | X0 | sg13_hv_nmos | Vgd | 3 | 3 | 0 |
-| thick oxide, instantaneous peak vs VDDH | X4 | sg13_hv_pmos | Vgb | 3.4169 | 3 | -0.4169 |
+| thick oxide, settled vs VDDH (the limit) | X0 | sg13_hv_nmos | Vgd | 3 | 3 | 0 |
+| thick oxide, instantaneous peak vs VDDH (reported) | X4 | sg13_hv_pmos | Vgb | 3.4169 | 3 | -0.4169 |
+
+Thick-oxide overshoot in the conversion bench (VDDL 1.2 V, 100 kHz, 5 fF on X; reported, not gated): this cell 3.333 V, X4 |vgb|, 2.492 ns past VDDH; the kit's sg13g2_LevelUp in the same bench 3.398 V, MP2 |vdb|, 2.606 ns past VDDH.
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
@@ -111,8 +117,10 @@ Internal energy per output edge at 0.15 ns, 0.012 pF (pJ; the load's C V^2 exclu
 | SOA (worst over every bench) | device | model | quantity | peak V | limit V | margin V |
 |---|---|---|---|---|---|---|
 | thin oxide, peak vs model card | X11 | sg13_lv_pmos | Vdb | 1.3852 | 1.6 | 0.2148 |
-| thick oxide, settled vs VDDH | X0 | sg13_hv_nmos | Vgd | 3.6 | 3.6 | 0 |
-| thick oxide, instantaneous peak vs VDDH | X4 | sg13_hv_pmos | Vgb | 4.0488 | 3.6 | -0.4488 |
+| thick oxide, settled vs VDDH (the limit) | X0 | sg13_hv_nmos | Vgd | 3.6 | 3.6 | 0 |
+| thick oxide, instantaneous peak vs VDDH (reported) | X4 | sg13_hv_pmos | Vgb | 4.0488 | 3.6 | -0.4488 |
+
+Thick-oxide overshoot in the conversion bench (VDDL 1.2 V, 100 kHz, 5 fF on X; reported, not gated): this cell 3.878 V, X4 |vgb|, 2.216 ns past VDDH; the kit's sg13g2_LevelUp in the same bench 3.949 V, MP2 |vdb|, 2.238 ns past VDDH.
 
 | A slew ns | load pF | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns |
 |---|---|---|---|---|---|
