@@ -120,9 +120,9 @@ def column_shortage(nl: Netlist, fp: Floorplan, folds: dict, r: Rules) -> str | 
     for k, devs in sorted(alone.items()):
         if len(devs) > K_COLUMNS:
             names = ", ".join(n for n, _, _ in devs)
-            core, span = min(x for _, x, _ in devs), devs[0][2]
+            least, span = min(x for _, x, _ in devs), devs[0][2]
             return (f"{names} each need a column of strip s{k} to themselves (a block of at "
-                    f"least {core / 1000:g} um between its end source/drains, more than half "
+                    f"least {least / 1000:g} um between its end source/drains, more than half "
                     f"the column's {span / 1000:g} um Activ span): {len(devs)} columns, and a "
                     f"strip holds {K_COLUMNS} (docs/FLOORPLAN.md, section 3)")
     return None

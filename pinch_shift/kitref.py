@@ -3,7 +3,8 @@
 The kit ships sg13g2_LevelUp (thin-oxide input inverter, thick-oxide cross-coupled latch and
 output inverter) inside sg13g2_io, with an LVS schematic but no Liberty.  Its thick-oxide
 overshoot while the latch flips is the yardstick beside ours (docs/CONVENTIONS.md, "Safe
-operating area"): the same bench (char.converts, minimum-inverter load) runs it at each corner.
+operating area"): the bench that measures ours runs it too, at each corner (the study's, with
+its minimum-inverter load; char's, with its 5 fF load).
 
 Its schematic is read from the kit at run time, never copied: the MOSFET lines of the subckt,
 with the body net ``sub!`` (the substrate, tied to vss by the ptap XR0, which only LVS needs)

@@ -15,8 +15,9 @@ judges them against:
 
 Why thick oxide is judged settled: a node switching rail to rail overshoots its rail through
 the gate-drain capacitance of the device that drives it (Miller kick), by millivolts on X and
-by 0.2 V on lsup_xc's latch node Q when AN falls.  No CMOS gate keeps its instantaneous peaks
-at or below its own supply (the kit's sg13g2_LevelUp does not either: pinch_shift/kitref.py),
+by 0.2 V on lsup_xc's latch node Q when AN falls.  A latch that flips does not keep its
+instantaneous peaks at or below its own supply (the kit's sg13g2_LevelUp passes VDDH by 0.33-0.40 V
+in our bench: pinch_shift/kitref.py, reports/lsup_lecc.md),
 and the specification gives its thick-oxide limit as a maximum with no transient allowance.
 The instantaneous thick-oxide peaks are recorded and reported (``thick_peak``, with the time
 past VDDH), never gated.

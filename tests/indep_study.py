@@ -159,11 +159,9 @@ def thermal_voltage(temp_c: float) -> float:
     return K_B * (temp_c + 273.15) / Q_E
 
 
-def conversion_deck(nl: Netlist, corner: str, vddl: float, vddh: float, freq: float,
-                    text: str | None = None):
-    """make_deck(scale) for the conversion bench (``text``: the cell's subckt, default its
-    CDL's); .meas names: x0..x4 (X at the end of each half period), drise / dfall (s),
-    q_vlo_k / q_vhi_k (the supplies' source charge, C) over half periods k = 3, 4."""
+def stimulus(vddl: float, freq: float) -> tuple[str, float]:
+    """(A's PWL points, the run's end, s): A at HALVES, one per half period, its edges a
+    RAMP of the half period long."""
     H = 0.5 / freq
     e = RAMP * H
     pts = [(0.0, 0.0)]
@@ -171,7 +169,16 @@ def conversion_deck(nl: Netlist, corner: str, vddl: float, vddh: float, freq: fl
         pts += [(k * H, HALVES[k - 1] * vddl), (k * H + e, HALVES[k] * vddl)]
     stop = len(HALVES) * H + 2 * e
     pts.append((stop, HALVES[-1] * vddl))
-    pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts), stop
+
+
+def conversion_deck(nl: Netlist, corner: str, vddl: float, vddh: float, freq: float,
+                    text: str | None = None):
+    """make_deck(scale) for the conversion bench (``text``: the cell's subckt, default its
+    CDL's); .meas names: x0..x4 (X at the end of each half period), drise / dfall (s),
+    q_vlo_k / q_vhi_k (the supplies' source charge, C) over half periods k = 3, 4."""
+    H = 0.5 / freq
+    pwl, stop = stimulus(vddl, freq)
     m = [f".meas tran x{k} FIND v(xout) AT={(k + 1) * H:.9g}" for k in range(len(HALVES))]
     for tag, k, edge in (("drise", RISE_K, "RISE"), ("dfall", FALL_K, "FALL")):
         m.append(f".meas tran {tag} TRIG v(ain) VAL={vddl / 2:.6g} TD={k * H:.9g} {edge}=1 "
@@ -649,14 +656,7 @@ def overshoot_bench(title: str, corner: str, cell_text: str, pairs, vddh: float,
     ain, xout, vlo, vhi), A 0-1-0-1-0 at OVER_VDDL and ``freq``, ``load`` "inverter" (the
     minimum inverter) or a capacitance in F; ngspice's max and min of every pair, and the pair
     nodes' waveforms in over.txt."""
-    H = 0.5 / freq
-    e = RAMP * H
-    pts = [(0.0, 0.0)]
-    for k in range(1, len(HALVES)):
-        pts += [(k * H, HALVES[k - 1] * OVER_VDDL), (k * H + e, HALVES[k] * OVER_VDDL)]
-    stop = len(HALVES) * H + 2 * e
-    pts.append((stop, HALVES[-1] * OVER_VDDL))
-    pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+    pwl, stop = stimulus(OVER_VDDL, freq)
     # ngspice's meas on a difference vector made with let, inside .control (.meas allows 99
     # par() expressions a deck, fewer than the pairs)
     meas = []

@@ -182,6 +182,33 @@ def test_a_listed_miss_covers_only_its_own_figures():
     assert unlisted(p[:1], "nope", "test_a", row) == [p[0]]
 
 
+def test_overshoot_comparison_one_corner_at_a_time():
+    """Synthetic figures: each corner and each of cell / kit judged alone, the bench's overshoot
+    past VDDH and its time each just inside and just past their tolerances."""
+    def peak(pk, t, vh):
+        return {"peak": pk, "over_ns": t, "limit": vh, "converts": True, "device": "XM"}
+    vh = {"typ": 3.3, "slow_m40": 3.0}
+    sims = {("over", "c", k, w): {"peak": vh[k] + 0.5, "over_ns": 2.0, "vddh": vh[k]}
+            for k in vh for w in ("cell", "kit")}
+    rep = {"overshoot": {k: {"vddl": 1.2, "cell": peak(vh[k] + 0.5, 2.0, vh[k]),
+                             "kit": peak(vh[k] + 0.5, 2.0, vh[k])} for k in vh}}
+    assert ist.compare_overshoot(rep, sims, "c") == []
+    for field, base, rel in (("peak", 0.5, ist.OVER_REL), ("over_ns", 2.0, ist.OVER_T_REL)):
+        for sign in (+1, -1):
+            for who in ("cell", "kit"):
+                for near, bad in ((1 - 1e-6, False), (1 + 1e-6, True)):
+                    sm = copy.deepcopy(sims)
+                    x = base * (1 + sign * rel * near)
+                    sm[("over", "c", "slow_m40", who)][field] = x + (vh["slow_m40"]
+                                                                   if field == "peak" else 0)
+                    got = ist.compare_overshoot(rep, sm, "c")
+                    assert bool(got) == bad, (field, sign, who, near, got)
+                    assert all(g.startswith(f"overshoot slow_m40 {who}") for g in got)
+    gone = {k: v for k, v in sims.items() if k[2] != "typ"}
+    assert any("not simulated" in g for g in ist.compare_overshoot(rep, gone, "c"))
+    assert ist.compare_overshoot({}, sims, "c") == ["c: the report has no overshoot table"]
+
+
 def test_longest_excursion_of_the_bench():
     """The bench's own time past a limit: the longer of two excursions, in either order."""
     for a, b in ((2e-9, 5e-9), (5e-9, 2e-9)):
@@ -447,7 +474,7 @@ def test_fast_served_as_slow_is_caught(study, slow):
 
 # --------------------------------------------------------------------------- its own parts
 
-@pytest.mark.parametrize("rel", [ist.REL, ist.ETA_REL, ist.GM_REL])
+@pytest.mark.parametrize("rel", [ist.REL, ist.ETA_REL, ist.GM_REL, ist.OVER_REL, ist.OVER_T_REL])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_tolerance_just_inside_passes_just_past_fails(rel, sign):
     ref = 1.2345
