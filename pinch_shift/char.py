@@ -65,7 +65,7 @@ from pathlib import Path
 from . import PinchError, cores, soa
 from .corners import Corner, corner as _corner
 from . import logic
-from .netlist import CellSpec, joined_lines, read_spec
+from .netlist import CellSpec, Netlist, joined_lines, read_spec
 from .kit import spiceinit
 from .rules import pdk_root
 
@@ -209,6 +209,20 @@ def _source_spec(path: Path | None, name: str) -> CellSpec | None:
         if cdl.is_file() and cdl.resolve() != path.resolve():
             return read_spec(cdl, name)[2]
     return None
+
+
+def spice_text(nl: Netlist) -> str:
+    """ngspice subckt text of a parsed CDL (the kit models are subcircuits: X cards).
+    Not netlist.write_cdl: near the limits ngspice's outcome follows the deck's very text
+    (another parameter order or number format is another step sequence; the MP1 = 0.15 um
+    sweep row's delays moved 25-36 % and Eq. 7 points 1-2 % when this text changed), and the
+    committed reports were simulated from this one."""
+    lines = [f".subckt {nl.name} {' '.join(nl.ports)}"]
+    for d in nl.devices:
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:.4f}u l={d.l:.4f}u "
+                     f"ng={d.ng} m={d.m}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
 
 
 def load_dut(netlist, name: str | None = None, spec: CellSpec | None = None) -> Dut:
@@ -1014,18 +1028,20 @@ def overshoot_beside_kit(dut: Dut, c, vh: float, dets: dict, runner, log) -> dic
     ``dets`` holds this corner's conversion runs, {VDDL: (ok, details)} (a missing VDDL is
     run here)."""
     from .kitref import BENCH_VDDL, levelup
-    from .study import spice_text
     v = BENCH_VDDL
     if v not in dets:
         dets[v] = converts(dut, c, v, vh, runner=runner, soa_log=log)
     kit = levelup()
     ok, kd = converts(load_dut(spice_text(kit), kit.name, spec=kit.spec), c, v, vh,
                       runner=runner)
-
-    def peak(ok, det):
-        return {"converts": bool(ok), **((det.get("soa") or {}).get("thick_peak") or {})}
     return {"vddl": v, "freq_hz": 0.5 / CONVERT_HALF, "cload_f": CONVERT_LOAD,
-            "cell": peak(*dets[v]), "kit": peak(ok, kd)}
+            "cell": thick_overshoot(*dets[v]), "kit": thick_overshoot(ok, kd)}
+
+
+def thick_overshoot(ok, det: dict) -> dict:
+    """A run's worst thick-oxide instantaneous peak (soa.check's thick_peak, with over_ns) and
+    whether the cell converted in it: one entry of an overshoot table."""
+    return {"converts": bool(ok), **((det.get("soa") or {}).get("thick_peak") or {})}
 
 
 def run_char(cell_dir, corners=("typ", "slow_125", "slow_m40", "fast_m40"),

@@ -232,23 +232,9 @@ def has_lecc(nl: Netlist) -> bool:
 
 # --------------------------------------------------------------------------- netlist text
 
-def spice_text(nl: Netlist) -> str:
-    """ngspice subckt text of a parsed CDL (the kit models are subcircuits: X cards).
-    Not netlist.write_cdl: near the limits ngspice's outcome follows the deck's very text
-    (another parameter order or number format is another step sequence; the MP1 = 0.15 um
-    sweep row's delays moved 25-36 % and Eq. 7 points 1-2 % when this text changed), and the
-    committed reports were simulated from this one."""
-    lines = [f".subckt {nl.name} {' '.join(nl.ports)}"]
-    for d in nl.devices:
-        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:.4f}u l={d.l:.4f}u "
-                     f"ng={d.ng} m={d.m}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def dut_of(nl: Netlist) -> char.Dut:
     spec = require_spec(nl, "the study")
-    return char.load_dut(spice_text(nl), nl.name, spec=spec)
+    return char.load_dut(char.spice_text(nl), nl.name, spec=spec)
 
 
 # --------------------------------------------------------------------------- benches
@@ -504,8 +490,7 @@ def overshoot_beside_kit(nl: Netlist, corners, runner, progress) -> dict:
         d = duts[who]
         x = conversion(d, c, BENCH_VDDL, c.supply(d.spec.power[d.spec.output_supply]),
                        OVERSHOOT_FREQ, runner)
-        tp = (x["det"].get("soa") or {}).get("thick_peak") or {}
-        return (c.name, who), {"converts": x["ok"], **tp}
+        return (c.name, who), char.thick_overshoot(x["ok"], x["det"])
     out: dict = {}
     for (c, who), r in _par(one, [(c, w) for c in corners for w in duts]):
         out.setdefault(c, {"vddl": BENCH_VDDL, "freq_hz": OVERSHOOT_FREQ})[who] = r
